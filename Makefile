@@ -1,0 +1,63 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+schematics := $(wildcard xschem/*.sch)
+netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
+
+# xschem writes no parameters on a top-level .subckt line, so the
+# defaults of the scaled cells are added here
+params_dco_coarse_unit := weight=1
+params_dco_fine_unit := weight=1
+
+.PHONY: all setup netlists rtl build test lock bringup clean
+.DELETE_ON_ERROR:
+
+configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+python := build/venv/bin/python
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
+all: build
+
+setup: build/venv/ready
+
+build/venv/ready: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+build: setup netlists rtl
+
+netlists: $(netlists)
+
+rtl: build/rtl/loop_cosim.vvp
+
+# preset codes and tracking gains of the typical lock run, from the dco bench
+rtl_presets := -Ploop_cosim.COARSE_PRESET=32 -Ploop_cosim.FINE_PRESET=64 \
+	-Ploop_cosim.ALPHA=8 -Ploop_cosim.RHO=49
+
+build/rtl/loop_cosim.vvp: $(wildcard rtl/*.sv rtl/cosim/*.sv) Makefile
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(rtl_presets) -s loop_cosim $(wildcard rtl/*.sv) rtl/cosim/loop_cosim.sv
+
+test: build
+	$(python) -m pytest -q tests
+	for configuration in $(configurations); do signoff run $$configuration || exit 1; done
+
+lock: build
+	signoff sim signoff/rodclk.toml lock --corner tt
+	cat build/signoff/rodclk.sim.lock/spec/table.md
+
+bringup: build
+	for step in 0 1 2 3 4 5; do $(python) bringup/compose.py $$step || exit 1; done
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(xschemrc) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.tmp $<
+	sed -e 's/^\(\.subckt $* .*\)$$/\1 $(params_$*)/' build/xschem/$*.tmp > $@
+	@rm -f build/xschem/$*.tmp
+	@grep -q '^\.subckt $* ' $@
+
+clean:
+	rm -rf build

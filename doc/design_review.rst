@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete
+cases through it (R1 to R15). A second reading of the plan and the
+specification gave five more cases (S1 to S5), found without simulation. Each
+case below is kept with its severity, the fix or the reason for none, and the
+test or run that covers it. A case marked open has no covering test yet and is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With e = tdc − 6 the error reads zero across a whole TDC bin and the
+       phase ramps across it, an 11 to 14 ps limit cycle.
+     - blocks det_jitter and jitter
+     - e = tdc − 5.5, never zero, and a first-order delta-sigma on the
+       integrator's fractional bits drives the fine LSB.
+     - ``tests/rtl/tb_error.sv`` (e is odd in half steps for every code),
+       ``tests/rtl/tb_delta_sigma.sv`` (average code equals the fraction
+       within one count over 4096 cycles). The model bench is open.
+   * - R2
+     - A 50 ps step at ff saturates the TDC for several cycles and a rule of
+       four saturated cycles declares loss of lock.
+     - breaks function at ff
+     - Loss of lock only after 16 saturated cycles in a row or a jump of the
+       code between 0 and 12, returning to boosted tracking.
+     - ``tests/rtl/tb_lock.sv``. The DIV-count slip and the relock row at ff
+       are open.
+   * - R3
+     - A 40-cycle lock bench ends before a 32-cycle lock qualifier can set
+       the flag.
+     - blocks lock_typical
+     - 16-cycle qualifier and a 48-cycle bench from a 50 ps error.
+     - lock_typical (``benches/lock.sp``), ``tests/test_lock_measure.py``.
+   * - R4
+     - Boost, multiply, add and clamp in the half cycle from +4 ns to +8 ns
+       miss setup at the slow library.
+     - threatens flow_slack_slow
+     - Products are formed from the stable TDC code and captured at +4 ns;
+       the half cycle holds only the integrator add and clamp.
+     - ``tests/rtl/tb_timing.sv`` (products move only on the falling edge,
+       the code only on the rising edge). A synthesis estimate still shows
+       negative slack at the slow library; flow_slack_slow is open.
+   * - R5
+     - Eight fractional bits round ρ by up to 30 %.
+     - degrades peaking and bandwidth
+     - 12 fractional bits for ρ, Gρ aimed at 0.0006.
+     - ``tests/rtl/tb_fraction.sv`` (ρ = 1 moves the integrator by 2⁻¹²).
+       Bandwidth and peaking rows are open with the model.
+   * - R6
+     - After a 40 °C drift the integral tail relocks too slowly.
+     - blocks relock_drift
+     - Gear shift after start (α×4, ρ×16 for 40 cycles, α×2, ρ×4 for 60) and
+       α×4 with the integrator held while saturated.
+     - ``tests/rtl/tb_gear.sv``, ``tests/rtl/tb_saturation.sv``. relock_drift
+       is open with the model.
+   * - R7
+     - The wake-up phase error spans a DCO period and boosting both paths
+       winds the integrator up.
+     - blocks the quick return after idle
+     - Integrator held while saturated, filter started on the first valid
+       conversion.
+     - ``tests/rtl/tb_saturation.sv``, ``tests/rtl/tb_gear.sv`` (start
+       delay). Standby and its wake-up cases are open.
+   * - R8
+     - Band search resolves 7.8 MHz against an 11 MHz band spacing.
+     - blocks bandwidth
+     - Close the loop after the search and move one band while the settled
+       fine code is outside 32 to 95.
+     - open: band search is not built.
+   * - R9
+     - A missing reference freezes lock status and the registers.
+     - breaks function
+     - Reference monitor on DIV, registers on PCLK.
+     - open: not built.
+   * - R10
+     - Standby entry and exit put runt pulses on the output.
+     - breaks function
+     - Output held low at the end of a whole cycle, enables dropped in order.
+     - divider bench glitch cases; the standby logic is open.
+   * - R11
+     - The plan's device counts need more CPU than CI has.
+     - blocks every row
+     - Device budgets, one varactor pair a fine segment, measured CPU.
+     - ``runs/cpu.md``.
+   * - R12
+     - An integer fine code with α near one code a step slows relock at ff.
+     - blocks relock at ff
+     - The delta-sigma of R1.
+     - ``tests/rtl/tb_delta_sigma.sv``. The relock row is open.
+   * - R13
+     - Deterministic jitter taken from the step run reads the step.
+     - blocks det_jitter
+     - A second noiseless run from lock with no step.
+     - open: the loop bench is not built.
+   * - R14
+     - The lock run overran 30 minutes and could not show lock.
+     - blocks lock_typical
+     - 48 cycles at 50 points a DCO cycle, ``minutes = 60``, CPU measured.
+     - lock_typical, ``runs/cpu.md``.
+   * - R15
+     - Relock after drift had no margin at −20 ppm/K.
+     - degrades relock_drift
+     - Gear shift; the DCO bench prints its temperature slope.
+     - ``slope_ppm_k`` of the dco bench; relock_drift is open.
+   * - S1
+     - With the integrator held in saturation, a frequency error left by band
+       search or standby larger than 4 × α × 5.5 codes is never removed and
+       the band can be accepted without lock.
+     - breaks cold start and standby exit
+     - While the TDC stays saturated or slips, steer the integrator from the
+       DIV count against REF; accept a band only once the TDC has left
+       saturation and the integrator has settled.
+     - open: needs the edge counter and band search (rule in
+       ``doc/logic.rst``).
+   * - S2
+     - In lock the Gray DIV count is sampled on REF's rising edge within the
+       skew of the two clock trees, giving false cycle slips.
+     - breaks lock status
+     - Capture the count on REF's falling edge, about 4 ns from any DIV edge,
+       before synchronising it.
+     - open: the edge counter is not built (rule in ``doc/logic.rst``).
+   * - S3
+     - A band hop in service after a first-band success uses a band step that
+       was never measured.
+     - breaks tracking over temperature
+     - Settle the loop in both neighbouring bands during calibration and
+       store both steps.
+     - open: band search and hops are not built (rule in ``doc/logic.rst``).
+   * - S4
+     - With an ideal supply the TDC and retiming flop cannot disturb the DCO,
+       so the spur and deterministic jitter rows read supply coupling as zero.
+     - hides spur and det_jitter misses
+     - One supply network (package, on-die decoupling, shared grid) in the
+       benches, its values given as integration limits.
+     - ``benches/supply.sp`` in the lock bench; the spur and loop benches
+       are open.
+   * - S5
+     - Locking on a TDC code boundary moves phase 0.5 ps a cycle however
+       small the error, so the loop follows small reference jitter far above
+       2 MHz while a linear step response still reads 2 MHz.
+     - hides a bandwidth and jitter miss
+     - Measure bandwidth and peaking on the quantised model in lock with 1 to
+       2 ps modulation and noise, with a one-step reference-delay dither in
+       the jitter and spur rows.
+     - open: the model is not built (rule in ``doc/verification.rst``).

@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+# sel lines of the units in the order that benches/dco.sp writes them
+UNITS = ["xdut." + name for name in
+         ["c0", "c1", "c2", "c3", "c4", "c5", "f0", "f1", "f2",
+          "t1", "t2", "t3", "t4", "t5", "t6", "t7", "b3",
+          "t9", "t10", "t11", "t12", "t13", "t14", "t15"]]
+COARSE_BITS = 6
+FINE_CODES = 128
+TARGET_HZ = 4.0e9
+WINDOW_S = 1.4e-9
+CLOCK_GUARD_S = 0.25e-9
+END_GUARD_S = 0.05e-9
+SHORTEST_SETTLE_S = 0.15e-9
+SHORTEST_RUN_S = 0.5e-9
+FEWEST_CYCLES = 4
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as stream:
+        header = stream.readline().split()
+        try:
+            data = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable ({error})")
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no header")
+    if data.shape[0] < 100 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def frequency(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    t = time[inside]
+    v = signal[inside]
+    change = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
+    if len(change) < 2 * FEWEST_CYCLES:
+        raise MeasureError(f"{len(change)} zero crossings from {start:.3e} to {stop:.3e} s")
+
+    # linear interpolation, then one period and one duty offset for every crossing
+    crossing = t[change] - v[change] * (t[change + 1] - t[change]) / (v[change + 1] - v[change])
+    falling = (v[change] > 0).astype(float)
+    half = np.arange(len(crossing), dtype=float)
+    design = np.column_stack([np.ones_like(half), half, falling - falling.mean()])
+    solution = np.linalg.lstsq(design, crossing, rcond=None)[0]
+    simulated = 1.0 / (2.0 * solution[1])
+
+    # trapezoidal steps of h slow an LC tank to atan(pi f h)/(pi h), 0.16 % at 4.4 GHz and 5 ps
+    step = np.mean(np.diff(t))
+    return np.tan(np.pi * simulated * step) / (np.pi * step)
+
+
+def segments(table):
+    time = table["time"]
+    try:
+        levels = np.column_stack([table[name] for name in UNITS])
+    except KeyError as error:
+        raise MeasureError(f"sel line {error} not written")
+    supply = np.max(levels)
+    if supply < 0.5:
+        raise MeasureError("sel lines never rise")
+    selected = levels > supply / 2
+    edges = np.nonzero(np.any(selected[1:] != selected[:-1], axis=1))[0] + 1
+    bounds = [0, *edges, len(time)]
+
+    # a segment is measured up to the next falling edge of ckr, ahead of the edges of the stimulus
+    clock = table.get("ckr")
+    if clock is None:
+        raise MeasureError("ckr not written")
+    low = clock < supply / 2
+    falls = time[1:][low[1:] & ~low[:-1]]
+
+    runs = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        start = time[begin]
+        if time[end - 1] - start < SHORTEST_RUN_S:
+            continue
+        later = falls[falls > start]
+        stop = later[0] - CLOCK_GUARD_S if len(later) else time[-1] - END_GUARD_S
+        runs.append((start, stop, ~selected[begin]))
+    return runs
+
+
+def window(start, stop):
+    # the end of a segment, after the bank has settled and clear of every source corner
+    if stop - WINDOW_S < start + SHORTEST_SETTLE_S:
+        raise MeasureError(f"segment from {start:.3e} to {stop:.3e} s is too short")
+    return stop - WINDOW_S, stop
+
+
+def measure_runs(table, runs):
+    frequencies = []
+    for start, stop, _ in runs:
+        frequencies.append(frequency(table["time"], table["vd"], *window(start, stop)))
+    return np.array(frequencies)
+
+
+class Tank:
+    """1/f^2 against the units that are on, with the coarse bank's own curvature and its pull on the fine bank"""
+
+    def __init__(self, base, coarse, fine, curvature, fine_scale):
+        self.base = base
+        self.coarse = coarse
+        self.fine = fine
+        self.curvature = curvature
+        self.fine_scale = fine_scale
+
+    def inverse_square(self, state):
+        coarse = state[:COARSE_BITS] @ self.coarse
+        fine = state[COARSE_BITS:] @ self.fine
+        return self.base * (1 + coarse + self.curvature * coarse**2 + (1 + self.fine_scale * coarse) * fine)
+
+    def frequency(self, state):
+        return 1.0 / np.sqrt(self.inverse_square(state))
+
+
+def fit_tank(states, frequencies):
+    # 1/f^2 is linear in the tank capacitance, except for the amplitude, which falls as the
+    # coarse bank loads the tank, so the coarse units are fitted with one curvature term
+    # and the fine bank with one scale against the coarse capacitance
+    coarse_on = states[:, :COARSE_BITS].sum(axis=1)
+    fine_on = states[:, COARSE_BITS:].sum(axis=1)
+    inverse = 1.0 / frequencies**2
+
+    fine_rows = coarse_on == 0
+    design = np.column_stack([np.ones(np.count_nonzero(fine_rows)), states[fine_rows, COARSE_BITS:]])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasureError("the code segments do not separate every fine unit")
+    solution = np.linalg.lstsq(design, inverse[fine_rows], rcond=None)[0]
+    base = solution[0]
+    fine = solution[1:] / base
+
+    singles = []
+    for bit in range(COARSE_BITS):
+        rows = (fine_on == 0) & (coarse_on == 1) & (states[:, bit] == 1)
+        if not np.any(rows):
+            raise MeasureError(f"no segment with coarse unit {bit} alone")
+        singles.append(np.mean(inverse[rows]) / base - 1)
+    singles = np.array(singles)
+    every_coarse = (coarse_on == COARSE_BITS) & (fine_on == 0)
+    every_unit = (coarse_on == COARSE_BITS) & (fine_on == states.shape[1] - COARSE_BITS)
+    if not np.any(every_coarse) or not np.any(every_unit):
+        raise MeasureError("no segment with every coarse unit on, or none with every unit on")
+    total = np.mean(inverse[every_coarse]) / base - 1
+
+    def coarse_units(curvature):
+        if curvature == 0:
+            return singles
+        return (np.sqrt(1 + 4 * curvature * singles) - 1) / (2 * curvature)
+
+    def excess(curvature):
+        units = coarse_units(curvature)
+        return units.sum() + curvature * units.sum()**2 - total
+
+    low, high = -0.2 / total, 0.2 / total
+    if excess(low) * excess(high) > 0:
+        raise MeasureError("the coarse bank does not fit one curvature")
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if excess(low) * excess(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    curvature = 0.5 * (low + high)
+    coarse = coarse_units(curvature)
+
+    span = coarse.sum()
+    fine_total = np.mean(inverse[every_unit]) / base - 1 - span - curvature * span**2
+    fine_scale = (fine_total / fine.sum() - 1) / span
+    return Tank(base, coarse, fine, curvature, fine_scale)
+
+
+def unit_states(coarse, fine):
+    on = [not (coarse >> bit) & 1 for bit in range(COARSE_BITS)]
+    on += [not (fine >> bit) & 1 for bit in range(3)]
+    level = fine >> 3
+    on += [level < unit for unit in range(1, 16)]
+    return np.array(on, dtype=float)
+
+
+def band_table(tank):
+    table = np.empty((2**COARSE_BITS, FINE_CODES))
+    for coarse in range(2**COARSE_BITS):
+        for fine in range(FINE_CODES):
+            table[coarse, fine] = tank.frequency(unit_states(coarse, fine))
+    return table
+
+
+def cover(table, target=TARGET_HZ):
+    low = table[:, 0]
+    high = table[:, -1]
+    inside = (low <= target) & (target <= high)
+    if np.any(inside):
+        margin = np.where(inside, np.minimum(target - low, high - target), -np.inf)
+        band = int(np.argmax(margin))
+        return margin[band], band
+    distance = np.minimum(np.abs(target - low), np.abs(target - high))
+    band = int(np.argmin(distance))
+    return -distance[band], band
+
+
+def least_overlap(table):
+    span = table[:, -1] - table[:, 0]
+    if np.any(span <= 0):
+        raise MeasureError("a band whose fine range does not rise")
+    order = np.argsort(table[:, 0])
+    low = table[order, 0]
+    high = table[order, -1]
+    share = (high[:-1] - low[1:]) / (0.5 * (span[order][:-1] + span[order][1:]))
+    return 100.0 * np.min(share)
+
+
+def largest_step(table):
+    return np.max(np.abs(np.diff(table, axis=1)))
+
+
+def figures(table, warm):
+    runs = segments(table)
+    if len(runs) < 3:
+        raise MeasureError(f"{len(runs)} code segments")
+    frequencies = measure_runs(table, runs)
+    states = np.array([state for _, _, state in runs], dtype=float)
+
+    every_on = np.all(states == 1, axis=1)
+    every_off = np.all(states == 0, axis=1)
+    if not np.any(every_on) or not np.any(every_off):
+        raise MeasureError("no segment with every unit on, or none with every unit off")
+
+    # the reset segment (middle code) is left out of the fit and checks it
+    tank = fit_tank(states[1:], frequencies[1:])
+    bands = band_table(tank)
+    model_error = tank.frequency(states[0]) / frequencies[0] - 1.0
+
+    margin, band = cover(bands)
+    fine = int(np.argmin(np.abs(bands[band] - TARGET_HZ)))
+
+    first, last = window(*runs[0][:2])
+    if warm["time"][-1] < last:
+        raise MeasureError("the warm run ends before its window")
+    reference = frequency(table["time"], table["vd"], first, last)
+    warmer = frequency(warm["time"], warm["vd"], first, last)
+    rise = warm["tsense"][-1] - table["tsense"][-1]
+    if rise <= 0:
+        raise MeasureError("the second run is not warmer")
+
+    middle = (table["time"] >= first) & (table["time"] <= last)
+    swing = []
+    for run_start, run_stop, _ in runs:
+        inside = (table["time"] >= window(run_start, run_stop)[0]) & (table["time"] <= window(run_start, run_stop)[1])
+        swing.append(0.5 * (np.max(table["vd"][inside]) - np.min(table["vd"][inside])))
+
+    return {
+        "f_low_ghz": frequencies[every_on][0] / 1e9,
+        "f_high_ghz": frequencies[every_off][0] / 1e9,
+        "cover_mhz": margin / 1e6,
+        "overlap_pct": least_overlap(bands),
+        "fine_step_khz": largest_step(bands) / 1e3,
+        "slope_ppm_k": (warmer / reference - 1.0) / rise * 1e6,
+        "band_code": band,
+        "fine_code": fine,
+        "kdco_khz": (bands[band, -1] - bands[band, 0]) / (FINE_CODES - 1) / 1e3,
+        "idd_ma": np.mean(table["idd"][middle]) * 1e3,
+        "swing_v": min(swing),
+        "model_error_ppm": model_error * 1e6,
+        "curvature": tank.curvature,
+        "fine_scale": tank.fine_scale,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        table = read_table(os.path.join(folder, "dco.data"))
+        warm = read_table(os.path.join(folder, "dco_warm.data"))
+        results = figures(table, warm)
+    except MeasureError as error:
+        print(f"dco: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

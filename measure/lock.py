@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Judge the closed-loop lock run from the waveforms that benches/lock.sp writes.
+
+The deck writes lock.dat with `wrdata` (one time column, then v(ref), v(div),
+v(lock) and v(q0) to v(q11)). Each reference cycle gives the phase of DIV
+against REF from the rising edges, and the TDC code read 4 ns after REF rises,
+where the logic captures it. The TDC step and the lock point (the boundary of
+codes 5 and 6) are fitted from the pairs of phase and code seen while the loop
+settles, so the run needs no figure from another bench.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+columns = ["ref", "div", "lock"] + [f"q{index}" for index in range(12)]
+window = 16
+capture_delay = 4e-9
+lock_boundary = 6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from error
+    with open(path) as handle:
+        header = handle.readline().split()
+    if header[1:] != [f"v({name})" for name in columns]:
+        raise MeasureError(f"{path}: unexpected columns {header}")
+    if data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time running back or values not finite")
+    # breakpoints repeat a time point
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
+    waves = {name: data[:, index + 1] for index, name in enumerate(columns)}
+    return data[:, 0], waves
+
+
+def rising_edges(time, wave, threshold):
+    above = wave > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycles(time, waves, supply):
+    threshold = supply / 2
+    ref_edges = rising_edges(time, waves["ref"], threshold)
+    div_edges = rising_edges(time, waves["div"], threshold)
+    if len(ref_edges) < window + 4 or len(div_edges) < window + 4:
+        raise MeasureError(f"only {len(ref_edges)} REF and {len(div_edges)} DIV edges")
+    period = np.median(np.diff(ref_edges))
+    phases, codes = [], []
+    for edge in ref_edges:
+        sample = edge + capture_delay
+        if sample > time[-1]:
+            break
+        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no DIV edge within half a period of REF at {edge:.4e} s")
+        bits = [np.interp(sample, time, waves[f"q{index}"]) > threshold for index in range(12)]
+        phases.append(nearest - edge)
+        codes.append(int(sum(bits)))
+    return np.array(phases), np.array(codes)
+
+
+def fit_step(phases, codes):
+    # only unsaturated codes follow phase = offset + step * (code + 0.5)
+    inside = (codes > 0) & (codes < 12)
+    if len(np.unique(codes[inside])) < 3:
+        raise MeasureError("fewer than three distinct TDC codes; the step cannot be fitted")
+    step, offset = np.polyfit(codes[inside] + 0.5, phases[inside], 1)
+    if step <= 0:
+        raise MeasureError(f"TDC code falls as DIV comes later (fitted step {step * 1e12:.1f} ps)")
+    return step, offset
+
+
+def judge(time, waves):
+    supply = max(np.max(waves["ref"]), np.max(waves["div"]))
+    phases, codes = cycles(time, waves, supply)
+    flag = waves["lock"][-1] > supply / 2
+    figures = {"lock_flag": int(flag), "cycles": len(phases)}
+    codes_held = bool(np.all(np.isin(codes[-window:], (lock_boundary - 1, lock_boundary))))
+    try:
+        step, offset = fit_step(phases, codes)
+    except MeasureError:
+        # a loop that never swept the TDC can still be judged unlocked by its codes
+        if codes_held:
+            raise
+        return {"locked": 0, **figures, "last_codes_held": 0}
+    lock_point = offset + lock_boundary * step
+    error = phases - lock_point
+    inside = np.abs(error) <= step
+    settled = len(error) - np.argmin(inside[::-1]) if not inside.all() else 0
+    return {
+        "locked": int(flag and codes_held and bool(np.all(inside[-window:]))),
+        **figures,
+        "last_codes_held": int(codes_held),
+        "initial_error_ps": error[0] * 1e12,
+        "final_error_ps": np.max(np.abs(error[-window:])) * 1e12,
+        "settled_cycle": int(settled),
+        "step_fit_ps": step * 1e12,
+        "lock_point_ps": lock_point * 1e12,
+    }
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        time, waves = read_waveforms(os.path.join(folder, "lock.dat"))
+        figures = judge(time, waves)
+    except MeasureError as error:
+        print(f"lock measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

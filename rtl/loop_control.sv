@@ -1,0 +1,71 @@
+module loop_control #(
+  parameter int unsigned COARSE_PRESET = 32,
+  parameter int unsigned FINE_PRESET = 64,
+  parameter int unsigned ALPHA = 8,
+  parameter int unsigned RHO = 49,
+  // reference cycles after reset before the first conversion is used
+  parameter int unsigned START_CYCLES = 2
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic [11:0] q,
+  output logic [5:0]  coarse,
+  output logic [6:0]  fine,
+  output logic        lock
+);
+
+  logic [1:0] reset_sync;
+  logic       rst_sync_n;
+  logic [1:0] triple [4];
+  logic [3:0] tdc;
+  logic [7:0] wait_count;
+  logic       run;
+
+  // reset release on a ref rising edge
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign rst_sync_n = reset_sync[1];
+
+  // thermometer code to count of ones, which tolerates bubbles
+  always_comb begin
+    for (int i = 0; i < 4; i++)
+      triple[i] = 2'(q[3 * i]) + 2'(q[3 * i + 1]) + 2'(q[3 * i + 2]);
+  end
+  assign tdc = (4'(triple[0]) + 4'(triple[1])) + (4'(triple[2]) + 4'(triple[3]));
+
+  // start on the first valid conversion
+  always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      wait_count <= '0;
+    else if (!run)
+      wait_count <= wait_count + 8'd1;
+  end
+  assign run = rst_sync_n && wait_count == 8'(START_CYCLES);
+
+  assign coarse = 6'(COARSE_PRESET);
+
+  pi_filter #(
+    .FINE_PRESET(FINE_PRESET),
+    .ALPHA(ALPHA),
+    .RHO(RHO)
+  ) filter (
+    .ref_clk(ref_clk),
+    .rst_n(rst_sync_n),
+    .run(run),
+    .tdc(tdc),
+    .fine(fine)
+  );
+
+  lock_detect detector (
+    .ref_clk(ref_clk),
+    .rst_n(rst_sync_n),
+    .run(run),
+    .tdc(tdc),
+    .lock(lock)
+  );
+
+endmodule

@@ -1,0 +1,183 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("dco_measure", ROOT / "measure" / "dco.py")
+dco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dco)
+
+STEP = 5e-12
+SEGMENT = 3e-9
+INDUCTANCE = 1e-9
+
+
+def simulated(frequency):
+    # what a trapezoidal step of STEP makes of an LC tank at this frequency
+    return np.arctan(np.pi * frequency * STEP) / (np.pi * STEP)
+
+
+def sine(frequency, duration, phase=0.0):
+    time = np.arange(0.0, duration, STEP)
+    return time, 0.9 * np.sin(2 * np.pi * simulated(frequency) * time + phase)
+
+
+def bench_codes():
+    codes = [(32, 64), (63, 127)]
+    codes += [(63, 127 - (1 << bit)) for bit in range(3)]
+    codes += [(63, level * 8 + 7) for level in range(14, -1, -1)]
+    codes += [(63 - (1 << bit), 127) for bit in range(6)]
+    codes += [(0, 127), (0, 0)]
+    return codes
+
+
+def tank_capacitance():
+    # fixed part, coarse units of 8.7 fF a weight, fine units of 0.2 fF a weight
+    rng = np.random.default_rng(3)
+    fixed = 1.27e-12
+    coarse = [8.7e-15 * 2**bit * (1 + 0.02 * rng.standard_normal()) for bit in range(6)]
+    fine = [0.2e-15 * weight for weight in (1, 2, 4)]
+    fine += [1.6e-15 * (1 + 0.03 * rng.standard_normal()) for _ in range(15)]
+    return fixed, np.array(coarse + fine)
+
+
+def tank_frequency(fixed, units, state):
+    # the coarse bank lowers the amplitude, which adds capacitance and shrinks the fine units
+    coarse = state[:6] @ units[:6]
+    fine = state[6:] @ units[6:]
+    total = fixed + coarse + 4e9 * coarse**2 + (1 - 100e9 * coarse) * fine
+    return 1.0 / (2 * np.pi * np.sqrt(INDUCTANCE * total))
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, data)
+
+
+def synthetic_run(folder, slope_ppm_k=-20.0):
+    fixed, units = tank_capacitance()
+    codes = bench_codes()
+    time = np.arange(0.0, len(codes) * SEGMENT + 0.4e-9, STEP)
+    # ckr falls 0.2 ns into a segment and the register follows 0.15 ns later
+    segment = np.clip(((time - 0.35e-9) // SEGMENT).astype(int), 0, len(codes) - 1)
+    clock = np.minimum((time // SEGMENT).astype(int), len(codes) - 1)
+    states = np.array([dco.unit_states(*code) for code in codes])
+    frequency = np.array([tank_frequency(fixed, units, state) for state in states])
+    phase = 2 * np.pi * np.cumsum(simulated(frequency[segment])) * STEP
+    columns = {"time": time, "vd": 0.9 * np.sin(phase), "idd": np.full_like(time, 3e-3)}
+    for index, name in enumerate(dco.UNITS):
+        columns[name] = 1.2 * (1 - states[segment, index])
+    columns["tsense"] = np.full_like(time, 27.0)
+    into = time - clock * SEGMENT
+    columns["ckr"] = np.where((clock > 0) & (into >= 0.2e-9) & (into < 0.7e-9), 0.0, 1.2)
+    write_table(folder / "dco.data", columns)
+
+    warm_time, warm_vd = sine(frequency[0] * (1 + 10 * slope_ppm_k * 1e-6), SEGMENT)
+    write_table(folder / "dco_warm.data",
+                {"time": warm_time, "vd": warm_vd, "tsense": np.full_like(warm_time, 37.0)})
+    return fixed, units
+
+
+def test_frequency_of_a_sine():
+    time, signal = sine(4.0e9, 3e-9, 0.3)
+    assert dco.frequency(time, signal, 0.5e-9, 2.9e-9) == pytest.approx(4.0e9, rel=1e-5)
+    time, signal = sine(2.1e9, 3e-9)
+    assert dco.frequency(time, signal, 0.0, 3e-9) == pytest.approx(2.1e9, rel=1e-5)
+
+
+def test_step_correction_is_applied():
+    time = np.arange(0.0, 3e-9, STEP)
+    plain = 0.9 * np.sin(2 * np.pi * 4.4e9 * time)
+    assert dco.frequency(time, plain, 0.5e-9, 2.9e-9) / 4.4e9 - 1 == pytest.approx(0.0016, rel=0.05)
+
+
+def test_too_few_cycles_fail():
+    time, signal = sine(4.0e9, 3e-9)
+    with pytest.raises(dco.MeasureError):
+        dco.frequency(time, signal, 0.0, 0.5e-9)
+
+
+def test_whole_run_against_the_tank(tmp_path):
+    fixed, units = synthetic_run(tmp_path)
+    table = dco.read_table(tmp_path / "dco.data")
+    warm = dco.read_table(tmp_path / "dco_warm.data")
+    results = dco.figures(table, warm)
+
+    bands = np.array([[tank_frequency(fixed, units, dco.unit_states(coarse, fine))
+                       for fine in range(128)] for coarse in range(64)])
+    assert results["f_high_ghz"] == pytest.approx(bands[63, 127] / 1e9, rel=2e-6)
+    assert results["f_low_ghz"] == pytest.approx(bands[0, 0] / 1e9, rel=2e-6)
+    assert results["slope_ppm_k"] == pytest.approx(-20.0, abs=0.5)
+    assert results["fine_step_khz"] == pytest.approx(np.max(np.diff(bands, axis=1)) / 1e3, rel=0.02)
+    assert abs(results["model_error_ppm"]) < 10.0
+
+    inside = [coarse for coarse in range(64) if bands[coarse, 0] <= 4e9 <= bands[coarse, -1]]
+    margins = [min(4e9 - bands[coarse, 0], bands[coarse, -1] - 4e9) for coarse in inside]
+    assert results["band_code"] == inside[int(np.argmax(margins))]
+    assert results["cover_mhz"] == pytest.approx(max(margins) / 1e6, abs=0.05)
+    band = results["band_code"]
+    assert results["kdco_khz"] == pytest.approx((bands[band, -1] - bands[band, 0]) / 127e3, rel=0.01)
+    assert abs(bands[band, results["fine_code"]] - 4e9) <= 0.5 * np.max(np.diff(bands[band])) + 1.0
+
+
+def test_least_overlap_in_both_orders():
+    bands = np.array([[3.90e9, 3.93e9], [3.92e9, 3.95e9], [3.94e9, 3.97e9]])
+    assert dco.least_overlap(bands) == pytest.approx(100 / 3, rel=1e-6)
+    uneven = np.array([[3.90e9, 3.93e9], [3.91e9, 3.94e9], [3.935e9, 3.965e9]])
+    assert dco.least_overlap(uneven) == pytest.approx(100 / 6, rel=1e-6)
+    assert dco.least_overlap(uneven[::-1]) == pytest.approx(100 / 6, rel=1e-6)
+
+
+def test_largest_step_in_both_orders():
+    rows = np.array([[1.0, 2.0, 3.0], [1.0, 1.5, 4.0]])
+    assert dco.largest_step(rows) == pytest.approx(2.5)
+    assert dco.largest_step(rows[::-1]) == pytest.approx(2.5)
+    assert dco.largest_step(rows[:, ::-1]) == pytest.approx(2.5)
+
+
+def test_cover_picks_the_best_band_in_both_orders():
+    bands = np.array([[3.99e9, 4.02e9], [3.995e9, 4.025e9]])
+    margin, band = dco.cover(bands)
+    assert (margin, band) == (pytest.approx(10e6), 0)
+    margin, band = dco.cover(bands[::-1])
+    assert (margin, band) == (pytest.approx(10e6), 1)
+
+
+def test_cover_is_negative_outside_every_band():
+    margin, _ = dco.cover(np.array([[4.01e9, 4.04e9], [3.95e9, 3.98e9]]))
+    assert margin == pytest.approx(-10e6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(dco.MeasureError):
+        dco.read_table(tmp_path / "dco.data")
+
+
+def test_garbled_file_fails(tmp_path):
+    synthetic_run(tmp_path)
+    text = (tmp_path / "dco.data").read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    (tmp_path / "dco.data").write_text("\n".join(text) + "\n")
+    with pytest.raises(dco.MeasureError):
+        dco.read_table(tmp_path / "dco.data")
+
+
+def test_truncated_run_fails(tmp_path):
+    synthetic_run(tmp_path)
+    lines = (tmp_path / "dco.data").read_text().splitlines()
+    (tmp_path / "dco.data").write_text("\n".join(lines[:3000]) + "\n")
+    table = dco.read_table(tmp_path / "dco.data")
+    warm = dco.read_table(tmp_path / "dco_warm.data")
+    with pytest.raises(dco.MeasureError):
+        dco.figures(table, warm)
+
+
+def test_main_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dco.main() == 1
+    assert "=" not in capsys.readouterr().out

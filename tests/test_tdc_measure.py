@@ -1,0 +1,170 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
+import tdc  # noqa: E402
+
+root = os.path.join(os.path.dirname(__file__), "..")
+period = 8e-9
+supply = 1.2
+resolution = 10e-12
+
+
+def ramp(time, edge, rise=40e-12):
+    return np.clip((time - edge) / rise + 0.5, 0, 1)
+
+
+def record(offsets, codes, settles=None, swap=False):
+    """Waveforms of a sweep: one conversion a period, q held by the latch between conversions."""
+    count = len(offsets)
+    settles = np.full(count, 0.6e-9) if settles is None else np.asarray(settles)
+    time = np.arange(0, (count + 0.75) * period, resolution)
+    starts = 1e-9 + period * np.arange(count)
+    stops = starts + np.asarray(offsets)
+    start = np.zeros_like(time)
+    stop = np.zeros_like(time)
+    for begin, end in zip(starts, stops):
+        start = np.maximum(start, ramp(time, begin) - ramp(time, begin + period / 2))
+        stop = np.maximum(stop, ramp(time, end) - ramp(time, end + period / 2))
+    if swap:
+        start, stop = stop, start
+    levels = np.zeros((tdc.stages, len(time)))
+    for begin, code, settle in zip(starts, codes, settles):
+        after = time >= begin + settle
+        levels[:, after] = (np.arange(tdc.stages) < code)[:, None]
+    return time, supply * start, supply * stop, supply * levels
+
+
+def write(path, time, start, stop, levels, header=None):
+    names = ["time"] + [f"v({name})" for name in tdc.columns]
+    table = np.column_stack([time, start, stop, levels.T])
+    with open(path, "w") as handle:
+        handle.write((header or " ".join(names)) + "\n")
+        np.savetxt(handle, table, fmt="%.7e")
+
+
+def staircase(offsets, step, origin):
+    return np.clip(np.floor((np.asarray(offsets) - origin) / step), 0, tdc.stages).astype(int)
+
+
+def measure(path):
+    time, waves = tdc.read_waveforms(path)
+    return tdc.transfer(*tdc.conversions(time, waves))
+
+
+def test_known_step(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 10e-12, -12e-12)))
+    result = measure(path)
+    assert result["step"] == pytest.approx(10e-12, abs=0.6e-12)
+    assert result["range"] == pytest.approx(120e-12, abs=6e-12)
+    assert result["saturates"] == 1
+    assert result["transitions"][6] == pytest.approx(48e-12, abs=3e-12)
+
+
+def test_doubled_step(tmp_path):
+    offsets = np.arange(-60e-12, 281e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 20e-12, -40e-12)))
+    result = measure(path)
+    assert result["step"] == pytest.approx(20e-12, abs=0.6e-12)
+    assert result["range"] == pytest.approx(240e-12, abs=6e-12)
+
+
+def test_reversed_code_fails(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, tdc.stages - staircase(offsets, 10e-12, -12e-12)))
+    with pytest.raises(tdc.MeasureError):
+        measure(path)
+
+
+def test_swapped_lines_fail(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 10e-12, -12e-12), swap=True))
+    with pytest.raises(tdc.MeasureError):
+        measure(path)
+
+
+def test_late_code_shortens_range(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    codes = staircase(offsets, 10e-12, -12e-12)
+    settles = np.full(len(offsets), 0.6e-9)
+    settles[np.argmin(np.abs(offsets - 60e-12))] = 2e-9
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, codes, settles))
+    result = measure(path)
+    assert result["range"] < 80e-12
+
+
+def test_no_saturation(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    codes = staircase(offsets, 10e-12, -12e-12)
+    codes[-3:] = 11
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, codes))
+    assert measure(path)["saturates"] == 0
+
+
+@pytest.mark.parametrize("late", [10, 30])
+def test_latest_settling_either_order(tmp_path, late):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    settles = np.full(len(offsets), 0.6e-9)
+    settles[late] = 0.9e-9
+    settles[40 - late] = 0.75e-9
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 10e-12, -12e-12), settles))
+    assert measure(path)["settle"] == pytest.approx(0.9e-9, abs=2 * resolution)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(tdc.MeasureError):
+        measure(tmp_path / "tdc_transfer.txt")
+    result = subprocess.run(
+        [sys.executable, os.path.join(root, "measure", "tdc.py")],
+        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode != 0
+    assert "step_ps" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 10e-12, -12e-12)))
+    lines = path.read_text().splitlines()
+    lines[500] = "1.0e-9 nan garbage"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(tdc.MeasureError):
+        measure(path)
+
+
+def test_wrong_columns_fail(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 10e-12, -12e-12)), header="time v(stop) v(start)")
+    with pytest.raises(tdc.MeasureError):
+        measure(path)
+
+
+def test_prints_figures(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    write(tmp_path / "tdc_transfer.txt", *record(offsets, staircase(offsets, 10e-12, -12e-12)))
+    result = subprocess.run(
+        [sys.executable, os.path.join(root, "measure", "tdc.py")],
+        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["step_ps"]) == pytest.approx(10, abs=0.6)
+    assert figures["saturates"] == "1"
