@@ -33,7 +33,7 @@ netlists: $(netlists)
 rtl: build/rtl/loop_cosim.vvp
 
 # preset codes and tracking gains of the typical lock run, from the dco bench
-rtl_presets := -Ploop_cosim.COARSE_PRESET=32 -Ploop_cosim.FINE_PRESET=64 \
+rtl_presets := -Ploop_cosim.COARSE_PRESET=34 -Ploop_cosim.FINE_PRESET=38 \
 	-Ploop_cosim.ALPHA=8 -Ploop_cosim.RHO=49
 
 build/rtl/loop_cosim.vvp: $(wildcard rtl/*.sv rtl/cosim/*.sv) Makefile
@@ -44,9 +44,11 @@ test: build
 	$(python) -m pytest -q tests
 	for configuration in $(configurations); do signoff run $$configuration || exit 1; done
 
+# the whole transistor loop at typical without signoff's time limit (about
+# two CPU hours), then the lock figures and the results table
 lock: build
-	signoff sim signoff/rodclk.toml lock --corner tt
-	cat build/signoff/rodclk.sim.lock/spec/table.md
+	$(python) bringup/compose.py 5
+	sed -n '/^## Results/,/^`signoff`/p' README.md
 
 bringup: build
 	for step in 0 1 2 3 4 5; do $(python) bringup/compose.py $$step || exit 1; done

@@ -9,10 +9,11 @@ rodclk closed loop, every analog block on transistors, logic in d_cosim
 .include $ROOT/benches/supply.sp
 .include $ROOT/benches/loop_harness.sp
 
-* first reference edge, placed for a 50 ps error at the first conversion by
-* bringup/compose.py --calibrate from a short start-up run
-.param tref=8n
+* first reference edge, placed for a 50 ps error at the first conversion from
+* a 14 ns start-up run of this deck (bringup/compose.py 5)
+.param tref=8.5632n
 
+.save v(ref) v(div) v(lock) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 .ic v(xtop.p)=1.0 v(xtop.n)=0.2
 .options method=trap
 .tran 5p 392n 0 5p
@@ -23,6 +24,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
+rusage time
 wrdata lock.dat v(ref) v(div) v(lock) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 .endc
 .end

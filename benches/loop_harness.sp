@@ -3,7 +3,7 @@
 * supply through the package, decoupling and grid, and controls
 vsupply pad 0 {vdd}
 xsupply pad vdd 0 supply_network
-ven en 0 pwl(0 0 20p {vdd})
+ven en 0 {vdd}
 vrst rstsrc 0 pwl(0 0 2n 0 2.05n {vdd})
 rrst rstsrc rst_n 1k
 vsel sel3 0 0

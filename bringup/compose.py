@@ -2,7 +2,7 @@
 """Write and run one step of the loop bring-up: the lock deck with some blocks behavioural.
 
 Steps swap one block group a step from behavioural models to transistors, in the
-order bias, reference, tdc, divider, dco. The corner is typical. The deck is
+order bias, reference, tdc, dco, divider. The corner is typical. The deck is
 benches/lock.sp with its block includes replaced.
 """
 
@@ -14,7 +14,7 @@ import time
 
 root = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-order = ["bias", "reference", "tdc", "divider", "dco"]
+order = ["bias", "reference", "tdc", "dco", "divider"]
 groups = {
     "bias": {"cells": ["bias_beta"], "files": []},
     "reference": {"cells": ["ref_buffer", "ref_retime"], "files": []},
@@ -104,7 +104,8 @@ def calibrate(folder, text, lock_offset):
 
 def main(argv):
     step = int(argv[1])
-    folder = os.path.join(root, "build", "bringup", f"step{step}")
+    label = f"step{step}" + (f"_{argv[2]}" if len(argv) > 2 else "")
+    folder = os.path.join(root, "build", "bringup", label)
     text, transistor = compose(step)
     lock_offset = lock_offsets["transistor" if "tdc" in transistor else "behavioural"]
     tref = calibrate(folder, text, lock_offset)

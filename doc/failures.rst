@@ -51,6 +51,150 @@ Second analysis in one deck stalled
    behind d_cosim cannot be rewound to time zero. The start-up run is now a
    separate ngspice run (``bringup/compose.py``).
 
+DCO
+---
+
+Tail starved of headroom
+   The first core (16 µm and 32 µm pairs, tail 33 times the bias diode) drew
+   1.24 mA with its tail at 70 mV. Pairs of 80 µm and 160 µm and a 145 µm tail
+   now put the tail at the edge of triode.
+
+Register loaded by the coarse capacitors
+   The coarse bias resistors hung on the select line, so each flop drove
+   0.6 pF through about 1 kΩ and the line took about 5 ns. Each unit now has a
+   bias inverter scaled by its weight.
+
+Trapezoidal warping of the frequency
+   At 5 ps steps the simulated tank runs 0.16 % slow, and source edges inside
+   a measuring window moved the frequency by about one fine step. The script
+   corrects the warping with f = tan(πfh)/(πh) for a step h, and every edge is
+   placed at the start of its segment.
+
+Amplitude settling after a code jump
+   Settling of about 5 ns biased the fine steps by 120 kHz and the middle code
+   by a few MHz. Long reset and all-off segments come first, and the fine units
+   are stepped before the coarse ones.
+
+Tank not additive
+   Plain superposition of unit capacitances missed the all-on frequency by
+   0.19 %. The fit carries curvature and fine-scale terms.
+
+Bottom band dying at ss
+   The swing fell to 0.22 V and the band overlap to 6 %. Wider pairs and a
+   6 µm switch per unit weight fixed it, at 4.15 mW at typical against the
+   4 mW budget.
+
+Slow decoder edges at ss
+   The thermometer lines cross mid-rail up to 1.06 ns after CKR. The measuring
+   window starts 0.3 ns after each segment and lasts at least 1 ns.
+
+Step at the binary-to-thermometer boundary
+   The weight-8 varactor tunes more per width than the narrow ones. Narrowing
+   it by 2.6 % leaves a corner-dependent step of 1.4 LSB at codes 15 to 16 at
+   ff, which is the 481 kHz largest step there.
+
+Full-rate dividers
+------------------
+
+Tank sine on the clocked transistors
+   With 0.45 V peak around mid-supply the divide-by-2/3 failed at ss and
+   4.6 GHz and was marginal at typical. Each full-rate cell now squares the
+   tank with its own inverter.
+
+Divide-by-3 counting four
+   The first next-state logic ignored the inversion of the ratioed first stage.
+   The first flop's pull-down is now z1 and (wb or not sel3).
+
+Retiming half a period after launch
+   Clocking the retiming flop from the other tank phase failed, because the
+   divider output arrives 100 to 145 ps after its launch edge, more than half
+   of a 217 ps period. The flop is clocked from the same node, a whole period
+   after launch.
+
+Unequal edges from the retiming flop
+   A 2 µm/1 µm output inverter on the flop's dynamic node made rise and fall
+   unequal, and one-period pulses shrank to 0.73 T at 4.6 GHz. A small first
+   inverter and a taper of three fixed it.
+
+Runt pulses at standby entry and exit
+   The flop sampled the enable directly and minimum-length hold devices pulled
+   its dynamic nodes, giving pulses of 0.17 to 0.67 T. The retiming flop and
+   the divide-by-2/3 synchronise the enable, and the hold devices are long and
+   weak (0.15 µm/2 µm).
+
+Runt pulse at a ratio change
+   An asynchronous ``sel3`` gave a 0.56 T pulse at the /3 to /2 change at
+   3.4 GHz. ``sel3`` is synchronised, so the ratio changes just after a clock
+   edge.
+
+Sagging dynamic output at ss
+   The divider's dynamic output sagged to a 0.25 to 0.5 V low level. The output
+   is taken through an inverter and the first flop is 1.5 times wider.
+
+Precharged node droop at ss
+   The precharged node of the retiming flop drooped to 0.7 V because forward
+   body bias lets the PMOS above it conduct early, and runts followed. The
+   flop's clock inverter and stages were widened and a keeper added.
+
+Divide-by-3 failing at ss and 4.6 GHz
+   Synchroniser gates loaded the divider's clock. Its clock inverter went to
+   5 µm/2.5 µm.
+
+TDC
+---
+
+Delay lines too slow
+   Two plain inverters a stage could not reach 45 ps and 35 ps. Skewed
+   inverters carry the width only on the devices of the rising edge.
+
+Sense-amplifier output floating
+   When the start edge arrived during evaluation, the side that had begun to
+   discharge lost its path to ground and flipped more than 1 ns later, at times
+   the wrong way. An always-on NMOS between the input-pair drains fixed it.
+
+Code errors from the simulator
+   A 100 ps maximum step with the default ``trtol`` put the line delays ±5 ps
+   off a 2 ps fixed-step run. The bench uses ``trtol=1``.
+
+Falling edges too slow at ss
+   The falling DIV edge took 4.3 ns to reach the last stage, longer than DIV's
+   4 ns low time, so the last sense amplifier never precharged and the code
+   stuck at 11. Reset devices of 0.6 µm on the stop line and 0.4 µm on the
+   start line bring it to 2.3 ns.
+
+Code boundary early
+   Clocking each sense amplifier from its own stage's stop output put the
+   boundary of codes 5 and 6 near 20 ps. Clocking from the stage's stop input
+   moved it to 38 ps, still short of the 55 ps of the plan, so the loop locks
+   with DIV about 17 ps earlier against DIV2 than planned.
+
+Closed loop
+-----------
+
+Bias not running at the start of the loop run
+   With the enable rising at time zero, the bias took 18 ns to start and the
+   DCO did not oscillate inside the 14 ns start-up run. The loop bench now
+   holds the enable high from the operating point.
+
+Phase integrator of the behavioural DCO
+   Without a DC path the integrator node made the operating point singular,
+   a 1e15 Ω leak stalled the time step at 0.4 ns, and a 1 GΩ leak charged the
+   node to 4e9 V at the operating point. The integrating current is now zero at
+   time zero and a 1 GΩ leak keeps the matrix regular.
+
+Limit cycle in the first gear
+   With the TDC on transistors the loop held codes 5 and 6 and set its lock
+   flag, but the first gear (α×4, ρ×16 for 40 cycles) swung the phase 16 ps
+   peak to peak, more than one TDC step either side of the boundary. A start
+   from retained codes can run at the tracking gains (``WAKE_GEARS=0``); the
+   wake-up gears stay for standby exit.
+
+Transistor loop too slow for its limit
+   The whole loop holds 1184 transistors and simulates at about 20 s a
+   nanosecond, about two CPU hours for the 48 cycles, against the 30 minutes
+   budgeted. The kit's code register and decoder hold 536 of them. lock_typical
+   stays open until the count or the cost of an evaluation comes down.
+
 Measurement
 -----------
 

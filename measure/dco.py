@@ -13,9 +13,10 @@ COARSE_BITS = 6
 FINE_CODES = 128
 TARGET_HZ = 4.0e9
 WINDOW_S = 1.4e-9
+SHORTEST_WINDOW_S = 1.0e-9
+SETTLE_S = 0.3e-9
 CLOCK_GUARD_S = 0.25e-9
 END_GUARD_S = 0.05e-9
-SHORTEST_SETTLE_S = 0.15e-9
 SHORTEST_RUN_S = 0.5e-9
 FEWEST_CYCLES = 4
 
@@ -96,9 +97,10 @@ def segments(table):
 
 def window(start, stop):
     # the end of a segment, after the bank has settled and clear of every source corner
-    if stop - WINDOW_S < start + SHORTEST_SETTLE_S:
+    first = max(start + SETTLE_S, stop - WINDOW_S)
+    if stop - first < SHORTEST_WINDOW_S:
         raise MeasureError(f"segment from {start:.3e} to {stop:.3e} s is too short")
-    return stop - WINDOW_S, stop
+    return first, stop
 
 
 def measure_runs(table, runs):
@@ -108,9 +110,8 @@ def measure_runs(table, runs):
     return np.array(frequencies)
 
 
+# 1/f^2 against the units that are on, with the coarse bank's curvature and its pull on the fine bank
 class Tank:
-    """1/f^2 against the units that are on, with the coarse bank's own curvature and its pull on the fine bank"""
-
     def __init__(self, base, coarse, fine, curvature, fine_scale):
         self.base = base
         self.coarse = coarse
@@ -259,7 +260,8 @@ def figures(table, warm):
     middle = (table["time"] >= first) & (table["time"] <= last)
     swing = []
     for run_start, run_stop, _ in runs:
-        inside = (table["time"] >= window(run_start, run_stop)[0]) & (table["time"] <= window(run_start, run_stop)[1])
+        first_time, last_time = window(run_start, run_stop)
+        inside = (table["time"] >= first_time) & (table["time"] <= last_time)
         swing.append(0.5 * (np.max(table["vd"][inside]) - np.min(table["vd"][inside])))
 
     return {

@@ -19,6 +19,7 @@ POWER_WINDOW = (3e-9, 10e-9)
 
 PERIOD_TOLERANCE = 0.25  # DCO periods
 SETTLE = 6  # DCO periods after a control edge before periods are judged
+LOOP_SETTLE = 16  # DCO periods of loop divider start-up after the enable
 GLITCH = 0.75  # DCO periods
 
 
@@ -50,6 +51,8 @@ def read_table(path):
     if any(len(row) != len(header) for row in rows):
         raise MeasureError(f"{path}: rows do not match the header")
     data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
     table = {name: data[:, k] for k, name in enumerate(header)}
     missing = [name for name in required_columns() if name not in table]
     if missing:
@@ -166,7 +169,9 @@ def analyse(table, vdd):
 
     for name, (tank, div2, div, out) in GROUPS.items():
         period = dco_period(time, table[tank], vdd)
-        start = enable[0] + SETTLE * period
+        # The first toggles after the enable come from the standby state and
+        # are not a ratio, so the loop divider is judged once it has started.
+        start = enable[0] + LOOP_SETTLE * period
         for signal, ratio in ((div2, 2), (div, 32)):
             rises = crossings(time, table[signal], vdd / 2)
             wrong, seen = period_errors(rises, ratio, period, start, end)

@@ -3,6 +3,7 @@ module loop_control #(
   parameter int unsigned FINE_PRESET = 64,
   parameter int unsigned ALPHA = 8,
   parameter int unsigned RHO = 49,
+  parameter bit WAKE_GEARS = 1,
   // reference cycles after reset before the first conversion is used
   parameter int unsigned START_CYCLES = 2
 ) (
@@ -51,7 +52,8 @@ module loop_control #(
   pi_filter #(
     .FINE_PRESET(FINE_PRESET),
     .ALPHA(ALPHA),
-    .RHO(RHO)
+    .RHO(RHO),
+    .WAKE_GEARS(WAKE_GEARS)
   ) filter (
     .ref_clk(ref_clk),
     .rst_n(rst_sync_n),

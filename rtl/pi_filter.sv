@@ -3,7 +3,9 @@ module pi_filter #(
   // codes per tdc step in units of 1/4 code, below 256
   parameter int unsigned ALPHA = 8,
   // codes per tdc step in units of 2^-12 code, below 4096
-  parameter int unsigned RHO = 49
+  parameter int unsigned RHO = 49,
+  // 1 after a wake-up, 0 for a start from retained codes at tracking gains
+  parameter bit WAKE_GEARS = 1
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -125,7 +127,7 @@ module pi_filter #(
       hold_q <= 1'b1;
       integ_low <= 1'b0;
       integ_high <= 1'b0;
-      gear_count <= '0;
+      gear_count <= WAKE_GEARS ? '0 : 7'(GEAR_LAST);
     end else if (run) begin
       prop_q <= prop;
       step_q <= step;

@@ -1,5 +1,3 @@
-.include $ROOT/spice/coil.sp
-
 .subckt dco p n vtail en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ckr rst_n vdd vss
 
 * core and tank

@@ -16,6 +16,6 @@ xdiv p div2 div en vnw vdd vss div32
 xtdc ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd vss tdc
 
 * output path
-xout n p sel3 retimed en vnw vdd vss outdiv
+xout p p sel3 retimed en vnw vdd vss outdiv
 xbuf retimed clk_out en vdd vss out_buffer
 .ends

@@ -225,6 +225,15 @@ def test_garbled_number_fails(tmp_path, clean):
         divider.read_table(str(path))
 
 
+def test_not_a_number_fails(tmp_path, clean):
+    path = tmp_path / "divider.txt"
+    short = {name: values[:50].copy() for name, values in clean.items()}
+    short["v(outb)"][20] = np.nan
+    write_table(path, short)
+    with pytest.raises(divider.MeasureError):
+        divider.read_table(str(path))
+
+
 def test_missing_column_fails(tmp_path, clean):
     path = tmp_path / "divider.txt"
     short = {name: values[:50] for name, values in clean.items() if name != "v(divb)"}

@@ -13,6 +13,7 @@ BENCHES = [
     "tb_fraction",
     "tb_saturation",
     "tb_gear",
+    "tb_tracking_start",
     "tb_timing",
     "tb_lock",
     "tb_reset",

@@ -9,13 +9,13 @@ C {iopin.sym} -400 -270 0 0 {name=p2 lab=n}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=sel}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w='4.0u*sqrt(weight)' l='4.0u*sqrt(weight)' m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w='3.85u*sqrt(weight)' l='3.85u*sqrt(weight)' m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=a}
-C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=C2 model=cap_cmim w='4.0u*sqrt(weight)' l='4.0u*sqrt(weight)' m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=C2 model=cap_cmim w='3.85u*sqrt(weight)' l='3.85u*sqrt(weight)' m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 0 {name=l3 lab=n}
 C {lab_pin.sym} 300 -170 0 0 {name=l4 lab=b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 130 0 0 0 {name=M1 l=0.13u w='5u*weight' ng=weight m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 0 0 0 {name=M1 l=0.13u w='6u*weight' ng=weight m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 150 -30 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 110 0 0 0 {name=l6 lab=on}
 C {lab_pin.sym} 150 30 0 0 {name=l7 lab=b}
@@ -46,9 +46,9 @@ C {lab_pin.sym} 320 290 0 0 {name=l25 lab=bias}
 C {lab_pin.sym} 280 320 0 0 {name=l26 lab=on}
 C {lab_pin.sym} 320 350 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 320 320 0 0 {name=l28 lab=vss}
-T {24 fF a weight, 10 fF differential step a weight once the off-state residue is taken off} 40 -230 0 0 0.2 0.2 {}
+T {22 fF a weight, 9 fF differential step a weight once the off-state residue is taken off, 45 % band overlap at tt} 40 -230 0 0 0.2 0.2 {}
 T {same as C1} 340 -230 0 0 0.2 0.2 {}
-T {switch, series Q near 15 at 5 fF of drain a weight} 190 -30 0 0 0.2 0.2 {}
+T {switch, series Q near 18 at 6 fF of drain a weight, sized for the ss corner} 190 -30 0 0 0.2 0.2 {}
 T {0.8 ns with the caps, keeps the drain reverse biased while off} 540 -60 0 0 0.2 0.2 {}
 T {same as R1} 740 -30 0 0 0.2 0.2 {}
 T {gate drive scaled with the switch, about 0.3 ns} 60 170 0 0 0.2 0.2 {}

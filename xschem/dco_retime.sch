@@ -97,14 +97,14 @@ C {lab_pin.sym} 1100 -230 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 -200 0 0 {name=l66 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1100 -170 0 1 {name=l67 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1100 -200 0 1 {name=l68 sig_type=std_logic lab=vnw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -340 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {small, so z stays light; weak pull-up evens the duty cycle} 1390 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -340 0 0 {name=M11 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small, so z stays light} 1390 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1360 -370 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -340 0 0 {name=l50 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1360 -310 0 1 {name=l51 sig_type=std_logic lab=za}
 C {lab_pin.sym} 1360 -340 0 1 {name=l52 sig_type=std_logic lab=vnw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -200 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {twice M11: speeds the late edge of q} 1390 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -200 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wider than M11 to even the duty cycle of q} 1390 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1360 -230 0 1 {name=l53 sig_type=std_logic lab=za}
 C {lab_pin.sym} 1320 -200 0 0 {name=l54 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1360 -170 0 1 {name=l55 sig_type=std_logic lab=vss}

@@ -17,13 +17,13 @@ C {ipin.sym} -200 -310 0 0 {name=p4 lab=en}
 C {ipin.sym} -200 -280 0 0 {name=p5 lab=vnw}
 C {iopin.sym} -140 -250 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -140 -220 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -340 0 0 {name=MC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice MC2 for a centred threshold; drives twelve clocked gates} 90 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -340 0 0 {name=MC1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twice MC2 for a centred threshold; a sharp edge on all sixteen clocked gates holds /3 at 4.6 GHz, slow corner} 90 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 60 -370 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -340 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 60 -310 0 1 {name=l3 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 60 -340 0 1 {name=l4 sig_type=std_logic lab=vnw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -200 0 0 {name=MC2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -200 0 0 {name=MC2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {small gate load on the tank} 90 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 60 -230 0 1 {name=l5 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 20 -200 0 0 {name=l6 sig_type=std_logic lab=in}
@@ -66,9 +66,9 @@ C {lab_pin.sym} 420 -80 0 0 {name=l30 sig_type=std_logic lab=sel2s}
 C {lab_pin.sym} 460 -50 0 1 {name=l31 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 460 -80 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same as M2; en low leaves x1 high} 350 -20 0 0 0.2 0.2 {}
+T {same as M2; ens low leaves x1 high} 350 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 10 0 1 {name=l33 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 280 40 0 0 {name=l34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 40 0 0 {name=l34 sig_type=std_logic lab=ens}
 C {lab_pin.sym} 320 70 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 40 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -340 0 0 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -107,8 +107,8 @@ C {lab_pin.sym} 900 -110 0 1 {name=l57 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 860 -80 0 0 {name=l58 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 900 -50 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 -80 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -340 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum: holds z1 high once the clock stops} 1190 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -340 0 0 {name=M12 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long and weak: holds z1 high over a stopped clock, too slow to cut a pulse short} 1190 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 -370 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -340 0 0 {name=l62 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1160 -310 0 1 {name=l63 sig_type=std_logic lab=z1}
@@ -233,3 +233,70 @@ C {lab_pin.sym} 1160 810 0 1 {name=l165 sig_type=std_logic lab=sel2s}
 C {lab_pin.sym} 1120 840 0 0 {name=l166 sig_type=std_logic lab=zs}
 C {lab_pin.sym} 1160 870 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 840 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {enable synchroniser, as in dco_retime, so that the first state after standby is clean} 1500 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 240 0 0 {name=ME1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak precharge, loses to ME2} 1590 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1560 210 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 240 0 0 {name=l170 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1560 270 0 1 {name=l171 sig_type=std_logic lab=xe}
+C {lab_pin.sym} 1560 240 0 1 {name=l172 sig_type=std_logic lab=vnw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 360 0 0 {name=ME2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2:1 over ME1} 1590 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1560 330 0 1 {name=l173 sig_type=std_logic lab=xe}
+C {lab_pin.sym} 1520 360 0 0 {name=l174 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1560 390 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1560 360 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 240 0 0 {name=ME3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge of ye} 1850 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 210 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 240 0 0 {name=l178 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1820 270 0 1 {name=l179 sig_type=std_logic lab=ye}
+C {lab_pin.sym} 1820 240 0 1 {name=l180 sig_type=std_logic lab=vnw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=ME4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {light node, small stack} 1850 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 330 0 1 {name=l181 sig_type=std_logic lab=ye}
+C {lab_pin.sym} 1780 360 0 0 {name=l182 sig_type=std_logic lab=xe}
+C {lab_pin.sym} 1820 390 0 1 {name=l183 sig_type=std_logic lab=se2}
+C {lab_pin.sym} 1820 360 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=ME5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as ME4} 1850 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 450 0 1 {name=l185 sig_type=std_logic lab=se2}
+C {lab_pin.sym} 1780 480 0 0 {name=l186 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1820 510 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 480 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 240 0 0 {name=ME6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ze drives ME10 and ME11 only} 2110 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2080 210 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 240 0 0 {name=l190 sig_type=std_logic lab=ye}
+C {lab_pin.sym} 2080 270 0 1 {name=l191 sig_type=std_logic lab=ze}
+C {lab_pin.sym} 2080 240 0 1 {name=l192 sig_type=std_logic lab=vnw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 360 0 0 {name=ME7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack balanced against ME6} 2110 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2080 330 0 1 {name=l193 sig_type=std_logic lab=ze}
+C {lab_pin.sym} 2040 360 0 0 {name=l194 sig_type=std_logic lab=ye}
+C {lab_pin.sym} 2080 390 0 1 {name=l195 sig_type=std_logic lab=se3}
+C {lab_pin.sym} 2080 360 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 480 0 0 {name=ME8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as ME7} 2110 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2080 450 0 1 {name=l197 sig_type=std_logic lab=se3}
+C {lab_pin.sym} 2040 480 0 0 {name=l198 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 2080 510 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 480 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 240 0 0 {name=ME9 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long and weak like M12} 2370 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2340 210 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2300 240 0 0 {name=l202 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2340 270 0 1 {name=l203 sig_type=std_logic lab=ze}
+C {lab_pin.sym} 2340 240 0 1 {name=l204 sig_type=std_logic lab=vnw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 240 0 0 {name=ME10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restores ze before M5} 2630 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 210 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2560 240 0 0 {name=l206 sig_type=std_logic lab=ze}
+C {lab_pin.sym} 2600 270 0 1 {name=l207 sig_type=std_logic lab=ens}
+C {lab_pin.sym} 2600 240 0 1 {name=l208 sig_type=std_logic lab=vnw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 360 0 0 {name=ME11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of ME10} 2630 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 330 0 1 {name=l209 sig_type=std_logic lab=ens}
+C {lab_pin.sym} 2560 360 0 0 {name=l210 sig_type=std_logic lab=ze}
+C {lab_pin.sym} 2600 390 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2600 360 0 1 {name=l212 sig_type=std_logic lab=vss}

@@ -5,6 +5,7 @@ module loop_cosim #(
   parameter int unsigned FINE_PRESET = 64,
   parameter int unsigned ALPHA = 8,
   parameter int unsigned RHO = 49,
+  parameter bit WAKE_GEARS = 1,
   parameter int unsigned START_CYCLES = 2
 ) (
   // d_cosim gives the first node of a list to the leftmost bit of the
@@ -42,6 +43,7 @@ module loop_cosim #(
     .FINE_PRESET(FINE_PRESET),
     .ALPHA(ALPHA),
     .RHO(RHO),
+    .WAKE_GEARS(WAKE_GEARS),
     .START_CYCLES(START_CYCLES)
   ) control (
     .ref_clk(in_level[0]),

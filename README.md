@@ -22,7 +22,36 @@ temperature −40 to 105 °C, devices sg13_lv with rppd and cap_cmim.
 
 ## Results
 
-RESULTS_TABLE
+Figures at the three corners of the specification: tt (1.2 V, 27 °C), ss
+(1.14 V, 105 °C) and ff (1.26 V, −40 °C). Every figure comes from the
+schematics (no layout is drawn yet), from `signoff sim signoff/rodclk.toml
+BENCH --corner C --samples 0` on 2026-12-21 unless the run column says
+otherwise. `signoff run` in CI makes them again on every landing.
+
+| Row | Limit | tt | ss | ff | Run | State |
+|---|---|---|---|---|---|---|
+| dco_low | ≤ 3.9 GHz | 3.629 | 3.522 | 3.738 | dco | met |
+| dco_high | ≥ 4.1 GHz | 4.437 | 4.351 | 4.520 | dco | met |
+| dco_cover | ≥ 0 MHz | 9.0 | 10.9 | 15.5 | dco | met |
+| dco_overlap | ≥ 25 % | 47.1 | 35.5 | 58.2 | dco | met |
+| dco_overlap_mismatch | ≥ 25 %, 5 samples | DCO_MISMATCH | | | dco, `--samples 5` at tt | DCO_MISMATCH_STATE |
+| dco_fine_step | ≤ 500 kHz | 347.8 | 329.1 | 481.0 | dco | met |
+| tdc_step | ≤ 15 ps | 9.55 | 13.18 | 6.37 | tdc | met |
+| tdc_range | ≥ 60 ps | 114.6 | 158.2 | 76.4 | tdc | met |
+| tdc_range_mismatch | ≥ 60 ps, 5 samples | 103.7 to 114.6 | | | tdc, `--samples 5` at tt | met |
+| tdc_saturates | 1 | 1 | 1 | 1 | tdc | met |
+| divider_ratio | 0 errors | 0 | 0 | 0 | divider | met |
+| divider_glitch | 0 glitches | 0 | 0 | 0 | divider | met |
+| bias_start | 1 | 1 | 1 | 1 | bias | met |
+| lock_typical | locked = 1 | LOCK_TT | | | `python bringup/compose.py 5` (`make lock`) | open: about two CPU hours against the 30-minute limit |
+| ref_spur, jitter, bandwidth, peaking, relock, relock_drift | | | | | | open: the spur bench and the model are not built |
+| lock_corners, lock_count, lock_sign, model_match, det_jitter, power | | | | | | open: the loop bench is not built |
+| logic and flow rows | | | | | | open: the logic bench and the flow are not built |
+
+At typical 4.000 GHz lies in coarse band 34 at fine code 38, with a fine step
+of 238 kHz; the TDC's boundary of codes 5 and 6 lies at 38 ps (DIV after REF).
+The loop bring-up from behavioural blocks is in `runs/bringup.md`, the CPU of
+every bench in `runs/cpu.md`, and the design review in `doc/design_review.rst`.
 
 `signoff` (the machine's sign-off command, `signoff help`) is a tool this
 project needs: it runs the benches at every corner and judges each figure

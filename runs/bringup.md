@@ -10,6 +10,27 @@ on one thread, with other simulations running beside it. Figures are from
 
 | step | transistor blocks | command | locked | initial error | settled at cycle | final error | CPU |
 |---|---|---|---|---|---|---|---|
-| 0 | none | `python bringup/compose.py 0` | 1 | 52.5 ps | 23 | 6.3 ps | 9 s |
+| 0 | none | `python bringup/compose.py 0` | 1 | 52.4 ps | 23 | 6.5 ps | 14 s |
 | 1 | bias | `python bringup/compose.py 1` | 1 | 52.5 ps | 23 | 6.3 ps | 57 s |
 | 2 | bias, reference buffer and retiming flop | `python bringup/compose.py 2` | 1 | 50.9 ps | 12 | 6.5 ps | 124 s |
+| 3 | bias, reference, TDC | `python bringup/compose.py 3` | 0 (lock flag set) | 46.3 ps | 41 | 9.5 ps against a fitted step of 8.5 ps | 1162 s |
+| 4 | bias, reference, TDC, DCO | `python bringup/compose.py 4` | not finished: stopped after its 14 ns start-up run showed 16 s a simulated ns | | | | |
+| 5 | every block | `python bringup/compose.py 5 gears` and `... 5 tracking` | running at the time of writing, about 20 s a simulated ns | | | | |
+
+Steps 0 to 2 ran with an ideal supply, steps 3 to 5 through the supply network of
+`benches/supply.sp`. The logic ran with the presets of the DCO bench at typical
+(coarse 34, fine 38), α = 2 codes a TDC step and ρ = 49 × 2⁻¹², starting in the
+wake-up gears (α×4 and ρ×16 for 40 cycles) except in the run labelled tracking,
+which starts at the tracking gains (`WAKE_GEARS=0`).
+
+In step 3 the loop settled from 46 ps and set its lock flag at cycle 27, and the
+TDC read only codes 5 and 6 over the last 16 cycles, but the phase swung 16 ps
+peak to peak around the code boundary while the first gear (α×4, ρ×16) was still
+on until cycle 40. The largest error of the last 16 cycles, 9.5 ps, exceeds the
+step fitted in the run (8.5 ps; the TDC bench gives 9.5 ps), so the run does not
+count as locked. The cycle model `bringup/quantised_loop.py` (run as
+`python bringup/quantised_loop.py`) gives for the largest error of the last 16
+cycles, over ten noise seeds, a median of 4.5 to 6.1 ps and at worst 7.6 ps in the
+wake-up gears with the preset up to 2 codes off, and 1.8 ps (worst 2.8 ps) at the
+tracking gains with the preset at the lock code, but 8.8 to 10.8 ps (worst 11.3 ps)
+at the tracking gains with the preset 2 codes off.
