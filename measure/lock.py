@@ -14,42 +14,12 @@ import sys
 
 import numpy as np
 
+from waveforms import MeasureError, read_waveforms, rising_edges
+
 columns = ["ref", "div", "lock"] + [f"q{index}" for index in range(12)]
 window = 16
 capture_delay = 4e-9
 lock_boundary = 6
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_waveforms(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from error
-    with open(path) as handle:
-        header = handle.readline().split()
-    if header[1:] != [f"v({name})" for name in columns]:
-        raise MeasureError(f"{path}: unexpected columns {header}")
-    if data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time running back or values not finite")
-    # breakpoints repeat a time point
-    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
-    waves = {name: data[:, index + 1] for index, name in enumerate(columns)}
-    return data[:, 0], waves
-
-
-def rising_edges(time, wave, threshold):
-    above = wave > threshold
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def cycles(time, waves, supply):
@@ -116,7 +86,7 @@ def judge(time, waves):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        time, waves = read_waveforms(os.path.join(folder, "lock.dat"))
+        time, waves = read_waveforms(os.path.join(folder, "lock.dat"), columns)
         figures = judge(time, waves)
     except MeasureError as error:
         print(f"lock measurement failed: {error}", file=sys.stderr)

@@ -23,42 +23,13 @@ import sys
 
 import numpy as np
 
+from waveforms import MeasureError, read_waveforms, rising_edges
+
 stages = 12
 columns = ["start", "stop"] + [f"q{index}" for index in range(stages)]
 settled_after = 1.5e-9
 held_until = 4.5e-9
 outside_needed = 2
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_waveforms(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-    if header[1:] != [f"v({name})" for name in columns]:
-        raise MeasureError(f"{path}: unexpected columns {header}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from error
-    if data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time running back or values not finite")
-    # breakpoints repeat a time point
-    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
-
-
-def rising_edges(time, wave, threshold):
-    above = wave > threshold
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def conversions(time, waves):
@@ -176,7 +147,7 @@ def transfer(offsets, codes, settles):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        time, waves = read_waveforms(os.path.join(folder, "tdc_transfer.txt"))
+        time, waves = read_waveforms(os.path.join(folder, "tdc_transfer.txt"), columns)
         offsets, codes, settles = conversions(time, waves)
         result = transfer(offsets, codes, settles)
     except MeasureError as error:

@@ -52,7 +52,7 @@ def staircase(offsets, step, origin):
 
 
 def measure(path):
-    time, waves = tdc.read_waveforms(path)
+    time, waves = tdc.read_waveforms(path, tdc.columns)
     return tdc.transfer(*tdc.conversions(time, waves))
 
 

@@ -1,0 +1,37 @@
+"""Waveform tables written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path, columns):
+    """Time and a wave for each name of columns, which must be v(name) in that order."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if header[1:] != [f"v({name})" for name in columns]:
+        raise MeasureError(f"{path}: unexpected columns {header}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from error
+    if data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time running back or values not finite")
+    # breakpoints repeat a time point
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
+
+
+def rising_edges(time, wave, threshold):
+    above = wave > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
