@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete
-cases through it (R1 to R15). A second reading of the plan and the
+The architecture was reviewed before any circuit was designed, by working concrete
+cases through it (R1 to R15). A second reading of the architecture and the
 specification gave five more cases (S1 to S5), found without simulation. Each
 case below is kept with its severity, the fix or the reason for none, and the
 test or run that covers it. A case marked open has no covering test yet and is
@@ -87,10 +87,12 @@ listed in ``signoff/pending``.
      - Output held low at the end of a whole cycle, enables dropped in order.
      - divider bench glitch cases; the standby logic is open.
    * - R11
-     - The plan's device counts need more CPU than CI has.
+     - The first device counts needed more CPU than CI has.
      - blocks every row
      - Device budgets, one varactor pair a fine segment, measured CPU.
-     - ``runs/cpu.md``.
+     - ``runs/cpu.md``. Open: the DCO holds 633 transistors against 150 and
+       the loop 1184 against 1000, and a PSP evaluation costs 9 to 40 µs
+       against the 3 µs assumed.
    * - R12
      - An integer fine code with α near one code a step slows relock at ff.
      - blocks relock at ff
@@ -104,8 +106,9 @@ listed in ``signoff/pending``.
    * - R14
      - The lock run overran 30 minutes and could not show lock.
      - blocks lock_typical
-     - 48 cycles at 50 points a DCO cycle, ``minutes = 60``, CPU measured.
-     - lock_typical, ``runs/cpu.md``.
+     - 48 cycles at 50 points a DCO cycle, CPU measured.
+     - lock_typical, ``runs/cpu.md``. Open: the run needs about two CPU hours
+       against its 30-minute limit.
    * - R15
      - Relock after drift had no margin at −20 ppm/K.
      - degrades relock_drift

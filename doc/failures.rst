@@ -165,8 +165,8 @@ Falling edges too slow at ss
 Code boundary early
    Clocking each sense amplifier from its own stage's stop output put the
    boundary of codes 5 and 6 near 20 ps. Clocking from the stage's stop input
-   moved it to 38 ps, still short of the 55 ps of the plan, so the loop locks
-   with DIV about 17 ps earlier against DIV2 than planned.
+   moved it to 38 ps, still short of the 55 ps aimed for, so the loop locks
+   with DIV about 17 ps earlier against DIV2 than intended.
 
 Closed loop
 -----------

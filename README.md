@@ -67,7 +67,7 @@ Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` installed), two
 commands do all the set-up:
 
 ```
-make lock    # builds netlists and the logic, runs the typical lock, prints the results table
+make lock    # builds netlists and the logic, runs the whole transistor loop at typical (about two CPU hours), prints the results table
 make test    # builds, runs pytest, then signoff run on each configuration in signoff/
 ```
 

@@ -12,7 +12,7 @@ slower than on an idle machine by an amount that was not measured.
 | ring of 251 kit inverters, 5 ns | 502 | 1008 | 3308 | 15 to 17 s (28 s with seven runs beside it) | 9 to 10 µs |
 | whole transistor loop, first 2 ns (`build/bringup/prof`) | 1184 | 468 | 1681 | 113 s, of which 80 s device evaluation | 40 µs |
 
-The plan budgeted about 3 µs a PSP evaluation. The kit's MOS subcircuits give
+The device budgets assumed about 3 µs a PSP evaluation. The kit's MOS subcircuits give
 each instance its own model card, and the measured cost grows with the number
 of runs sharing the machine.
 
@@ -42,7 +42,7 @@ both are over. The first 2 ns of the dco deck took 7.35 s.
 Steps 1 to 2 ran with an ideal supply, steps 3 and 5 through the supply
 network of `benches/supply.sp`.
 
-## Device counts against the plan's budgets
+## Device counts against their budgets
 
 | block | transistors | budget |
 |---|---|---|
