@@ -5,8 +5,8 @@ IHP SG13G2. An LC DCO at 4.000 GHz is locked to a 125 MHz reference (N = 32)
 through a 12-stage vernier TDC and a proportional-integral loop filter in
 SystemVerilog. An E-TSPC divide-by-2/3 cell at the full DCO rate gives the
 fabric 2.000 GHz or 1.333 GHz. The full-rate E-TSPC cells run with forward body
-bias on their PMOS n-wells (`vnw` = VDD − 0.30 V from the bias block), which
-raises their top frequency at the slow corner. Supply is 1.2 V ± 5 %, junction
+bias on their PMOS n-wells (`vnw` = VDD − 0.30 V from the bias block), to
+raise their top frequency at the slow corner. Supply is 1.2 V ± 5 %, junction
 temperature −40 to 105 °C, devices sg13_lv with rppd and cap_cmim.
 
 ```
@@ -34,7 +34,7 @@ otherwise. `signoff run` in CI makes them again on every landing.
 | dco_high | ≥ 4.1 GHz | 4.437 | 4.351 | 4.520 | dco | met |
 | dco_cover | ≥ 0 MHz | 9.0 | 10.9 | 15.5 | dco | met |
 | dco_overlap | ≥ 25 % | 47.1 | 35.5 | 58.2 | dco | met |
-| dco_overlap_mismatch | ≥ 25 %, 5 samples | DCO_MISMATCH | | | dco, `--samples 5` at tt | DCO_MISMATCH_STATE |
+| dco_overlap_mismatch | ≥ 25 %, 5 samples | 46.1 to 47.8 | | | dco, `--samples 5` at tt | met |
 | dco_fine_step | ≤ 500 kHz | 347.8 | 329.1 | 481.0 | dco | met |
 | tdc_step | ≤ 15 ps | 9.55 | 13.18 | 6.37 | tdc | met |
 | tdc_range | ≥ 60 ps | 114.6 | 158.2 | 76.4 | tdc | met |
@@ -43,7 +43,7 @@ otherwise. `signoff run` in CI makes them again on every landing.
 | divider_ratio | 0 errors | 0 | 0 | 0 | divider | met |
 | divider_glitch | 0 glitches | 0 | 0 | 0 | divider | met |
 | bias_start | 1 | 1 | 1 | 1 | bias | met |
-| lock_typical | locked = 1 | LOCK_TT | | | `python bringup/compose.py 5` (`make lock`) | open: about two CPU hours against the 30-minute limit |
+| lock_typical | locked = 1 | not finished in its limit | | | `python bringup/compose.py 5` (`make lock`) | open: about two CPU hours against the 30-minute limit |
 | ref_spur, jitter, bandwidth, peaking, relock, relock_drift | | | | | | open: the spur bench and the model are not built |
 | lock_corners, lock_count, lock_sign, model_match, det_jitter, power | | | | | | open: the loop bench is not built |
 | logic and flow rows | | | | | | open: the logic bench and the flow are not built |

@@ -28,7 +28,11 @@ TDC read only codes 5 and 6 over the last 16 cycles, but the phase swung 16 ps
 peak to peak around the code boundary while the first gear (α×4, ρ×16) was still
 on until cycle 40. The largest error of the last 16 cycles, 9.5 ps, exceeds the
 step fitted in the run (8.5 ps; the TDC bench gives 9.5 ps), so the run does not
-count as locked. The cycle model `bringup/quantised_loop.py` (run as
+count as locked. The behavioural divider of steps 0 to 4 reaches DIV through an
+adc_bridge, which moves each edge to a time point of the 5 ps grid, so part of
+that swing is the behavioural divider's own jitter. `doc/lock_step3.png`
+(written by `python bringup/plot_lock.py build/bringup/step3 doc/lock_step3.png
+TITLE`) shows the run. The cycle model `bringup/quantised_loop.py` (run as
 `python bringup/quantised_loop.py`) gives for the largest error of the last 16
 cycles, over ten noise seeds, a median of 4.5 to 6.1 ps and at worst 7.6 ps in the
 wake-up gears with the preset up to 2 codes off, and 1.8 ps (worst 2.8 ps) at the
