@@ -51,3 +51,12 @@ network of `benches/supply.sp`.
 | loop and output dividers | 153 | |
 | output buffer, reference buffer, retiming flop, bias | 10, 4, 15, 19 | |
 | whole transistor loop | 1184 | 1000 |
+
+## Whole CI run
+
+`.ci/run` on a fresh clone with an empty HOME (commit 8daa175) took 47 minutes
+from start to `SIGNOFF OPEN`, with two bring-up runs on other cores: set-up and
+netlists 1 minute, pytest 54 s (66 passed), then `signoff run` 2602 s for the
+benches, of which the lock bench used its whole 30-minute limit alone at the end
+(the dco, tdc, divider and bias benches run one bench at a time, each bench's
+corners and samples side by side).
