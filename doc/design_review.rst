@@ -107,8 +107,8 @@ listed in ``signoff/pending``.
      - The lock run overran 30 minutes and could not show lock.
      - blocks lock_typical
      - 48 cycles at 50 points a DCO cycle, CPU measured.
-     - lock_typical, ``runs/cpu.md``. Open: the run needs about two CPU hours
-       against its 30-minute limit.
+     - lock_typical, ``runs/cpu.md``. Open: the run took 98 CPU minutes
+       against its 30-minute limit (it locked outside signoff).
    * - R15
      - Relock after drift had no margin at −20 ppm/K.
      - degrades relock_drift

@@ -190,9 +190,8 @@ Limit cycle in the first gear
    wake-up gears stay for standby exit.
 
 Transistor loop too slow for its limit
-   The whole loop holds 1184 transistors and simulates at about 20 s a
-   nanosecond, about two CPU hours for the 48 cycles, against the 30 minutes
-   budgeted. The kit's code register and decoder hold 536 of them. lock_typical
+   The whole loop holds 1184 transistors and its 48 cycles took 98 CPU
+   minutes, against the 30 minutes budgeted, although the run locked. The kit's code register and decoder hold 536 of them. lock_typical
    stays open until the count or the cost of an evaluation comes down.
 
 Measurement

@@ -49,9 +49,8 @@ cycles, and prints ``locked = 1`` only if the lock flag is set at the end and
 every one of the last 16 cycles lies within one fitted step of that boundary
 with the code at 5 or 6.
 
-At the measured rate of about 20 s of CPU a simulated nanosecond the run needs
-about two CPU hours, so signoff stops it at its 30-minute limit and the row is
-open. ``make lock`` runs the same deck to the end outside signoff
+The run took 98 CPU minutes and locked, so signoff stops it at its 30-minute
+limit and the row is open. ``make lock`` runs the same deck to the end outside signoff
 (``runs/bringup.md``, step 5).
 
 Supply network

@@ -43,14 +43,18 @@ otherwise. `signoff run` in CI makes them again on every landing.
 | divider_ratio | 0 errors | 0 | 0 | 0 | divider | met |
 | divider_glitch | 0 glitches | 0 | 0 | 0 | divider | met |
 | bias_start | 1 | 1 | 1 | 1 | bias | met |
-| lock_typical | locked = 1 | not finished in its limit | | | `python bringup/compose.py 5` (`make lock`) | open: about two CPU hours against the 30-minute limit |
+| lock_typical | locked = 1 | 1 outside signoff, final error 7.6 ps | | | `python bringup/compose.py 5` (`make lock`), 5902 CPU s | open: signoff's run stops at its 30-minute limit |
 | ref_spur, jitter, bandwidth, peaking, relock, relock_drift | | | | | | open: the spur bench and the model are not built |
 | lock_corners, lock_count, lock_sign, model_match, det_jitter, power | | | | | | open: the loop bench is not built |
 | logic and flow rows | | | | | | open: the logic bench and the flow are not built |
 
 At typical 4.000 GHz lies in coarse band 34 at fine code 38, with a fine step
 of 238 kHz; the TDC's boundary of codes 5 and 6 lies at 38 ps (DIV after REF).
-The loop bring-up from behavioural blocks is in `runs/bringup.md`, the CPU of
+![lock transient](doc/lock_transient.png)
+
+The whole loop on transistors (schematic, typical, bring-up step 5) settles from
+a start 87 ps late within 14 reference cycles and holds lock. The loop bring-up
+from behavioural blocks is in `runs/bringup.md`, the CPU of
 every bench in `runs/cpu.md`, and the design review in `doc/design_review.rst`.
 
 `signoff` (the machine's sign-off command, `signoff help`) is a tool this
@@ -67,7 +71,7 @@ Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` installed), two
 commands do all the set-up:
 
 ```
-make lock    # builds netlists and the logic, runs the whole transistor loop at typical (about two CPU hours), prints the results table
+make lock    # builds netlists and the logic, runs the whole transistor loop at typical (about 100 CPU minutes), prints the results table
 make test    # builds, runs pytest, then signoff run on each configuration in signoff/
 ```
 

@@ -15,7 +15,8 @@ on one thread, with other simulations running beside it. Figures are from
 | 2 | bias, reference buffer and retiming flop | `python bringup/compose.py 2` | 1 | 50.9 ps | 12 | 6.5 ps | 124 s |
 | 3 | bias, reference, TDC | `python bringup/compose.py 3` | 0 (lock flag set) | 46.3 ps | 41 | 9.5 ps against a fitted step of 8.5 ps | 1162 s |
 | 4 | bias, reference, TDC, DCO | `python bringup/compose.py 4` | not finished: stopped after its 14 ns start-up run showed 16 s a simulated ns | | | | |
-| 5 | every block | `python bringup/compose.py 5 gears` and `... 5 tracking` | running at the time of writing, about 20 s a simulated ns | | | | |
+| 5 | every block, wake-up gears (the committed `make lock`) | `python bringup/compose.py 5 gears` | 1 | 86.7 ps | 14 | 7.6 ps against a fitted step of 10.4 ps | 5902 s |
+| 5 | every block, tracking gains (`WAKE_GEARS=0`) | `python bringup/compose.py 5 tracking` | 1 | 87.3 ps | 9 | 3.6 ps against a fitted step of 9.0 ps | 5889 s |
 
 Steps 0 to 2 ran with an ideal supply, steps 3 to 5 through the supply network of
 `benches/supply.sp`. The logic ran with the presets of the DCO bench at typical
@@ -38,3 +39,15 @@ cycles, over ten noise seeds, a median of 4.5 to 6.1 ps and at worst 7.6 ps in t
 wake-up gears with the preset up to 2 codes off, and 1.8 ps (worst 2.8 ps) at the
 tracking gains with the preset at the lock code, but 8.8 to 10.8 ps (worst 11.3 ps)
 at the tracking gains with the preset 2 codes off.
+
+With every block on transistors the loop locks from the preset codes. Its first
+reference edge was placed from the TDC bench's code boundary of 38 ps, but in the
+loop the boundary of codes 5 and 6, measured from the edges at `ref` and `div`,
+lies at 12 ps, so both step 5 runs started about 87 ps late, with the TDC
+saturated at code 12 for the first cycles, rather than 50 ps. The wake-up gears
+pull in within 14 cycles and leave a ±7 ps ringing that is still decaying when the
+first gear ends at cycle 40 (`doc/lock_transient.png`). The tracking gains settle
+in 9 cycles and hold the phase within 4 ps of the boundary over the last 16 cycles
+(`doc/lock_transient_tracking.png`). Both plots are written by
+`bringup/plot_lock.py` from the run folders. Each run took about 98 CPU minutes,
+so signoff's lock bench, limited to 30 minutes, does not finish (runs/cpu.md).

@@ -24,7 +24,7 @@ of runs sharing the machine.
 | tdc | 46 conversions | 107 s (tt), 103 s (ss), 111 s (ff); 818 s for tt with 5 mismatch samples | `signoff sim signoff/rodclk.toml tdc --corner C --samples 0` |
 | divider | 3.4 to 4.6 GHz, ratio and enable sweeps | 438 s (tt), 378 s (ss), 417 s (ff) | `signoff sim signoff/rodclk.toml divider --corner C --samples 0` |
 | bias | four supply and enable cases | 25 to 30 s (tt), 26 s (ss), 26 s (ff) | `signoff sim signoff/rodclk.toml bias --corner C --samples 0` |
-| lock | 392 ns | more than its 30-minute limit: about 2 hours at the rate of the loop runs below | `signoff sim signoff/rodclk.toml lock --corner tt` |
+| lock | 392 ns | more than its 30-minute limit: the same deck took 5902 s outside signoff (bring-up step 5) | `signoff sim signoff/rodclk.toml lock --corner tt` |
 
 The dco bench was budgeted at 5 minutes a corner and the divider bench at 4;
 both are over. The first 2 ns of the dco deck took 7.35 s.
@@ -37,7 +37,7 @@ both are over. The first 2 ns of the dco deck took 7.35 s.
 | 1 | bias | 19 | 57 s |
 | 2 | bias, reference | 38 | 124 s |
 | 3 | bias, reference, TDC | 388 | 1162 s |
-| 5 | every block | 1184 | about 20 s a simulated ns over the first 17 ns, so about 2 hours |
+| 5 | every block | 1184 | 5902 s (wake-up gears), 5889 s (tracking gains) |
 
 Steps 1 to 2 ran with an ideal supply, steps 3 and 5 through the supply
 network of `benches/supply.sp`.
