@@ -189,6 +189,13 @@ Limit cycle in the first gear
    from retained codes can run at the tracking gains (``WAKE_GEARS=0``); the
    wake-up gears stay for standby exit.
 
+Start-up error larger than intended
+   The first reference edge was placed from the TDC bench's boundary of codes 5
+   and 6 (38 ps), but in the loop, measured from the edges at ``ref`` and
+   ``div``, the boundary lies at 12 ps, so the transistor runs started 87 ps
+   late instead of 50 ps. The loop still locked. The next calibration of
+   ``benches/lock.sp`` must take the boundary from the loop run itself.
+
 Transistor loop too slow for its limit
    The whole loop holds 1184 transistors and its 48 cycles took 98 CPU
    minutes, against the 30 minutes budgeted, although the run locked. The kit's code register and decoder hold 536 of them. lock_typical
