@@ -1,35 +1,59 @@
-tdc transfer over a swept stop-to-start offset
+tdc transfer over a swept stop-to-start offset, through the loop's own drivers
 
 .include $ROOT/spice/tdc.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The stop edge moves 5 ps later every reference cycle. The sweep runs past both
-* ends of the range at the slow corner, where the step is largest.
+* The stop edge moves 5 ps later every reference cycle. The drivers' delays move
+* the whole sweep at the ports, latest at ss and earliest at ff, and it runs past
+* both ends of the range at both.
 .param period=8n
-.param first=-50p
+.param first=-280p
 .param increment=5p
-.param conversions=46
+.param conversions=55
+.param slot={(period+increment)/4}
 .param length={period*conversions+1n}
 .csparam length={length}
 .csparam supply={vdd}
 
+* the drivers have their own supply, so that power_uw is the tdc's alone
 vsupply vdd 0 {vdd}
-venable en 0 {vdd}
+vdrivers vddrive 0 {vdd}
 
-* reference and divider edges
-vref refsource 0 pulse(0 {vdd} 1n 40p 40p {period/2-40p} {period})
-rref refsource start 100
-vdiv divsource 0 pulse(0 {vdd} {1n+first} 40p 40p {period/2-40p} {period+increment})
-rdiv divsource stop 100
+* Low en holds both dividers with their outputs low. It rises while c2 is still
+* low, so c3 and stop rise on the first c2 edge and every run starts in one phase.
+venable ensource 0 pwl(0 0 0.3n 0 0.35n {vdd})
+renable ensource en 1k
+
+* reference as in the loop, with the retiming stage's input on ref
+vref refsource 0 pulse(0 {vdd} 1n 100p 100p 3.9n {period})
+rref refsource ref_in 50
+xrefbuf ref_in start vddrive 0 ref_buffer
+
+* The retiming stage's div2 is held low rather than clocked at 2 GHz, which would
+* add time points through the whole sweep. Held low or high, it moves the ref edge
+* by less than 0.1 ps.
+xretime start 0 ckr en vddrive 0 ref_retime
+
+* register clock input
+xregister registered ckr vddrive 0 sg13g2_inv_1
+
+* last two stages of the ripple counter, fed at four times the stop rate
+vdiv divsource 0 pulse(0 {vdd} {1n+first} 40p 40p {slot/2-40p} {slot})
+rdiv divsource c2 100
+cw2 c2 0 1f
+xr3 c2 c3 c3b en vddrive 0 tspc_div2
+cw3 c3 0 1f
+xr4 c3 stop c4b en vddrive 0 tspc_div2
 
 xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd 0 tdc
 
+* The 5 ps step cap keeps the edges at the ports within 0.2 ps of a run capped at
+* 2 ps. Without it, even with trtol=1, the driven edges came out up to 1.7 ps off,
+* and the offset moved by 1 to 8 ps instead of 5 from one conversion to the next.
+.options klu method=trap
 .control
 set num_threads=1
-* Tightening trtol keeps the line delays within 0.5 ps of a 2 ps fixed-step run,
-* at a third of its cost.
-option method=trap trtol=1
-tran 10p $&length 0 1n
+tran 5p $&length 0 5p
 meas tran supply_current avg i(vsupply)
 let power_uw = -supply_current*$&supply*1e6
 print power_uw

@@ -16,6 +16,9 @@ and within one LSB of the ideal staircase through T(first) and T(last);
 otherwise the range shrinks to the longest run of conversions that are. The
 TDC saturates when every conversion outside the range, and at least two on
 each side, reads 0 below it and 12 above it.
+
+T(6), the boundary of codes 5 and 6 as DIV after REF at the ports, is printed
+as boundary_ps. A sweep that never reaches code 6 fails.
 """
 
 import os
@@ -30,6 +33,7 @@ columns = ["start", "stop"] + [f"q{index}" for index in range(stages)]
 settled_after = 1.5e-9
 held_until = 4.5e-9
 outside_needed = 2
+boundary_code = 6
 
 
 def conversions(time, waves):
@@ -134,12 +138,15 @@ def transfer(offsets, codes, settles):
         and np.all(codes[below] == 0)
         and np.all(codes[above] == stages)
     )
+    if boundary_code not in found:
+        raise MeasureError(f"the code never reaches {boundary_code}, so the sweep has no boundary_ps")
     in_range = (offsets >= span[0]) & (offsets <= span[1])
     return {
         "step": step,
         "range": span[1] - span[0],
         "saturates": int(saturates),
         "settle": float(np.max(settles[in_range])),
+        "boundary": found[boundary_code],
         "transitions": found,
     }
 
@@ -155,13 +162,11 @@ def main():
         return 1
     for offset, code in zip(offsets, codes):
         print(f"offset {offset * 1e12:7.1f} ps  code {code}")
-    found = result["transitions"]
     print(f"step_ps = {result['step'] * 1e12:.3f}")
     print(f"range_ps = {result['range'] * 1e12:.2f}")
     print(f"saturates = {result['saturates']}")
     print(f"settle_ns = {result['settle'] * 1e9:.3f}")
-    if 6 in found:
-        print(f"boundary_5_6_ps = {found[6] * 1e12:.2f}")
+    print(f"boundary_ps = {result['boundary'] * 1e12:.2f}")
     return 0
 
 

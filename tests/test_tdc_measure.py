@@ -14,6 +14,11 @@ supply = 1.2
 resolution = 10e-12
 
 
+def run_script(folder):
+    return subprocess.run([sys.executable, os.path.join(root, "measure", "tdc.py")],
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
 def ramp(time, edge, rise=40e-12):
     return np.clip((time - edge) / rise + 0.5, 0, 1)
 
@@ -126,12 +131,7 @@ def test_latest_settling_either_order(tmp_path, late):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(tdc.MeasureError):
         measure(tmp_path / "tdc_transfer.txt")
-    result = subprocess.run(
-        [sys.executable, os.path.join(root, "measure", "tdc.py")],
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-        capture_output=True,
-        text=True,
-    )
+    result = run_script(tmp_path)
     assert result.returncode != 0
     assert "step_ps" not in result.stdout
 
@@ -158,13 +158,32 @@ def test_wrong_columns_fail(tmp_path):
 def test_prints_figures(tmp_path):
     offsets = np.arange(-50e-12, 176e-12, 5e-12)
     write(tmp_path / "tdc_transfer.txt", *record(offsets, staircase(offsets, 10e-12, -12e-12)))
-    result = subprocess.run(
-        [sys.executable, os.path.join(root, "measure", "tdc.py")],
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-        capture_output=True,
-        text=True,
-    )
+    result = run_script(tmp_path)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["step_ps"]) == pytest.approx(10, abs=0.6)
     assert figures["saturates"] == "1"
+
+
+@pytest.mark.parametrize("origin, boundary", [(-12.5e-12, 47.5e-12), (-72.5e-12, -12.5e-12)])
+def test_known_boundary(tmp_path, origin, boundary):
+    offsets = np.arange(-130e-12, 176e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 10e-12, origin)))
+    assert measure(path)["boundary"] == pytest.approx(boundary, abs=0.5e-12)
+    result = run_script(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["boundary_ps"]) == pytest.approx(boundary * 1e12, abs=0.5)
+
+
+def test_sweep_without_code_6_fails(tmp_path):
+    offsets = np.arange(-50e-12, 41e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 10e-12, -12e-12)))
+    with pytest.raises(tdc.MeasureError):
+        measure(path)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "boundary_ps" not in result.stdout
+    assert "code never reaches 6" in result.stderr
