@@ -32,9 +32,10 @@ netlists: $(netlists)
 
 rtl: build/rtl/loop_cosim.vvp
 
-# preset codes and tracking gains of the typical lock run, from the dco bench
+# retained codes and tracking gains of the typical lock run (runs/lock.md)
 rtl_presets := -Ploop_cosim.COARSE_PRESET=34 -Ploop_cosim.FINE_PRESET=38 \
-	-Ploop_cosim.ALPHA=8 -Ploop_cosim.RHO=49
+	-Ploop_cosim.ALPHA=8 -Ploop_cosim.RHO=49 -Ploop_cosim.WAKE_GEARS=0 \
+	-Ploop_cosim.START_CYCLES=0
 
 build/rtl/loop_cosim.vvp: $(wildcard rtl/*.sv rtl/cosim/*.sv) Makefile
 	@mkdir -p build/rtl
@@ -44,10 +45,9 @@ test: build
 	$(python) -m pytest -q tests
 	for configuration in $(configurations); do signoff run $$configuration || exit 1; done
 
-# the whole transistor loop at typical without signoff's time limit (about
-# two CPU hours), then the lock figures and the results table
+# the lock bench alone, as signoff runs it, then the results table
 lock: build
-	$(python) bringup/compose.py 5
+	signoff sim signoff/rodclk.toml lock --corner tt
 	sed -n '/^## Results/,/^`signoff`/p' README.md
 
 bringup: build

@@ -58,7 +58,7 @@ xprobwake vtail_wake drain_wake probe
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 tran 10n 130u
 
 let last = length(time) - 1

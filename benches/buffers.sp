@@ -36,7 +36,7 @@ cspine3 out3_clk 0 200f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 tran 1p 24n
 
 meas tran ref_delay trig v(ref_pad) val=0.6 rise=2 targ v(ref_out) val=0.6 rise=2

@@ -81,10 +81,11 @@ btemp tsense 0 v=temper
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option method=trap klu
 tran 5p 90.8n 0 5p
 let vd = v(p)-v(n)
 let idd = -i(vsup)
-wrdata dco.data vd idd xdut.c0 xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.f0 xdut.f1 xdut.f2 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.b3 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15 tsense ckr
+wrdata dco.data vd idd xdut.c0 xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.f0 xdut.f1 xdut.f2 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15 tsense ckr
 
 * middle code again, 10 K warmer
 let tnew = v(tsense)[0] + 10

@@ -112,7 +112,7 @@ xs2 pd outs2 vnw4 vdd 0 sweepcopy base=2.1n turn=24.1n
 xs3 pd outs3 vnw4 vdd 0 sweepcopy base=2.15n turn=24.15n
 xs4 pd outs4 vnw4 vdd 0 sweepcopy base=2.2n turn=24.2n
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,22 +9,29 @@ rodclk closed loop, every analog block on transistors, logic in d_cosim
 .include $ROOT/benches/supply.sp
 .include $ROOT/benches/loop_harness.sp
 
-* first reference edge, placed for a 50 ps error at the first conversion from
-* a 14 ns start-up run of this deck (bringup/compose.py 5)
-.param tref=8.5632n
+* Second reference edge, the first conversion that the filter uses: the first
+* DIV edge (8.3725 ns) less the code 5 to 6 boundary of the tdc bench at tt,
+* the 50 ps error and the reference buffer's delay (132.5 ps from the
+* source's start). The first edge, 8 ns earlier, clocks the logic's reset
+* synchroniser.
+.param boundary=8.93p
+.param tref={8.3725n-boundary-50p-132.5p}
 
-.save v(ref) v(div) v(lock) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
-.ic v(xtop.p)=1.0 v(xtop.n)=0.2
-.options method=trap
-.tran 5p 392n 0 5p
+* The tank starts at its steady amplitude (0.97 V differential peak) from
+* half a cycle of current, which the operating point does not see.
+istart xtop.p xtop.n pwl(0 0 2p 17m 123p 17m 125p 0)
+
+.options method=trap klu
+.tran 5p 262n 0 5p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+save v(ref) v(div) v(lock) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 run
-rusage time
+rusage all
 wrdata lock.dat v(ref) v(div) v(lock) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 .endc
 .end

@@ -25,12 +25,13 @@ groups = {
 }
 behavioural = {
     "bias": ["bias_beta"], "reference": ["ref_buffer", "ref_retime"], "tdc": ["tdc"],
-    "divider": ["div32", "outdiv", "out_buffer"], "dco": ["dco"],
+    "divider": ["div32", "outdiv", "out_buffer"], "dco": ["dco_tank"],
 }
-# boundary of tdc codes 5 and 6 (DIV after REF) of the behavioural and the
-# transistor tdc at tt (tdc bench), and the error to start from
-lock_offsets = {"behavioural": 60e-12, "transistor": 38e-12}
+# boundary of tdc codes 5 and 6 (DIV after REF) of the behavioural tdc, and
+# the error to start from; the transistor tdc's boundary is the lock deck's
+behavioural_offset = 60e-12
 initial_error = 50e-12
+calibration_tref = 8.2e-9
 header = f"""* bring-up at tt, 1.2 V, 27 C
 .lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib {kit}/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -56,6 +57,9 @@ def compose(step):
     deck = [lines[0], header]
     swapped = {f for group in transistor for f in groups[group]["files"]}
     for line in lines[1:]:
+        # the start-up current is for the transistor tank
+        if line.startswith("istart") and "dco" not in transistor:
+            continue
         match = re.match(r"\.include \$ROOT/(spice/\S+)", line)
         if match and match.group(1) not in swapped and match.group(1) != "spice/rodclk.sp":
             continue
@@ -87,18 +91,19 @@ def simulate(folder, text):
 
 
 def calibrate(folder, text, lock_offset):
-    # one long reference pulse loads no code before the first divided edge,
-    # so that edge is the same as in the full run
-    text = re.sub(r"\.param tref=\S+", ".param tref=3n", text)
-    text = text.replace("100p 100p 3.9n 8n)", "100p 100p 20n 40n)")
-    text = re.sub(r"\.tran 5p \S+ 0 5p", ".tran 5p 14n 0 5p", text)
-    text = re.sub(r"^wrdata .*$", "meas tran first_div when v(div)=0.6 rise=1 td=3n\n"
+    # The first reference edge loads no new code, so the divider's edges are
+    # the same as in the full run. The conversion used first is the first
+    # DIV edge from 8.3 ns on, so that a reference edge a period before it
+    # can still clock the logic's reset synchroniser.
+    text = re.sub(r"^\.param tref=.*$", f".param tref={calibration_tref:.6e}", text, flags=re.M)
+    text = re.sub(r"\.tran 5p \S+ 0 5p", ".tran 5p 17.5n 0 5p", text)
+    text = re.sub(r"^wrdata .*$", "meas tran first_div when v(div)=0.6 rise=1 td=8.3n\n"
                   "meas tran buffered_ref when v(ref)=0.6 rise=1", text, flags=re.M)
     code, log = simulate(os.path.join(folder, "calibrate"), text)
     values = dict(re.findall(r"^(first_div|buffered_ref)\s+=\s+(\S+)", log, re.M))
     if code or len(values) != 2:
         raise SystemExit(f"calibration run failed, see {folder}/calibrate/run.log")
-    delay = float(values["buffered_ref"]) - 3e-9
+    delay = float(values["buffered_ref"]) - (calibration_tref - 8e-9)
     return float(values["first_div"]) - lock_offset - initial_error - delay
 
 
@@ -107,10 +112,13 @@ def main(argv):
     label = f"step{step}" + (f"_{argv[2]}" if len(argv) > 2 else "")
     folder = os.path.join(root, "build", "bringup", label)
     text, transistor = compose(step)
-    lock_offset = lock_offsets["transistor" if "tdc" in transistor else "behavioural"]
+    boundary = re.search(r"^\.param boundary=(\S+)p$", text, re.M)
+    if not boundary:
+        raise SystemExit("the lock deck gives no .param boundary in ps")
+    lock_offset = float(boundary[1]) * 1e-12 if "tdc" in transistor else behavioural_offset
     tref = calibrate(folder, text, lock_offset)
     print(f"step {step}: first reference edge at {tref * 1e9:.4f} ns")
-    text = re.sub(r"\.param tref=\S+", f".param tref={tref:.6e}", text)
+    text = re.sub(r"^\.param tref=.*$", f".param tref={tref:.6e}", text, flags=re.M)
     began = time.time()
     code, log = simulate(folder, text)
     usage = os.times()

@@ -6,9 +6,8 @@ import numpy as np
 
 # sel lines of the units in the order that benches/dco.sp writes them
 UNITS = ["xdut." + name for name in
-         ["c0", "c1", "c2", "c3", "c4", "c5", "f0", "f1", "f2",
-          "t1", "t2", "t3", "t4", "t5", "t6", "t7", "b3",
-          "t9", "t10", "t11", "t12", "t13", "t14", "t15"]]
+         ["c0", "c1", "c2", "c3", "c4", "c5", "f0", "f1", "f2"]
+         + [f"t{level}" for level in range(1, 16)]]
 COARSE_BITS = 6
 FINE_CODES = 128
 TARGET_HZ = 4.0e9

@@ -2,11 +2,12 @@
 """Judge the closed-loop lock run from the waveforms that benches/lock.sp writes.
 
 The deck writes lock.dat with `wrdata` (one time column, then v(ref), v(div),
-v(lock) and v(q0) to v(q11)). Each reference cycle gives the phase of DIV
-against REF from the rising edges, and the TDC code read 4 ns after REF rises,
-where the logic captures it. The TDC step and the lock point (the boundary of
-codes 5 and 6) are fitted from the pairs of phase and code seen while the loop
-settles, so the run needs no figure from another bench.
+v(lock) and v(q0) to v(q11)). Each reference cycle from the divider's first
+edge on gives the phase of DIV against REF from the rising edges, and the TDC
+code read 4 ns after REF rises, where the logic captures it. The TDC step and
+the lock point (the boundary of codes 5 and 6) are fitted from every pair of
+phase and unsaturated code in the run, so the run needs no figure from another
+bench.
 """
 
 import os
@@ -30,7 +31,8 @@ def cycles(time, waves, supply):
         raise MeasureError(f"only {len(ref_edges)} REF and {len(div_edges)} DIV edges")
     period = np.median(np.diff(ref_edges))
     phases, codes = [], []
-    for edge in ref_edges:
+    # REF edges before the divider's first edge only clock the logic's reset synchroniser
+    for edge in ref_edges[ref_edges > div_edges[0] - period / 2]:
         sample = edge + capture_delay
         if sample > time[-1]:
             break

@@ -1,4 +1,5 @@
-.subckt dco p n vtail en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ckr rst_n vdd vss
+.subckt dco_tank p n vtail en c0 c1 c2 c3 c4 c5 f0 f1 f2
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
 
 * core and tank
 xcore p n vtail en vdd vss dco_core
@@ -25,7 +26,7 @@ xt4 p n t4 vdd vss dco_fine_unit weight=8
 xt5 p n t5 vdd vss dco_fine_unit weight=8
 xt6 p n t6 vdd vss dco_fine_unit weight=8
 xt7 p n t7 vdd vss dco_fine_unit weight=8
-xt8 p n b3 vdd vss dco_fine_unit weight=8
+xt8 p n t8 vdd vss dco_fine_unit weight=8
 xt9 p n t9 vdd vss dco_fine_unit weight=8
 xt10 p n t10 vdd vss dco_fine_unit weight=8
 xt11 p n t11 vdd vss dco_fine_unit weight=8
@@ -33,6 +34,12 @@ xt12 p n t12 vdd vss dco_fine_unit weight=8
 xt13 p n t13 vdd vss dco_fine_unit weight=8
 xt14 p n t14 vdd vss dco_fine_unit weight=8
 xt15 p n t15 vdd vss dco_fine_unit weight=8
+.ends
+
+* tank with its code register and decoder on the dco supply
+.subckt dco p n vtail en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ckr rst_n vdd vss
+xtank p n vtail en c0 c1 c2 c3 c4 c5 f0 f1 f2
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss dco_tank
 
 * code register, loads on the falling edge of ckr
 xck clk ckr vdd vss sg13g2_inv_1
@@ -50,7 +57,7 @@ xr11 c4 c4_n clk d11 rst_n vdd vss sg13g2_dfrbp_1
 
 * fine[6] and coarse[5] are stored inverted so that reset gives the middle code
 xi6 d6_n d6 vdd vss sg13g2_inv_1
-xr6 b3_n b3 clk d6_n rst_n vdd vss sg13g2_dfrbp_1
+xr6 b3_n t8 clk d6_n rst_n vdd vss sg13g2_dfrbp_1
 xi12 d12_n d12 vdd vss sg13g2_inv_1
 xr12 c5_n c5 clk d12_n rst_n vdd vss sg13g2_dfrbp_1
 

@@ -1,6 +1,6 @@
-* rodclk analog top: every analog block, the code register in the dco
-.subckt rodclk_analog ref_in clk_out sel3 en rst_n ref ckr div
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
+* rodclk analog top: every analog block, the dco's bank lines as ports
+.subckt rodclk_analog ref_in clk_out sel3 en ref ckr div
++ c0 c1 c2 c3 c4 c5 f0 f1 f2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 vdd vss
 
 * bias and reference
@@ -8,8 +8,9 @@ xbias en en vtail vnw vdd vss bias_beta
 xrefbuf ref_in ref vdd vss ref_buffer
 xretime ref div2 ckr en vdd vss ref_retime
 
-* oscillator and code register
-xdco p n vtail en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ckr rst_n vdd vss dco
+* oscillator
+xdco p n vtail en c0 c1 c2 c3 c4 c5 f0 f1 f2
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss dco_tank
 
 * loop divider and tdc
 xdiv p div2 div en vnw vdd vss div32

@@ -118,6 +118,16 @@ def test_port_order(top, reversed_order, tmp_path):
         assert bit == (3 - node if reversed_order else node), (node, found[1])
 
 
+def codes(levels):
+    """Fine and coarse code from the 24 bank lines: coarse, binary fine, thermometer."""
+    coarse = sum(int(levels[bit]) << bit for bit in range(6))
+    binary = sum(int(levels[6 + bit]) << bit for bit in range(3))
+    thermometer = levels[9:24]
+    level = int(np.count_nonzero(thermometer))
+    assert np.array_equal(thermometer, np.arange(1, 16) <= level), thermometer
+    return coarse, binary + 8 * level
+
+
 @pytest.mark.parametrize("parameters", [
     {},
     {"coarse_preset": 45, "fine_preset": 30, "start_cycles": 1},
@@ -126,34 +136,36 @@ def test_loop_cosim(parameters, tmp_path):
     build_logic(tmp_path, **parameters)
     ngspice("loop_cosim.cir", tmp_path)
     data = np.loadtxt(tmp_path / "loop_cosim.txt")
-    assert data.shape[0] > 1000 and data.shape[1] == 30
+    assert data.shape[0] > 1000 and data.shape[1] == 27
     assert data[-1, 0] == pytest.approx(END, abs=1e-12)
     time = data[:, 0]
-    volts = data[:, 3::2]
-    levels = volts > 0.6
+    volts = data[:, 2:]
+    levels = volts < 0.6
 
     fines, locks, coarse_preset = reference(**parameters)
 
-    # presets from the start, before the first reference edge
+    # retained codes from the start, before the first register clock
     first = volts[np.searchsorted(time, 0.5e-9)]
     assert np.all((first < 0.05) | (first > 1.15)), first
-    bits = first > 0.6
-    assert sum(int(bits[bit]) << bit for bit in range(7)) == fines[0]
-    assert sum(int(bits[7 + bit]) << bit for bit in range(6)) == coarse_preset
+    assert codes(levels[np.searchsorted(time, 0.5e-9)]) == (coarse_preset, fines[0])
 
     mismatches = []
     for k, (fine, lock) in enumerate(zip(fines, locks)):
-        # the code is read mid-cycle, lock just before the next rising edge
+        # the register loads on ckr falling at +4.3 ns and is read at +6 ns,
+        # lock just before the next rising edge
         rise = REF_DELAY + k * REF_PERIOD
-        index = np.searchsorted(time, rise + 3e-9)
-        assert np.all((volts[index] < 0.05) | (volts[index] > 1.15)), (k, volts[index])
-        row = levels[index]
-        got_fine = sum(int(row[bit]) << bit for bit in range(7))
-        got_coarse = sum(int(row[7 + bit]) << bit for bit in range(6))
-        got_lock = bool(levels[np.searchsorted(time, rise + 7.5e-9), 13])
+        index = np.searchsorted(time, rise + 6e-9)
+        assert np.all((volts[index, :24] < 0.05) | (volts[index, :24] > 1.15)), (k, volts[index])
+        got_coarse, got_fine = codes(levels[index, :24])
+        got_lock = bool(volts[np.searchsorted(time, rise + 7.5e-9), 24] > 0.6)
         if (got_fine, got_coarse, got_lock) != (fine, coarse_preset, lock):
             mismatches.append((k, got_fine, fine, got_coarse, got_lock, lock))
     assert not mismatches, mismatches[:10]
+
+    # the register holds its code between falling edges of ckr
+    rise = REF_DELAY + 30 * REF_PERIOD
+    before = levels[np.searchsorted(time, rise + 4.2e-9), :24]
+    assert codes(before) == (coarse_preset, fines[29])
 
     # late DIV raises the code, early DIV lowers it, and lock is set and cleared
     assert fines[25] > fines[9] > fines[0]
@@ -162,7 +174,7 @@ def test_loop_cosim(parameters, tmp_path):
 
 
 def test_loop_cosim_with_kit_cells(tmp_path):
-    """REF from kit inverters, code lines into kit inverters, 5 ps maximum step."""
+    """REF and ckr from kit inverters, bank lines from kit inverters, 5 ps maximum step."""
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     assert spiceinit.is_file(), spiceinit
@@ -178,8 +190,8 @@ def test_loop_cosim_with_kit_cells(tmp_path):
     fines, _, _ = reference(code_at=kit_tdc_code, end=end)
     got = []
     for k in range(len(fines)):
-        row = data[np.searchsorted(time, REF_DELAY + k * REF_PERIOD + 3e-9), 3::2]
+        row = data[np.searchsorted(time, REF_DELAY + k * REF_PERIOD + 6e-9), 2:]
         assert np.all((row < 0.05) | (row > 1.15)), (k, row)
-        got.append(sum(int(row[bit] < 0.6) << bit for bit in range(7)))
+        got.append(codes(row > 0.6)[1])
     assert got == fines
     assert max(fines) > 64 > fines[-1]

@@ -25,19 +25,24 @@ def square(time, edges, width, rise=30e-12):
     return supply * wave
 
 
-def waveforms(errors, flag=True, swap=False):
+def waveforms(errors, flag=True, swap=False, lead=False, drop=None):
     count = len(errors)
-    time = np.arange(0, (count + 0.5) * period, 5e-12)
-    ref_edges = 1e-9 + period * np.arange(count)
+    start = 1e-9 + period * lead
+    time = np.arange(0, start + (count + 0.5) * period, 5e-12)
+    ref_edges = start + period * np.arange(count)
     phases = lock_point + np.asarray(errors)
     div_edges = ref_edges + phases
+    if drop is not None:
+        div_edges = np.delete(div_edges, drop)
+    if lead:
+        ref_edges = np.concatenate(([start - period], ref_edges))
     codes = np.clip(np.floor((phases - offset) / step), 0, 12).astype(int)
     if swap:
         codes = 11 - codes
     waves = {"ref": square(time, ref_edges, period / 2), "div": square(time, div_edges, period / 2)}
     for index in range(12):
         level = np.zeros_like(time)
-        for cycle, edge in enumerate(ref_edges):
+        for cycle, edge in enumerate(ref_edges[int(lead):]):
             inside = (time >= edge + 0.6e-9) & (time < edge + period + 0.6e-9)
             level[inside] = supply if codes[cycle] > index else 0
         waves[f"q{index}"] = level
@@ -71,6 +76,21 @@ def test_locked_trajectory():
     assert figures["step_fit_ps"] == pytest.approx(10, abs=1)
     assert figures["initial_error_ps"] == pytest.approx(62, abs=2)
     assert figures["final_error_ps"] == pytest.approx(2, abs=0.5)
+
+
+def test_synchroniser_edge_ignored():
+    # a REF edge a period before the divider's first edge is no conversion
+    time, waves = waveforms(decaying(20), lead=True)
+    figures = lock.judge(time, waves)
+    assert figures["cycles"] == 48
+    assert figures["locked"] == 1
+    assert figures["initial_error_ps"] == pytest.approx(62, abs=2)
+
+
+def test_missing_div_edge_fails():
+    time, waves = waveforms(decaying(20), drop=30)
+    with pytest.raises(lock.MeasureError):
+        lock.judge(time, waves)
 
 
 def test_one_cycle_too_late():

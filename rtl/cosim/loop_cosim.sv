@@ -10,33 +10,38 @@ module loop_cosim #(
 ) (
   // d_cosim gives the first node of a list to the leftmost bit of the
   // vector, so both vectors ascend and node k of a list is bit k
-  input  logic [0:13] in,
-  output logic [0:13] out
+  input  logic [0:14] in,
+  output logic [0:24] out
 );
 
-  logic [0:13] in_level;
-  logic        started = 1'b0;
-  logic [11:0] q;
-  logic [12:0] d;
-  logic [0:13] out_now;
-  logic [5:0]  coarse;
-  logic [6:0]  fine;
-  logic        lock;
+  localparam int INPUTS = 15;
+  localparam int LINES = 24;
+
+  logic [0:INPUTS-1] in_level;
+  logic              started = 1'b0;
+  logic [11:0]       q;
+  logic [5:0]        coarse;
+  logic [6:0]        fine;
+  logic              lock;
+  logic [12:0]       held = {6'(COARSE_PRESET), 7'(FINE_PRESET)};
+  logic              ckr_armed = 1'b0;
+  logic [LINES-1:0]  line;
+  logic [0:LINES]    out_now;
 
   // An adc_bridge reports unknown between its two thresholds, and 0 to x to 1
   // would be two rising edges. Each input therefore keeps its last known level.
   // Levels set before time zero raise no event, so they are also read at 1 ps.
   always @(in or started)
-    for (int i = 0; i < 14; i++)
+    for (int i = 0; i < INPUTS; i++)
       if (in[i] === 1'b0 || in[i] === 1'b1)
         in_level[i] = in[i];
 
   initial #1 started = 1'b1;
 
-  // in: ref rst_n q0 .. q11
+  // in: ref rst_n ckr q0 .. q11
   always_comb
     for (int i = 0; i < 12; i++)
-      q[i] = in_level[2 + i];
+      q[i] = in_level[3 + i];
 
   loop_control #(
     .COARSE_PRESET(COARSE_PRESET),
@@ -54,16 +59,35 @@ module loop_cosim #(
     .lock(lock)
   );
 
-  // out: d0 .. d12 lock
-  assign d = {coarse, fine};
+  // The dco's code register and thermometer decoder, which the closed-loop
+  // decks hold here to save their 536 transistors. It loads on the falling
+  // edge of ckr as the kit register does, and starts from the retained codes,
+  // because a closed-loop run begins after standby, never at power-on. The
+  // first known level of ckr is no edge.
+  always @(posedge in_level[2])
+    ckr_armed <= 1'b1;
+
+  always @(negedge in_level[2])
+    if (ckr_armed)
+      held <= {coarse, fine};
+
+  // bank lines: coarse[5:0], fine[2:0], then thermometer levels 1 to 15 of fine[6:3]
   always_comb begin
-    for (int i = 0; i < 13; i++)
-      out_now[i] = d[i];
-    out_now[13] = lock;
+    line[5:0] = held[12:7];
+    line[8:6] = held[2:0];
+    for (int level = 1; level < 16; level++)
+      line[8 + level] = held[6:3] >= 4'(level);
   end
 
-  // clock to output of the logic, so that no output change shares a time
-  // point with an input edge
+  // out: the complement of each bank line for its kit inverter, then lock
+  always_comb begin
+    for (int i = 0; i < LINES; i++)
+      out_now[i] = ~line[i];
+    out_now[LINES] = lock;
+  end
+
+  // clock to output of the logic and the register, so that no output change
+  // shares a time point with an input edge
   assign #30 out = out_now;
 
 endmodule

@@ -21,6 +21,7 @@ c3 a3 0 5f
 
 .control
 set num_threads=1
+option klu
 tran 10p 16n
 meas tran rise0 when v(a0)=0.6 rise=1
 meas tran rise1 when v(a1)=0.6 rise=1
