@@ -3,10 +3,12 @@ Design review
 
 The architecture was reviewed before any circuit was designed, by working concrete
 cases through it (R1 to R15). A second reading of the architecture and the
-specification gave five more cases (S1 to S5), found without simulation. Each
-case below is kept with its severity, the fix or the reason for none, and the
-test or run that covers it. A case marked open has no covering test yet and is
-listed in ``signoff/pending``.
+specification gave five more cases (S1 to S5), found without simulation. The
+review of the first loop on transistors gave F1 to F12, of which the table
+holds those acted on so far, and the benches gave B1 and B2. Each case below
+is kept with its severity, the fix or the reason for none, and the test or run
+that covers it. A case marked open has no covering test yet and is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +40,10 @@ listed in ``signoff/pending``.
      - A 40-cycle lock bench ends before a 32-cycle lock qualifier can set
        the flag.
      - blocks lock_typical
-     - 16-cycle qualifier and a 48-cycle bench from a 50 ps error.
-     - lock_typical (``benches/lock.sp``), ``tests/test_lock_measure.py``.
+     - 16-cycle qualifier, and a 32-cycle bench from a 50 ps error at the
+       tracking gains (F1).
+     - lock_typical and lock_start (``benches/lock.sp``),
+       ``tests/test_lock_measure.py``.
    * - R4
      - Boost, multiply, add and clamp in the half cycle from +4 ns to +8 ns
        miss setup at the slow library.
@@ -90,8 +94,9 @@ listed in ``signoff/pending``.
      - The first device counts needed more CPU than CI has.
      - blocks every row
      - Device budgets, one varactor pair a fine segment, measured CPU.
-     - ``runs/cpu.md``. Open: the DCO holds 633 transistors against 150 and
-       the loop 1184 against 1000, and a PSP evaluation costs 9 to 40 µs
+     - ``runs/cpu.md``, ``tests/test_device_budget.py`` (DCO with banks 97
+       devices against 150, TDC 350 against 400, closed-loop deck 671
+       transistors against 700). A PSP evaluation costs about 5 µs with KLU
        against the 3 µs assumed.
    * - R12
      - An integer fine code with α near one code a step slows relock at ff.
@@ -106,9 +111,8 @@ listed in ``signoff/pending``.
    * - R14
      - The lock run overran 30 minutes and could not show lock.
      - blocks lock_typical
-     - 48 cycles at 50 points a DCO cycle, CPU measured.
-     - lock_typical, ``runs/cpu.md``. Open: the run took 98 CPU minutes
-       against its 30-minute limit (it locked outside signoff).
+     - 50 points a DCO cycle, CPU measured, and the fixes of F1 and F7.
+     - lock_typical, ``runs/cpu.md``, ``runs/lock.md``.
    * - R15
      - Relock after drift had no margin at −20 ppm/K.
      - degrades relock_drift
@@ -155,3 +159,43 @@ listed in ``signoff/pending``.
        2 ps modulation and noise, with a one-step reference-delay dither in
        the jitter and spur rows.
      - open: the model is not built (rule in ``doc/verification.rst``).
+   * - F1
+     - The transistor loop took 98 CPU minutes against 30, with the SPARSE
+       solver, and 536 of its 1184 transistors in the kit register and
+       decoder.
+     - blocks lock_typical
+     - KLU in every transient deck; the register and decoder held by the
+       cosim wrapper in the closed-loop decks, with one kit inverter a bank
+       line; 32 cycles at the tracking gains of a relock from retained codes.
+     - lock_typical met in ``signoff run``; CPU in ``runs/cpu.md``;
+       ``tests/test_cosim.py`` (register loads on CKR falling, decoder
+       lines), ``tests/test_device_budget.py``.
+   * - F2
+     - The tdc bench drove start and stop from ideal sources and put the code
+       5 to 6 boundary at 38 ps, against 12 ps in the loop, so the lock run
+       started 87 ps late.
+     - invalidates the lock row's start and the model's TDC input
+     - The tdc bench drives through ``ref_buffer`` and the last two
+       ``tspc_div2`` stages with their loads and prints ``boundary_ps``; the
+       lock deck places its first edge from it.
+     - lock_start (initial error within 50 ± 5 ps); ``boundary_ps`` of the
+       tdc bench, ``tests/test_tdc_measure.py``.
+   * - F7
+     - The lock run spent about four of its cycles before the filter acted.
+     - costs CPU
+     - The tank starts at its steady amplitude and the filter takes the first
+       valid conversion.
+     - ``runs/lock.md``, ``runs/cpu.md``.
+   * - B1
+     - The tdc bench through the loop's drivers shows the stop edge rising in
+       104 ps against 22.5 ps for start; the 5-sample range falls to
+       64.03 ps and three samples lose saturation.
+     - degrades tdc_range_mismatch margin and the TDC's linearity
+     - A stop buffer, which needs B2's change first.
+     - open (``tdc_stop_driver``).
+   * - B2
+     - In lock at typical REF rises about 40 ps after the DIV2 edge that
+       samples it in ``ref_retime``.
+     - threatens CKR at the corners
+     - Sample REF on the falling edge of DIV2.
+     - open (``retime_margin``).

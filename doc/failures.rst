@@ -168,6 +168,25 @@ Code boundary early
    moved it to 38 ps, still short of the 55 ps aimed for, so the loop locks
    with DIV about 17 ps earlier against DIV2 than intended.
 
+Driven edges under the simulator's step control
+   Once start and stop came through the loop's drivers, the bench's step
+   control (1 ns maximum step, ``trtol=1``) put the offsets at the TDC's ports
+   up to 1.7 ps off a run capped at 2 ps, and the offset moved 1 to 8 ps a
+   conversion instead of 5. A 5 ps maximum step keeps them within 0.12 ps, at
+   about three times the cost a time point.
+
+Slow stop edge (open)
+   The last ``tspc_div2`` of the ripple counter drives the TDC's stop line
+   directly, and its edge at the TDC rises in 104 ps from 20 to 80 % against
+   22.5 ps for start. The first stages then resolve codes 1 to 3 within about
+   10 ps at typical, the mean step falls from 9.55 to 8.65 ps, and in three of
+   five mismatch samples the staircase near the start of the line errs by more
+   than one step, which shortens the linear range to 64.03 ps against the
+   60 ps limit. A copy of the bench with a ``ref_buffer`` before the stop
+   input gave an even staircase (step 9.09 ps, range 109.1 ps), but it moves
+   the lock point 24 ps later against DIV2 and so needs the retiming change
+   below. Both stay open in ``signoff/pending``.
+
 Closed loop
 -----------
 
@@ -193,13 +212,41 @@ Start-up error larger than intended
    The first reference edge was placed from the TDC bench's boundary of codes 5
    and 6 (38 ps), but in the loop, measured from the edges at ``ref`` and
    ``div``, the boundary lies at 12 ps, so the transistor runs started 87 ps
-   late instead of 50 ps. The loop still locked. The next calibration of
-   ``benches/lock.sp`` must take the boundary from the loop run itself.
+   late instead of 50 ps. The TDC bench now drives the TDC through the loop's
+   own drivers and gives 8.93 ps at typical, and the lock deck places its edge
+   from that figure.
 
 Transistor loop too slow for its limit
-   The whole loop holds 1184 transistors and its 48 cycles took 98 CPU
-   minutes, against the 30 minutes budgeted, although the run locked. The kit's code register and decoder hold 536 of them. lock_typical
-   stays open until the count or the cost of an evaluation comes down.
+   The whole loop held 1184 transistors and its 48 cycles took 98 CPU
+   minutes with the SPARSE solver. The kit's code register and decoder held
+   536 of them although they switch once a reference cycle. The closed-loop
+   deck now uses KLU, holds the register and decoder in the cosim wrapper with
+   a kit inverter on each bank line (671 transistors), starts the tank at its
+   amplitude and runs 32 cycles: 773 CPU seconds at typical.
+
+Operating point failing with the tank set by initial conditions
+   An initial condition of 1.0 V and 0.2 V on the tank nodes makes the
+   operating point drive the coil with the tank voltage over its 2.5 Ω series
+   loss, about 0.3 A, and with the register removed the operating point no
+   longer converged. The tank is now started by half a DCO cycle of 17 mA
+   across it, zero at the operating point, which leaves it at its steady
+   amplitude.
+
+First conversion lost to the reset synchroniser
+   The logic's reset is released through two flops on REF, so with the first
+   reference edge as the first conversion the filter started a cycle late.
+   The deck gives one reference edge a period before the first valid
+   conversion, which only clocks the synchroniser.
+
+Reference close to the retiming flop's sampling edge (open)
+   DIV rises 544 ps after the DIV2 edge that launches it, which is 44 ps after
+   the next DIV2 edge, so in lock at typical REF rises about 40 ps after the
+   DIV2 edge that samples it, not the 150 ps or more that the flop was placed
+   for. The flop still takes the edge (CKR rises 116 ps after DIV2), and a
+   late or early CKR by one DIV2 period still loads the right code, but the
+   margin is small and moves with the corners and with any delay added to
+   stop. Sampling REF on the falling edge of DIV2 (``div2b`` of
+   ``etspc_div2``) would leave about 200 ps on either side.
 
 Measurement
 -----------

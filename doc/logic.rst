@@ -84,7 +84,7 @@ Frequency steering while saturated
    saturation and the integrator has settled.
 
 Edge counter crossing
-   In lock DIV rises about 55 ps after REF, so a Gray count sampled on the
+   In lock DIV rises about 10 ps after REF, so a Gray count sampled on the
    rising edge of REF changes within the skew of the two clock trees. The DIV
    count must be captured on the falling edge of REF, about 4 ns from any DIV
    edge, before it is synchronised. A logic case must sweep the DIV-to-REF skew

@@ -22,7 +22,7 @@ Benches
        slope_ppm_k, band_code, fine_code, kdco_khz
    * - tdc
      - ``benches/tdc.sp``, ``measure/tdc.py``
-     - step_ps, range_ps, saturates
+     - step_ps, range_ps, saturates, boundary_ps
    * - divider
      - ``benches/divider.sp``, ``measure/divider.py``
      - errors, glitches
@@ -30,28 +30,62 @@ Benches
      - ``benches/bias.sp``
      - started
    * - lock (tt)
-     - ``benches/lock.sp``, ``measure/lock.py``
+     - ``benches/lock.sp``, ``benches/loop_harness.sp``, ``measure/lock.py``
      - locked, with the initial and final phase error, the settling cycle
        and the fitted TDC step
+
+TDC drivers
+-----------
+
+The tdc bench drives the TDC through the loop's own drivers, so that its code
+boundaries are the loop's. Start is the output of a ``ref_buffer`` fed from a
+50 Ω source with 100 ps edges and loaded by ``ref_retime``. Stop is the output
+of the last two ``tspc_div2`` stages of the ripple counter, with their wire
+loads, fed at four times the stop rate so that the stop edge moves 5 ps a
+conversion. Offsets are taken at the TDC's ports, and ``boundary_ps`` is the
+offset where the code first reaches 6. The driven edges need a 5 ps maximum
+time step: with the simulator's own step control the offsets at the ports
+came out up to 1.7 ps off a run capped at 2 ps.
 
 Closed-loop lock
 ----------------
 
-The lock bench runs every analog block on transistors with the loop filter's
-SystemVerilog in ngspice's d_cosim, 48 reference cycles from the preset codes
-with a 50 ps phase error, at 5 ps a time step (50 points a DCO cycle). The
-first reference edge is placed from a 14 ns start-up run of the same deck
-(``bringup/compose.py``), because d_cosim cannot be rewound for a second
-analysis in one deck. ``measure/lock.py`` takes the phase of DIV against REF
-from the rising edges of each reference cycle and the TDC code 4 ns after
-REF, fits the TDC step and the boundary of codes 5 and 6 from the settling
-cycles, and prints ``locked = 1`` only if the lock flag is set at the end and
-every one of the last 16 cycles lies within one fitted step of that boundary
-with the code at 5 or 6.
+The lock bench runs every analog block on transistors with the loop logic's
+SystemVerilog in ngspice's d_cosim, at 5 ps a time step (50 points a DCO
+cycle) with the KLU solver. It is a relock from retained codes at typical:
+the code register holds the preset codes (coarse 34, fine 38) and the filter
+starts from them at the tracking gains (``WAKE_GEARS=0``) on the first valid
+conversion, with DIV 50 ps late. The run lasts 32 reference cycles.
 
-The run took 98 CPU minutes and locked, so signoff stops it at its 30-minute
-limit and the row is open. ``make lock`` runs the same deck to the end outside signoff
-(``runs/bringup.md``, step 5).
+The deck starts in the state that standby leaves:
+
+* The tank starts at its steady amplitude (0.97 V differential peak at
+  typical) from half a DCO cycle of 17 mA across it, a source that is zero at
+  the operating point. An initial condition on the tank nodes would set the
+  coil's current to the tank voltage over its series loss, and the operating
+  point then fails.
+* The first reference edge clocks the logic's reset synchroniser and its
+  conversion is not used. The second one, 8 ns later, is the first valid
+  conversion. It is placed from the first DIV edge of the deck (8.3725 ns at
+  typical, from a 12 ns run of the same deck), less the tdc bench's
+  ``boundary_ps`` at typical, the 50 ps error and the reference buffer's
+  delay. Both figures are typed into ``benches/lock.sp``.
+
+The closed-loop decks (lock, and later loop) hold the DCO's code register and
+thermometer decoder in the cosim wrapper ``rtl/cosim/loop_cosim.sv``, which
+loads on the falling edge of CKR as the kit register does. One kit inverter,
+the register's output stage, drives each of the 24 bank lines, so the banks
+see real edges. This removes the 536 transistors of the register and decoder,
+which switch once a reference cycle but cost a device evaluation at every
+iteration. The dco bench keeps them on transistors on the DCO supply.
+
+``measure/lock.py`` takes the phase of DIV against REF from the rising edges
+of each reference cycle from the divider's first edge on, and the TDC code
+4 ns after REF. It fits the TDC step and the boundary of codes 5 and 6 from
+every unsaturated cycle, and prints ``locked = 1`` only if the lock flag is
+set at the end and every one of the last 16 cycles lies within one fitted
+step of that boundary with the code at 5 or 6. It also prints
+``initial_error_ps``, which must lie within 50 ± 5 ps.
 
 Supply network
 --------------

@@ -51,3 +51,16 @@ in 9 cycles and hold the phase within 4 ps of the boundary over the last 16 cycl
 (`doc/lock_transient_tracking.png`). Both plots are written by
 `bringup/plot_lock.py` from the run folders. Each run took about 98 CPU minutes,
 so signoff's lock bench, limited to 30 minutes, does not finish (runs/cpu.md).
+
+## After the closed-loop deck changed
+
+The rows above were made with the first closed-loop deck: the kit code register
+and decoder on transistors, a 48-cycle run from a separate start-up run, and the
+behavioural DCO with a digital code register. The deck now holds the register in
+the cosim wrapper, drives the bank lines through kit inverters, starts the tank
+at its amplitude and runs 32 cycles at the tracking gains (`runs/lock.md`), so
+`bringup/compose.py` and the behavioural DCO (`dco_tank` in `bringup/dco.sp`,
+4.000 GHz at the typical lock codes) follow it. Step 0 was run again on the new
+deck: `python bringup/compose.py 0` locked (initial error 49.9 ps, settled at
+cycle 14, final error 7.7 ps against a fitted step of 9.2 ps, 49 CPU s). Steps 1
+to 5 were not run again; step 5 is the lock bench itself.

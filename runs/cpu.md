@@ -10,7 +10,9 @@ slower than on an idle machine by an amount that was not measured.
 | deck | transistors | time points | iterations | CPU | per transistor and iteration |
 |---|---|---|---|---|---|
 | ring of 251 kit inverters, 5 ns | 502 | 1008 | 3308 | 15 to 17 s (28 s with seven runs beside it) | 9 to 10 µs |
-| whole transistor loop, first 2 ns (`build/bringup/prof`) | 1184 | 468 | 1681 | 113 s, of which 80 s device evaluation | 40 µs |
+| whole transistor loop, first 2 ns (`build/bringup/prof`), SPARSE | 1184 | 468 | 1681 | 113 s, of which 80 s device evaluation | 40 µs |
+| closed-loop deck with the register in the cosim wrapper, 20 ns, KLU | 671 | 4061 | 15610 | 77 s, of which 56 s device evaluation in the transient | 5.3 µs |
+| lock bench, 262 ns, KLU, alone but for up to three other runs | 671 | 52921 | 203810 | 773 s, of which 692 s device evaluation | 5.1 µs |
 
 The device budgets assumed about 3 µs a PSP evaluation. The kit's MOS subcircuits give
 each instance its own model card, and the measured cost grows with the number
@@ -21,13 +23,22 @@ of runs sharing the machine.
 | bench | simulated | CPU a corner | command |
 |---|---|---|---|
 | dco | 96.8 ns, 28 code segments | 499 s (tt), 488 s (ss), 515 s (ff) | `signoff sim signoff/rodclk.toml dco --corner C --samples 0` |
-| tdc | 46 conversions | 107 s (tt), 103 s (ss), 111 s (ff); 818 s for tt with 5 mismatch samples | `signoff sim signoff/rodclk.toml tdc --corner C --samples 0` |
+| tdc | 55 conversions through the loop's drivers, 5 ps maximum step | about 480 s a corner (1447 s user for tt, ss and ff side by side); 463 s (tt) and 467 to 476 s (5 mismatch samples, three at a time) | `signoff sim signoff/rodclk.toml tdc --samples 0`, then `--corner tt --samples 5` |
 | divider | 3.4 to 4.6 GHz, ratio and enable sweeps | 438 s (tt), 378 s (ss), 417 s (ff) | `signoff sim signoff/rodclk.toml divider --corner C --samples 0` |
 | bias | four supply and enable cases | 25 to 30 s (tt), 26 s (ss), 26 s (ff) | `signoff sim signoff/rodclk.toml bias --corner C --samples 0` |
-| lock | 392 ns | more than its 30-minute limit: the same deck took 5902 s outside signoff (bring-up step 5) | `signoff sim signoff/rodclk.toml lock --corner tt` |
+| lock | 262 ns, 32 reference cycles | 806 s with seven copies of the same deck beside it (the copies 778 to 838 s), 773 s with up to three other runs beside it; `minutes = 30` | `signoff sim signoff/rodclk.toml lock --corner tt` |
 
-The dco bench was budgeted at 5 minutes a corner and the divider bench at 4;
-both are over. The first 2 ns of the dco deck took 7.35 s.
+The dco, divider and bias figures above were taken with the SPARSE solver.
+With KLU the dco bench at tt ran in about 180 s of wall time beside three other
+runs, and gave the same figures. The dco bench was budgeted at 5 minutes a
+corner, the divider bench at 4 and the tdc bench at 3: the tdc bench is over
+since it drives the TDC through the loop's own drivers at a 5 ps step. The
+first 2 ns of the dco deck took 7.35 s and of the tdc deck 3.5 to 4.1 s.
+
+Seven copies of the lock deck ran beside the signoff run on the 8-core
+machine, and every one took within 9 % of the lock bench's time alone, so
+eight such runs side by side slow each other far less than the 1.65 to 1.87
+measured on the first loop.
 
 ## Loop bring-up
 
@@ -46,11 +57,16 @@ network of `benches/supply.sp`.
 
 | block | transistors | budget |
 |---|---|---|
-| DCO with banks, code register and decoder | 97 own and 536 in 38 kit cells | 150 |
+| DCO with banks (`dco_tank`) | 72 transistors and 25 kit capacitors and resistors | 150 |
+| code register and decoder (dco bench only) | 536 in 38 kit cells | |
 | TDC with its 12 logic-input loads | 350 | 400 |
 | loop and output dividers | 153 | |
 | output buffer, reference buffer, retiming flop, bias | 10, 4, 15, 19 | |
-| whole transistor loop | 1184 | 1000 |
+| bank drivers of the closed-loop decks | 48 in 24 kit inverters | |
+| closed-loop deck | 671 transistors, and 37 kit capacitors and resistors with the supply network | 700 |
+
+`tests/test_device_budget.py` counts them from the netlists and holds the
+budgets.
 
 ## Whole CI run
 
