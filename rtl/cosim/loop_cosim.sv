@@ -72,11 +72,11 @@ module loop_cosim #(
       held <= {coarse, fine};
 
   // bank lines: coarse[5:0], fine[2:0], then thermometer levels 1 to 15 of fine[6:3]
-  always_comb begin
-    line[5:0] = held[12:7];
-    line[8:6] = held[2:0];
-    for (int level = 1; level < 16; level++)
-      line[8 + level] = held[6:3] >= 4'(level);
+  assign line[5:0] = held[12:7];
+  assign line[8:6] = held[2:0];
+
+  for (genvar level = 1; level < 16; level++) begin : thermometer
+    assign line[8 + level] = held[6:3] >= 4'(level);
   end
 
   // out: the complement of each bank line for its kit inverter, then lock
