@@ -60,16 +60,17 @@ conversion, with DIV 50 ps late. The run lasts 32 reference cycles.
 The deck starts in the state that standby leaves:
 
 * The tank starts at its steady amplitude (0.97 V differential peak at
-  typical) from half a DCO cycle of 17 mA across it, a source that is zero at
-  the operating point. An initial condition on the tank nodes would set the
+  typical, from a 60 ns run of the same deck with the logic held in reset)
+  from half a DCO cycle of 17 mA across it, a source that is zero at the
+  operating point. An initial condition on the tank nodes would set the
   coil's current to the tank voltage over its series loss, and the operating
   point then fails.
 * The first reference edge clocks the logic's reset synchroniser and its
   conversion is not used. The second one, 8 ns later, is the first valid
   conversion. It is placed from the first DIV edge of the deck (8.3725 ns at
-  typical, from a 12 ns run of the same deck), less the tdc bench's
-  ``boundary_ps`` at typical, the 50 ps error and the reference buffer's
-  delay. Both figures are typed into ``benches/lock.sp``.
+  typical, from a 12 ns run of the same deck on the schematics), less the tdc
+  bench's ``boundary_ps`` at typical, the 50 ps error and the reference
+  buffer's delay. Both figures are typed into ``benches/lock.sp``.
 
 The closed-loop decks (lock, and later loop) hold the DCO's code register and
 thermometer decoder in the cosim wrapper ``rtl/cosim/loop_cosim.sv``, which

@@ -41,7 +41,8 @@ a tenth of the error a cycle, as the cycle model of `bringup/quantised_loop.py`
 gives. Over the last ten cycles the TDC reads code 5 throughout and the phase
 stands 7 ps below the lock point: the retained fine code 38 sits 0.46 code
 above the lock code (the DCO runs at 4.00011 GHz at code 38 once its bias has
-settled, with a step of 238 kHz), and the integrator removes that at about
+settled, in a 60 ns run of the same deck with the logic held in reset, and the
+dco bench gives a step of 238 kHz), and the integrator removes that at about
 0.003 code a cycle. The phase stays within one step of the lock point from
 cycle 14, so the run has two cycles of margin on its 16-cycle window, and the
 flag is set at cycle 24.
