@@ -70,9 +70,15 @@ budgets.
 
 ## Whole CI run
 
-`.ci/run` on a fresh clone with an empty HOME (commit 8daa175) took 47 minutes
-from start to `SIGNOFF OPEN`, with two bring-up runs on other cores: set-up and
-netlists 1 minute, pytest 54 s (66 passed), then `signoff run` 2602 s for the
-benches, of which the lock bench used its whole 30-minute limit alone at the end
-(the dco, tdc, divider and bias benches run one bench at a time, each bench's
-corners and samples side by side).
+`.ci/run` on a fresh clone with an empty HOME (commit 5995d31) took 23 minutes
+from start to `SIGNOFF OPEN`: set-up, netlists and the logic about 1 minute,
+pytest 33 s (75 passed), then `signoff run` 1327 s for the benches. signoff
+ran the lock bench beside the dco bench (three corners and five samples), then
+beside the tdc bench, then the divider and bias benches, up to eight runs at a
+time. The ngspice analysis time of the lock run there was 868 s, and the run
+folders give about 200 to 210 s a run for dco, 600 s for tdc, 170 to 180 s for
+divider and 14 s for bias, from the deck's start to the end of its log.
+
+The earlier run (commit 8daa175, before the register moved into the cosim
+wrapper) took 47 minutes, of which the lock bench used its whole 30-minute
+limit alone at the end.
