@@ -10,7 +10,7 @@ netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 params_dco_coarse_unit := weight=1
 params_dco_fine_unit := weight=1
 
-.PHONY: all setup netlists rtl build test lock bringup clean
+.PHONY: all setup netlists rtl build test lock logic bringup clean
 .DELETE_ON_ERROR:
 
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -49,6 +49,10 @@ test: build
 lock: build
 	signoff sim signoff/rodclk.toml lock --corner tt
 	sed -n '/^## Results/,/^`signoff`/p' README.md
+
+# the logic bench alone: the reset test and the cocotb cases around the model
+logic: build
+	signoff sim signoff/rodclk.toml logic
 
 bringup: build
 	for step in 0 1 2 3 4 5; do $(python) bringup/compose.py $$step || exit 1; done

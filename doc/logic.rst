@@ -1,18 +1,77 @@
 Loop logic
 ==========
 
-The loop logic is synchronous to the buffered reference (REF, 125 MHz). The
-part built now is the loop filter with its gear shift and the lock detector,
-wrapped for ngspice's d_cosim so that it acts during the transistor runs. The
-sequencer, band search, gain normalisation, edge counter, reference monitor,
-register block and standby control are described below as they must be built.
-They are listed in ``signoff/pending``.
+The loop logic, ``rodclk_ctrl``, is synchronous to the buffered reference
+(REF, 125 MHz). It holds the loop filter, the lock detector, the start-up
+sequencer with band search and gain normalisation, frequency steering, standby
+control and an APB register block. Three further clocks enter it. The divided
+clock (DIV) runs the edge counter and the reference monitor, the output
+divider's clock runs the two flops that gate the output, and the host's PCLK
+runs the registers. Each crossing goes through a two-flop synchroniser or a
+request and acknowledge handshake.
+
+The closed-loop transistor decks run a smaller top, ``loop_control``, through
+ngspice's d_cosim (``rtl/cosim/loop_cosim.sv``). It holds the loop filter and
+the lock detector with fixed gains and preset codes, and gives exactly the
+codes of the previous revision for the same TDC words.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ref_clk``
+     - in
+     - buffered reference, 125 MHz
+   * - ``div_clk``
+     - in
+     - DCO divided by 32 (DIV)
+   * - ``out_clk``
+     - in
+     - output divider's clock, 2.000 or 1.333 GHz
+   * - ``rst_n``
+     - in
+     - asynchronous reset, released on a REF rising edge
+   * - ``standby``
+     - in
+     - standby request from the fabric, ORed with the register bit
+   * - ``q[11:0]``
+     - in
+     - TDC thermometer word, stable from +0.6 ns
+   * - ``pclk``, ``presetn``, ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     - APB requester side
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     - APB completer side, no wait states
+   * - ``coarse[5:0]``, ``fine[6:0]``
+     - out
+     - DCO codes, updated on the REF rising edge, loaded by the code register on CKR falling
+   * - ``bias_en``, ``dco_en``, ``div_en``, ``fbb_en``, ``tdc_en``
+     - out
+     - block enables (``fbb_en`` sets ``vnw`` below VDD and follows ``div_en``)
+   * - ``dither[2:0]``
+     - out
+     - reference-delay dither level
+   * - ``out_en``
+     - out
+     - output enable for ``dco_retime``, changed on a falling edge of ``out_clk``
+   * - ``sel3``
+     - out
+     - output divider ratio, 1 for divide by 3
+   * - ``lock``, ``cal_fail``, ``ref_lost``
+     - out
+     - status
 
 Timing of one reference cycle
 -----------------------------
 
-Time zero is the rising edge of REF. The vernier TDC converts the delay of the
-divided clock (DIV) and its code is stable from about 0.6 ns.
+Time zero is the rising edge of REF. The vernier TDC converts the delay of DIV
+and its code is stable from about 0.6 ns.
 
 .. list-table::
    :header-rows: 1
@@ -24,24 +83,36 @@ divided clock (DIV) and its code is stable from about 0.6 ns.
    * - +0.6 ns
      - TDC code stable
    * - +4 ns (REF falls)
-     - α·e and ρ·e captured, formed from the stable code
+     - α·e and ρ·e captured, formed from the stable code; the DIV count captured
    * - +8 ns (REF rises)
-     - integrator adds and clamps, the output code updates
+     - integrator adds and clamps, the output codes update
    * - +12.3 ns (CKR falls)
-     - the code register at the DCO loads the code
+     - the code register at the DCO loads both codes
 
 The error is e = tdc − 5.5, so it is never zero and the loop locks on the
-boundary between codes 5 and 6. The loop latency is 1.5 reference cycles.
+boundary between codes 5 and 6. The loop latency is 1.5 reference cycles. The
+products for every TDC code are formed from α, ρ and the gear, which are
+registered on the falling edge, so the TDC code only selects one of them. The
+clamp of the integrator for every code is decided in the first half cycle, and
+the half cycle after the falling edge holds the integrator add alone. The coarse
+code is registered on the rising edge beside the fine code, so that both are
+steady for 6 ns around CKR falling.
 
 Loop filter
 -----------
 
 The fine code is the sum of the proportional term α·e, the integer part of the
 integrator and the carry of a first-order delta-sigma modulator on the
-integrator's 12 fractional bits. The modulator runs at the reference rate and
-drives the fine LSB, so the average code can sit between integer codes and the
-loop does not limit-cycle across a whole TDC bin. The coarse code is held at its
-preset.
+integrator's 16 fractional bits. The modulator runs at the reference rate and
+drives the fine LSB, so the average code can sit between integer codes. A
+reference-delay dither of 8 levels (``dither[2:0]``, bit-reversed count
+0, 4, 2, 6, 1, 5, 3, 7, moved on the falling edge of REF) delays REF at the
+TDC's start, and the filter subtracts it: e = tdc − 6 + level/8. α·e is not
+rounded and joins the delta-sigma with its fraction. α is in 1/16 code a TDC
+step and ρ in 2⁻¹² code a step. Both come from gain normalisation. With
+``CONTROL.dither_enable`` cleared the level rests at 4, where e = tdc − 5.5.
+``loop_control`` keeps the rounded filter without dither by default
+(parameters ``LEVELS``, ``ALPHA_BITS``, ``PROPORTIONAL_FRACTION``).
 
 .. list-table::
    :header-rows: 1
@@ -50,13 +121,13 @@ preset.
      - α
      - ρ
      - Integrator
-   * - first 40 cycles after start
-     - ×4
-     - ×16
+   * - first 40 cycles after a start
+     - ×2
+     - ×8
      - adds
    * - next 60 cycles
+     - ×1
      - ×2
-     - ×4
      - adds
    * - tracking
      - ×1
@@ -66,37 +137,319 @@ preset.
      - ×4
      - —
      - held
+   * - steering
+     - as above
+     - —
+     - adds the steering step
+   * - open (gain normalisation, standby)
+     - offset code in its place
+     - —
+     - held
+
+The gear schedule (the two lengths and the four shifts) is a set of parameters
+of ``pi_filter`` and ``rodclk_ctrl``, with the values above as defaults of ``rodclk_ctrl``
+(``loop_control`` keeps ×4 and ×16, then ×2 and ×4),
+because the phase-domain model chooses it. The gears restart whenever the loop
+closes: at each band of calibration, at standby exit and when the reference
+returns. A load sets the integrator and clears the delta-sigma accumulator.
+
+Lock detection
+--------------
 
 Lock is declared after 16 cycles in a row with the TDC code in 4 to 7. It is
-cleared after 16 saturated cycles in a row, and the loop then returns to
-boosted tracking, never to band search.
+cleared on a cycle slip (the TDC jumping between 0 and 12, or a DIV count other
+than one in a reference cycle) or after 16 saturated cycles in a row, and the
+loop then returns to boosted tracking, never to band search. A 50 ps phase step
+at the ff TDC step saturates the TDC for a few cycles and keeps lock. During a
+band hop loss of lock is masked for 64 cycles. Lock is cleared in standby,
+during calibration when the loop closes in a new band, and while the reference
+is lost. The ``lock`` pin also reads 0 as soon as ``ref_lost`` is set, before
+the REF domain can see it.
 
-Rules for the parts not built yet
----------------------------------
+Start-up and calibration
+------------------------
 
-Frequency steering while saturated
-   The integrator is held while the TDC is saturated, so the proportional path
-   alone can correct at most 4 × α × 5.5 codes. A frequency error left by band
-   search or by a temperature change in standby can exceed that, and the phase
-   then slides through the TDC range for ever. While the TDC stays saturated,
-   or the edge counter shows a slip, the integrator must be steered from the
-   DIV count against REF. A band is accepted only after the TDC has left
-   saturation and the integrator has settled.
+The sequencer starts after reset and steps on the falling edge of REF.
 
-Edge counter crossing
-   In lock DIV rises about 10 ps after REF, so a Gray count sampled on the
-   rising edge of REF changes within the skew of the two clock trees. The DIV
-   count must be captured on the falling edge of REF, about 4 ns from any DIV
-   edge, before it is synchronised. A logic case must sweep the DIV-to-REF skew
-   through zero with jitter and see no false slip.
+.. list-table::
+   :header-rows: 1
 
-Band steps for hops
-   Calibration must settle the loop in both neighbouring bands of the chosen
-   one, store both band steps as differences of settled integrators, and return
-   to the chosen band. A hop in service then always uses a measured step. A
-   logic case must hop after a first-band success.
+   * - State
+     - Action
+     - Leaves after
+   * - BIAS
+     - ``bias_en``
+     - 8 cycles
+   * - DCO_START
+     - ``dco_en``
+     - 8 cycles, for the tank's amplitude
+   * - DIVIDERS
+     - ``div_en``, ``fbb_en``, ``tdc_en``
+     - 5 cycles
+   * - SEARCH
+     - band search, centring and both band steps
+     - done, or ``cal_fail``
+   * - GAIN
+     - gain normalisation
+     - done, or ``cal_fail``
+   * - TRACK
+     - normalised gains, output open, band hops allowed
+     - standby or a calibration request
+   * - CAL_FAIL
+     - ``cal_fail``, loop open at coarse 32 and fine 64, output closed
+     - a calibration request or reset
 
-Sequencer
-   reset, bias, DCO start, band search, gain normalisation, tracking, with
-   standby entry and exit and a calibration failure that parks the loop at the
-   middle code.
+Calibration from reset to tracking in lock took 10,800 to 12,500 reference
+cycles in the logic bench at every corner.
+
+Band search
+   A binary search sets the coarse code from its MSB with the fine code at 64.
+   Each step waits 4 cycles, then counts DIV edges over 512 reference cycles and
+   keeps the bit when the count is 512 or less. The loop then closes in the
+   chosen band at the calibration gains (α = 22/16, ρ = 45) from fine code 64.
+   A band is accepted once the TDC has left saturation, lock is set, the gears
+   have ended and the integrator then holds within one code over 128 cycles
+   with no saturated code. While the settled fine code is above 95 or below 32
+   the loop moves one band up or down and settles again. An integrator held
+   within one code of either end for 64 cycles also moves the band. After four
+   moves, a move past band 0 or 63, or 4,096 cycles without settling,
+   calibration fails.
+
+Band steps
+   The loop then settles in the band above and in the band below, starting
+   each from the accepted integrator less or plus 51 codes, and returns to the
+   accepted band. Each band step is the difference of the settled integrators,
+   kept with 13 fractional bits. A neighbour whose 4.000 GHz code lies outside
+   0 to 127 cannot settle. Its integrator is then held at an end of the range,
+   and the step measured on the other side is used for both. With a band step of
+   about 51 codes at tt and acceptance in 32 to 95, at least one neighbour
+   always settles. When neither does, 51 codes is kept, and ``BAND_STEPS`` shows
+   which steps were measured.
+
+Band hops
+   In tracking, an integrator at 124 codes or more (3 or less) for 16 cycles
+   moves the band up (down) and offsets the integrator by the measured step of
+   that side. The step just crossed then stands for both sides. Hops are
+   enabled by ``CONTROL.hop_enable``.
+
+Gain normalisation
+   With the loop locked in the accepted band and the dither running, 128
+   patterns are run. Each opens the loop, shifts the phase by up to 15 cycles
+   of 1/4 code (up for 16 patterns, then down), and applies offsets of
+   +1/2, −1/2, −1/2 and +1/2 code for one dither rotation (8 cycles) each. The
+   loop then closes for 8 cycles. The response is the dithered error in 1/16
+   step of conversions 3 to 34 after the first offset, summed with weight −1
+   for the first 16 and +1 for the rest. For the detector's gain G/r (r the
+   dither step against an eighth of the TDC step) it is 2048 × G/r × 1/2 per
+   pattern, whatever part of a cycle the code register waits before it loads.
+   The shifts spread the start of each pattern over the eighth-step
+   thresholds, since in lock the phase rests within a few hundredths of a step.
+
+   A response outside 0.5 to 2 times its nominal value of 7,222 (G = 0.0551,
+   the tt figures), or a saturated code in a pattern, sets ``cal_fail``.
+   Otherwise α = round(159,383 / response) and ρ = round(322,123 / response),
+   which give Gα = 0.076 and Gρ = 0.0006, the targets of the phase-domain
+   model. Both targets are parameters of ``gain_norm``.
+
+DIV edge counter
+----------------
+
+A 12-bit Gray counter runs on DIV from a flop, so one bit moves at each edge.
+In lock DIV rises within the skew of the two clock trees of the REF rising
+edge, so the count is captured on the falling edge of REF, about 4 ns from any
+DIV edge. A second flop on the next falling edge gives the capture a whole
+cycle to resolve before the count is decoded. The difference of successive
+counts is the number of DIV edges in a reference cycle. Zero is a slip with DIV
+slow, two or more a slip with DIV fast. Counts are used 3 cycles after the
+dividers start.
+
+Frequency steering
+------------------
+
+The integrator is held while the TDC is saturated, so the proportional path
+alone corrects at most 4 × α × 6 codes, about 33 codes at tt. A
+larger frequency error slides the phase through the DIV period for ever. Two
+rules steer the integrator while that happens:
+
+* At a DIV count slip in the same direction as the previous one, the
+  integrator steps by ±(1,079,000 × ρ) / 2ᵏ in 2⁻¹³ code, where 2ᵏ is the
+  interval between the two slips in reference cycles rounded down to a power of
+  two. A slip interval of N cycles is a frequency error of 32/N DCO cycles a
+  reference cycle, and the constant is 0.35 of the correction that this
+  implies with Gρ = 0.0006 and 925 TDC steps in a DIV period (the tt step). The
+  power-of-two rounding and the step's spread over corners then keep every
+  correction between a quarter and the whole of the error.
+* After 32 saturated conversions in a row, the integrator creeps towards the
+  saturated side by 44 × ρ a cycle. A phase held in saturation by a frequency
+  error just beyond the proportional term slips so slowly that the first rule
+  would take tens of microseconds.
+
+A frequency error of 55 codes relocked in 208 to 371 cycles in the logic bench.
+
+Reference monitor
+-----------------
+
+REF toggles a flop on its falling edge, which is synchronised into the DIV
+domain. After 16 DIV cycles with no change ``ref_lost`` is set. It clears on the
+first change. In the REF domain a synchronised ``ref_lost`` holds the
+integrator and clears lock, and its fall restarts the gears, because the phase
+is then arbitrary.
+
+Standby
+-------
+
+Standby is requested by the ``standby`` pin or by ``CONTROL.standby`` and is
+taken from TRACK only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Entry
+     - Exit
+   * - 1
+     - ``out_en`` falls on a REF rising edge, reaches ``dco_retime`` through two flops on the falling edge of ``out_clk``, so the output stops low at the end of a whole cycle
+     - ``dco_en`` rises at the retained codes
+   * - 2
+     - after 2 cycles the loop opens and holds the integrator
+     - after 8 cycles for the amplitude, ``div_en`` and ``tdc_en`` rise on a REF edge
+   * - 3
+     - ``tdc_en`` falls
+     - after 2 cycles the loop closes with the gear shift from the first valid conversion
+   * - 4
+     - ``div_en`` and ``fbb_en`` fall
+     - ``out_en`` rises on the next REF rising edge
+   * - 5
+     - ``dco_en`` falls last, ``bias_en`` stays on
+     -
+
+The codes stay in the logic and in the code register. In the logic bench
+wake-up errors of −12 to +177 ps (the plant's ±125 ps about its 100 ps estimate
+of the enable delay) relocked in 24 to 48 cycles at tt.
+
+Registers
+---------
+
+The APB registers run on PCLK. Writes are passed to the REF domain and status
+is read back by a request and acknowledge handshake that repeats without pause,
+so a read shows the logic as it was a few reference and PCLK cycles before, and
+a write followed by a read of its effect needs two handshakes. ``ref_lost`` has
+a synchroniser of its own, so the status stays readable while REF is missing.
+An access to an address not listed ends with ``pslverr``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields (reset value)
+   * - 0x00
+     - CONTROL
+     - read, write
+     - [0] standby (0), [1] sel3 (0), [2] calibrate: write 1 to calibrate again, reads 0, [3] gain_override (0), [4] hop_enable (1), [5] dither_enable (1)
+   * - 0x04
+     - STATUS
+     - read
+     - [0] lock, [1] cal_fail, [2] ref_lost, [3] in standby, [4] calibrated, [11:8] sequencer state
+   * - 0x08
+     - CODES
+     - read
+     - [5:0] coarse, [14:8] fine
+   * - 0x0C
+     - GAINS
+     - read
+     - [7:0] α in use, [28:16] ρ in use
+   * - 0x10
+     - GAIN_SET
+     - read, write
+     - [7:0] α in 1/16 code (22), [28:16] ρ (45), used instead of the normalised gains while gain_override is set
+   * - 0x14
+     - BAND_STEPS
+     - read
+     - [9:0] step to the band above, [25:16] step to the band below, both in 1/8 code; [30] above measured, [31] below measured
+   * - 0x18
+     - RESPONSE
+     - read
+     - [15:0] gain normalisation response, signed
+   * - 0x1C
+     - FAULTS
+     - read, write 1 to clear
+     - [0] band search failed, [1] gain out of range, [2] reference lost, [3] lock lost, [4] DIV count slip, [5] band hop
+
+Sequencer states in STATUS: 0 reset, 1 bias, 2 DCO start, 3 dividers,
+4 search, 5 gain, 6 track, 7 cal_fail, 8 to 11 standby entry, 12 standby,
+13 to 15 standby exit.
+
+Verification
+------------
+
+``tests/test_rtl.py`` runs directed Icarus benches of the filter, the lock
+detector, the edge counter, the reference monitor and frequency steering. It
+replays 40,000 TDC words (random walks, saturated runs and jumps between the
+ends, a reset in the middle) through the revision of ``loop_control`` that the
+transistor decks were run with and through the present one, at the decks'
+presets and three other parameter sets, and compares the codes and lock at both
+edges of every cycle. It synthesises ``loop_control`` and ``rodclk_ctrl`` in
+Yosys. ``rodclk_ctrl`` maps to 13,456 cells of sg13g2_stdcell (1,022
+flip-flops) with no latch and no cell left unmapped. The same test file runs
+6,000 conversions through ``pi_filter`` and ``model/filter.py`` in both the
+rounded and the dithered configuration and compares every code.
+
+``benches/logic/run.py`` is the ``logic`` bench. It runs the reset test
+(``benches/logic/reset_test.sv``), which applies both resets with the TDC word,
+the standby pin and the APB address and data unknown, and counts every output
+bit that is unknown at any clock edge until the end of a run with a second
+reset of the REF domain alone. It then runs the cocotb cases of
+``benches/logic/cases.py``, which close ``rodclk_ctrl`` around the model's plant
+(``model/plant.py`` with the corners' typed-in DCO and TDC figures). Every
+figure in this section comes from the run of
+``signoff sim signoff/rodclk.toml logic`` on 2026-12-22 and is a model figure.
+The bench took 149 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+     - Result
+   * - cold_start (tt, ss, ff)
+     - calibration ends in tracking, accepted band holds 4.000 GHz in 32 to 95, α within one LSB and ρ within 6 % of the model's, lock held and phase within one step, output open
+     - pass
+   * - dither_step
+     - dither step 0.85 of an eighth of the TDC step: α and ρ follow G/r
+     - pass
+   * - no_band
+     - every band moved to 0.9 of its frequency: ``cal_fail``, codes 32 and 64, output closed
+     - pass
+   * - gain_out_of_range (2.5, 0.4)
+     - ``cal_fail`` with the gain fault
+     - pass
+   * - band_end (fine 2, fine 125)
+     - 4.000 GHz at either end of band 34: a band with the code in 32 to 95 is accepted and locks
+     - pass
+   * - skew_sweep
+     - DIV at the logic swept from −400 to +400 ps of REF with 15 ps rms jitter: no slip, lock held
+     - pass
+   * - band_hop
+     - drift after a first-band success: one hop by the measured step, lock kept, phase within 1.9 steps
+     - pass
+   * - standby_wake
+     - four entries in order with codes retained, exits from the plant's wake-up error relock
+     - pass
+   * - saturated_frequency_error (down, up)
+     - 55 codes of frequency error: TDC saturated, relock, integrator moved by the error
+     - pass
+   * - reference_lost
+     - REF stopped 64 cycles: ``ref_lost`` after 20 cycles, lock cleared, integrator held, relock in 17 cycles after return
+     - pass
+   * - phase_step_ff
+     - 50 ps step at the ff TDC step: lock kept
+     - pass
+   * - registers
+     - reset values, read back, ``pslverr``, gain override, calibration request, fault clearing
+     - pass
+
+The bench prints ``failures``, ``cases`` and ``reset_unknowns``, and a failing
+case stays in its list as a miss. It exits non-zero when a simulation cannot
+run or a case is missing from the results.

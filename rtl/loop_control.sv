@@ -5,14 +5,24 @@ module loop_control #(
   parameter int unsigned RHO = 49,
   parameter bit WAKE_GEARS = 1,
   // reference cycles after reset before the first conversion is used
-  parameter int unsigned START_CYCLES = 2
+  parameter int unsigned START_CYCLES = 2,
+  parameter int unsigned GEAR_FIRST = 40,
+  parameter int unsigned GEAR_LAST = 100,
+  parameter int unsigned ALPHA_SHIFT_FIRST = 2,
+  parameter int unsigned RHO_SHIFT_FIRST = 4,
+  parameter int unsigned ALPHA_SHIFT_SECOND = 1,
+  parameter int unsigned RHO_SHIFT_SECOND = 2,
+  parameter int unsigned LEVELS = 1,
+  parameter int unsigned ALPHA_BITS = 2,
+  parameter bit PROPORTIONAL_FRACTION = 0
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic [11:0] q,
   output logic [5:0]  coarse,
   output logic [6:0]  fine,
-  output logic        lock
+  output logic        lock,
+  output logic [2:0]  dither
 );
 
   logic [1:0] reset_sync;
@@ -21,6 +31,7 @@ module loop_control #(
   logic [3:0] tdc;
   logic [7:0] wait_count;
   logic       run;
+  logic [2:0] dither_count;
 
   // reset release on a ref rising edge
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -47,18 +58,46 @@ module loop_control #(
   end
   assign run = rst_sync_n && wait_count == 8'(START_CYCLES);
 
+  // dither level in bit-reversed order, moved on the falling edge so that it
+  // is steady at the next conversion and at the capture that follows it
+  always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      dither_count <= '0;
+    else
+      dither_count <= dither_count + 3'(8 / LEVELS);
+  end
+  assign dither = LEVELS > 1 ? {dither_count[0], dither_count[1], dither_count[2]} : 3'd0;
+
   assign coarse = 6'(COARSE_PRESET);
 
   pi_filter #(
     .FINE_PRESET(FINE_PRESET),
-    .ALPHA(ALPHA),
-    .RHO(RHO),
-    .WAKE_GEARS(WAKE_GEARS)
+    .WAKE_GEARS(WAKE_GEARS),
+    .GEAR_FIRST(GEAR_FIRST),
+    .GEAR_LAST(GEAR_LAST),
+    .ALPHA_SHIFT_FIRST(ALPHA_SHIFT_FIRST),
+    .RHO_SHIFT_FIRST(RHO_SHIFT_FIRST),
+    .ALPHA_SHIFT_SECOND(ALPHA_SHIFT_SECOND),
+    .RHO_SHIFT_SECOND(RHO_SHIFT_SECOND),
+    .LEVELS(LEVELS),
+    .ALPHA_BITS(ALPHA_BITS),
+    .PROPORTIONAL_FRACTION(PROPORTIONAL_FRACTION)
   ) filter (
     .ref_clk(ref_clk),
     .rst_n(rst_sync_n),
     .run(run),
     .tdc(tdc),
+    .level(dither),
+    .alpha(8'(ALPHA)),
+    .rho(13'(RHO)),
+    .restart_gears(1'b0),
+    .hold(1'b0),
+    .steer(1'b0),
+    .steer_step('0),
+    .load(1'b0),
+    .load_value('0),
+    .offset('0),
+    .integ(),
     .fine(fine)
   );
 
@@ -67,6 +106,9 @@ module loop_control #(
     .rst_n(rst_sync_n),
     .run(run),
     .tdc(tdc),
+    .count_slip(1'b0),
+    .mask(1'b0),
+    .clear(1'b0),
     .lock(lock)
   );
 

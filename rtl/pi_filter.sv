@@ -1,121 +1,155 @@
 module pi_filter #(
   parameter int unsigned FINE_PRESET = 64,
-  // codes per tdc step in units of 1/4 code, below 256
-  parameter int unsigned ALPHA = 8,
-  // codes per tdc step in units of 2^-12 code, below 4096
-  parameter int unsigned RHO = 49,
   // 1 after a wake-up, 0 for a start from retained codes at tracking gains
-  parameter bit WAKE_GEARS = 1
+  parameter bit WAKE_GEARS = 1,
+  // gear schedule: cycles of the first gear and of both, and the shifts of
+  // alpha and rho in each
+  parameter int unsigned GEAR_FIRST = 40,
+  parameter int unsigned GEAR_LAST = 100,
+  parameter int unsigned ALPHA_SHIFT_FIRST = 2,
+  parameter int unsigned RHO_SHIFT_FIRST = 4,
+  parameter int unsigned ALPHA_SHIFT_SECOND = 1,
+  parameter int unsigned RHO_SHIFT_SECOND = 2,
+  parameter int unsigned ALPHA_SHIFT_SATURATED = 2,
+  // levels of the reference-delay dither (1, 2, 4 or 8), 1 for none
+  parameter int unsigned LEVELS = 1,
+  // fractional bits of alpha
+  parameter int unsigned ALPHA_BITS = 2,
+  // 1 to pass alpha e to the delta-sigma unrounded, 0 to round it to whole codes
+  parameter bit PROPORTIONAL_FRACTION = 0,
+  localparam int EXTRA = $clog2(LEVELS),
+  localparam int FRACTION = 13 + EXTRA,
+  localparam int WIDTH = 7 + FRACTION
 ) (
-  input  logic       ref_clk,
-  input  logic       rst_n,
-  input  logic       run,
-  input  logic [3:0] tdc,
-  output logic [6:0] fine
+  input  logic                    ref_clk,
+  input  logic                    rst_n,
+  input  logic                    run,
+  input  logic [3:0]              tdc,
+  // dither level of this conversion, steady from the falling edge before it
+  input  logic [2:0]              level,
+  // codes per tdc step in units of 2^-ALPHA_BITS code, below 256
+  input  logic [7:0]              alpha,
+  // codes per tdc step in units of 2^-12 code, below 8192
+  input  logic [12:0]             rho,
+  input  logic                    restart_gears,
+  input  logic                    hold,
+  input  logic                    steer,
+  input  logic signed [25:0]      steer_step,
+  input  logic                    load,
+  input  logic [WIDTH-1:0]        load_value,
+  // code in 1/16 code put in place of the proportional term while the loop
+  // is open, whole codes only when the term is rounded
+  input  logic signed [8:0]       offset,
+  output logic [WIDTH-1:0]        integ,
+  output logic [6:0]              fine
 );
 
-  // The integrator counts in 2^-13 code. The error is a half-integer step,
-  // so rho times e needs one bit below rho's own 2^-12 resolution to stay
-  // exact and free of rounding bias.
-  localparam int FRACTION = 13;
-  localparam int INTEGER = 7;
-  localparam int WIDTH = INTEGER + FRACTION;
+  // The integrator counts in 2^-FRACTION code. The error is a half-integer
+  // step (without the dither) or an eighth of a step (with it), so rho times
+  // e needs EXTRA + 1 bits below rho's own 2^-12 resolution to stay exact
+  // and free of rounding bias.
+  localparam int GEAR_WIDTH = $clog2(GEAR_LAST + 1);
+  localparam int TOTAL = WIDTH + 8;
+  localparam int PROP_SHIFT = FRACTION - 1 - EXTRA - ALPHA_BITS;
   localparam logic [WIDTH-1:0] INTEG_MAX = '1;
   localparam logic [WIDTH-1:0] INTEG_PRESET = WIDTH'(FINE_PRESET) << FRACTION;
-  localparam int GEAR_FIRST = 40;
-  localparam int GEAR_LAST = 100;
+  localparam int UNIT = (2 * LEVELS) << ALPHA_BITS;
 
-  logic               saturated;
-  logic [6:0]         gear_count;
-  logic [1:0]         gear;
-  logic signed [11:0] prop;
-  logic signed [22:0] step;
+  logic                    saturated;
+  logic [GEAR_WIDTH-1:0]   gear_count;
+  logic [1:0]              gear;
+  logic [3:0]              alpha_shift;
+  logic [3:0]              rho_shift;
+  logic [11:0]             alpha_gear;
+  logic [11:0]             alpha_saturated;
+  logic [17:0]             rho_gear;
+  logic [3:0]              index;
+  logic signed [8:0]       e2_of [13];
+  logic signed [27:0]      prop_of [13];
+  logic signed [25:0]      step_of [13];
 
-  logic signed [11:0] prop_q;
-  logic signed [22:0] step_q;
-  logic               hold_q;
+  logic signed [27:0]      prop_q;
+  logic signed [25:0]      step_q;
+  logic                    hold_q;
 
-  logic [WIDTH-1:0]       integ;
-  logic [FRACTION-1:0]    ds_acc;
-  logic [12:0]            low_of;
-  logic [12:0]            high_of;
-  logic                   integ_low;
-  logic                   integ_high;
-  logic [WIDTH-1:0]       integ_add;
-  logic [WIDTH-1:0]       integ_next;
-  logic [WIDTH:0]         held_sum;
-  logic signed [24:0]     prop_weighted;
-  logic signed [26:0]     free_total;
-  logic signed [26:0]     held_total;
-  logic signed [26:0]     low_total;
-  logic signed [26:0]     high_total;
-  logic signed [26:0]     total;
-  logic signed [13:0]     code_sum;
-
-  // Products of every code in every gear. The error is 2e = 2 tdc - 11, odd
-  // and never zero. The proportional term is in whole codes, rounded half
-  // away from zero so that both signs of e give equal steps, and takes alpha
-  // x4 while the tdc is saturated.
-  function automatic logic [13*12-1:0] prop_table(int shift);
-    int e2;
-    int magnitude;
-    for (int code = 0; code <= 12; code++) begin
-      e2 = 2 * code - 11;
-      magnitude = ((int'(ALPHA) << (code == 0 || code == 12 ? 2 : shift)) * (e2 < 0 ? -e2 : e2) + 4) / 8;
-      prop_table[12 * code +: 12] = 12'(e2 < 0 ? -magnitude : magnitude);
-    end
-  endfunction
-
-  function automatic logic [13*23-1:0] step_table(int shift);
-    for (int code = 0; code <= 12; code++)
-      step_table[23 * code +: 23] = 23'((int'(RHO) << shift) * (2 * code - 11));
-  endfunction
-
-  localparam logic [13*12-1:0] PROP_FIRST = prop_table(2);
-  localparam logic [13*12-1:0] PROP_SECOND = prop_table(1);
-  localparam logic [13*12-1:0] PROP_TRACK = prop_table(0);
-  localparam logic [13*23-1:0] STEP_FIRST = step_table(4);
-  localparam logic [13*23-1:0] STEP_SECOND = step_table(2);
-  localparam logic [13*23-1:0] STEP_TRACK = step_table(0);
+  logic [FRACTION-1:0]     ds_acc;
+  logic [13:0]             low_of;
+  logic [13:0]             high_of;
+  logic                    integ_low;
+  logic                    integ_high;
+  logic [WIDTH-1:0]        integ_add;
+  logic [WIDTH-1:0]        integ_next;
+  logic [WIDTH:0]          held_sum;
+  logic signed [TOTAL-1:0] prop_weighted;
+  logic signed [TOTAL-1:0] free_total;
+  logic signed [TOTAL-1:0] held_total;
+  logic signed [TOTAL-1:0] low_total;
+  logic signed [TOTAL-1:0] high_total;
+  logic signed [TOTAL-1:0] total;
+  logic signed [13:0]      code_sum;
 
   assign saturated = (tdc == 4'd0) || (tdc >= 4'd12);
+  assign index = tdc > 4'd12 ? 4'd12 : tdc;
 
   // gear shift after start
-  assign gear = gear_count < GEAR_FIRST ? 2'd0 : gear_count < GEAR_LAST ? 2'd1 : 2'd2;
+  assign gear = gear_count < GEAR_WIDTH'(GEAR_FIRST) ? 2'd0
+              : gear_count < GEAR_WIDTH'(GEAR_LAST)  ? 2'd1 : 2'd2;
 
-  // products from the settled tdc code
   always_comb begin
     case (gear)
       2'd0: begin
-        prop = PROP_FIRST[12 * tdc +: 12];
-        step = STEP_FIRST[23 * tdc +: 23];
+        alpha_shift = 4'(ALPHA_SHIFT_FIRST);
+        rho_shift = 4'(RHO_SHIFT_FIRST);
       end
       2'd1: begin
-        prop = PROP_SECOND[12 * tdc +: 12];
-        step = STEP_SECOND[23 * tdc +: 23];
+        alpha_shift = 4'(ALPHA_SHIFT_SECOND);
+        rho_shift = 4'(RHO_SHIFT_SECOND);
       end
       default: begin
-        prop = PROP_TRACK[12 * tdc +: 12];
-        step = STEP_TRACK[23 * tdc +: 23];
+        alpha_shift = 4'd0;
+        rho_shift = 4'd0;
       end
     endcase
   end
 
-  // The integrator and the gear are steady from the rising edge on, so the
-  // clamp for every code is decided early and the tdc code only selects one.
-  // The half cycle after the falling edge then holds the integrator add alone.
+  assign alpha_gear = 12'(alpha) << alpha_shift;
+  assign alpha_saturated = 12'(alpha) << ALPHA_SHIFT_SATURATED;
+  assign rho_gear = 18'(rho) << rho_shift;
+
+  // Products of every code in the present gear and dither level. The gains,
+  // the gear and the level are steady from the falling edge before the
+  // conversion, so the tdc code only selects one of them. The error is
+  // 2Le = 2L(tdc - 6) + L + 2(level - L/2), which is odd and never zero
+  // without the dither. A rounded proportional term is in whole codes,
+  // rounded half away from zero so that both signs of e give equal steps.
+  // Codes 0 and 12 take the saturated gain.
   always_comb begin
-    logic signed [22:0] code_step;
-    logic signed [23:0] step_sum;
+    logic signed [8:0]  e2;
+    logic [8:0]         size;
+    logic [20:0]        product;
     for (int code = 0; code <= 12; code++) begin
-      case (gear)
-        2'd0: code_step = STEP_FIRST[23 * code +: 23];
-        2'd1: code_step = STEP_SECOND[23 * code +: 23];
-        default: code_step = STEP_TRACK[23 * code +: 23];
-      endcase
-      step_sum = $signed({4'b0, integ}) + 24'(code_step);
+      e2 = 9'(2 * int'(LEVELS) * (code - 6) + (LEVELS == 1 ? 1 : 0)) + 9'({level, 1'b0});
+      size = e2 < 0 ? 9'(-e2) : 9'(e2);
+      product = 21'(code == 0 || code == 12 ? alpha_saturated : alpha_gear) * 21'(size);
+      e2_of[code] = e2;
+      if (PROPORTIONAL_FRACTION)
+        prop_of[code] = e2 < 0 ? -(28'(product) << PROP_SHIFT) : 28'(product) << PROP_SHIFT;
+      else
+        prop_of[code] = e2 < 0 ? -28'((product + 21'(UNIT / 2)) / 21'(UNIT))
+                               : 28'((product + 21'(UNIT / 2)) / 21'(UNIT));
+      step_of[code] = e2 < 0 ? -26'(26'(rho_gear) * 26'(size)) : 26'(26'(rho_gear) * 26'(size));
+    end
+  end
+
+  // The integrator is steady from the rising edge on, so the clamp for every
+  // code (and for a steering step, index 13) is decided early. The half cycle
+  // after the falling edge then holds the integrator add alone.
+  always_comb begin
+    logic signed [WIDTH+6:0] step_sum;
+    for (int code = 0; code <= 13; code++) begin
+      step_sum = $signed({7'b0, integ}) + (WIDTH+7)'(code == 13 ? steer_step : step_of[code]);
       low_of[code] = step_sum < 0;
-      high_of[code] = step_sum > $signed({4'b0, INTEG_MAX});
+      high_of[code] = step_sum > $signed({7'b0, INTEG_MAX});
     end
   end
 
@@ -127,15 +161,30 @@ module pi_filter #(
       hold_q <= 1'b1;
       integ_low <= 1'b0;
       integ_high <= 1'b0;
-      gear_count <= WAKE_GEARS ? '0 : 7'(GEAR_LAST);
-    end else if (run) begin
-      prop_q <= prop;
-      step_q <= step;
-      hold_q <= saturated;
-      integ_low <= low_of[tdc];
-      integ_high <= high_of[tdc];
-      if (gear_count < GEAR_LAST)
-        gear_count <= gear_count + 7'd1;
+      gear_count <= WAKE_GEARS ? '0 : GEAR_WIDTH'(GEAR_LAST);
+    end else begin
+      if (steer) begin
+        step_q <= steer_step;
+        integ_low <= low_of[13];
+        integ_high <= high_of[13];
+      end else begin
+        step_q <= step_of[index];
+        integ_low <= low_of[index];
+        integ_high <= high_of[index];
+      end
+
+      if (run) begin
+        prop_q <= prop_of[index];
+        hold_q <= (saturated || hold) && !steer;
+      end else begin
+        prop_q <= PROPORTIONAL_FRACTION ? 28'(offset) <<< (FRACTION - 4) : 28'(offset >>> 4);
+        hold_q <= !steer;
+      end
+
+      if (restart_gears)
+        gear_count <= '0;
+      else if (run && gear_count < GEAR_WIDTH'(GEAR_LAST))
+        gear_count <= gear_count + 1'b1;
     end
   end
 
@@ -148,26 +197,30 @@ module pi_filter #(
 
   // First-order delta-sigma on the fraction, and the output code. The
   // integer part of integ_next + ds_acc is the integer part plus the carry,
-  // so the accumulator and the proportional term (at weight 2^13) join the
-  // integrator's carry chain. The half cycle from the falling edge then holds
-  // one wide add before the clamps.
-  assign held_sum = {1'b0, integ} + {8'b0, ds_acc};
-  assign prop_weighted = {prop_q, 13'b0};
-  assign free_total = $signed({6'b0, held_sum}) + 27'(step_q) + 27'(prop_weighted);
-  assign held_total = $signed({6'b0, held_sum}) + 27'(prop_weighted);
-  assign low_total = $signed({14'b0, ds_acc}) + 27'(prop_weighted);
-  assign high_total = $signed({6'b0, {1'b0, INTEG_MAX} + {8'b0, ds_acc}}) + 27'(prop_weighted);
+  // so the accumulator and the proportional term join the integrator's carry
+  // chain. The half cycle from the falling edge then holds one wide add
+  // before the clamps.
+  assign held_sum = {1'b0, integ} + {{(WIDTH - FRACTION + 1){1'b0}}, ds_acc};
+  assign prop_weighted = PROPORTIONAL_FRACTION ? TOTAL'(prop_q) : TOTAL'(prop_q) <<< FRACTION;
+  assign free_total = $signed({7'b0, held_sum}) + TOTAL'(step_q) + prop_weighted;
+  assign held_total = $signed({7'b0, held_sum}) + prop_weighted;
+  assign low_total = $signed({{(TOTAL - FRACTION){1'b0}}, ds_acc}) + prop_weighted;
+  assign high_total = $signed({7'b0, {1'b0, INTEG_MAX} + {{(WIDTH - FRACTION + 1){1'b0}}, ds_acc}}) + prop_weighted;
   assign total = hold_q     ? held_total
                : integ_low  ? low_total
                : integ_high ? high_total
                : free_total;
-  assign code_sum = total[26:FRACTION];
+  assign code_sum = 14'(total >>> FRACTION);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       integ <= INTEG_PRESET;
       ds_acc <= '0;
       fine <= 7'(FINE_PRESET);
+    end else if (load) begin
+      integ <= load_value;
+      ds_acc <= '0;
+      fine <= load_value[WIDTH-1:FRACTION];
     end else begin
       integ <= integ_next;
       ds_acc <= total[FRACTION-1:0];

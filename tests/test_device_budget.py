@@ -38,7 +38,8 @@ def instances(path, top_name):
 @pytest.fixture(scope="module")
 def count():
     netlists = sorted((ROOT / "build/xschem").glob("*.spice"))
-    assert len(netlists) == 12, "leaf netlists missing: run make netlists"
+    schematics = sorted((ROOT / "xschem").glob("*.sch"))
+    assert [path.stem for path in netlists] == [path.stem for path in schematics], "leaf netlists missing: run make netlists"
     children = {}
     for path in [KIT_CELLS, *netlists, *(ROOT / level for level in LEVELS)]:
         assert path.is_file(), path

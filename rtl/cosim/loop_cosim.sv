@@ -6,12 +6,24 @@ module loop_cosim #(
   parameter int unsigned ALPHA = 8,
   parameter int unsigned RHO = 49,
   parameter bit WAKE_GEARS = 1,
-  parameter int unsigned START_CYCLES = 2
+  parameter int unsigned START_CYCLES = 2,
+  parameter int unsigned GEAR_FIRST = 40,
+  parameter int unsigned GEAR_LAST = 100,
+  parameter int unsigned ALPHA_SHIFT_FIRST = 2,
+  parameter int unsigned RHO_SHIFT_FIRST = 4,
+  parameter int unsigned ALPHA_SHIFT_SECOND = 1,
+  parameter int unsigned RHO_SHIFT_SECOND = 2,
+  // 8 with ALPHA_BITS 4 and PROPORTIONAL_FRACTION 1 for the dithered loop,
+  // which adds the three dither lines after lock
+  parameter int unsigned LEVELS = 1,
+  parameter int unsigned ALPHA_BITS = 2,
+  parameter bit PROPORTIONAL_FRACTION = 0,
+  localparam int OUTPUTS = LEVELS > 1 ? 28 : 25
 ) (
   // d_cosim gives the first node of a list to the leftmost bit of the
   // vector, so both vectors ascend and node k of a list is bit k
-  input  logic [0:14] in,
-  output logic [0:24] out
+  input  logic [0:14]         in,
+  output logic [0:OUTPUTS-1]  out
 );
 
   localparam int INPUTS = 15;
@@ -23,10 +35,11 @@ module loop_cosim #(
   logic [5:0]        coarse;
   logic [6:0]        fine;
   logic              lock;
+  logic [2:0]        dither;
   logic [12:0]       held = {6'(COARSE_PRESET), 7'(FINE_PRESET)};
   logic              ckr_armed = 1'b0;
   logic [LINES-1:0]  line;
-  logic [0:LINES]    out_now;
+  logic [0:OUTPUTS-1] out_now;
 
   // An adc_bridge reports unknown between its two thresholds, and 0 to x to 1
   // would be two rising edges. Each input therefore keeps its last known level.
@@ -49,14 +62,24 @@ module loop_cosim #(
     .ALPHA(ALPHA),
     .RHO(RHO),
     .WAKE_GEARS(WAKE_GEARS),
-    .START_CYCLES(START_CYCLES)
+    .START_CYCLES(START_CYCLES),
+    .GEAR_FIRST(GEAR_FIRST),
+    .GEAR_LAST(GEAR_LAST),
+    .ALPHA_SHIFT_FIRST(ALPHA_SHIFT_FIRST),
+    .RHO_SHIFT_FIRST(RHO_SHIFT_FIRST),
+    .ALPHA_SHIFT_SECOND(ALPHA_SHIFT_SECOND),
+    .RHO_SHIFT_SECOND(RHO_SHIFT_SECOND),
+    .LEVELS(LEVELS),
+    .ALPHA_BITS(ALPHA_BITS),
+    .PROPORTIONAL_FRACTION(PROPORTIONAL_FRACTION)
   ) control (
     .ref_clk(in_level[0]),
     .rst_n(in_level[1]),
     .q(q),
     .coarse(coarse),
     .fine(fine),
-    .lock(lock)
+    .lock(lock),
+    .dither(dither)
   );
 
   // The dco's code register and thermometer decoder, which the closed-loop
@@ -79,11 +102,14 @@ module loop_cosim #(
     assign line[8 + level] = held[6:3] >= 4'(level);
   end
 
-  // out: the complement of each bank line for its kit inverter, then lock
+  // out: the complement of each bank line for its kit inverter, then lock,
+  // then the dither level's bits 0 to 2 as they drive the delay cell
   always_comb begin
     for (int i = 0; i < LINES; i++)
       out_now[i] = ~line[i];
     out_now[LINES] = lock;
+    for (int i = LINES + 1; i < OUTPUTS; i++)
+      out_now[i] = dither[i - LINES - 1];
   end
 
   // clock to output of the logic and the register, so that no output change

@@ -7,6 +7,7 @@ logic [11:0] q = '0;
 logic [5:0]  coarse;
 logic [6:0]  fine;
 logic        lock;
+logic [2:0]  dither;
 
 int checks = 0;
 int errors = 0;

@@ -1,0 +1,76 @@
+spur bench: the dco in lock with the tdc, retiming flop and code register on its supply
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/dco.sp
+.include $ROOT/spice/coil.sp
+.include $ROOT/spice/tdc.sp
+.include $ROOT/benches/supply.sp
+
+* reference, retiming clock, stop and code lines of one corner's lock, written by measure/spur.py
+.include stimulus.sp
+
+* supply through the package, decoupling and grid
+vsupply pad 0 {vdd}
+xsupply pad vdd 0 supply_network
+
+* enable, and a reset that gives the register a known state before its first load
+ven ensource 0 {vdd}
+ren ensource en 1k
+vreset resetsource 0 pwl(0 0 50p 0 80p {vdd})
+rreset resetsource rst_n 1k
+
+* bias and oscillator
+xbias en en vtail vnw vdd 0 bias_beta
+xdco p n vtail en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ckr rst_n vdd 0 dco
+
+* divider inputs as in the dco bench: etspc_div2 and dco_retime on p, etspc_div23 on n
+cp p 0 15f
+cn n 0 15f
+
+* The tank starts near its amplitude from half a cycle of current, which the
+* operating point does not see.
+istart p n pwl(0 0 2p 17m 123p 17m 125p 0)
+
+* reference from a 50 ohm source with 100 ps edges
+rref refsource ref_in 50
+xrefbuf ref_in ref vdd 0 ref_buffer
+
+* retiming clock and stop as the loop's dividers give them, from sources off the ip's supply
+rclock clocksource div4 100
+cclock div4 0 3f
+rstop stopsource stop 100
+cstop stop 0 3f
+
+* tdc and retiming flop, with the register clock and its wire
+xtdc ref stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd 0 tdc
+xretime ref div4 ckr en vdd 0 ref_retime
+cckr ckr 0 5f
+
+* code lines from the logic's flops
+rd0 d0source d0 1k
+rd1 d1source d1 1k
+rd2 d2source d2 1k
+rd3 d3source d3 1k
+rd4 d4source d4 1k
+rd5 d5source d5 1k
+rd6 d6source d6 1k
+rd7 d7source d7 1k
+rd8 d8source d8 1k
+rd9 d9source d9 1k
+rd10 d10source d10 1k
+rd11 d11source d11 1k
+rd12 d12source d12 1k
+
+* 100 points a dco cycle; the maximum step is given, since the simulator's own
+* step control lets the tank's phase error grow between source corners
+.options klu method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)
+tran 2.5p $&length 0 2.5p
+rusage all
+wrdata spur.dat v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)
+.endc
+.end

@@ -1,0 +1,258 @@
+"""The whole loop on transistors at one signoff corner, as benches/lock.sp builds it, for the `loop` bench."""
+
+import importlib.util
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+root = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(root / "measure"))
+
+from waveforms import MeasureError  # noqa: E402
+
+# measure/loop.py by its path, since model/ has a loop module of its own
+_spec = importlib.util.spec_from_file_location("loop_measure", root / "measure" / "loop.py")
+measure = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(measure)
+
+period = 8e-9
+dco_target = 32 / period
+max_cycles = 40
+settle_window = 10
+# the TDC code is read 4 ns after REF rises, so a cycle's code is known 4.6 ns on
+code_settled = 4.6e-9
+# at least 100 time points a DCO cycle where dj_ps is read
+max_step = 2.5e-12
+levels = ["spice/dco.sp", "spice/coil.sp", "spice/div32.sp", "spice/outdiv.sp", "spice/tdc.sp",
+          "spice/rodclk.sp", "benches/supply.sp"]
+logic = ["rtl/loop_control.sv", "rtl/pi_filter.sv", "rtl/lock_detect.sv", "rtl/cosim/loop_cosim.sv"]
+harness_logic = "$ROOT/build/rtl/loop_cosim.vvp"
+# short run: a reference edge well after the start, the DCO to its first DIV edge
+probe_ref = 4e-9
+probe_end = 10.5e-9
+reset_margin = 0.1e-9
+
+
+class TransistorError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise TransistorError(f"not set: {', '.join(missing)}")
+    for name in names[:2]:
+        if not os.path.isfile(os.environ[name]):
+            raise TransistorError(f"{name}: no file {os.environ[name]}")
+    return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+
+
+def gear_cycles(presets):
+    last = presets.get("parameters", {}).get("GEAR_LAST", 100)
+    return int(presets.get("gear_cycles", last if presets["wake_gears"] else 0))
+
+
+def compile_logic(presets, directory):
+    target = Path(directory) / "loop_cosim.vvp"
+    parameters = {"COARSE_PRESET": presets["coarse"], "FINE_PRESET": presets["fine"],
+                  "ALPHA": presets["alpha"], "RHO": presets["rho"],
+                  "WAKE_GEARS": int(presets["wake_gears"]), "START_CYCLES": 0}
+    # further parameters of loop_cosim, such as the gear schedule
+    parameters.update(presets.get("parameters", {}))
+    command = ["iverilog", "-g2012", "-o", str(target), "-s", "loop_cosim"]
+    command += [f"-Ploop_cosim.{name}={int(value)}" for name, value in parameters.items()]
+    command += [str(root / path) for path in logic]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise TransistorError(f"iverilog failed: {result.stderr.strip()}")
+    return target
+
+
+def kit_cells(netlist):
+    # the command's netlist lists the project's cells; the bank drivers are the kit's inverter
+    with open(netlist) as handle:
+        if re.search(r"^\.subckt\s+sg13g2_inv_1\s", handle.read(), re.M | re.I):
+            return ""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
+
+
+def harness(vvp):
+    text = (root / "benches" / "loop_harness.sp").read_text()
+    if text.count(harness_logic) != 1:
+        raise TransistorError(f"benches/loop_harness.sp: expected the logic at {harness_logic} once")
+    return text.replace(harness_logic, str(vvp))
+
+
+def deck(title, vvp, tref, stop, control, vdd):
+    lines = [title,
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             kit_cells(os.environ["SIGNOFF_NETLIST"]).rstrip()]
+    lines += [f".include {root / path}" for path in levels]
+    lines += [harness(vvp),
+              f".param tref={tref:.6e}",
+              "",
+              "* the tank starts at its steady amplitude from half a cycle of current",
+              "istart xtop.p xtop.n pwl(0 0 2p 17m 123p 17m 125p 0)",
+              "",
+              ".options method=trap klu",
+              f".tran {max_step:.4g} {stop:.6e} 0 {max_step:.4g}",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=12",
+              *control,
+              "rusage all",
+              ".endc",
+              ".end"]
+    return "\n".join(line for line in lines if line is not None) + "\n"
+
+
+def ngspice(directory, name, text):
+    path = Path(directory) / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (Path(directory) / f"{name}.log").write_text(log)
+    trouble = re.search(r"^.*(Timestep too small|simulation\(s\) aborted|^Error|^ERROR|error:|"
+                        r"Unable to open|Undefined parameter|Too (few|many) parameters).*$", log, re.M)
+    if result.returncode != 0 or trouble:
+        found = trouble.group(0) if trouble else f"exit {result.returncode}"
+        raise TransistorError(f"{name}: ngspice failed ({found}); see {path.with_suffix('.log')}")
+    points = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return log, cpu, int(points.group(1)) if points else 0
+
+
+def place(directory, vvp, presets, vdd):
+    """First DIV edge and the reference buffer's delay at this corner, from a short run."""
+    control = ["save v(ref) v(div) v(xtop.p) v(xtop.n)",
+               "run",
+               "wrdata probe.dat v(ref) v(div) v(xtop.p) v(xtop.n)"]
+    text = deck("rodclk closed loop: first DIV edge", vvp, probe_ref + period, probe_end, control, vdd)
+    _, cpu, _ = ngspice(directory, "probe", text)
+    try:
+        time, waves = measure.read_table(Path(directory) / "probe.dat",
+                                         ["v(ref)", "v(div)", "v(xtop.p)", "v(xtop.n)"], rows=50)
+    except MeasureError as error:
+        raise TransistorError(str(error)) from error
+    ref_edges = measure.rising_edges(time, waves["v(ref)"], vdd / 2)
+    div_edges = measure.rising_edges(time, waves["v(div)"], vdd / 2)
+    if len(ref_edges) < 1 or len(div_edges) < 1:
+        raise TransistorError(f"probe run: {len(ref_edges)} REF and {len(div_edges)} DIV edges")
+    delay = ref_edges[0] - probe_ref
+    first_div = div_edges[0]
+
+    # the DCO's frequency at the preset codes over the last 4 ns before that edge
+    crossings = measure.rising_edges(time, waves["v(xtop.p)"] - waves["v(xtop.n)"], 0.0)
+    crossings = crossings[crossings > first_div - 4e-9]
+    if len(crossings) < 8:
+        raise TransistorError("probe run: the tank does not oscillate before the first DIV edge")
+    frequency = (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+    # The edge a period earlier releases the logic's reset synchroniser. Where
+    # the first DIV edge comes too early for it, the next one, 32 tank periods
+    # on, takes the first conversion.
+    tref = first_div - presets["boundary_s"] - presets["phase_error_s"] - delay
+    if tref - period < reset_margin:
+        first_div += 32 / frequency
+        tref += 32 / frequency
+    return tref, first_div, delay, frequency, cpu
+
+
+def loop_control(tref, gears, vdd):
+    waves = " ".join(["v(ref)", "v(div)", "v(lock)"] + [f"v(q{index})" for index in range(12)]
+                     + ["v(clk_out)", "v(xtop.p)", "v(xtop.n)", "i(vsupply)"])
+    first_end = max(gears, 0) + 1
+    # stop once the flag is up and the gears have ended, ten cycles on
+    return [f"save {waves}",
+            f"stop when v(lock) > {vdd / 2:.4g}",
+            "run",
+            "let last = length(time) - 1",
+            "let now = time[last]",
+            f"if now < {tref + (max_cycles - 1) * period + code_settled - 1e-12:.6e}",
+            f"  let cycle = ceil((now - {tref:.6e}) / {period:.4g})",
+            f"  if cycle < {first_end}",
+            f"    let cycle = {first_end}",
+            "  end",
+            f"  let finish = {tref:.6e} + (cycle + {settle_window}) * {period:.4g} + {code_settled:.4g}",
+            "  delete all",
+            "  stop when time > $&finish",
+            "  resume",
+            "end",
+            f"wrdata loop.dat {waves}"]
+
+
+def run(presets, directory):
+    corner, vdd = environment()
+    directory = os.path.abspath(directory)
+    os.makedirs(directory, exist_ok=True)
+    vvp = compile_logic(presets, directory)
+    tref, first_div, delay, frequency, probe_cpu = place(directory, vvp, presets, vdd)
+    used_frequency = frequency
+
+    # Trap integration runs the tank about 0.03 % fast at 100 points a cycle and
+    # 0.1 % at the block benches' 50, some 17 fine codes apart, so the fine code
+    # is centred on this deck's own frequency at the preset codes, as calibration
+    # would centre it on the chip.
+    given = int(presets["fine"])
+    if presets.get("fine_step_hz"):
+        presets = dict(presets, fine=given - round((frequency - dco_target) / presets["fine_step_hz"]))
+        if not 0 <= presets["fine"] <= 127:
+            raise TransistorError(f"the DCO runs at {frequency / 1e9:.6f} GHz at coarse {presets['coarse']} "
+                                  f"and fine {given}; fine {presets['fine']} would be needed")
+        # the DIV edges move with the code, so the short run is made again
+        if presets["fine"] != given:
+            vvp = compile_logic(presets, directory)
+            tref, first_div, delay, used_frequency, more_cpu = place(directory, vvp, presets, vdd)
+            probe_cpu += more_cpu
+
+    stop = tref + (max_cycles - 1) * period + code_settled
+    control = loop_control(tref, gear_cycles(presets), vdd)
+    text = deck(f"rodclk closed loop at {corner} from preset codes with a phase error",
+                vvp, tref, stop, control, vdd)
+    _, cpu, points = ngspice(directory, "loop", text)
+
+    try:
+        figures = measure.judge(Path(directory) / "loop.dat", vdd, gears=gear_cycles(presets))
+    except MeasureError as error:
+        raise TransistorError(f"loop run: {error}") from error
+    figures.update({"corner": corner, "cpu_s": probe_cpu + cpu, "loop_cpu_s": cpu, "time_points": points,
+                    "max_step_s": max_step, "first_div_s": first_div, "ref_delay_s": delay, "tref_s": tref,
+                    "preset_frequency_hz": frequency, "used_frequency_hz": used_frequency,
+                    "fine_given": given, "fine_used": int(presets["fine"])})
+    return figures
+
+
+def main(argv):
+    # presets as name=value pairs, for a run by hand
+    presets = {"coarse": 34, "fine": 38, "alpha": 8, "rho": 49, "wake_gears": 0,
+               "boundary_s": 8.93e-12, "phase_error_s": 50e-12}
+    for pair in argv[1:]:
+        name, value = pair.split("=", 1)
+        presets[name] = float(value) if name.endswith(("_s", "_hz")) else int(value)
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = run(presets, directory)
+    except TransistorError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.6g}")
+        elif isinstance(value, (int, str)):
+            print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

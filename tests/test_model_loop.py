@@ -1,0 +1,224 @@
+import os
+
+import numpy as np
+import pytest
+
+from model import corners, linear, loop, measure
+from model.filter import Gears, PIFilter
+from model.plant import Plant, tdc_code, thermometer
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+@pytest.fixture
+def typical():
+    return corners.typed("tt")
+
+
+# corners
+
+def test_typed_corners_are_complete():
+    for name in ("tt", "ss", "ff"):
+        corner = corners.typed(name)
+        assert corner["tdc_step_ps"] > 0 and corner["runs"]["dco"] and corner["runs"]["tdc"]
+
+
+def test_a_corner_without_a_figure_fails(typical):
+    typical["kdco_hz"] = None
+    with pytest.raises(corners.CornerError):
+        corners.check(typical)
+    with pytest.raises(corners.CornerError):
+        corners.typed("nokit")
+
+
+def test_block_figures_give_the_lock_code():
+    blocks = {"corner": "tt", "tdc_step_ps": 8.6, "tdc_boundary_ps": 9.0, "dco_band": 34, "dco_fine_code": 38,
+              "dco_lock_hz": 4.0e9 + 0.25 * 240e3, "dco_kdco_hz": 240e3, "dco_band_step_hz": 12e6,
+              "dco_slope_ppm_k": -5.0, "pn_f2_hz": 10.0, "pn_f3_hz2": 1e6, "ref_jitter_fs": 50.0}
+    corner = corners.from_blocks(blocks)
+    assert corner["lock_fine"] == pytest.approx(37.75)
+    del blocks["dco_kdco_hz"]
+    with pytest.raises(corners.CornerError):
+        corners.from_blocks(blocks)
+
+
+# DCO
+
+def test_tank_holds_four_gigahertz_at_the_lock_code(typical):
+    plant = Plant(typical)
+    tank = plant.tank
+    assert tank.frequency(34, typical["lock_fine"]) == pytest.approx(4.0e9, rel=1e-12)
+    assert tank.fine_gain(34, 38) == pytest.approx(typical["kdco_hz"], rel=0.01)
+    assert tank.frequency(35, 38) - tank.frequency(34, 38) == pytest.approx(12.2e6, rel=0.05)
+    assert tank.frequency(63, 127) == pytest.approx(typical["f_high_hz"], rel=1e-6)
+    assert tank.lock_code(34) == pytest.approx(typical["lock_fine"])
+
+
+def test_higher_code_is_faster_and_the_gain_grows_with_frequency(typical):
+    tank = Plant(typical).tank
+    assert tank.frequency(34, 39) > tank.frequency(34, 38) > tank.frequency(33, 38)
+    assert tank.fine_gain(40) > tank.fine_gain(30)
+
+
+def test_off_target_corner_has_no_band_at_four_gigahertz():
+    tank = Plant(corners.off_target("tt")).tank
+    assert all(tank.lock_code(band) is None for band in range(64))
+    assert Plant(corners.gain_scaled("tt", 2.5)).tank.fine_gain(34) == pytest.approx(2.5 * 238.3e3, rel=0.02)
+
+
+def test_temperature_moves_the_frequency_by_the_slope(typical):
+    plant = Plant(typical)
+    before = plant.frequency()
+    plant.set_temperature_step(40)
+    assert plant.frequency() / before - 1 == pytest.approx(-5.11032e-6 * 40, rel=1e-6)
+
+
+# divider and TDC
+
+def test_tdc_codes_either_side_of_the_boundary():
+    assert tdc_code(9.0 + 0.1, 8.65, 9.0) == 6
+    assert tdc_code(9.0 - 0.1, 8.65, 9.0) == 5
+    assert tdc_code(9.0 + 1.5 * 8.65, 8.65, 9.0) == 7
+    assert tdc_code(9.0 - 1.5 * 8.65, 8.65, 9.0) == 4
+    assert tdc_code(300.0, 8.65, 9.0) == 12
+    assert tdc_code(-300.0, 8.65, 9.0) == 0
+    assert thermometer(5) == 0b000000011111
+    assert thermometer(12) == 0xFFF and thermometer(0) == 0
+
+
+def test_late_div_reads_a_high_code(typical):
+    late = Plant(typical, error_ps=1.5 * typical["tdc_step_ps"]).step()
+    early = Plant(typical, error_ps=-1.5 * typical["tdc_step_ps"]).step()
+    assert late["tdc"] == 7 and early["tdc"] == 4
+    assert late["phase_ps"] == pytest.approx(1.5 * typical["tdc_step_ps"], abs=1e-6)
+
+
+def test_divider_counts_thirty_two_periods(typical):
+    plant = Plant(typical, fine=38)
+    counts = [plant.step()["div_count"] for _ in range(64)]
+    assert sum(counts) in (63, 64, 65)
+
+    fast = Plant(typical, coarse=63, fine=127)
+    edges = sum(fast.step()["div_count"] for _ in range(1000))
+    assert edges == pytest.approx(1000 * typical["f_high_hz"] / 4.0e9, abs=1)
+
+
+def test_phase_ramps_by_the_code_gain(typical):
+    plant = Plant(typical, fine=38)
+    plant.set_codes(34, 39)
+    phases = [plant.step()["phase_ps"] for _ in range(12)]
+    frequency = plant.tank.frequency(34, 39)
+    # DIV comes earlier by one reference period less 32 DCO periods every cycle
+    assert np.diff(phases[2:]) == pytest.approx(8000 * (4e9 / frequency - 1), rel=1e-6)
+    assert linear.code_gain_ps(typical["kdco_hz"]) == pytest.approx(-8000 * (4e9 / (4e9 + typical["kdco_hz"]) - 1),
+                                                                    rel=1e-4)
+
+
+def test_code_loads_after_ref_falls(typical):
+    plant = Plant(typical, fine=38)
+    plant.set_codes(34, 50)
+    result = plant.step()
+    assert 4000 <= result["load_ps"] <= 4500
+    assert result["fine"] == 50
+
+
+def test_standby_stops_and_restarts_with_a_random_phase(typical):
+    plant = Plant(typical, seed=5)
+    plant.step()
+    plant.set_enable(False)
+    off = plant.step()
+    assert not off["valid"] and off["div_count"] == 0 and off["q"] == 0
+    errors = []
+    for _ in range(200):
+        plant.set_enable(False)
+        plant.step()
+        plant.set_enable(True)
+        errors.append(plant.step()["wake_error_ps"])
+    errors = np.array(errors)
+    assert errors.min() >= 100 - 125 and errors.max() <= 100 + 125
+    assert errors.max() - errors.min() > 200
+
+
+# filter
+
+def test_filter_step_by_hand():
+    # tdc 11 at tracking gains: 2e = 11, alpha e = (8 x 11 + 4) // 8 = 11 codes, rho e = 49 x 11 in 2^-13 code
+    loop_filter = PIFilter(alpha=8, rho=49, preset=38)
+    loop_filter.start_tracking()
+    loop_filter.capture(11)
+    assert loop_filter.update() == 38 + 11
+    assert loop_filter.integ == 38 * 8192 + 539
+    assert loop_filter.ds_acc == 539
+
+
+def test_filter_holds_the_integrator_while_saturated():
+    loop_filter = PIFilter(alpha=8, rho=49, preset=38)
+    loop_filter.capture(12)
+    # alpha x4 at saturation: (32 x 13 + 4) // 8 = 52 codes, integrator held
+    assert loop_filter.update() == 38 + 52
+    assert loop_filter.integ == 38 * 8192
+
+
+def test_gear_schedule_counts():
+    gears = Gears(((40, 1, 3), (60, 0, 1)))
+    assert gears.shifts(0) == (1, 3) and gears.shifts(39) == (1, 3)
+    assert gears.shifts(40) == (0, 1) and gears.shifts(99) == (0, 1)
+    assert gears.shifts(100) == (0, 0) and gears.length == 100
+
+
+def test_delta_sigma_averages_the_fraction():
+    loop_filter = PIFilter(alpha=8, rho=49, preset=38)
+    loop_filter.integ = int(38.25 * 8192)
+    loop_filter.hold_q = True
+    codes = [loop_filter.update() for _ in range(400)]
+    assert np.mean(codes) == pytest.approx(38.25, abs=0.01)
+    assert set(codes) == {38, 39}
+
+
+def test_dither_error_is_subtracted():
+    loop_filter = PIFilter(levels=8)
+    # e = tdc - 6 + level / 8
+    assert loop_filter.twice_error(6, 0) == 0
+    assert loop_filter.twice_error(5, 4) == 2 * 8 * (-1 + 0.5)
+    assert loop_filter.twice_error(7, 7) == 2 * 8 * (1 + 7 / 8)
+    assert PIFilter().twice_error(5) == -1 and PIFilter().twice_error(6) == 1
+
+
+# linear loop and gain normalisation
+
+def test_normalised_gains_give_two_megahertz():
+    frequency = np.logspace(4, np.log10(60e6), 3000)
+    magnitude = np.abs(linear.closed_loop(frequency, loop.G_ALPHA, loop.G_RHO))
+    bandwidth, peaking = measure.bandwidth_and_peaking(frequency, magnitude)
+    assert bandwidth == pytest.approx(2.0e6, rel=0.03)
+    assert 0.4 < peaking < 1.0
+    assert abs(linear.closed_loop(1e3, loop.G_ALPHA, loop.G_RHO)) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_normalisation_constants_at_the_corners():
+    design = loop.Design(alpha_bits=4)
+    assert design.constants(corners.typed("tt")) == (22, 45)
+    assert design.constants(corners.typed("ss")) == (35, 71)
+    assert design.constants(corners.typed("ff")) == (13, 26)
+    assert linear.normalised_gain(238.336e3, 8.646) == pytest.approx(0.05513, rel=1e-3)
+
+
+# the quantised loop against the transistor lock run
+
+def test_model_follows_the_typical_lock_run(typical):
+    measured = np.loadtxt(os.path.join(CASES, "lock_tt_attempt3.txt")).ravel() - typical["tdc_boundary_ps"]
+    design = loop.Design(alpha=8, rho=49, normalise=False, schedule=())
+    result = loop.run(typical, design, loop.Case(cycles=measured.size, error_ps=measured[0],
+                                                 fine_offset=38 - typical["lock_fine"]))
+    settle = measure.settling_cycle(measured, typical["tdc_step_ps"])
+    assert settle == 13
+    assert measure.step_error_pct(result["phase_ps"], measured, settle) < 20
+    assert measure.settling_cycle(result["phase_ps"], typical["tdc_step_ps"]) == pytest.approx(settle, abs=3)
+
+
+def test_loop_corrects_either_sign(typical):
+    design = loop.tracking(loop.Design())
+    for error in (50.0, -50.0):
+        result = loop.run(typical, design, loop.Case(cycles=80, error_ps=error))
+        assert measure.corrects_sign(result["phase_ps"], typical["tdc_step_ps"]) == 1
+        assert abs(result["phase_ps"][-1]) < typical["tdc_step_ps"]

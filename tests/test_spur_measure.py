@@ -1,0 +1,232 @@
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
+import spur  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
+
+carrier = 4.0e9
+offset = 125e6
+step = 2.5e-12
+stop = spur.WINDOW_START + spur.CYCLES * spur.PERIOD
+
+
+def record(path, phase=lambda time: 0.0 * time, extra=None, length=spur.LENGTH, amplitude=0.5, supply=None,
+           loads=None):
+    time = np.arange(0, length, step)
+    angle = 2 * np.pi * carrier * time + phase(time)
+    wave = np.sin(angle) if extra is None else np.sin(angle) + extra(time)
+    vdd = np.full_like(time, 1.2) if supply is None else supply(time)
+    clock = np.zeros_like(time)
+    if loads is not None:
+        for load in loads:
+            clock[(time > load - 2e-9) & (time <= load)] = 1.2
+    columns = [time, amplitude * wave, -amplitude * wave, vdd, clock, np.zeros_like(time), np.zeros_like(time)]
+    with open(path, "w") as handle:
+        handle.write("time v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
+    return path
+
+
+def tone(size, frequency=offset, start=0.3):
+    return lambda time: size * np.sin(2 * np.pi * frequency * time + start)
+
+
+# a phase tone of size beta has sidebands of beta/2
+@pytest.mark.parametrize("size", [0.004, 0.01, 0.02])
+def test_phase_tone_at_the_reference(tmp_path, size):
+    spur_dbc, _ = spur.measure(record(tmp_path / "spur.dat", tone(size)))
+    assert spur_dbc == pytest.approx(20 * np.log10(size / 2), abs=0.1)
+
+
+def test_phase_of_the_tone_does_not_matter(tmp_path):
+    readings = [spur.measure(record(tmp_path / "spur.dat", tone(0.01, start=start)))[0]
+                for start in (0.0, 1.0, 2.5)]
+    assert np.ptp(readings) < 0.05
+
+
+# an added sideband of size a is half phase and half amplitude modulation,
+# and reads a/2 as a phase sideband on either side of the carrier
+@pytest.mark.parametrize("side", [-1, 1])
+def test_either_sideband(tmp_path, side):
+    size = 0.02
+    extra = lambda time: size * np.sin(2 * np.pi * (carrier + side * offset) * time)  # noqa: E731
+    spur_dbc, _ = spur.measure(record(tmp_path / "spur.dat", extra=extra))
+    assert spur_dbc == pytest.approx(20 * np.log10(size / 2), abs=0.2)
+
+
+@pytest.mark.parametrize("frequency", [62.5e6, 140.625e6, 250e6])
+def test_tone_off_the_bin(tmp_path, frequency):
+    spur_dbc, _ = spur.measure(record(tmp_path / "spur.dat", tone(0.05, frequency)))
+    assert spur_dbc < 20 * np.log10(0.05 / 2) - 40
+
+
+def test_frequency_offset_and_drift_are_removed(tmp_path):
+    drift = lambda time: 2 * np.pi * 3e6 * time + tone(0.01)(time)  # noqa: E731
+    spur_dbc, _ = spur.measure(record(tmp_path / "spur.dat", drift))
+    assert spur_dbc == pytest.approx(20 * np.log10(0.005), abs=0.1)
+
+
+def code_phase(codes, loads, step_hz=250e3):
+    """Phase of a dco whose frequency steps by step_hz a code at each load,
+    the bank lines moving over 0.2 ns."""
+    def phase(time):
+        frequency = np.zeros_like(time)
+        for load, before, after in zip(loads, codes[:-1], codes[1:]):
+            ramp = np.clip((time - load - spur.CODE_SETTLE + 0.2e-9) / 0.2e-9, 0, 1)
+            frequency += (after - before) * step_hz * ramp
+        frequency += codes[0] * step_hz
+        return 2 * np.pi * np.cumsum(frequency) * step
+    return phase
+
+
+def test_code_pattern_alone_is_no_spur(tmp_path):
+    loads = spur.load_times()
+    codes = np.random.default_rng(3).integers(35, 41, len(loads) + 1)
+    spur_dbc, _ = spur.measure(record(tmp_path / "spur.dat", code_phase(codes, loads), loads=loads))
+    assert spur_dbc < -90
+
+
+def test_code_pattern_with_a_tone(tmp_path):
+    loads = spur.load_times()
+    codes = np.random.default_rng(4).integers(35, 41, len(loads) + 1)
+    pattern = code_phase(codes, loads)
+    both = lambda time: pattern(time) + tone(0.004)(time)  # noqa: E731
+    spur_dbc, _ = spur.measure(record(tmp_path / "spur.dat", both, loads=loads))
+    assert spur_dbc == pytest.approx(20 * np.log10(0.002), abs=0.2)
+
+
+def test_loads_off_schedule_fail(tmp_path):
+    loads = spur.load_times() + 1.5e-9
+    with pytest.raises(MeasureError):
+        spur.measure(record(tmp_path / "spur.dat", tone(0.01), loads=loads))
+
+
+def test_clean_carrier_reads_far_below_the_row(tmp_path):
+    spur_dbc, _ = spur.measure(record(tmp_path / "spur.dat"))
+    assert spur_dbc < -100
+
+
+def test_supply_ripple(tmp_path):
+    supply = lambda time: 1.2 + 3e-3 * np.sin(2 * np.pi * offset * time) + 1e-3 * np.sin(4 * np.pi * offset * time)  # noqa: E731
+    _, ripple = spur.measure(record(tmp_path / "spur.dat", supply=supply))
+    assert ripple == pytest.approx(3.0, rel=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        spur.measure(tmp_path / "spur.dat")
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "spur.dat").write_text("")
+    with pytest.raises((MeasureError, IndexError)):
+        spur.measure(tmp_path / "spur.dat")
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = record(tmp_path / "spur.dat", tone(0.01))
+    text = path.read_text().replace("v(vdd)", "v(vss)", 1)
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        spur.measure(path)
+
+
+def test_garbled_values_fail(tmp_path):
+    path = record(tmp_path / "spur.dat", tone(0.01))
+    lines = path.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        spur.measure(path)
+
+
+def test_not_a_number_fails(tmp_path):
+    path = record(tmp_path / "spur.dat", tone(0.01))
+    lines = path.read_text().splitlines()
+    fields = lines[9000].split()
+    fields[1] = "nan"
+    lines[9000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        spur.measure(path)
+
+
+def test_short_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        spur.measure(record(tmp_path / "spur.dat", length=stop - 1e-9))
+
+
+def test_dead_tank_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        spur.measure(record(tmp_path / "spur.dat", amplitude=0.01))
+
+
+def test_missing_edges_fail(tmp_path):
+    gap = lambda time: np.where((time > 30e-9) & (time < 31e-9), -2.0, 0.0)  # noqa: E731
+    with pytest.raises(MeasureError):
+        spur.measure(record(tmp_path / "spur.dat", extra=gap))
+
+
+@pytest.mark.parametrize("switching, still, passes", [
+    (-50.0, -70.0, True),
+    (-70.0, -50.0, False),
+    (-50.0, -55.0, False),
+    (-55.0, -50.0, False),
+])
+def test_still_bench_must_read_ten_db_lower(switching, still, passes):
+    assert (spur.floor_message(switching, still) is None) == passes
+
+
+def pwl_value(line, time):
+    numbers = [float(value) for value in re.search(r"pwl\(([^)]*)\)", line).group(1).split()]
+    return np.interp(time, numbers[0::2], numbers[1::2])
+
+
+def code_at(text, time):
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vd")}
+    bits = [pwl_value(lines[f"vd{bit}"], time) > 0.6 for bit in range(13)]
+    fine = sum(bit << index for index, bit in enumerate(bits[:7]))
+    coarse = sum(bit << index for index, bit in enumerate(bits[7:]))
+    return coarse, fine
+
+
+def test_stimulus_carries_the_codes_in_order():
+    corner = spur.CORNERS["tt"]
+    codes = [37, 39, 36, 38]
+    phases = [0.5, -0.5, 1.0]
+    text = spur.stimulus(codes, phases, corner, 1.2, still=False)
+    assert code_at(text, 1e-9) == (corner["coarse"], 37)
+    for cycle, code in enumerate(codes[1:]):
+        after = spur.FIRST_RISE + cycle * spur.PERIOD + spur.CODE_DELAY + 0.1e-9
+        assert code_at(text, after) == (corner["coarse"], code)
+
+
+def test_still_stimulus_holds_after_the_first_load():
+    corner = spur.CORNERS["tt"]
+    text = spur.stimulus([37, 39, 36, 38], [0.5, -0.5, 1.0], corner, 1.2, still=True)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    late = np.linspace(spur.STILL_AFTER + 0.1e-9, spur.LENGTH, 50)
+    for name in ("vref", "vclock", "vstop"):
+        assert np.ptp(pwl_value(lines[name], late)) == 0
+    assert pwl_value(lines["vref"], 0.0) == pytest.approx(1.2)
+    assert pwl_value(lines["vref"], spur.FIRST_RISE) == 0
+    assert code_at(text, spur.LENGTH) == (corner["coarse"], 37)
+
+
+def test_pattern_parse():
+    text = "\n".join(f"{38 + (cycle % 3) - 1} 6 1 {0.1 * cycle:.4f}" for cycle in range(20))
+    codes, phases = spur.parse_pattern(text, 10, 4)
+    assert codes == [37, 38, 39, 37, 38]
+    assert phases == pytest.approx([1.0, 1.1, 1.2, 1.3])
+
+
+@pytest.mark.parametrize("text", ["", "x 6 1 0.1\n" * 30, "38 6 1\n" * 30, "38 6 0 0.1\n" * 30,
+                                  "138 6 1 0.1\n" * 30])
+def test_pattern_garbled_fails(text):
+    with pytest.raises(MeasureError):
+        spur.parse_pattern(text, 10, 4)
