@@ -33,8 +33,8 @@ netlists: $(netlists)
 rtl: build/rtl/loop_cosim.vvp
 
 # retained codes and tracking gains of the typical lock run (runs/lock.md)
-rtl_presets := -Ploop_cosim.COARSE_PRESET=34 -Ploop_cosim.FINE_PRESET=38 \
-	-Ploop_cosim.ALPHA=8 -Ploop_cosim.RHO=49 -Ploop_cosim.WAKE_GEARS=0 \
+rtl_presets := -Ploop_cosim.COARSE_PRESET=32 -Ploop_cosim.FINE_PRESET=67 \
+	-Ploop_cosim.ALPHA=6 -Ploop_cosim.RHO=50 -Ploop_cosim.WAKE_GEARS=0 \
 	-Ploop_cosim.START_CYCLES=0
 
 build/rtl/loop_cosim.vvp: $(wildcard rtl/*.sv rtl/cosim/*.sv) Makefile

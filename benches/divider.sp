@@ -7,7 +7,8 @@
 * 10 ps apart, over one DCO period, first in /2 (2 to 12 ns) and again in /3
 * (13 to 23 ns). From 24 ns sel3 of each copy toggles six times, 1.01 ns apart,
 * giving 30 ratio changes spread over the period. Standby at 3.4 and 4.6 GHz is
-* not swept, and div32 is not taken through standby.
+* not swept, and div32 is not taken through standby. The whole run is made twice, at
+* the fixed drive and at 20 % below the least swing of the dco bench.
 
 .include $ROOT/spice/div32.sp
 .include $ROOT/spice/outdiv.sp
@@ -56,7 +57,7 @@ rsela sel_src sel 1k
 * 3.4 GHz
 xa1 pa cm 0 tankside freq=3.4e9 phase=0
 xa2 na cm 0 tankside freq=3.4e9 phase=180
-xdiva pa div2a diva en vnw1 vdd 0 div32
+xdiva pa div2a div4a diva en vnw1 vdd 0 div32
 xouta pa pa sel outa en vnw1 vdd 0 outdiv
 xla1 div2a vdd 0 nextstage
 xla2 diva vdd 0 nextstage
@@ -65,7 +66,7 @@ xla3 outa vdd 0 nextstage wn=1u
 * 4.0 GHz, with its own supplies for power
 xb1 pb cm 0 tankside freq=4e9 phase=0
 xb2 nb cm 0 tankside freq=4e9 phase=180
-xdivb pb div2b divb en vnw2 vdd32 0 div32
+xdivb pb div2b div4b divb en vnw2 vdd32 0 div32
 xoutb pb pb sel outb en vnw2 vddout 0 outdiv
 xlb1 div2b vdd 0 nextstage
 xlb2 divb vdd 0 nextstage
@@ -74,7 +75,7 @@ xlb3 outb vdd 0 nextstage wn=1u
 * 4.6 GHz
 xc1 pc cm 0 tankside freq=4.6e9 phase=0
 xc2 nc cm 0 tankside freq=4.6e9 phase=180
-xdivc pc div2c divc en vnw3 vdd 0 div32
+xdivc pc div2c div4c divc en vnw3 vdd 0 div32
 xoutc pc pc sel outc en vnw3 vdd 0 outdiv
 xlc1 div2c vdd 0 nextstage
 xlc2 divc vdd 0 nextstage
@@ -112,13 +113,37 @@ xs2 pd outs2 vnw4 vdd 0 sweepcopy base=2.1n turn=24.1n
 xs3 pd outs3 vnw4 vdd 0 sweepcopy base=2.15n turn=24.15n
 xs4 pd outs4 vnw4 vdd 0 sweepcopy base=2.2n turn=24.2n
 
+* reads back the temperature that the corner set
+btemp tsense 0 v=temper
+
 .options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 4p 31n 0 4p
+tran 5p 31n 0 5p
 wrdata divider.txt v(pa) v(div2a) v(diva) v(outa) v(pb) v(div2b) v(divb) v(outb) v(pc) v(div2c) v(divc) v(outc) v(en) v(sel) v(pd) v(outs0) v(outs1) v(outs2) v(outs3) v(outs4) v(xs0.en) v(xs1.en) v(xs2.en) v(xs3.en) v(xs4.en) v(xs0.sel) v(xs1.sel) v(xs2.sel) v(xs3.sel) v(xs4.sel) v(xdivb.c1) v(xdivb.c2) v(xdivb.c3) i(vsupply32) i(vsupplyout)
+
+* again at 20 % below the least tank swing of the dco bench at this corner (swing_min_v, the
+* peak to peak of v(p), from signoff sim signoff/rodclk.toml dco --corner C --samples 0 as
+* recorded in runs/blocks.md): 0.9316 V at tt, 0.7258 V at ss and 1.0482 V at ff. A deck cannot
+* see the corner's name, so the corner is told from the temperature that it sets (27, 105
+* and -40 C). swing is the peak of one side, half the peak to peak.
+let corner_temp = v(tsense)[0]
+let low = 0.8 * 0.9316 / 2
+if corner_temp gt 60
+  let low = 0.8 * 0.7258 / 2
+end
+if corner_temp lt -10
+  let low = 0.8 * 1.0482 / 2
+end
+echo "low_swing_v = $&low"
+set low_swing = $&low
+alterparam swing = $low_swing
+reset
+tran 5p 31n 0 5p
+wrdata divider_low.txt v(pa) v(div2a) v(diva) v(outa) v(pb) v(div2b) v(divb) v(outb) v(pc) v(div2c) v(divc) v(outc) v(en) v(sel) v(pd) v(outs0) v(outs1) v(outs2) v(outs3) v(outs4) v(xs0.en) v(xs1.en) v(xs2.en) v(xs3.en) v(xs4.en) v(xs0.sel) v(xs1.sel) v(xs2.sel) v(xs3.sel) v(xs4.sel) v(xdivb.c1) v(xdivb.c2) v(xdivb.c3) i(vsupply32) i(vsupplyout)
+rusage all
 .endc
 .end

@@ -5,7 +5,8 @@ spur bench: the dco in lock with the tdc, retiming flop and code register on its
 .include $ROOT/spice/tdc.sp
 .include $ROOT/benches/supply.sp
 
-* reference, retiming clock, stop and code lines of one corner's lock, written by measure/spur.py
+* reference, retiming clock, stop and code lines of one corner's lock, with the run's
+* length and largest step, written by measure/spur.py
 .include stimulus.sp
 
 * supply through the package, decoupling and grid
@@ -60,8 +61,8 @@ rd10 d10source d10 1k
 rd11 d11source d11 1k
 rd12 d12source d12 1k
 
-* 100 points a dco cycle; the maximum step is given, since the simulator's own
-* step control lets the tank's phase error grow between source corners
+* The largest step is given, since the simulator's own step control lets the
+* tank's phase error grow between source corners.
 .options klu method=trap
 .control
 set num_threads=1
@@ -69,7 +70,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)
-tran 2.5p $&length 0 2.5p
+tran $&maxstep $&length 0 $&maxstep
 rusage all
 wrdata spur.dat v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)
 .endc

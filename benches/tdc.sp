@@ -3,14 +3,17 @@ tdc transfer over a swept stop-to-start offset, through the loop's own drivers
 .include $ROOT/spice/tdc.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The stop edge moves 5 ps later every reference cycle. The drivers' delays move
-* the whole sweep at the ports, latest at ss and earliest at ff, and it runs past
-* both ends of the range at both.
+* The stop edge moves 5 ps later every reference cycle. Each conversion costs about
+* 10 s of CPU, so each corner sweeps only its own linear range and three or four
+* conversions beyond either end of it, where two are needed to show saturation. The
+* corner is told from its supply (1.14 V at ss, 1.2 V at tt, 1.26 V at ff), and any
+* other supply takes the tt sweep, which tdc_saturates shows to be too short if the
+* range has moved out of it.
 .param period=8n
-.param first=-280p
 .param increment=5p
-.param conversions=55
-.param slot={(period+increment)/4}
+.param first={vdd < 1.17 ? -185p : vdd > 1.23 ? -95p : -140p}
+.param conversions={vdd < 1.17 ? 39 : vdd > 1.23 ? 24 : 32}
+.param slot={(period+increment)/2}
 .param length={period*conversions+1n}
 .csparam length={length}
 .csparam supply={vdd}
@@ -19,8 +22,8 @@ tdc transfer over a swept stop-to-start offset, through the loop's own drivers
 vsupply vdd 0 {vdd}
 vdrivers vddrive 0 {vdd}
 
-* Low en holds both dividers with their outputs low. It rises while c2 is still
-* low, so c3 and stop rise on the first c2 edge and every run starts in one phase.
+* Low en holds the divider with its output low. It rises while c3 is still low,
+* so stop rises on the first c3 edge and every run starts in one phase.
 venable ensource 0 pwl(0 0 0.3n 0 0.35n {vdd})
 renable ensource en 1k
 
@@ -29,7 +32,7 @@ vref refsource 0 pulse(0 {vdd} 1n 100p 100p 3.9n {period})
 rref refsource ref_in 50
 xrefbuf ref_in start vddrive 0 ref_buffer
 
-* The retiming stage's div2 is held low rather than clocked at 2 GHz, which would
+* The retiming stage's clock is held low rather than run at 1 GHz, which would
 * add time points through the whole sweep. Held low or high, it moves the ref edge
 * by less than 0.1 ps.
 xretime start 0 ckr en vddrive 0 ref_retime
@@ -37,11 +40,9 @@ xretime start 0 ckr en vddrive 0 ref_retime
 * register clock input
 xregister registered ckr vddrive 0 sg13g2_inv_1
 
-* last two stages of the ripple counter, fed at four times the stop rate
+* last stage of the ripple counter, fed at twice the stop rate
 vdiv divsource 0 pulse(0 {vdd} {1n+first} 40p 40p {slot/2-40p} {slot})
-rdiv divsource c2 100
-cw2 c2 0 1f
-xr3 c2 c3 c3b en vddrive 0 tspc_div2
+rdiv divsource c3 100
 cw3 c3 0 1f
 xr4 c3 stop c4b en vddrive 0 tspc_div2
 
@@ -54,6 +55,7 @@ xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd 0 tdc
 .control
 set num_threads=1
 tran 5p $&length 0 5p
+rusage all
 meas tran supply_current avg i(vsupply)
 let power_uw = -supply_current*$&supply*1e6
 print power_uw

@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed before any circuit was designed, by working concrete
 cases through it (R1 to R15). A second reading of the architecture and the
 specification gave five more cases (S1 to S5), found without simulation. The
-review of the first loop on transistors gave F1 to F12, of which the table
-holds those acted on so far, and the benches gave B1 and B2. Each case below
+review of the first loop on transistors gave F1 to F7 and F12, the review of
+the plan for the logic, the model and the corners gave F8 to F11, and the
+benches gave B1 and B2. Each case below
 is kept with its severity, the fix or the reason for none, and the test or run
 that covers it. A case marked open has no covering test yet and is listed in
 ``signoff/pending``.
@@ -27,15 +28,15 @@ that covers it. A case marked open has no covering test yet and is listed in
        integrator's fractional bits drives the fine LSB.
      - ``tests/rtl/tb_error.sv`` (e is odd in half steps for every code),
        ``tests/rtl/tb_delta_sigma.sv`` (average code equals the fraction
-       within one count over 4096 cycles). The model bench is open.
+       within one count over 4096 cycles), jitter and det_jitter.
    * - R2
      - A 50 ps step at ff saturates the TDC for several cycles and a rule of
        four saturated cycles declares loss of lock.
      - breaks function at ff
      - Loss of lock only after 16 saturated cycles in a row or a jump of the
        code between 0 and 12, returning to boosted tracking.
-     - ``tests/rtl/tb_lock.sv``. The DIV-count slip and the relock row at ff
-       are open.
+     - ``tests/rtl/tb_lock.sv``, the logic bench's ``phase_step_ff`` and
+       ``skew_sweep`` cases, relock at ff.
    * - R3
      - A 40-cycle lock bench ends before a 32-cycle lock qualifier can set
        the flag.
@@ -57,15 +58,15 @@ that covers it. A case marked open has no covering test yet and is listed in
      - Eight fractional bits round ρ by up to 30 %.
      - degrades peaking and bandwidth
      - 12 fractional bits for ρ, Gρ aimed at 0.0006.
-     - ``tests/rtl/tb_fraction.sv`` (ρ = 1 moves the integrator by 2⁻¹²).
-       Bandwidth and peaking rows are open with the model.
+     - ``tests/rtl/tb_fraction.sv`` (ρ = 1 moves the integrator by 2⁻¹²),
+       bandwidth and peaking.
    * - R6
      - After a 40 °C drift the integral tail relocks too slowly.
      - blocks relock_drift
      - Gear shift after start (α×4, ρ×16 for 40 cycles, α×2, ρ×4 for 60) and
        α×4 with the integrator held while saturated.
-     - ``tests/rtl/tb_gear.sv``, ``tests/rtl/tb_saturation.sv``. relock_drift
-       is open with the model.
+     - ``tests/rtl/tb_gear.sv``, ``tests/rtl/tb_saturation.sv``,
+       relock_drift.
    * - R7
      - The wake-up phase error spans a DCO period and boosting both paths
        winds the integrator up.
@@ -73,29 +74,34 @@ that covers it. A case marked open has no covering test yet and is listed in
      - Integrator held while saturated, filter started on the first valid
        conversion.
      - ``tests/rtl/tb_saturation.sv``, ``tests/rtl/tb_gear.sv`` (start
-       delay). Standby and its wake-up cases are open.
+       delay), the logic bench's ``standby_wake`` case (±125 ps wake-up
+       error). Standby on transistors is open (``standby``).
    * - R8
      - Band search resolves 7.8 MHz against an 11 MHz band spacing.
      - blocks bandwidth
      - Close the loop after the search and move one band while the settled
        fine code is outside 32 to 95.
-     - open: band search is not built.
+     - ``rtl/band_search.sv``; the logic bench's ``band_end`` cases
+       (4.000 GHz at fine code 2 and 125).
    * - R9
      - A missing reference freezes lock status and the registers.
      - breaks function
      - Reference monitor on DIV, registers on PCLK.
-     - open: not built.
+     - ``rtl/ref_monitor.sv``, ``rtl/regs.sv``; the logic bench's
+       ``reference_lost`` and ``registers`` cases.
    * - R10
      - Standby entry and exit put runt pulses on the output.
      - breaks function
      - Output held low at the end of a whole cycle, enables dropped in order.
-     - divider bench glitch cases; the standby logic is open.
+     - divider bench glitch cases, ``rtl/sequencer.sv`` and
+       ``rtl/output_gate.sv`` in the logic bench's ``standby_wake`` case.
+       Standby on transistors is open (``standby``).
    * - R11
      - The first device counts needed more CPU than CI has.
      - blocks every row
      - Device budgets, one varactor pair a fine segment, measured CPU.
      - ``runs/cpu.md``, ``tests/test_device_budget.py`` (DCO with banks 97
-       devices against 150, TDC 350 against 400, closed-loop deck 671
+       devices against 150, TDC 358 against 400, closed-loop deck 681
        transistors against 700). A PSP evaluation costs about 5 µs with KLU
        against the 3 µs assumed.
    * - R12
@@ -106,8 +112,9 @@ that covers it. A case marked open has no covering test yet and is listed in
    * - R13
      - Deterministic jitter taken from the step run reads the step.
      - blocks det_jitter
-     - A second noiseless run from lock with no step.
-     - open: the loop bench is not built.
+     - The loop bench takes dj_ps from the last ten cycles in lock, after
+       the gear schedule has ended (F8).
+     - det_jitter at every corner.
    * - R14
      - The lock run overran 30 minutes and could not show lock.
      - blocks lock_typical
@@ -126,30 +133,30 @@ that covers it. A case marked open has no covering test yet and is listed in
      - While the TDC stays saturated or slips, steer the integrator from the
        DIV count against REF; accept a band only once the TDC has left
        saturation and the integrator has settled.
-     - open: needs the edge counter and band search (rule in
-       ``doc/logic.rst``).
+     - ``rtl/frequency_steering.sv``; the logic bench's
+       ``saturated_frequency_error`` cases.
    * - S2
      - In lock the Gray DIV count is sampled on REF's rising edge within the
        skew of the two clock trees, giving false cycle slips.
      - breaks lock status
      - Capture the count on REF's falling edge, about 4 ns from any DIV edge,
        before synchronising it.
-     - open: the edge counter is not built (rule in ``doc/logic.rst``).
+     - ``rtl/edge_counter.sv``; the logic bench's ``skew_sweep`` case (no
+       false slip with DIV swept through REF).
    * - S3
      - A band hop in service after a first-band success uses a band step that
        was never measured.
      - breaks tracking over temperature
      - Settle the loop in both neighbouring bands during calibration and
        store both steps.
-     - open: band search and hops are not built (rule in ``doc/logic.rst``).
+     - ``rtl/band_search.sv``; the logic bench's ``band_hop`` case.
    * - S4
      - With an ideal supply the TDC and retiming flop cannot disturb the DCO,
        so the spur and deterministic jitter rows read supply coupling as zero.
      - hides spur and det_jitter misses
      - One supply network (package, on-die decoupling, shared grid) in the
        benches, its values given as integration limits.
-     - ``benches/supply.sp`` in the lock bench; the spur and loop benches
-       are open.
+     - ``benches/supply.sp`` in the lock, loop and spur benches.
    * - S5
      - Locking on a TDC code boundary moves phase 0.5 ps a cycle however
        small the error, so the loop follows small reference jitter far above
@@ -158,7 +165,8 @@ that covers it. A case marked open has no covering test yet and is listed in
      - Measure bandwidth and peaking on the quantised model in lock with 1 to
        2 ps modulation and noise, with a one-step reference-delay dither in
        the jitter and spur rows.
-     - open: the model is not built (rule in ``doc/verification.rst``).
+     - bandwidth and peaking from the quantised model in lock with 1 and
+       2 ps modulation (F9).
    * - F1
      - The transistor loop took 98 CPU minutes against 30, with the SPARSE
        solver, and 536 of its 1184 transistors in the kit register and
@@ -186,16 +194,91 @@ that covers it. A case marked open has no covering test yet and is listed in
      - The tank starts at its steady amplitude and the filter takes the first
        valid conversion.
      - ``runs/lock.md``, ``runs/cpu.md``.
+   * - F3
+     - The dco bench fed the tail from an ideal 100 µA source, so the band
+       overlap and the least swing were judged at a current the chip will
+       not have.
+     - can hide a dco_overlap or start-up miss at ss
+     - The dco bench takes its tail from ``bias_beta`` at its corner and
+       prints the least single-ended swing over every band and the supply
+       pushing at the middle code.
+     - the dco rows at every corner, ``swing_min_v`` and ``pushing_mhz_v``,
+       ``tests/test_dco_measure.py``.
+   * - F4
+     - The fine bank's weight-8 varactor was one wide finger against one
+       narrow finger for the LSB, and a width correction matched them at
+       typical only.
+     - threatens dco_fine_step at ff
+     - Every fine segment is the same 0.7 µm finger repeated (ng = weight),
+       with no correction.
+     - dco_fine_step and ``dnl_lsb`` at every corner.
+   * - F5
+     - The wake-up gears rang on transistors (±8 ps with a 15-cycle period).
+     - threatens relock and relock_drift
+     - The model chooses the gear schedule with the logic's constants, and
+       the lock bench runs at the gains of a relock from retained codes.
+     - relock and relock_drift at every corner (relock_drift missed at ff,
+       ``signoff/pending``), the logic bench's ``standby_wake`` case.
+   * - F6
+     - The divider bench drove the full-rate cells with a fixed swing.
+     - can hide a divider failure at ss
+     - The divider bench runs again 20 % below the dco bench's least swing at
+       that corner.
+     - divider_ratio and divider_glitch at both swings, every corner. At ss
+       the reduced swing is missed (``signoff/pending``).
+   * - F8
+     - Ten transistor cycles taken at the wake-up gears would not start in
+       lock, and the whole transistor lock is affordable at every corner.
+     - blocks det_jitter, model_match and lock at ss and ff
+     - The loop bench runs the whole transistor loop at every corner from the
+       codes and gains that calibration gives there, with a 50 ps error,
+       until the gears end and ten cycles pass in lock.
+     - lock_corners, lock_count, lock_sign, model_match, det_jitter, power;
+       ``runs/loop.md``, ``tests/test_loop_measure.py``.
+   * - F9
+     - In lock the TDC reads only codes 5 and 6 and acts as a bang-bang
+       detector, which follows small reference modulation far above 2 MHz.
+     - fails bandwidth and peaking
+     - An 8-level rotating reference-delay dither subtracted in the logic,
+       α in 1/16 code joining the delta-sigma unrounded, chosen on the model
+       (``runs/model.md``); the delay cell is ``ref_dither``.
+     - bandwidth, peaking and ``model_dj_ps`` of the model bench, the dither
+       bench (``runs/dither.md``), the logic bench's ``dither_step`` case.
+       The dither is not yet in the transistor loop (``dither_loop``).
+   * - F10
+     - CI missed its 60-minute target at the planned budgets.
+     - costs CI time
+     - The closed loop runs first, budgets are loaded minutes, the spur bench
+       takes 8 reference cycles, and ``minutes`` is twice the loaded time.
+     - ``runs/cpu.md``.
+   * - F11
+     - Taking the relock row from the wake-up error would leave the
+       specified 50 ps case unrun.
+     - the relock row could not be verified as specified
+     - relock stays at 50 ps, and the wake-up error gives
+       ``relock_wake_cycles``.
+     - relock and ``relock_wake_cycles`` of the model bench.
+   * - F12
+     - The DCO pulls with its supply at about −170 MHz/V.
+     - threatens ref_spur and relock after a supply step
+     - The spur bench decides with the real supply network.
+     - ref_spur at every corner, ``pushing_mhz_v`` of the dco bench.
    * - B1
      - The tdc bench through the loop's drivers shows the stop edge rising in
        104 ps against 22.5 ps for start; the 5-sample range falls to
        64.03 ps and three samples lose saturation.
      - degrades tdc_range_mismatch margin and the TDC's linearity
-     - A stop buffer, which needs B2's change first.
-     - open (``tdc_stop_driver``).
+     - Two ``ref_buffer`` in parallel drive the stop line inside ``tdc``, so
+       stop rises about as fast as start; the tdc bench and the loop both
+       see them.
+     - tdc_range_mismatch, ``boundary_ps`` of the tdc bench at every corner.
    * - B2
      - In lock at typical REF rises about 40 ps after the DIV2 edge that
        samples it in ``ref_retime``.
      - threatens CKR at the corners
-     - Sample REF on the falling edge of DIV2.
-     - open (``retime_margin``).
+     - Sampling on the falling edge of DIV2 fails at ss instead, because
+       REF's place against DIV2 moves by 345 ps over the corners. The flop is
+       clocked by ``div4`` from the first ripple stage, whose edges trail DIV
+       by three stages and track it (``runs/retime.md``).
+     - the margins of ``runs/retime.md`` at tt, ss and ff, lock_typical and
+       the loop bench at every corner.

@@ -140,6 +140,16 @@ Divide-by-3 failing at ss and 4.6 GHz
    Synchroniser gates loaded the divider's clock. Its clock inverter went to
    5 µm/2.5 µm.
 
+Dividers failing at ss at the reduced swing (open)
+   Run 20 % below the dco bench's least swing at ss (0.29 V peak a side, at
+   1.14 V and 105 °C), the loop divider's full-rate stage gave 58 periods
+   where 59 were due at 4.6 GHz, the output divider missed most periods at
+   4.0 and 4.6 GHz, and four of the five standby copies were not held low:
+   163 errors and 4 glitches, against none at the fixed drive and none at tt
+   and ff. A copy driven about the DCO's own common mode (0.671 V) did not
+   divide at all. The fix is not found. The levers are the full-rate stages'
+   input sensitivity and the tank's swing at ss.
+
 TDC
 ---
 
@@ -175,17 +185,23 @@ Driven edges under the simulator's step control
    conversion instead of 5. A 5 ps maximum step keeps them within 0.12 ps, at
    about three times the cost a time point.
 
-Slow stop edge (open)
-   The last ``tspc_div2`` of the ripple counter drives the TDC's stop line
-   directly, and its edge at the TDC rises in 104 ps from 20 to 80 % against
-   22.5 ps for start. The first stages then resolve codes 1 to 3 within about
-   10 ps at typical, the mean step falls from 9.55 to 8.65 ps, and in three of
-   five mismatch samples the staircase near the start of the line errs by more
-   than one step, which shortens the linear range to 64.03 ps against the
-   60 ps limit. A copy of the bench with a ``ref_buffer`` before the stop
-   input gave an even staircase (step 9.09 ps, range 109.1 ps), but it moves
-   the lock point 24 ps later against DIV2 and so needs the retiming change
-   below. Both stay open in ``signoff/pending``.
+Slow stop edge
+   The last ``tspc_div2`` of the ripple counter drove the TDC's stop line
+   directly, and its edge at the TDC rose in 104 ps from 20 to 80 % against
+   22.5 ps for start. The first stages then resolved codes 1 to 3 within about
+   10 ps at typical, and in three of five mismatch samples the staircase near
+   the start of the line erred by more than one step, which shortened the
+   linear range to 64.03 ps against the 60 ps limit. Two ``ref_buffer`` in
+   parallel now drive the stop line inside ``tdc``. They move REF's place in lock
+   about 70 ps later against DIV, so the retiming flop had to move first (the
+   last entry of the closed loop).
+
+Sweep over its CPU
+   The tdc bench swept 47 conversions at a 5 ps increment at every corner
+   (435 to 467 CPU s). Each corner now sweeps its own range with three or
+   four conversions beyond either end, the window told from the supply, and
+   the printed figures are the same to their last digit except boundary_ps,
+   which moves by less than 0.07 ps.
 
 Closed loop
 -----------
@@ -238,18 +254,75 @@ First conversion lost to the reset synchroniser
    The deck gives one reference edge a period before the first valid
    conversion, which only clocks the synchroniser.
 
-Reference close to the retiming flop's sampling edge (open)
-   DIV rises 544 ps after the DIV2 edge that launches it, which is 44 ps after
-   the next DIV2 edge, so in lock at typical REF rises about 40 ps after the
-   DIV2 edge that samples it, not the 150 ps or more that the flop was placed
-   for. The flop still takes the edge (CKR rises 116 ps after DIV2), and a
-   late or early CKR by one DIV2 period still loads the right code, but the
-   margin is small and moves with the corners and with any delay added to
-   stop. Sampling REF on the falling edge of DIV2 (``div2b`` of
-   ``etspc_div2``) would leave about 200 ps on either side.
+Reference close to the retiming flop's sampling edge
+   DIV rises 544 ps after the DIV2 edge that launches it, so in lock at
+   typical REF rose about 40 ps after the DIV2 edge that sampled it in
+   ``ref_retime``. Sampling on the falling edge of DIV2 was the first fix
+   tried, but the /16 ripple delay moves by 357 ps from ff to ss and REF with
+   it, so the falling edge leaves 32 ps at ss where the flop decides 44 ps
+   after its clock. No edge of DIV2 keeps 150 ps on both sides at all three
+   corners. The flop is now clocked by ``div4`` from the first ripple stage
+   (an inverter on ``c1b``), whose edges trail DIV by three stages and track
+   it (``runs/retime.md``).
+
+Tank frequency moved by the time step
+   Trapezoidal integration lowers the tank's frequency by about (ωh)²/12, and
+   the closed-loop deck at a 2.5 ps maximum step ran 3.7 MHz (about 15 fine
+   codes) faster than at 5 ps. A preset taken from a bench at another step
+   then starts the loop far from its lock code. The loop bench centres the
+   fine code in a short run of the deck itself, at the step of the long run.
+
+Retained codes lost with the fine fingers
+   Building every fine segment of equal 0.7 µm fingers moved the DCO's
+   frequency at the retained codes (band 34, fine 38) by 0.19 %, and in the
+   lock deck the TDC saturated at code 0 from the fourth conversion. The codes
+   were found again in the lock deck itself at its 5 ps step with the logic
+   held in reset (band 32, fine 67), and the gains were normalised again
+   (α = 6, ρ = 50).
+
+Start placed at another threshold
+   The first conversion was placed from edges read at 0.6 V, while
+   ``measure/lock.py`` reads them at half of REF's peak, where DIV's 71 ps
+   edge crosses 2.4 ps later. Both edges are now read at the measure's
+   threshold, and the run starts within 0.2 ps of where it is placed.
+
+Operating point at ss under KLU
+   At ss and 105 °C the closed-loop deck's operating point ran into singular
+   pivots in gmin and source stepping under KLU and ended in NaN, while SPARSE
+   converged by source stepping. The loop bench now solves the operating point
+   with SPARSE alone when KLU fails, and runs the KLU transient with ``.ic``
+   of the supply nodes at those values, which hold their own solution.
+
+Fine code centred on an unsettled bias
+   The loop bench read the DCO's frequency at the preset codes before the tail
+   bias had settled (time constant about 3 ns), so the fine preset was 1.5
+   codes off at ff, and a ρ of 28 needed 50 to 150 cycles to remove it; the
+   ff run stopped 15.5 ps below its lock point. The short run now lasts to
+   18.5 ns and reads the frequency before the second DIV edge.
+
+Reset edge counted as a conversion
+   Where the first conversion is the second DIV edge (ff), the reset
+   synchroniser's REF edge was counted as a conversion, and the trajectory
+   sat one cycle off the model's (model_error_pct 24.3 % against 2.9 %). The
+   placement now gives the first conversion's time to the measurement.
 
 Measurement
 -----------
+
+Spur read high at a 5 ps step
+   The trapezoidal rule slows the tank by (ωh)²/12, and ngspice shortens its
+   steps around the TDC, flop and code-line edges once a reference cycle, so
+   the slowing itself varies at 125 MHz and reads as a spur of about −86 dBc
+   at tt. The spur script adds back, at each edge, the phase lost to the
+   slowing, from the record's own time steps. At tt the corrected 5 ps figure
+   reads 1.1 dB above a 2.5 ps run.
+
+Spur lock codes taken from an ideal supply
+   The spur bench's supply network drops the DCO's supply by 6 to 9 mV, which
+   puts 4.000 GHz 4.5 to 7 fine codes below the dco bench's code, and the stop
+   edge was placed with the typical buffer delay at every corner. The codes
+   and the buffer delay are now measured in the spur bench itself at each
+   corner, and stop lands within 0.6 ps of its lock point.
 
 Repeated time points in the waveform file
    ``wrdata`` at its default precision printed neighbouring time points equal,
@@ -281,3 +354,36 @@ Wide single-finger devices
    A 32 µm single-finger PMOS gave 42 µA where about 107 µA was expected,
    because the model card covers 0.15 to 10 µm a finger. Every device wider
    than 10 µm uses ``ng`` to stay within it.
+
+Phase-domain model
+------------------
+
+Command bench without its cells
+   signoff gives a command bench that names no cells an empty netlist, and
+   the model's first block deck stopped on an unknown ``bias_beta``. The
+   model and loop benches list the cells that their decks instantiate.
+
+TDC read before its last stages decided at ss
+   At ss the stop path is 190 ps slower than at tt, so stop came 436 ps after
+   start in the extraction's first conversion and the code was read before the
+   last stages had decided. The code is now read 1.5 ns after the later of the
+   two edges, and the first run is placed for every corner's path delays.
+
+TDC search creeping
+   The extraction's prediction of the next code boundary was 3 to 5 ps off, so
+   its bisection crept a few picoseconds a run and once took the step from a
+   bracket 141 ps wide (32.9 ps, bandwidth 4.23 MHz). A prediction near a
+   bracket's end now steps in by half a step, and the extraction fails on any
+   bracket still too wide.
+
+Temperature slope from an ideal tail
+   The model took the DCO's slope from a dco bench with an ideal tail
+   reference (−5.1 ppm/K). With ``bias_beta`` the tail current rises about
+   0.09 %/K and the slope is −32 to −40 ppm/K, so 40 °C of drift in standby
+   moves the lock code by 22 to 25 codes and relock_drift is missed at ff
+   (``runs/model.md``).
+
+Relock run without a figure
+   A relock run that had not settled by its last cycle stopped the model bench,
+   so a circuit that could not relock gave no figure at all. Such a run now
+   reads its own length, a lower bound, and the row fails with it.

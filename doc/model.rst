@@ -41,9 +41,17 @@ first-order delta-sigma on the fine code are
    c_k = \lfloor I_k + P_k + a_{k-1} \rfloor, \qquad
    a_k = I_k + P_k + a_{k-1} - c_k .
 
-While the TDC reads 0 or 12, :math:`I_k` is held and :math:`g_\alpha = 4`.
+While the TDC reads 0 or 12, :math:`I_k` is held and :math:`g_\alpha = 8`.
 :math:`I_k` is clamped to the fine range and :math:`c_k` to 0 to 127.
 :math:`\alpha` has 4 fractional bits, :math:`\rho` 12, and the integrator 16.
+
+The frequency steering of the logic is modelled cycle for cycle. From the
+32nd saturated conversion in a row the integrator creeps toward the saturated
+side by :math:`44\rho \cdot 2^{-13}` code a cycle. Two DIV slips in the same
+direction at least 4 cycles apart step it by :math:`1079000\,\rho \cdot
+2^{-13}` code over the power of two at or below the cycles between them. The
+slips are counted between falling REF edges and reach the steering two
+falling edges later, as the edge counter delivers them.
 
 The DCO follows :math:`1/f^2`, which falls linearly with every unit switched
 off:
@@ -89,7 +97,9 @@ Gears
 
 After a start from retained codes (standby exit or relock) the loop runs 40
 cycles at :math:`\alpha\times2, \rho\times8`, then 60 cycles at
-:math:`\alpha\times1, \rho\times2`, then at the tracking gains.
+:math:`\alpha\times1, \rho\times2`, then at the tracking gains, as the
+logic does. A saturated conversion takes :math:`\alpha\times4` in every
+gear.
 
 Noise
 -----
@@ -119,7 +129,7 @@ Inputs
 
    * - Figure
      - Source
-   * - TDC step, 5/6 boundary
+   * - TDC step :math:`(T_8 - T_4)/4`, 5/6 boundary
      - TDC conversions through the loop's drivers
    * - lock band, lock code, fine gain, band step, temperature slope
      - DCO with its bias, at codes around 4.000 GHz
@@ -152,7 +162,9 @@ Outputs
      - largest gain of the same sweeps
    * - relock_cycles
      - first cycle from which the phase stays within one TDC step, worst of
-       ±50 ps with the retained code up to half a code off
+       ±50 ps with the retained code up to half a code off; a run that ends
+       more than one step from lock reads its own length (400 cycles, 600
+       from the wake-up error, 1000 after drift), a lower bound
    * - drift_relock_us
      - the same after the temperature slope times 40 °C either way, from a
        wake-up error of 100 ± 125 ps
@@ -194,7 +206,15 @@ Dither step
    at ss (2.48 MHz at 1.2 times).
 
 Gears and steering
-   The gears above relock in 8 cycles from 50 ps and in 0.66 to 0.78 µs after
-   40 °C at every corner. The worst drift is 10.6 fine codes at ss, within
-   what the saturated proportional path corrects (48 codes there), so
-   frequency steering is not needed for these rows.
+   The temperature slope of the DCO with its bias block is −34 to −40 ppm/K
+   at the three corners, so 40 °C of drift in standby moves the lock code by
+   22 to 25 fine codes. At ff that is more than :math:`\alpha\times4` at a
+   saturated conversion corrects (20.6 codes), and the loop then relocks in
+   7 µs with the held integrator and the logic's creep (against no relock in
+   1000 cycles without the creep). A saturated gain of :math:`\alpha\times8`
+   and a first gear of 60 cycles at :math:`\alpha\times4, \rho\times32`
+   relock in 0.26 to 0.38 µs after the drift in the model, but with them the
+   logic bench missed its saturated frequency-error case, because the
+   proportional term alone then nearly holds a 55-code error and the steering
+   has little to act on. The logic keeps its gears, and relock_drift at ff is
+   unmet (``runs/model.md``).

@@ -53,9 +53,9 @@ Closed-loop lock
 The lock bench runs every analog block on transistors with the loop logic's
 SystemVerilog in ngspice's d_cosim, at 5 ps a time step (50 points a DCO
 cycle) with the KLU solver. It is a relock from retained codes at typical:
-the code register holds the preset codes (coarse 34, fine 38) and the filter
+the code register holds the preset codes (coarse 32, fine 67) and the filter
 starts from them at the tracking gains (``WAKE_GEARS=0``) on the first valid
-conversion, with DIV 50 ps late. The run lasts 32 reference cycles.
+conversion, with DIV 50 ps late. The run lasts 38 reference cycles.
 
 The deck starts in the state that standby leaves:
 
@@ -67,18 +67,19 @@ The deck starts in the state that standby leaves:
   point then fails.
 * The first reference edge clocks the logic's reset synchroniser and its
   conversion is not used. The second one, 8 ns later, is the first valid
-  conversion. It is placed from the first DIV edge of the deck (8.3725 ns at
-  typical, from a 12 ns run of the same deck on the schematics), less the tdc
+  conversion. It is placed from the first DIV edge of the deck (8.3376 ns at
+  typical, from a 30 ns run of the same deck on the schematics), less the tdc
   bench's ``boundary_ps`` at typical, the 50 ps error and the reference
   buffer's delay. Both figures are typed into ``benches/lock.sp``.
 
-The closed-loop decks (lock, and later loop) hold the DCO's code register and
+The closed-loop decks (lock and loop) hold the DCO's code register and
 thermometer decoder in the cosim wrapper ``rtl/cosim/loop_cosim.sv``, which
 loads on the falling edge of CKR as the kit register does. One kit inverter,
 the register's output stage, drives each of the 24 bank lines, so the banks
 see real edges. This removes the 536 transistors of the register and decoder,
 which switch once a reference cycle but cost a device evaluation at every
-iteration. The dco bench keeps them on transistors on the DCO supply.
+iteration. The dco and spur benches keep them on transistors on the DCO
+supply.
 
 ``measure/lock.py`` takes the phase of DIV against REF from the rising edges
 of each reference cycle from the divider's first edge on, and the TDC code
@@ -110,7 +111,7 @@ integration limits of the IP.
    * - grid resistance from the decoupling to the IP
      - 2 Ω
 
-The spur and loop benches must use the same network when they are built.
+The loop and spur benches use the same network.
 
 Bandwidth of the quantised loop
 -------------------------------
@@ -119,6 +120,7 @@ In lock the TDC reads only codes 5 and 6, so the loop moves the phase by a
 fixed amount each cycle, however small the error. A small reference
 modulation is then followed far above the linear bandwidth, while a linear
 step response still reads 2 MHz. The model must therefore measure bandwidth
-and peaking on the quantised loop in lock, with device noise and a 1 to 2 ps
-reference modulation swept in frequency, and the jitter and spur rows must
-include a one-step reference-delay dither that linearises the TDC.
+and peaking on the quantised loop in lock, with a 1 to 2 ps reference
+modulation swept in frequency, and the model does so with the 8-level
+reference-delay dither that the logic subtracts (``doc/model.rst``). The
+transistor decks do not yet carry the dither (``signoff/pending``).

@@ -50,8 +50,30 @@ def frequency(time, signal, start, stop):
     if len(change) < 2 * FEWEST_CYCLES:
         raise MeasureError(f"{len(change)} zero crossings from {start:.3e} to {stop:.3e} s")
 
-    # linear interpolation, then one period and one duty offset for every crossing
+    # cubic through the two samples either side of each crossing, since a straight line leaves
+    # errors of a few fs that would read as ppm over a short window
+    change = change[(change >= 1) & (change <= len(t) - 3)]
     crossing = t[change] - v[change] * (t[change + 1] - t[change]) / (v[change + 1] - v[change])
+    points = change[:, None] + np.arange(-1, 3)
+    nodes = t[points]
+    values = v[points]
+    for _ in range(3):
+        slope = np.zeros(len(change))
+        level = np.zeros(len(change))
+        for k in range(4):
+            basis = np.ones(len(change))
+            derivative = np.zeros(len(change))
+            for j in range(4):
+                if j == k:
+                    continue
+                scale = nodes[:, k] - nodes[:, j]
+                derivative = (derivative * (crossing - nodes[:, j]) + basis) / scale
+                basis = basis * (crossing - nodes[:, j]) / scale
+            level += values[:, k] * basis
+            slope += values[:, k] * derivative
+        crossing = crossing - level / slope
+
+    # one period and one duty offset for every crossing
     falling = (v[change] > 0).astype(float)
     half = np.arange(len(crossing), dtype=float)
     design = np.column_stack([np.ones_like(half), half, falling - falling.mean()])
@@ -100,6 +122,19 @@ def window(start, stop):
     if stop - first < SHORTEST_WINDOW_S:
         raise MeasureError(f"segment from {start:.3e} to {stop:.3e} s is too short")
     return first, stop
+
+
+def remove_drift(times, states, frequencies):
+    # the bias still settles while the binary units are measured, so 1/f^2 of the segments with
+    # every unit off is interpolated in time and taken out of the fine segments, up to the last one
+    off = np.all(states == 0, axis=1)
+    if np.count_nonzero(off) < 2:
+        raise MeasureError("fewer than two segments with every unit off")
+    inverse = 1.0 / frequencies**2
+    drift = np.interp(times, times[off], inverse[off] - inverse[off][-1])
+    fine = states[:, :COARSE_BITS].sum(axis=1) == 0
+    corrected = np.where(fine, inverse - drift, inverse)
+    return 1.0 / np.sqrt(corrected)
 
 
 def measure_runs(table, runs):
@@ -227,7 +262,48 @@ def largest_step(table):
     return np.max(np.abs(np.diff(table, axis=1)))
 
 
-def figures(table, warm):
+def differential_nonlinearity(table):
+    # largest fine step over the mean fine step of its own band, worst band
+    steps = np.abs(np.diff(table, axis=1))
+    mean = steps.mean(axis=1)
+    if np.any(mean <= 0):
+        raise MeasureError("a band whose fine range does not move")
+    return np.max(steps.max(axis=1) / mean)
+
+
+def local_step(row, code, reach=8):
+    low = max(code - reach, 0)
+    high = min(code + reach, len(row) - 1)
+    return (row[high] - row[low]) / (high - low)
+
+
+def least_swing(time, node, runs):
+    # single-ended peak to peak of v(p) in each segment's window, least over every segment
+    swing = []
+    for start, stop, _ in runs:
+        first, last = window(start, stop)
+        inside = (time >= first) & (time <= last)
+        swing.append(np.max(node[inside]) - np.min(node[inside]))
+    return min(swing)
+
+
+def pushing(table, pushed, first, last):
+    # middle code at the corner's supply and at the pushed supply, same window
+    if pushed["time"][-1] < last:
+        raise MeasureError("the pushed run ends before its window")
+    inside = (table["time"] >= first) & (table["time"] <= last)
+    moved = (pushed["time"] >= first) & (pushed["time"] <= last)
+    if "supply" not in pushed:
+        raise MeasureError("supply of the pushed run not written")
+    step = np.mean(pushed["supply"][moved]) - np.mean(table["supply"][inside])
+    if abs(step) < 0.005:
+        raise MeasureError(f"the pushed run moves the supply by {step * 1e3:.1f} mV")
+    reference = frequency(table["time"], table["vd"], first, last)
+    moved_frequency = frequency(pushed["time"], pushed["vd"], first, last)
+    return (moved_frequency - reference) / step
+
+
+def figures(table, warm, pushed):
     runs = segments(table)
     if len(runs) < 3:
         raise MeasureError(f"{len(runs)} code segments")
@@ -240,7 +316,9 @@ def figures(table, warm):
         raise MeasureError("no segment with every unit on, or none with every unit off")
 
     # the reset segment (middle code) is left out of the fit and checks it
-    tank = fit_tank(states[1:], frequencies[1:])
+    times = np.array([np.mean(window(start, stop)) for start, stop, _ in runs])
+    settled = remove_drift(times[1:], states[1:], frequencies[1:])
+    tank = fit_tank(states[1:], settled)
     bands = band_table(tank)
     model_error = tank.frequency(states[0]) / frequencies[0] - 1.0
 
@@ -257,24 +335,25 @@ def figures(table, warm):
         raise MeasureError("the second run is not warmer")
 
     middle = (table["time"] >= first) & (table["time"] <= last)
-    swing = []
-    for run_start, run_stop, _ in runs:
-        first_time, last_time = window(run_start, run_stop)
-        inside = (table["time"] >= first_time) & (table["time"] <= last_time)
-        swing.append(0.5 * (np.max(table["vd"][inside]) - np.min(table["vd"][inside])))
+    if "v(p)" not in table:
+        raise MeasureError("v(p) not written")
 
     return {
         "f_low_ghz": frequencies[every_on][0] / 1e9,
-        "f_high_ghz": frequencies[every_off][0] / 1e9,
+        "f_high_ghz": frequencies[every_off][-1] / 1e9,
         "cover_mhz": margin / 1e6,
         "overlap_pct": least_overlap(bands),
         "fine_step_khz": largest_step(bands) / 1e3,
+        "dnl_lsb": differential_nonlinearity(bands),
         "slope_ppm_k": (warmer / reference - 1.0) / rise * 1e6,
+        "pushing_mhz_v": pushing(table, pushed, first, last) / 1e6,
         "band_code": band,
         "fine_code": fine,
         "kdco_khz": (bands[band, -1] - bands[band, 0]) / (FINE_CODES - 1) / 1e3,
+        "lock_step_khz": local_step(bands[band], fine) / 1e3,
         "idd_ma": np.mean(table["idd"][middle]) * 1e3,
-        "swing_v": min(swing),
+        "swing_min_v": least_swing(table["time"], table["v(p)"], runs),
+        "common_mode_v": np.mean(table["v(p)"][middle]),
         "model_error_ppm": model_error * 1e6,
         "curvature": tank.curvature,
         "fine_scale": tank.fine_scale,
@@ -289,7 +368,8 @@ def main():
     try:
         table = read_table(os.path.join(folder, "dco.data"))
         warm = read_table(os.path.join(folder, "dco_warm.data"))
-        results = figures(table, warm)
+        pushed = read_table(os.path.join(folder, "dco_pushed.data"))
+        results = figures(table, warm, pushed)
     except MeasureError as error:
         print(f"dco: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-DATA_FILE = "divider.txt"
+# the run at the fixed drive, then the run at 20 % below the dco's least swing
+DATA_FILES = {"": "divider.txt", "_low_swing": "divider_low.txt"}
 
 # tank node, loop divider outputs and output divider of each DCO rate
 GROUPS = {
@@ -228,6 +229,22 @@ def analyse(table, vdd):
     return figures, notes
 
 
+def both_swings(folder, vdd):
+    figures = {"errors": 0, "glitches": 0}
+    notes = []
+    for suffix, name in DATA_FILES.items():
+        table = read_table(os.path.join(folder, name))
+        found, said = analyse(table, vdd)
+        figures["errors"] += found["errors"]
+        figures["glitches"] += found["glitches"]
+        label = suffix.strip("_").replace("_", " ") or "fixed drive"
+        notes += [f"{label}: {note}" for note in said]
+        for figure, value in found.items():
+            if suffix or figure not in ("errors", "glitches"):
+                figures[figure + suffix] = value
+    return figures, notes
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
@@ -235,8 +252,7 @@ def main():
         print("divider: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
     try:
-        table = read_table(os.path.join(folder, DATA_FILE))
-        figures, notes = analyse(table, float(vdd))
+        figures, notes = both_swings(folder, float(vdd))
     except MeasureError as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1

@@ -45,7 +45,8 @@ def read_table(path, names, rows=100):
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
-def conversions(time, waves, supply):
+def conversions(time, waves, supply, first=None):
+    """REF edge, phase, code and lock flag of each conversion from the one at first (a time near its REF edge) on."""
     threshold = supply / 2
     ref_edges = rising_edges(time, waves["v(ref)"], threshold)
     div_edges = rising_edges(time, waves["v(div)"], threshold)
@@ -55,8 +56,11 @@ def conversions(time, waves, supply):
     if period <= 0:
         raise MeasureError(f"only {len(ref_edges)} REF edges")
     refs, phases, codes, flags = [], [], [], []
-    # REF edges before the divider's first edge only clock the logic's reset synchroniser
-    for edge in ref_edges[ref_edges > div_edges[0] - period / 2]:
+    # REF edges before the first conversion only clock the logic's reset
+    # synchroniser. Without a given start, that is every edge before the
+    # divider's first edge.
+    start = div_edges[0] if first is None else first
+    for edge in ref_edges[ref_edges > start - period / 2]:
         sample = edge + capture_delay
         if sample > time[-1]:
             break
@@ -120,6 +124,15 @@ def tank_cycles(time, tank, instants):
     return index + fraction
 
 
+def tank_frequency(time, tank, end, span=4e-9):
+    """Mean frequency of the tank over the span that ends at end, from its rising zero crossings."""
+    crossings = rising_edges(time, tank, 0.0)
+    crossings = crossings[(crossings > end - span) & (crossings <= end)]
+    if len(crossings) < 8:
+        raise MeasureError(f"only {len(crossings)} tank periods in the {span * 1e9:.3g} ns before {end:.4e} s")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
 def count_ok(time, tank, refs):
     periods = np.diff(tank_cycles(time, tank, refs))
     return int(bool(np.all(np.abs(periods - ratio) < 0.5))), periods
@@ -148,9 +161,9 @@ def power(time, current, supply, start, end):
     return drawn
 
 
-def judge(path, supply, gears=0):
+def judge(path, supply, gears=0, first=None):
     time, waves = read_table(path, columns)
-    refs, phases, codes, flags = conversions(time, waves, supply)
+    refs, phases, codes, flags = conversions(time, waves, supply, first)
     step, lock_point = fit_step(phases, codes)
     errors = phases - lock_point
     tank = waves["v(xtop.p)"] - waves["v(xtop.n)"]

@@ -4,7 +4,9 @@
 Run by signoff as a command bench: it takes the corner's lock pattern from the
 RTL filter, writes the stimulus of benches/spur.sp, runs the deck with the TDC
 and retiming flop switching and again with them held still, and prints
-spur_dbc, spur_still_dbc and the supply ripple at the reference frequency.
+spur_dbc, spur_still_dbc and the supply ripple at the reference frequency,
+with the DCO's frequency and the TDC's largest offset error from its lock
+point over the window as checks of the lock.
 """
 
 import argparse
@@ -43,6 +45,10 @@ CODE_EDGE = 50e-12
 WINDOW_START = 14e-9
 STOP_EDGE = 100e-12
 
+# 50 points a dco cycle. With the slowing taken out in phase_edges, spur_dbc at
+# tt reads 1.1 dB lower at 2.5 ps, for 1.6 times the CPU.
+MAX_STEP = 5e-12
+
 # The retiming flop's clock is the loop's quarter-rate tap, which rises about
 # three ripple stages before DIV and so 200 ps before ref at the flop.
 CLOCK_PERIOD = 1e-9
@@ -58,16 +64,21 @@ LOAD_TOLERANCE = 0.5e-9
 FIRST_KNOT = FIRST_RISE + PERIOD / 2 + LOAD_LAG + CODE_SETTLE
 LENGTH = FIRST_KNOT + PERIOD * (np.ceil((WINDOW_START - FIRST_KNOT) / PERIOD) + CYCLES) + 0.5e-9
 
-# Lock of each corner, from the block benches on the schematics: the tdc
-# bench's step and code 5 to 6 boundary, and the dco bench's band, the
-# fractional fine code of 4.000 GHz and the fine step (runs/spur.md names the
-# runs). The buffer delay is the reference buffer's at typical.
+# Lock of each corner: the tdc bench's step and code 5 to 6 boundary, the
+# band and fractional fine code at which the dco holds 4.000 GHz in this bench
+# on its own supply, the fine step, and the reference buffer's delay from the
+# start of the source's edge to ref (runs/spur.md names the runs).
 CORNERS = {
-    "tt": {"step_ps": 8.65, "boundary_ps": 8.93, "coarse": 34, "lock_code": 37.54, "kdco_khz": 238.3},
-    "ss": {"step_ps": 12.28, "boundary_ps": 14.61, "coarse": 41, "lock_code": 51.92, "kdco_khz": 212.2},
-    "ff": {"step_ps": 5.93, "boundary_ps": 2.32, "coarse": 25, "lock_code": 55.95, "kdco_khz": 275.9},
+    "tt": {"step_ps": 9.561, "boundary_ps": -61.05, "coarse": 32, "lock_code": 56.5, "kdco_khz": 236.2,
+           "buffer_ps": 135.5},
+    "ss": {"step_ps": 13.192, "boundary_ps": -83.41, "coarse": 40, "lock_code": 24.9, "kdco_khz": 205.5,
+           "buffer_ps": 162.0},
+    "ff": {"step_ps": 6.371, "boundary_ps": -46.27, "coarse": 23, "lock_code": 80.0, "kdco_khz": 277.8,
+           "buffer_ps": 118.9},
 }
-BUFFER_DELAY = 132.5e-12
+
+# the project's cells that the bench holds
+CELLS = ["bias_beta", "dco_core", "dco_coarse_unit", "dco_fine_unit", "ref_buffer", "ref_retime", "tdc_stage"]
 
 # tracking gains of the lock run at typical; other corners scale them as gain
 # normalisation does, by the tdc step over the dco's phase gain
@@ -132,7 +143,7 @@ def lock_pattern(corner, folder, count):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
 def levels(times, values, edge):
@@ -147,7 +158,7 @@ def levels(times, values, edge):
 def stimulus(codes, phases, corner, supply, still):
     """Sources of the reference, the retiming clock, stop and the 13 code lines."""
     rises = FIRST_RISE + PERIOD * np.arange(len(phases))
-    lines = [f".csparam length={LENGTH:.6g}"]
+    lines = [f".csparam length={LENGTH:.6g}", f".csparam maxstep={MAX_STEP:.6g}"]
 
     # Reference: high at the start, so that its first fall loads the register
     # through the retiming flop, away from either clock edge. Still, it stays
@@ -160,7 +171,7 @@ def stimulus(codes, phases, corner, supply, still):
     lines.append(f"vref refsource 0 {pwl(reference)}")
 
     # retiming clock
-    clock_start = (FIRST_RISE + BUFFER_DELAY - CLOCK_LEAD - CLOCK_EDGE / 2) % CLOCK_PERIOD
+    clock_start = (FIRST_RISE + 1e-12 * corner["buffer_ps"] - CLOCK_LEAD - CLOCK_EDGE / 2) % CLOCK_PERIOD
     if still:
         clock = [(0.0, 0.0)]
         time = clock_start
@@ -178,7 +189,7 @@ def stimulus(codes, phases, corner, supply, still):
     stop = [(0.0, 0.0)]
     if not still:
         for rise, phase in zip(rises, phases):
-            edge = rise + BUFFER_DELAY + 1e-12 * (corner["boundary_ps"] + phase) - STOP_EDGE / 2
+            edge = rise + 1e-12 * (corner["buffer_ps"] + corner["boundary_ps"] + phase) - STOP_EDGE / 2
             stop += [(edge, 0.0), (edge + STOP_EDGE, supply), (edge + PERIOD / 2, supply),
                      (edge + PERIOD / 2 + STOP_EDGE, 0.0)]
     lines.append(f"vstop stopsource 0 {pwl(stop)}")
@@ -196,10 +207,24 @@ def stimulus(codes, phases, corner, supply, still):
 
 
 def phase_edges(time, differential):
-    """Rising zero crossings of the tank voltage."""
+    """Rising zero crossings of the tank voltage, less the delay of the
+    trapezoidal rule up to each.
+
+    A trapezoidal step h slows an LC tank at w by (w h)^2 / 12 of its
+    frequency. The steps shrink around every edge of the TDC, the flop and the
+    code lines, so the slowing varies at the reference rate and would read as
+    a spur of about -86 dBc at tt with 5 ps steps. The phase that it has taken
+    from the record's own steps is added back at each edge.
+    """
     if np.ptp(differential) < 0.1:
         raise MeasureError(f"tank swing {np.ptp(differential):.3g} V: not oscillating")
-    return rising_edges(time, differential, 0.0)
+    edges = rising_edges(time, differential, 0.0)
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} tank edges")
+    omega = 2 * np.pi * (len(edges) - 1) / (edges[-1] - edges[0])
+    steps = np.diff(time)
+    lag = np.concatenate(([0.0], np.cumsum(omega * (omega * steps) ** 2 / 12 * steps)))
+    return edges - np.interp(edges, time, lag) / omega
 
 
 def sideband_dbc(edges, knots, offset_hz=REFERENCE_HZ):
@@ -277,6 +302,45 @@ def measure(path):
     return sideband_dbc(edges, knots), ripple_mv(time, waves["vdd"], knots[0], knots[-1])
 
 
+def tank_frequency(edges, start, stop, step):
+    """Mean frequency of the edges between start and stop, with the slowing of
+    a trapezoidal step of step taken out."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 64:
+        raise MeasureError(f"{len(inside)} edges from {start:.4g} to {stop:.4g} s")
+    simulated = (len(inside) - 1) / (inside[-1] - inside[0])
+    return np.tan(np.pi * simulated * step) / (np.pi * step)
+
+
+def offset_error_ps(time, reference, stop, supply, phases, corner, start):
+    """Stop after ref at the TDC's ports, less the lock point plus the loop's
+    phase of that cycle, for every reference rise from start on."""
+    rises = rising_edges(time, reference, supply / 2)
+    stops = rising_edges(time, stop, supply / 2)
+    rises = rises[rises >= start]
+    if len(rises) < CYCLES or len(stops) == 0:
+        raise MeasureError(f"{len(rises)} ref and {len(stops)} stop edges in the window")
+    errors = []
+    for rise in rises:
+        cycle = int(round((rise - FIRST_RISE - 1e-12 * corner["buffer_ps"]) / PERIOD))
+        if cycle >= len(phases):
+            break
+        nearest = stops[np.argmin(np.abs(stops - rise))]
+        errors.append((nearest - rise) * 1e12 - corner["boundary_ps"] - phases[cycle])
+    return np.array(errors)
+
+
+def lock_check(path, phases, corner):
+    """The dco's frequency over the window and the TDC's offset errors."""
+    time, waves = read_waveforms(path, ["p", "n", "vdd", "ckr", "ref", "stop"])
+    supply = np.median(waves["vdd"])
+    knots = knots_of(time, waves["ckr"], supply, WINDOW_START)
+    edges = rising_edges(time, waves["p"] - waves["n"], 0.0)
+    frequency = tank_frequency(edges, knots[0], knots[-1], MAX_STEP)
+    errors = offset_error_ps(time, waves["ref"], waves["stop"], supply, phases, corner, knots[0] - PERIOD)
+    return frequency, errors
+
+
 def floor_message(switching, still):
     """None if the still bench reads at least LEAST_MARGIN_DB under the switching one."""
     if still <= switching - LEAST_MARGIN_DB:
@@ -304,11 +368,30 @@ def simulate(folder, deck_text, stimulus_text):
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
+def missing_cells(netlist_text):
+    """Cells of the bench that the netlist does not define."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    return [cell for cell in CELLS if cell not in defined]
+
+
 def deck(header, netlist):
-    """benches/spur.sp with the corner's header and the cells in front, and the paths resolved."""
+    """benches/spur.sp with the corner's header and the cells in front, and the paths resolved.
+
+    A command bench gets a netlist of one cell at most, so the cells that it
+    lacks are taken from their schematic netlists.
+    """
+    with open(netlist) as handle:
+        missing = missing_cells(handle.read())
+    schematics = [os.path.join(ROOT, "build", "xschem", f"{cell}.spice") for cell in missing]
+    absent = [path for path in schematics if not os.path.isfile(path)]
+    if absent:
+        raise MeasureError(f"no netlist {', '.join(absent)} (make build)")
+    if missing:
+        print(f"schematic netlists of {' '.join(missing)}", file=sys.stderr)
     with open(os.path.join(ROOT, "benches", "spur.sp")) as handle:
         title, *body = handle.read().splitlines()
-    text = "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+    includes = [f".include {path}" for path in [header, netlist, *schematics]]
+    text = "\n".join([title, *includes, *body]) + "\n"
     return text.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
@@ -321,13 +404,15 @@ def spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def run(corner_name, length=None):
-    global LENGTH
+def run(corner_name, length=None, step=None):
+    global LENGTH, MAX_STEP
     folder = os.environ["SIGNOFF_DIR"]
     if corner_name not in CORNERS:
         raise MeasureError(f"no lock pattern for corner {corner_name}")
     if length is not None:
         LENGTH = length
+    if step is not None:
+        MAX_STEP = step
     corner = CORNERS[corner_name]
     supply = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
@@ -341,15 +426,17 @@ def run(corner_name, length=None):
                        stimulus(codes, phases, corner, supply, mode == "still"))
         figures[mode] = cpu
         print(f"{mode}: {cpu:.1f} CPU s", file=sys.stderr)
-    return codes, figures
+    return codes, phases, figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--length", type=float, help="simulated time in seconds, for timing the deck")
+    parser.add_argument("--step", type=float, help="largest time step in seconds, for checking the step")
     arguments = parser.parse_args()
     try:
-        codes, cpu = run(os.environ.get("SIGNOFF_CORNER", ""), arguments.length)
+        corner_name = os.environ.get("SIGNOFF_CORNER", "")
+        codes, phases, cpu = run(corner_name, arguments.length, arguments.step)
         print(f"lock pattern: {' '.join(map(str, codes))}", file=sys.stderr)
         for mode, seconds in cpu.items():
             print(f"cpu_{mode}_s = {seconds:.1f}")
@@ -358,6 +445,7 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         switching, ripple = measure(os.path.join(folder, "switching", "spur.dat"))
         still, still_ripple = measure(os.path.join(folder, "still", "spur.dat"))
+        frequency, errors = lock_check(os.path.join(folder, "switching", "spur.dat"), phases, CORNERS[corner_name])
     except (MeasureError, KeyError, subprocess.CalledProcessError) as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
@@ -365,6 +453,8 @@ def main():
     print(f"spur_still_dbc = {still:.2f}")
     print(f"ripple_mv = {ripple:.4f}")
     print(f"ripple_still_mv = {still_ripple:.4f}")
+    print(f"frequency_ghz = {frequency / 1e9:.6f}")
+    print(f"offset_error_ps = {np.max(np.abs(errors)):.2f}")
     message = floor_message(switching, still)
     if message:
         print(f"spur: {message}", file=sys.stderr)

@@ -10,11 +10,14 @@ import numpy as np  # noqa: E402
 
 from model import corners, figures, loop, measure, noise  # noqa: E402
 
-# The design the model decides for (runs/model.md): an 8-level rotating
+# The design as the logic holds it (rtl/rodclk_ctrl.sv): an 8-level rotating
 # reference-delay dither, alpha in 1/16 code joining the delta-sigma
-# unrounded, and the gears of a start from retained codes.
+# unrounded, frequency steering, the gears of every start and alpha x4 at a
+# saturated conversion. A stiffer first gear with alpha x8 when saturated
+# relocks the drift at ff in the model, but fails the logic bench's
+# saturated frequency error case (runs/model.md), so the logic keeps these.
 DESIGN = loop.Design(levels=8, sequence="rotate", alpha_bits=4, proportional_fraction=True,
-                     schedule=((40, 1, 3), (60, 0, 1)))
+                     schedule=((40, 1, 3), (60, 0, 1)), steering=True, saturated_shift=2)
 
 # The logic as the transistor loop runs it today: alpha in quarter codes,
 # rounded to whole codes, no dither, tracking gains from the first conversion.
@@ -100,7 +103,11 @@ def transistor_figures(corner, directory):
     lock_point = result["lock_point_s"]
     measured = (np.asarray(result["phase_s"], dtype=float) - lock_point) * 1e12
     step_ps = corner["tdc_step_ps"]
-    settle = max(10, measure.settling_cycle(measured, step_ps))
+    # a run that ends outside one step never settled, so the model is compared over all of it
+    if abs(measured[-1]) > step_ps:
+        settle = len(measured)
+    else:
+        settle = max(10, measure.settling_cycle(measured, step_ps))
 
     # the model starts where the transistor run started: its error and its retained code against its own lock code
     deck_lock = result["fine_given"] - (result["preset_frequency_hz"] - corners.TARGET_HZ) / corner["kdco_hz"]

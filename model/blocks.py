@@ -610,7 +610,9 @@ def conversions(table, count, vdd):
     codes, taps = tdc_columns()
     results = []
     for start, stop in zip(starts, stops):
-        window = (time >= start + TDC_SETTLED_S) & (time <= min(start + TDC_HELD_S, time[-1]))
+        # a stage decides only once both edges have passed it, so the code
+        # settles from the later of the two
+        window = (time >= max(start, stop) + TDC_SETTLED_S) & (time <= min(start + TDC_HELD_S, time[-1]))
         if np.count_nonzero(window) < 2:
             raise ExtractError(f"no time points to read the code after {start:.4e} s")
         bits = np.array([table[name][window] > threshold for name in codes])
@@ -638,6 +640,7 @@ def run_tdc(setting, name, offsets, cpu):
     text = fill("tdc_conversions.sp", {
         "header": setting["header"], "netlist": setting["netlist"], "stdcells": setting["stdcells"],
         "root": setting["root"], "ref_delay": f"{TDC_REF_DELAY_S * 1e9:g}n", "period": f"{TDC_PERIOD_S * 1e9:g}n",
+        "ref_high": f"{(TDC_PERIOD_S / 2 - 0.1e-9) * 1e9:g}n",
         "div": divider_source(offsets),
         "stop": f"{(TDC_REF_DELAY_S + (count - 1) * TDC_PERIOD_S + LAST_HELD_S + 0.1e-9) * 1e9:.3f}n",
         "max_step": f"{TDC_MAX_STEP_S * 1e12:g}p", "table": f"{name}.data",
@@ -666,8 +669,8 @@ def read_columns(path):
     return {name: data[keep, column] for column, name in enumerate(header)}
 
 
-FIRST_OFFSETS_S = (250e-12, -200e-12, -170e-12, -140e-12, -450e-12)
-WIDTH_S = {1: 10e-12, 3: 2.0e-12, 5: 1.0e-12, 7: 2.0e-12, 11: 10e-12}
+FIRST_OFFSETS_S = (-450e-12, -300e-12, -220e-12, -140e-12)
+WIDTH_S = {3: 8.0e-12, 5: 2.5e-12, 7: 8.0e-12}
 PRIOR_S = 2e-12
 WARM_UP_S = 5e-12
 MOST_PASSES = 4
@@ -676,6 +679,11 @@ MOST_PASSES = 4
 def stage_delta(conversion, stage):
     """Stop after start at the inputs of a tapped stage."""
     return conversion["offset"] - conversion["leads"][stage - TAP_STAGES[0]]
+
+
+def inside(conversion):
+    """Whether a conversion's code lies between two tapped stages, so that it places a threshold."""
+    return TAP_STAGES[0] < conversion["code"] <= TAP_STAGES[-1]
 
 
 def threshold_line(found):
@@ -687,7 +695,7 @@ def threshold_line(found):
     stages, levels = [], []
     for conversion in found:
         code = conversion["code"]
-        if TAP_STAGES[0] < code <= TAP_STAGES[-1]:
+        if inside(conversion):
             stages.append(code - 0.5)
             levels.append(0.5 * (stage_delta(conversion, code - 1) + stage_delta(conversion, code)))
     if not stages:
@@ -716,16 +724,36 @@ def bracket(found, stage):
     return low, high
 
 
-def next_offset(low, high, guess):
-    """Bisection of the part of the bracket within PRIOR_S of the guess, or of the bracket's end nearest it."""
+def next_offset(low, high, guess, step=None):
+    """Next conversion for a transition bracketed by low and high, near the guess.
+
+    In a bracket up to 4 PRIOR_S wide the guess is kept at least a quarter of the bracket from
+    either end. In a wider one a guess within half a step (PRIOR_S without a step) of an end, or
+    outside, steps in from that end by half a step (PRIOR_S / 2) or to the middle, whichever is
+    nearer. The threshold line places a transition a few ps to one side at some corners, so a
+    guess that keeps missing on one side would otherwise creep a few ps a run."""
     if not np.isfinite(low) and not np.isfinite(high):
         raise ExtractError("a transition has no conversion on either side")
-    window_low, window_high = max(low, guess - PRIOR_S), min(high, guess + PRIOR_S)
-    if window_low < window_high:
-        return 0.5 * (window_low + window_high)
-    if guess <= low:
-        return min(low + PRIOR_S / 2, 0.5 * (low + high))
-    return max(high - PRIOR_S / 2, 0.5 * (low + high))
+    width = high - low
+    if width <= 4 * PRIOR_S:
+        return float(np.clip(guess, low + width / 4, high - width / 4))
+    inward = step / 2 if step else PRIOR_S / 2
+    near = max(PRIOR_S, inward)
+    if low + near <= guess <= high - near:
+        return guess
+    if guess - low < high - guess:
+        return min(low + inward, 0.5 * (low + high))
+    return max(high - inward, 0.5 * (low + high))
+
+
+def staircase_step(found):
+    """Mean step of the conversions inside the range, from a line of offset over code, or None."""
+    points = [(conversion["code"], conversion["offset"]) for conversion in found if inside(conversion)]
+    if len({code for code, _ in points}) < 2:
+        return None
+    codes, offsets = np.array(points).T
+    step = np.polyfit(codes, offsets, 1)[0]
+    return step if step > 0 else None
 
 
 def run_tdc_pass(setting, name, targets, shift, cpu):
@@ -738,34 +766,43 @@ def run_tdc_pass(setting, name, targets, shift, cpu):
 
 
 def extract_tdc(setting, cpu):
-    # The first run opens 300 ps beyond the range, where the first conversion's error cannot
-    # change the code, so it needs no warm-up.
+    # The first run opens over 100 ps below the range, where the first conversion's error cannot
+    # change the code, so it needs no warm-up. Its other offsets are 80 ps apart, so that the
+    # path delays of every corner leave at least one inside the range or one on each side of it.
     first = run_tdc(setting, "tdc_pass0", list(FIRST_OFFSETS_S), cpu)
-    saturates = int(first[0]["code"] == TDC_STAGES and first[-1]["code"] == 0)
+    if first[0]["code"] != 0:
+        raise ExtractError(f"the first conversion reads code {first[0]['code']}, not 0")
     shift = first[1]["offset"] - FIRST_OFFSETS_S[1]
     found = list(first)
 
     for attempt in range(1, MOST_PASSES + 2):
-        threshold = threshold_line(found)
         targets = []
-        for stage, width in WIDTH_S.items():
-            low, high = bracket(found, stage)
-            if high - low > width:
-                targets.append(next_offset(low, high, predicted(found, stage, threshold)))
+        if not any(inside(conversion) for conversion in found):
+            low, high = bracket(found, BOUNDARY_STAGE)
+            if not (np.isfinite(low) and np.isfinite(high)):
+                raise ExtractError("the first run neither saturates at both ends nor converts inside the range")
+            targets.append(0.5 * (low + high))
+        else:
+            threshold = threshold_line(found)
+            step = staircase_step(found)
+            for stage, width in WIDTH_S.items():
+                low, high = bracket(found, stage)
+                if high - low > width:
+                    targets.append(next_offset(low, high, predicted(found, stage, threshold), step))
         if not targets:
             break
         if attempt > MOST_PASSES:
-            low, high = bracket(found, BOUNDARY_STAGE)
-            if high - low > WIDTH_S[BOUNDARY_STAGE]:
-                raise ExtractError(f"the code 5 to 6 transition is {(high - low) * 1e12:.2f} ps wide after "
-                                   f"{MOST_PASSES} passes")
+            for stage, width in WIDTH_S.items():
+                low, high = bracket(found, stage)
+                if high - low > width:
+                    raise ExtractError(f"the code {stage} to {stage + 1} transition is {(high - low) * 1e12:.2f} ps "
+                                       f"wide after {MOST_PASSES} passes")
             break
         found += run_tdc_pass(setting, f"tdc_pass{attempt}", targets, shift, cpu)
 
     transitions = {stage + 1: 0.5 * sum(bracket(found, stage)) for stage in WIDTH_S}
     step = (transitions[8] - transitions[4]) / 4
-    mean_step = (transitions[TDC_STAGES] - transitions[2]) / (TDC_STAGES - 2)
-    if step <= 0 or mean_step <= 0:
+    if step <= 0:
         raise ExtractError("the transitions do not rise with the code")
 
     return {
@@ -773,9 +810,6 @@ def extract_tdc(setting, cpu):
         "tdc_boundary_ps": transitions[BOUNDARY_STAGE + 1] * 1e12,
         "tdc_transitions_ps": {code: value * 1e12 for code, value in transitions.items()},
         "tdc_uncertainty_ps": {stage + 1: 0.5 * np.diff(bracket(found, stage))[0] * 1e12 for stage in WIDTH_S},
-        "tdc_mean_step_ps": mean_step * 1e12,
-        "tdc_range_ps": TDC_STAGES * mean_step * 1e12,
-        "tdc_saturates": saturates,
         "tdc_conversions": len(found),
         "tdc_runs": attempt,
         "tdc_codes": sorted((conversion["offset"] * 1e12, conversion["code"]) for conversion in found),

@@ -15,7 +15,9 @@ WAKE_SPREAD_PS = 125.0
 
 # Block figures at the three corners, each with the run that gave it. The
 # lock code is interpolated in the band table of the dco bench's tank fit
-# (measure/dco.py), so it carries a fraction.
+# (measure/dco.py), so it carries a fraction. These dco runs fed the tail from
+# an ideal reference, so their slopes leave out the bias block's: with
+# bias_beta the block extraction gives -34 to -40 ppm/K (runs/model.md).
 TYPED = {
     "tt": {
         "name": "tt",

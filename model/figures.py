@@ -57,6 +57,14 @@ def deterministic_jitter(corner, design, cycles=4000, window=10, dither_ratio=1.
     return measure.peak_to_peak(samples, 2 * window + 1)
 
 
+def settling_or_length(result):
+    """Settling cycle of a run, or the run's length where it ends outside one step: a lower bound."""
+    phase = np.asarray(result["phase_ps"], dtype=float)
+    if phase.size and abs(phase[-1]) > result["step_ps"]:
+        return phase.size
+    return measure.settling_cycle(phase, result["step_ps"])
+
+
 def relock_cycles(corner, design, error_ps=50.0, offsets=(-0.5, 0.0, 0.5), cycles=400):
     """Worst settling cycle over both signs of the error and retained codes up to half a code off."""
     worst = 0
@@ -64,7 +72,7 @@ def relock_cycles(corner, design, error_ps=50.0, offsets=(-0.5, 0.0, 0.5), cycle
         for offset in offsets:
             result = loop.run(corner, design, Case(cycles=cycles, error_ps=sign * error_ps, fine_offset=offset,
                                                    tracking=False))
-            worst = max(worst, measure.settling_cycle(result["phase_ps"], result["step_ps"]))
+            worst = max(worst, settling_or_length(result))
     return worst
 
 
@@ -76,7 +84,7 @@ def wake_relock_cycles(corner, design, cycles=600):
     worst = 0
     for error in wake_errors(corner):
         result = loop.run(corner, design, Case(cycles=cycles, error_ps=error, tracking=False))
-        worst = max(worst, measure.settling_cycle(result["phase_ps"], result["step_ps"]))
+        worst = max(worst, settling_or_length(result))
     return worst
 
 
@@ -86,7 +94,7 @@ def drift_relock_us(corner, design, cycles=1000):
     for delta in (TEMPERATURE_DRIFT_C, -TEMPERATURE_DRIFT_C):
         for error in wake_errors(corner):
             result = loop.run(corner, design, Case(cycles=cycles, error_ps=error, temperature_c=delta, tracking=False))
-            worst = max(worst, measure.settling_cycle(result["phase_ps"], result["step_ps"]))
+            worst = max(worst, settling_or_length(result))
     return worst * REFERENCE_NS / 1000
 
 

@@ -10,6 +10,14 @@ RHO = 49
 WAKE_SCHEDULE = ((40, 2, 4), (60, 1, 2))
 SATURATED_SHIFT = 2
 
+# constants of rtl/frequency_steering.sv
+CREEP_AFTER = 32
+CREEP_GAIN = 44
+SLIP_GAIN = 1079000
+MIN_INTERVAL = 4
+SINCE_MAX = (1 << 14) - 1
+COUNT_MAX = (1 << 6) - 1
+
 
 @dataclass
 class Gears:
@@ -30,6 +38,47 @@ class Gears:
         return sum(gear[0] for gear in self.schedule)
 
 
+class Steering:
+    """The frequency steering of rtl/frequency_steering.sv, cycle for cycle.
+
+    Its output is registered on the falling edge of REF, so the filter applies
+    a step one capture after the conversion or slip that asked for it. Steps
+    are in 2^-fraction code.
+    """
+
+    def __init__(self, fraction=FRACTION):
+        self.scale = fraction - 13
+        self.step_max = 0xFFFFFF >> (3 - self.scale)
+        self.count = 0
+        self.since = 0
+        self.last = 0
+        self.steer = False
+        self.step = 0
+
+    def capture(self, tdc, rho, slip=0):
+        """slip is +1 for a reference cycle without a DIV edge (DIV slow), -1 for one with two or more."""
+        saturated = tdc == 0 or tdc >= TDC_TOP
+        count, since = self.count, self.since
+        self.steer, self.step = False, 0
+        self.count = count + (count != COUNT_MAX) if saturated else 0
+        if since != SINCE_MAX:
+            self.since = since + 1
+
+        # a slip in the same direction as the last one times the error
+        if slip:
+            self.since = 0
+            if slip == self.last and since >= MIN_INTERVAL:
+                interval_log = since.bit_length() - 1
+                size = min(((SLIP_GAIN * rho) << self.scale) >> interval_log, self.step_max)
+                self.steer, self.step = True, size if slip > 0 else -size
+            self.last = slip
+
+        # a long saturation pulls towards its own side
+        elif saturated and count >= CREEP_AFTER - 1:
+            size = (rho * CREEP_GAIN) << self.scale
+            self.steer, self.step = True, -size if tdc == 0 else size
+
+
 @dataclass
 class PIFilter:
     """The loop filter of rtl/pi_filter.sv, cycle for cycle.
@@ -39,9 +88,8 @@ class PIFilter:
     integrator as many fractional bits, so that rho times e stays exact.
     proportional_fraction passes alpha e to the delta-sigma unrounded, and
     alpha_bits sets the resolution of alpha (2 bits, quarter codes, in the RTL).
-    steer_step > 0 steers the integrator by that many codes a cycle toward
-    the saturated side once the TDC has read the same end steer_after times
-    in a row, in place of holding it.
+    steering adds the frequency steering of the RTL, which needs the DIV
+    slips of each reference cycle passed to capture().
     """
 
     alpha: int = ALPHA
@@ -51,9 +99,9 @@ class PIFilter:
     levels: int = 1
     proportional_fraction: bool = False
     alpha_bits: int = 2
-    steer_after: int = 0
-    steer_step: float = 0.0
+    steering: bool = False
     hold_saturated: bool = True
+    saturated_shift: int = SATURATED_SHIFT
 
     def __post_init__(self):
         if self.levels < 1 or self.levels & (self.levels - 1):
@@ -70,8 +118,7 @@ class PIFilter:
         self.hold_q = True
         self.low_q = False
         self.high_q = False
-        self.saturated_run = 0
-        self.last_end = None
+        self.steerer = Steering(self.fraction) if self.steering else None
 
     def start_tracking(self):
         self.gear_count = self.gears.length
@@ -85,14 +132,15 @@ class PIFilter:
         """
         return 2 * self.levels * (tdc - 6) + self.levels + 2 * (level - self.levels // 2)
 
-    def capture(self, tdc, level=0, run=True):
+    def capture(self, tdc, level=0, run=True, slip=0):
         """Falling edge of REF: products from the settled code."""
         if not run:
             return
+        steer = self.steerer is not None and self.steerer.steer
         saturated = tdc == 0 or tdc >= TDC_TOP
         alpha_shift, rho_shift = self.gears.shifts(self.gear_count)
         if saturated:
-            alpha_shift = SATURATED_SHIFT
+            alpha_shift = self.saturated_shift
         e2 = self.twice_error(tdc, level)
 
         # alpha in 2^-alpha_bits code, rounded half away from zero; rho in 2^-12 code
@@ -104,15 +152,11 @@ class PIFilter:
             self.prop_q = (magnitude if e2 > 0 else -magnitude) << self.fraction
         self.step_q = (self.rho << rho_shift) * e2
         self.hold_q = saturated and self.hold_saturated
-
-        # frequency steering after a run of conversions at one end
-        end = tdc if saturated else None
-        self.saturated_run = self.saturated_run + 1 if saturated and end == self.last_end else int(saturated)
-        self.last_end = end
-        if self.steer_step and saturated and self.saturated_run > self.steer_after:
-            units = round(self.steer_step * (1 << self.fraction))
-            self.step_q = units if tdc >= TDC_TOP else -units
+        if steer:
+            self.step_q = self.steerer.step
             self.hold_q = False
+        if self.steerer is not None:
+            self.steerer.capture(tdc, self.rho, slip)
         self.low_q = self.integ + self.step_q < 0
         self.high_q = self.integ + self.step_q > self.integ_max
         if self.gear_count < self.gears.length:

@@ -4,8 +4,8 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from model import linear
-from model.filter import ALPHA, RHO, WAKE_SCHEDULE, Gears, PIFilter
-from model.plant import Plant
+from model.filter import ALPHA, RHO, SATURATED_SHIFT, WAKE_SCHEDULE, Gears, PIFilter
+from model.plant import REF_FALL_PS, Plant
 
 # Linear targets of the gain normalisation: G alpha and G rho give a 2 MHz
 # closed-loop bandwidth and 0.66 dB of peaking with the loop's latency.
@@ -25,9 +25,9 @@ class Design:
     sequence: str = "rotate"
     proportional_fraction: bool = False
     alpha_bits: int = 2
-    steer_after: int = 0
-    steer_step: float = 0.0
+    steering: bool = False
     hold_saturated: bool = True
+    saturated_shift: int = SATURATED_SHIFT
 
     def constants(self, corner, dither_ratio=1.0):
         """ALPHA in 2^-alpha_bits code and RHO in 2^-12 code, as the gain normalisation sets them.
@@ -106,8 +106,8 @@ def run(corner, design=Design(), case=Case()):
     plant.set_temperature_step(case.temperature_c)
     loop_filter = PIFilter(alpha=alpha, rho=rho, gears=Gears(design.schedule), preset=preset,
                            levels=design.levels, proportional_fraction=design.proportional_fraction,
-                           alpha_bits=design.alpha_bits, steer_after=design.steer_after,
-                           steer_step=design.steer_step, hold_saturated=design.hold_saturated)
+                           alpha_bits=design.alpha_bits, steering=design.steering,
+                           hold_saturated=design.hold_saturated, saturated_shift=design.saturated_shift)
     loop_filter.integ = int(round(start * (1 << loop_filter.fraction)))
     if case.tracking:
         loop_filter.start_tracking()
@@ -121,6 +121,7 @@ def run(corner, design=Design(), case=Case()):
     at_load = np.empty(case.cycles)
     codes = np.empty(case.cycles, dtype=int)
     fine = np.empty(case.cycles, dtype=int)
+    slips = SlipCounter()
     for cycle in range(case.cycles):
         level = dither.next()
         modulation = case.modulation_ps * math.sin(2 * math.pi * case.modulation_hz * cycle / 125e6)
@@ -131,11 +132,37 @@ def run(corner, design=Design(), case=Case()):
         reference[cycle] = modulation
         at_load[cycle] = output[cycle] + result["load_shift_ps"]
         codes[cycle] = result["tdc"]
-        loop_filter.capture(result["tdc"], level)
+        loop_filter.capture(result["tdc"], level, slip=slips.capture(result["div_edges_ps"]))
         fine[cycle] = loop_filter.update()
         plant.set_codes(corner["lock_band"], fine[cycle])
     return {"phase_ps": phase, "output_ps": output, "load_ps": at_load, "reference_ps": reference, "tdc": codes, "fine": fine,
             "alpha": alpha, "rho": rho, "lock_fine": lock_fine, "step_ps": step_ps}
+
+
+class SlipCounter:
+    """DIV edges between falling REF edges, as rtl/edge_counter.sv counts them.
+
+    The count of an interval reaches the steering two falling edges after
+    the interval closes (capture, then resolve), and the counter's output is
+    not valid for the first three falling edges after a start.
+    """
+
+    LATENCY = 2
+    WARM = 3
+
+    def __init__(self):
+        self.late = 0
+        self.counts = []
+
+    def capture(self, edges_ps):
+        """Edges of one plant step (ps after its REF rising edge); returns +1 (slow), -1 (fast) or 0."""
+        early = sum(1 for edge in edges_ps if edge < REF_FALL_PS)
+        self.counts.append(self.late + early)
+        self.late = len(edges_ps) - early
+        if len(self.counts) <= max(self.LATENCY, self.WARM):
+            return 0
+        count = self.counts[-1 - self.LATENCY]
+        return 1 if count == 0 else -1 if count > 1 else 0
 
 
 def tracking(design):

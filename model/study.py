@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import sys
 import time
@@ -32,6 +33,23 @@ SCHEDULES = {
     "40 x2/x4, 40 x1/x2": ((40, 1, 2), (40, 0, 1)),
     "40 x2/x8, 60 x1/x2": ((40, 1, 3), (60, 0, 1)),
     "40 x2/x16, 60 x1/x4": ((40, 1, 4), (60, 0, 2)),
+}
+
+# relock after drift on the extracted corners, each with the RTL's frequency steering
+DRIFT_DESIGNS = {
+    "40 x2/x8, 60 x1/x2, no steering": replace(DESIGN, steering=False, schedule=((40, 1, 3), (60, 0, 1)),
+                                               saturated_shift=2),
+    "40 x2/x8, 60 x1/x2": replace(DESIGN, steering=True, schedule=((40, 1, 3), (60, 0, 1)), saturated_shift=2),
+    "40 x4/x8, 60 x1/x2": replace(DESIGN, steering=True, schedule=((40, 2, 3), (60, 0, 1)), saturated_shift=2),
+    "40 x2/x16, 60 x1/x2": replace(DESIGN, steering=True, schedule=((40, 1, 4), (60, 0, 1)), saturated_shift=2),
+    "40 x4/x16, 60 x1/x2": replace(DESIGN, steering=True, schedule=((40, 2, 4), (60, 0, 1)), saturated_shift=2),
+    "40 x4/x16, 60 x2/x4": replace(DESIGN, steering=True, schedule=((40, 2, 4), (60, 1, 2)), saturated_shift=2),
+    "60 x4/x32, 60 x1/x2": replace(DESIGN, steering=True, schedule=((60, 2, 5), (60, 0, 1)), saturated_shift=2),
+    "60 x4/x32, 60 x1/x2, no steering": replace(DESIGN, steering=False, schedule=((60, 2, 5), (60, 0, 1)),
+                                                saturated_shift=2),
+    "60 x4/x32, 60 x1/x2, integrator free when saturated": replace(DESIGN, schedule=((60, 2, 5), (60, 0, 1)),
+                                                                   saturated_shift=2, hold_saturated=False),
+    "60 x4/x32, 60 x1/x2, saturated x8": DESIGN,
 }
 
 RATIOS = (0.8, 0.9, 1.1, 1.2)
@@ -109,14 +127,38 @@ def design():
               f"{quantisation * 1e12:.3f} ps |", flush=True)
 
 
+def drift(paths):
+    """Relock rows of every drift design on corners from the blocks.json of model bench runs."""
+    print("| gears | corner | drift | relock from 50 ps | from the wake-up error | after 40 C |")
+    print("|---|---|---|---|---|---|")
+    extracted = []
+    for path in paths:
+        with open(path) as stream:
+            extracted.append(corners.from_blocks(json.load(stream)))
+    for label, design in DRIFT_DESIGNS.items():
+        for corner in extracted:
+            cells = []
+            for figure in (figures.relock_cycles, figures.wake_relock_cycles, figures.drift_relock_us):
+                try:
+                    value = figure(corner, design)
+                    cells.append(f"{value:.2f} us" if figure is figures.drift_relock_us else str(value))
+                except measure.MeasureError:
+                    cells.append("no relock")
+            print(f"| {label} | {corner['name']} | {figures.drift_codes(corner):.1f} codes | {' | '.join(cells)} |",
+                  flush=True)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="tables of the model's design choices at the typed-in corners")
-    parser.add_argument("table", choices=("design", "detectors", "ratios", "schedules"))
+    parser = argparse.ArgumentParser(description="tables of the model's design choices at the typed-in or extracted corners")
+    parser.add_argument("table", choices=("design", "detectors", "ratios", "schedules", "drift"))
     parser.add_argument("--slope", type=float, help="DCO temperature slope in ppm/K at every corner, for schedules")
+    parser.add_argument("--blocks", nargs="+", default=[], help="blocks.json of model bench runs, for drift")
     arguments = parser.parse_args()
     started = time.process_time()
     if arguments.table == "schedules":
         schedules(arguments.slope)
+    elif arguments.table == "drift":
+        drift(arguments.blocks)
     else:
         {"design": design, "detectors": detectors, "ratios": ratios}[arguments.table]()
     print(f"\nCPU {time.process_time() - started:.0f} s")

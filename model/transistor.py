@@ -1,6 +1,7 @@
 """The whole loop on transistors at one signoff corner, as benches/lock.sp builds it, for the `loop` bench."""
 
 import importlib.util
+import json
 import os
 import re
 import resource
@@ -33,10 +34,17 @@ harness_logic = "$ROOT/build/rtl/loop_cosim.vvp"
 # short run: a reference edge well after the start, the DCO to its first DIV edge
 probe_ref = 4e-9
 probe_end = 10.5e-9
+settled_probe_end = probe_end + period
 reset_margin = 0.1e-9
+operating_point_failed = re.compile(r"Transient op failed|operating point could not be simulated")
+supply_nodes = ["vdd", "xsupply.core"]
 
 
 class TransistorError(RuntimeError):
+    pass
+
+
+class OperatingPointError(TransistorError):
     pass
 
 
@@ -88,7 +96,8 @@ def harness(vvp):
     return text.replace(harness_logic, str(vvp))
 
 
-def deck(title, vvp, tref, stop, control, vdd):
+def deck(title, vvp, tref, stop, control, vdd, step=max_step, initial=None):
+    """The closed-loop deck; with stop None, an operating point with SPARSE."""
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -99,10 +108,17 @@ def deck(title, vvp, tref, stop, control, vdd):
               "",
               "* the tank starts at its steady amplitude from half a cycle of current",
               "istart xtop.p xtop.n pwl(0 0 2p 17m 123p 17m 125p 0)",
-              "",
-              ".options method=trap klu",
-              f".tran {max_step:.4g} {stop:.6e} 0 {max_step:.4g}",
-              "",
+              ""]
+    if initial:
+        lines += ["* supply held at its own operating point, solved with SPARSE, since KLU alone fails there",
+                  *[f".ic v({node})={value:.12g}" for node, value in initial.items()],
+                  ""]
+    if stop is None:
+        lines += [".options sparse"]
+    else:
+        lines += [".options method=trap klu",
+                  f".tran {step:.4g} {stop:.6e} 0 {step:.4g}"]
+    lines += ["",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -123,25 +139,62 @@ def ngspice(directory, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (Path(directory) / f"{name}.log").write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     trouble = re.search(r"^.*(Timestep too small|simulation\(s\) aborted|^Error|^ERROR|error:|"
                         r"Unable to open|Undefined parameter|Too (few|many) parameters).*$", log, re.M)
     if result.returncode != 0 or trouble:
         found = trouble.group(0) if trouble else f"exit {result.returncode}"
-        raise TransistorError(f"{name}: ngspice failed ({found}); see {path.with_suffix('.log')}")
+        kind = OperatingPointError if operating_point_failed.search(log) else TransistorError
+        error = kind(f"{name}: ngspice failed ({found}); see {path.with_suffix('.log')}")
+        error.cpu = cpu
+        raise error
     points = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return log, cpu, int(points.group(1)) if points else 0
 
 
-def place(directory, vvp, presets, vdd):
-    """First DIV edge and the reference buffer's delay at this corner, from a short run."""
+def supply_point(directory, vvp, tref, vdd):
+    """The supply nodes' operating point of the deck with these codes, solved with SPARSE."""
+    names = " ".join(f"v({node})" for node in supply_nodes)
+    control = ["op", f"print {names}"]
+    log, cpu, _ = ngspice(directory, "supply_op", deck("rodclk closed loop: operating point", vvp, tref, None,
+                                                       control, vdd))
+    values = {}
+    for node in supply_nodes:
+        found = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", log, re.M)
+        if not found:
+            raise TransistorError(f"supply_op: no value of v({node}) in the log")
+        values[node] = float(found.group(1))
+    if not all(0.5 * vdd < value <= vdd for value in values.values()):
+        raise TransistorError(f"supply_op: supply nodes at {values}")
+    return values, cpu
+
+
+def transient(directory, name, vvp, codes, tref, stop, control, vdd, title, step, state):
+    """One transient run. Where KLU finds no operating point, the supply nodes are held at SPARSE's."""
+    cpu = 0.0
+    if codes not in state and not state.get("klu_failed"):
+        try:
+            return ngspice(directory, name, deck(title, vvp, tref, stop, control, vdd, step))
+        except OperatingPointError as error:
+            cpu += error.cpu
+            state["klu_failed"] = name
+    if codes not in state:
+        state[codes], more = supply_point(directory, vvp, tref, vdd)
+        cpu += more
+    log, more, points = ngspice(directory, name, deck(title, vvp, tref, stop, control, vdd, step,
+                                                      initial=state[codes]))
+    return log, cpu + more, points
+
+
+def place(directory, vvp, presets, vdd, step, state, end=probe_end, name="probe"):
+    """First DIV edge, the reference buffer's delay and the DCO's frequency before the last DIV edge, from a short run."""
     control = ["save v(ref) v(div) v(xtop.p) v(xtop.n)",
                "run",
-               "wrdata probe.dat v(ref) v(div) v(xtop.p) v(xtop.n)"]
-    text = deck("rodclk closed loop: first DIV edge", vvp, probe_ref + period, probe_end, control, vdd)
-    _, cpu, _ = ngspice(directory, "probe", text)
+               f"wrdata {name}.dat v(ref) v(div) v(xtop.p) v(xtop.n)"]
+    _, cpu, _ = transient(directory, name, vvp, (presets["coarse"], presets["fine"]), probe_ref + period,
+                          end, control, vdd, "rodclk closed loop: first DIV edge", step, state)
     try:
-        time, waves = measure.read_table(Path(directory) / "probe.dat",
+        time, waves = measure.read_table(Path(directory) / f"{name}.dat",
                                          ["v(ref)", "v(div)", "v(xtop.p)", "v(xtop.n)"], rows=50)
     except MeasureError as error:
         raise TransistorError(str(error)) from error
@@ -152,12 +205,11 @@ def place(directory, vvp, presets, vdd):
     delay = ref_edges[0] - probe_ref
     first_div = div_edges[0]
 
-    # the DCO's frequency at the preset codes over the last 4 ns before that edge
-    crossings = measure.rising_edges(time, waves["v(xtop.p)"] - waves["v(xtop.n)"], 0.0)
-    crossings = crossings[crossings > first_div - 4e-9]
-    if len(crossings) < 8:
-        raise TransistorError("probe run: the tank does not oscillate before the first DIV edge")
-    frequency = (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    # the DCO's frequency at the preset codes over the last 4 ns before the last DIV edge
+    try:
+        frequency = measure.tank_frequency(time, waves["v(xtop.p)"] - waves["v(xtop.n)"], div_edges[-1])
+    except MeasureError as error:
+        raise TransistorError(f"probe run: {error}") from error
 
     # The edge a period earlier releases the logic's reset synchroniser. Where
     # the first DIV edge comes too early for it, the next one, 32 tank periods
@@ -196,40 +248,52 @@ def run(presets, directory):
     corner, vdd = environment()
     directory = os.path.abspath(directory)
     os.makedirs(directory, exist_ok=True)
+    step = float(presets.get("max_step_s", max_step))
+    state = {}
     vvp = compile_logic(presets, directory)
-    tref, first_div, delay, frequency, probe_cpu = place(directory, vvp, presets, vdd)
+    end = settled_probe_end if presets.get("fine_step_hz") else probe_end
+    tref, first_div, delay, frequency, probe_cpu = place(directory, vvp, presets, vdd, step, state, end)
     used_frequency = frequency
 
     # Trap integration runs the tank about 0.03 % fast at 100 points a cycle and
     # 0.1 % at the block benches' 50, some 17 fine codes apart, so the fine code
     # is centred on this deck's own frequency at the preset codes, as calibration
-    # would centre it on the chip.
+    # would centre it on the chip. The tail bias settles with a time constant of
+    # about 3 ns once the tank swings, and the frequency with it (1.5 fine codes
+    # at ff), so the short run lasts two DIV edges and the frequency is taken
+    # before the second.
     given = int(presets["fine"])
     if presets.get("fine_step_hz"):
         presets = dict(presets, fine=given - round((frequency - dco_target) / presets["fine_step_hz"]))
         if not 0 <= presets["fine"] <= 127:
             raise TransistorError(f"the DCO runs at {frequency / 1e9:.6f} GHz at coarse {presets['coarse']} "
                                   f"and fine {given}; fine {presets['fine']} would be needed")
-        # the DIV edges move with the code, so the short run is made again
+        # The DIV edges move with the code. The tank runs from the same start at
+        # the new frequency, so the edge moves in proportion to its time, within
+        # a picosecond of a second short run.
         if presets["fine"] != given:
             vvp = compile_logic(presets, directory)
-            tref, first_div, delay, used_frequency, more_cpu = place(directory, vvp, presets, vdd)
-            probe_cpu += more_cpu
+            used_frequency = frequency + (presets["fine"] - given) * presets["fine_step_hz"]
+            scale = frequency / used_frequency
+            first_div, tref = first_div * scale, tref + first_div * (scale - 1)
 
     stop = tref + (max_cycles - 1) * period + code_settled
     control = loop_control(tref, gear_cycles(presets), vdd)
-    text = deck(f"rodclk closed loop at {corner} from preset codes with a phase error",
-                vvp, tref, stop, control, vdd)
-    _, cpu, points = ngspice(directory, "loop", text)
+    _, cpu, points = transient(directory, "loop", vvp, (presets["coarse"], presets["fine"]), tref, stop, control,
+                               vdd, f"rodclk closed loop at {corner} from preset codes with a phase error",
+                               step, state)
 
     try:
-        figures = measure.judge(Path(directory) / "loop.dat", vdd, gears=gear_cycles(presets))
+        figures = measure.judge(Path(directory) / "loop.dat", vdd, gears=gear_cycles(presets), first=tref + delay)
     except MeasureError as error:
         raise TransistorError(f"loop run: {error}") from error
     figures.update({"corner": corner, "cpu_s": probe_cpu + cpu, "loop_cpu_s": cpu, "time_points": points,
-                    "max_step_s": max_step, "first_div_s": first_div, "ref_delay_s": delay, "tref_s": tref,
+                    "max_step_s": step, "first_div_s": first_div, "ref_delay_s": delay, "tref_s": tref,
                     "preset_frequency_hz": frequency, "used_frequency_hz": used_frequency,
-                    "fine_given": given, "fine_used": int(presets["fine"])})
+                    "fine_given": given, "fine_used": int(presets["fine"]),
+                    "operating_point": "sparse" if state.get("klu_failed") else "klu",
+                    "presets": {name: value for name, value in presets.items() if name != "parameters"}})
+    (Path(directory) / "loop.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures
 
 

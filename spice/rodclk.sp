@@ -6,14 +6,14 @@
 * bias and reference
 xbias en en vtail vnw vdd vss bias_beta
 xrefbuf ref_in ref vdd vss ref_buffer
-xretime ref div2 ckr en vdd vss ref_retime
+xretime ref div4 ckr en vdd vss ref_retime
 
 * oscillator
 xdco p n vtail en c0 c1 c2 c3 c4 c5 f0 f1 f2
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss dco_tank
 
 * loop divider and tdc
-xdiv p div2 div en vnw vdd vss div32
+xdiv p div2 div4 div en vnw vdd vss div32
 xtdc ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd vss tdc
 
 * output path

@@ -1,7 +1,13 @@
 .subckt tdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd vss
 
+* The stop line's first stage puts about twice the gate width on its input that
+* REF's buffer sees on the start side, so two reference buffers in parallel drive
+* it and stop rises about as fast as start.
+xstopdrive1 stop stop0 vdd vss ref_buffer
+xstopdrive2 stop stop0 vdd vss ref_buffer
+
 * lines and sense amplifiers
-xstage0 start stop start1 stop1 q0 en vdd vss tdc_stage
+xstage0 start stop0 start1 stop1 q0 en vdd vss tdc_stage
 xstage1 start1 stop1 start2 stop2 q1 en vdd vss tdc_stage
 xstage2 start2 stop2 start3 stop3 q2 en vdd vss tdc_stage
 xstage3 start3 stop3 start4 stop4 q3 en vdd vss tdc_stage

@@ -26,7 +26,8 @@ def sine(frequency, duration, phase=0.0):
 
 def bench_codes():
     codes = [(32, 64), (63, 127)]
-    codes += [(63, 127 - (1 << bit)) for bit in range(3)]
+    for bit in range(3):
+        codes += [(63, 127 - (1 << bit)), (63, 127)]
     codes += [(63, level * 8 + 7) for level in range(14, -1, -1)]
     codes += [(63 - (1 << bit), 127) for bit in range(6)]
     codes += [(0, 127), (0, 0)]
@@ -59,7 +60,7 @@ def write_table(path, columns):
         np.savetxt(stream, data)
 
 
-def synthetic_run(folder, slope_ppm_k=-20.0):
+def synthetic_run(folder, slope_ppm_k=-20.0, pushing_hz_v=-170e6, drift_ppm=0.0, least=(25, 0.35)):
     fixed, units = tank_capacitance()
     codes = bench_codes()
     time = np.arange(0.0, len(codes) * SEGMENT + 0.4e-9, STEP)
@@ -68,8 +69,16 @@ def synthetic_run(folder, slope_ppm_k=-20.0):
     clock = np.minimum((time // SEGMENT).astype(int), len(codes) - 1)
     states = np.array([dco.unit_states(*code) for code in codes])
     frequency = np.array([tank_frequency(fixed, units, state) for state in states])
-    phase = 2 * np.pi * np.cumsum(simulated(frequency[segment])) * STEP
-    columns = {"time": time, "vd": 0.9 * np.sin(phase), "idd": np.full_like(time, 3e-3)}
+
+    # a bias that settles slowly after the jump off the middle code
+    since = np.maximum(time - SEGMENT, 0.0)
+    drift = np.where(time > SEGMENT, drift_ppm * 1e-6 * np.exp(-since / 20e-9), 0.0)
+    phase = 2 * np.pi * np.cumsum(simulated(frequency[segment] * (1 + drift))) * STEP
+
+    # one side swings 0.45 V peak about 0.65 V, except in one segment
+    amplitude = np.where(segment == least[0], least[1], 0.45)
+    columns = {"time": time, "vd": 0.9 * np.sin(phase), "v(p)": 0.65 + amplitude * np.sin(phase),
+               "supply": np.full_like(time, 1.2), "idd": np.full_like(time, 3e-3)}
     for index, name in enumerate(dco.UNITS):
         columns[name] = 1.2 * (1 - states[segment, index])
     columns["tsense"] = np.full_like(time, 27.0)
@@ -80,7 +89,20 @@ def synthetic_run(folder, slope_ppm_k=-20.0):
     warm_time, warm_vd = sine(frequency[0] * (1 + 10 * slope_ppm_k * 1e-6), SEGMENT)
     write_table(folder / "dco_warm.data",
                 {"time": warm_time, "vd": warm_vd, "tsense": np.full_like(warm_time, 37.0)})
+
+    pushed_time, pushed_vd = sine(frequency[0] + 0.03 * pushing_hz_v, SEGMENT)
+    write_table(folder / "dco_pushed.data",
+                {"time": pushed_time, "vd": pushed_vd, "supply": np.full_like(pushed_time, 1.23)})
     return fixed, units
+
+
+def read_run(folder):
+    return [dco.read_table(folder / name) for name in ("dco.data", "dco_warm.data", "dco_pushed.data")]
+
+
+def synthetic_bands(fixed, units):
+    return np.array([[tank_frequency(fixed, units, dco.unit_states(coarse, fine))
+                      for fine in range(128)] for coarse in range(64)])
 
 
 def test_frequency_of_a_sine():
@@ -104,12 +126,9 @@ def test_too_few_cycles_fail():
 
 def test_whole_run_against_the_tank(tmp_path):
     fixed, units = synthetic_run(tmp_path)
-    table = dco.read_table(tmp_path / "dco.data")
-    warm = dco.read_table(tmp_path / "dco_warm.data")
-    results = dco.figures(table, warm)
+    results = dco.figures(*read_run(tmp_path))
 
-    bands = np.array([[tank_frequency(fixed, units, dco.unit_states(coarse, fine))
-                       for fine in range(128)] for coarse in range(64)])
+    bands = synthetic_bands(fixed, units)
     assert results["f_high_ghz"] == pytest.approx(bands[63, 127] / 1e9, rel=2e-6)
     assert results["f_low_ghz"] == pytest.approx(bands[0, 0] / 1e9, rel=2e-6)
     assert results["slope_ppm_k"] == pytest.approx(-20.0, abs=0.5)
@@ -123,6 +142,59 @@ def test_whole_run_against_the_tank(tmp_path):
     band = results["band_code"]
     assert results["kdco_khz"] == pytest.approx((bands[band, -1] - bands[band, 0]) / 127e3, rel=0.01)
     assert abs(bands[band, results["fine_code"]] - 4e9) <= 0.5 * np.max(np.diff(bands[band])) + 1.0
+    steps = np.diff(bands, axis=1)
+    assert results["dnl_lsb"] == pytest.approx(np.max(steps.max(axis=1) / steps.mean(axis=1)), rel=0.02)
+    assert results["pushing_mhz_v"] == pytest.approx(-170.0, rel=0.01)
+    assert results["swing_min_v"] == pytest.approx(0.70, abs=0.005)
+
+
+def test_least_swing_in_any_segment(tmp_path):
+    synthetic_run(tmp_path, least=(3, 0.3))
+    assert dco.figures(*read_run(tmp_path))["swing_min_v"] == pytest.approx(0.60, abs=0.005)
+    synthetic_run(tmp_path, least=(30, 0.4))
+    assert dco.figures(*read_run(tmp_path))["swing_min_v"] == pytest.approx(0.80, abs=0.005)
+
+
+def test_pushing_has_its_sign(tmp_path):
+    synthetic_run(tmp_path, pushing_hz_v=80e6)
+    assert dco.figures(*read_run(tmp_path))["pushing_mhz_v"] == pytest.approx(80.0, rel=0.02)
+
+
+def test_drift_of_the_bias_is_taken_out(tmp_path):
+    fixed, units = synthetic_run(tmp_path, drift_ppm=40.0)
+    results = dco.figures(*read_run(tmp_path))
+    steps = np.diff(synthetic_bands(fixed, units), axis=1)
+    assert results["dnl_lsb"] == pytest.approx(np.max(steps.max(axis=1) / steps.mean(axis=1)), rel=0.02)
+    assert results["fine_step_khz"] == pytest.approx(np.max(steps) / 1e3, rel=0.02)
+
+
+def test_pushed_run_without_a_supply_step_fails(tmp_path):
+    synthetic_run(tmp_path)
+    table, warm, pushed = read_run(tmp_path)
+    pushed["supply"] = np.full_like(pushed["time"], 1.2)
+    with pytest.raises(dco.MeasureError):
+        dco.figures(table, warm, pushed)
+
+
+def test_run_without_a_second_reference_fails(tmp_path):
+    synthetic_run(tmp_path)
+    table, warm, pushed = read_run(tmp_path)
+    runs = dco.segments(table)
+    states = np.array([state for _, _, state in runs], dtype=float)
+    times = np.array([np.mean(dco.window(a, b)) for a, b, _ in runs])
+    off = np.nonzero(np.all(states == 0, axis=1))[0]
+    keep = np.setdiff1d(np.arange(len(runs)), off[1:])
+    with pytest.raises(dco.MeasureError):
+        dco.remove_drift(times[keep], states[keep], np.full(len(keep), 4e9))
+
+
+def test_differential_nonlinearity_in_both_orders():
+    even = np.array([[1.0, 2.0, 3.0, 4.0], [10.0, 12.0, 14.0, 16.0]])
+    assert dco.differential_nonlinearity(even) == pytest.approx(1.0)
+    uneven = np.array([[1.0, 2.0, 3.0, 4.0], [10.0, 11.0, 14.0, 16.0]])
+    assert dco.differential_nonlinearity(uneven) == pytest.approx(1.5)
+    assert dco.differential_nonlinearity(uneven[::-1]) == pytest.approx(1.5)
+    assert dco.differential_nonlinearity(uneven[:, ::-1]) == pytest.approx(1.5)
 
 
 def test_least_overlap_in_both_orders():
@@ -171,10 +243,16 @@ def test_truncated_run_fails(tmp_path):
     synthetic_run(tmp_path)
     lines = (tmp_path / "dco.data").read_text().splitlines()
     (tmp_path / "dco.data").write_text("\n".join(lines[:3000]) + "\n")
-    table = dco.read_table(tmp_path / "dco.data")
-    warm = dco.read_table(tmp_path / "dco_warm.data")
     with pytest.raises(dco.MeasureError):
-        dco.figures(table, warm)
+        dco.figures(*read_run(tmp_path))
+
+
+def test_missing_pushed_run_fails(tmp_path, monkeypatch, capsys):
+    synthetic_run(tmp_path)
+    (tmp_path / "dco_pushed.data").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dco.main() == 1
+    assert "=" not in capsys.readouterr().out
 
 
 def test_main_fails_without_data(tmp_path, monkeypatch, capsys):

@@ -258,12 +258,47 @@ def test_script_exits_non_zero_without_data(tmp_path):
     assert "errors =" not in result.stdout
 
 
+def run_script(folder):
+    script = os.path.join(os.path.dirname(__file__), "..", "measure", "divider.py")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
+    return subprocess.run([sys.executable, script], env=environment, capture_output=True, text=True)
+
+
 def test_script_prints_figures(tmp_path, clean):
     write_table(tmp_path / "divider.txt", clean)
-    script = os.path.join(os.path.dirname(__file__), "..", "measure", "divider.py")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    result = subprocess.run([sys.executable, script], env=environment,
-                            capture_output=True, text=True)
+    write_table(tmp_path / "divider_low.txt", clean)
+    result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "errors = 0" in result.stdout
     assert "glitches = 0" in result.stdout
+    assert "errors_low_swing = 0" in result.stdout
+
+
+def test_script_fails_without_the_low_swing_run(tmp_path, clean):
+    write_table(tmp_path / "divider.txt", clean)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "errors =" not in result.stdout
+
+
+# the errors of either run count in the judged figures, whichever run has them
+@pytest.mark.parametrize("faulty", ["divider.txt", "divider_low.txt"])
+def test_errors_of_either_run_count(tmp_path, clean, faulty):
+    wrong = build_table({"extra_stage": True})
+    glitch = dict(wrong)
+    out = glitch["v(outs2)"].copy()
+    time = glitch["time"]
+    start = 3.6e-9
+    glitch["v(outs2)"] = np.maximum(out, np.interp(
+        time, [start, start + 10e-12, start + 70e-12, start + 80e-12], [0, VDD, VDD, 0], left=0, right=0))
+    expected, _ = divider.analyse(glitch, VDD)
+    for name in divider.DATA_FILES.values():
+        write_table(tmp_path / name, glitch if name == faulty else clean)
+    figures, notes = divider.both_swings(str(tmp_path), VDD)
+    assert expected["errors"] >= 2 and expected["glitches"] == 1
+    assert figures["errors"] == expected["errors"]
+    assert figures["glitches"] == 1
+    low = expected["errors"] if faulty == "divider_low.txt" else 0
+    assert figures["errors_low_swing"] == low
+    assert figures["glitches_low_swing"] == (1 if low else 0)
+    assert any(note.startswith("low swing: ") for note in notes)

@@ -30,14 +30,16 @@ def ramps(rises, falls, time):
 
 
 def waveforms(errors, flag_cycle=3, tie_rise=None, tie_fall=None, extra_cycle=None, missing_cycle=None,
-              current=None):
+              current=None, early_div=False):
     count = len(errors)
     refs = start + period * np.arange(-1, count)
     end = refs[-1] + 4.6e-9
     time = np.arange(0, end, grid)
     phases = lock_point + np.asarray(errors)
+    # early_div: a DIV edge beside the synchroniser's REF edge, as where the first conversion is the second DIV edge
+    divs = refs[int(not early_div):] + np.concatenate((phases[:1] + 2e-12, phases) if early_div else (phases,))
     waves = {"v(ref)": ramps(refs, refs + period / 2, time),
-             "v(div)": ramps(refs[1:] + phases, refs[1:] + phases + period / 2, time)}
+             "v(div)": ramps(divs, divs + period / 2, time)}
 
     codes = np.clip(np.floor((phases - lock_point) / step) + 6, 0, 12).astype(int)
     for index in range(12):
@@ -174,6 +176,57 @@ def test_supply_sinking_fails(table):
         loop.judge(table(current=lambda time: np.full_like(time, 10e-3)), supply)
 
 
+def tank_wave(frequency_before, frequency_after, change, end=20e-9):
+    time = np.arange(0, end, 1e-12)
+    phase = np.where(time < change, frequency_before * time,
+                     frequency_before * change + frequency_after * (time - change))
+    return time, 0.5 * np.sin(2 * np.pi * (phase + 0.1))
+
+
+def test_known_tank_frequency():
+    time, tank = tank_wave(4.0e9, 4.0e9, 0)
+    assert loop.tank_frequency(time, tank, 16e-9) == pytest.approx(4.0e9, rel=2e-5)
+
+
+def test_tank_frequency_over_last_span_only():
+    # 3.99 GHz until 10 ns, 4.01 GHz after: only the span before the end counts
+    time, tank = tank_wave(3.99e9, 4.01e9, 10e-9)
+    assert loop.tank_frequency(time, tank, 16e-9) == pytest.approx(4.01e9, rel=2e-5)
+    assert loop.tank_frequency(time, tank, 9.5e-9) == pytest.approx(3.99e9, rel=2e-5)
+    time, tank = tank_wave(4.01e9, 3.99e9, 10e-9)
+    assert loop.tank_frequency(time, tank, 16e-9) == pytest.approx(3.99e9, rel=2e-5)
+
+
+def test_tank_frequency_counts_one_edge_a_period():
+    time, tank = tank_wave(4.0e9, 4.0e9, 0)
+    assert loop.tank_frequency(time, -tank, 16e-9) == pytest.approx(4.0e9, rel=2e-5)
+
+
+def test_tank_frequency_without_oscillation_fails():
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(loop.MeasureError):
+        loop.tank_frequency(time, np.full_like(time, 0.3), 16e-9)
+    time, tank = tank_wave(4.0e9, 4.0e9, 0)
+    with pytest.raises(loop.MeasureError):
+        loop.tank_frequency(time, tank, 1e-9)
+
+
+def test_first_conversion_given(table):
+    # the synchroniser's REF edge lies next to a DIV edge, so only the given start leaves it out
+    path = table(early_div=True)
+    figures = loop.judge(path, supply, first=start)
+    assert figures["cycles"] == 16
+    assert figures["initial_error_ps"] == pytest.approx(50, abs=1.5)
+    assert figures["ref_s"][0] == pytest.approx(start, abs=grid)
+    assert loop.judge(path, supply)["cycles"] == 17
+
+
+def test_first_conversion_later_start(table):
+    figures = loop.judge(table(), supply, first=start + 2 * period)
+    assert figures["cycles"] == 14
+    assert figures["initial_error_ps"] == pytest.approx(decaying()[2] * 1e12, abs=1.5)
+
+
 def test_wrong_sign_step():
     errors = 50e-12 * 1.08 ** np.arange(16)
     assert loop.sign_ok(errors, step) == 0
@@ -291,3 +344,32 @@ def test_truncated_file_fails(tmp_path):
     keep = time < 60e-9
     write(tmp_path / "loop.dat", time[keep], {name: wave[keep] for name, wave in waves.items()})
     assert run_main(tmp_path).returncode != 0
+
+
+def bench_figures(monkeypatch, errors):
+    from model import bench, corners, transistor
+    corner = corners.typed("tt")
+    lock = -60e-12
+    result = {"settled": 0, "count_ok": 1, "sign_ok": 1, "dj_ps": 2.0, "power_mw": 6.0, "lock_point_s": lock,
+              "phase_s": list(lock + np.asarray(errors) * 1e-12), "fine_given": 60, "fine_used": 60,
+              "preset_frequency_hz": corners.TARGET_HZ}
+    monkeypatch.setattr(transistor, "run", lambda presets, directory: result)
+    return bench.transistor_figures(corner, ".")
+
+
+def test_unsettled_run_still_gives_figures(monkeypatch):
+    # the error stalls at 15 ps, outside one step (8.6 ps), so the model is compared over the whole run
+    errors = np.concatenate((np.linspace(50, 15, 10), np.full(20, 15.0)))
+    figures = bench_figures(monkeypatch, errors)
+    assert figures["settling_cycles"] == 30
+    assert figures["initial_error_ps"] == pytest.approx(50)
+    assert np.isfinite(figures["model_error_pct"])
+
+
+def test_settled_run_compared_to_settling(monkeypatch):
+    errors = np.concatenate((50 * 0.8 ** np.arange(20), np.zeros(10)))
+    figures = bench_figures(monkeypatch, errors)
+    # 50 * 0.8^k falls inside 8.6 ps from k = 8 on
+    assert figures["settling_cycles"] == 10
+    errors[-1] = -12.0
+    assert bench_figures(monkeypatch, errors)["settling_cycles"] == 30

@@ -309,16 +309,42 @@ def test_bracket_fails_on_codes_that_fall():
         blocks.bracket(found, 5)
 
 
-def test_next_offset_bisects_near_the_guess():
-    # inside a wide bracket only the window around the guess is bisected
+def test_next_offset_takes_a_guess_well_inside():
     assert blocks.next_offset(-30e-12, 3e-12, -2e-12) == pytest.approx(-2e-12)
-    assert blocks.next_offset(-30e-12, -1e-12, -2e-12) == pytest.approx(-2.5e-12)
-    assert blocks.next_offset(-1e-12, 0.0, -2e-12) == pytest.approx(-0.5e-12)
-    # a guess outside the bracket steps in from the nearer end
+    assert blocks.next_offset(-30e-12, np.inf, -2e-12) == pytest.approx(-2e-12)
+    assert blocks.next_offset(-30e-12, -1e-12, -2e-12) == pytest.approx(-2e-12)
+    # a narrow bracket keeps the guess a quarter of it from either end
+    assert blocks.next_offset(-86.1e-12, -82.1e-12, -85.6e-12) == pytest.approx(-85.1e-12)
+    assert blocks.next_offset(-86.1e-12, -82.1e-12, -84.0e-12) == pytest.approx(-84.0e-12)
+    assert blocks.next_offset(-1e-12, 0.0, -2e-12) == pytest.approx(-0.75e-12)
+    # a guess beyond a half-open bracket steps in from its end
     assert blocks.next_offset(-1e-12, np.inf, -8e-12) == pytest.approx(0.0)
     assert blocks.next_offset(-np.inf, 1e-12, 8e-12) == pytest.approx(0.0)
     with pytest.raises(blocks.ExtractError):
         blocks.next_offset(-np.inf, np.inf, 0.0)
+
+
+def test_next_offset_steps_in_from_a_guess_within_half_a_step():
+    # a guess 5 ps above the lower end of a wide bracket, with a 14 ps step, moves to 7 ps above it
+    assert blocks.next_offset(-92e-12, -12e-12, -87e-12, 14e-12) == pytest.approx(-85e-12)
+    assert blocks.next_offset(-92e-12, -12e-12, -60e-12, 14e-12) == pytest.approx(-60e-12)
+    assert blocks.next_offset(-92e-12, -12e-12, -17e-12, 14e-12) == pytest.approx(-19e-12)
+
+
+@pytest.mark.parametrize("guess", [-117e-12, -100e-12])
+def test_next_offset_steps_in_by_half_a_step(guess):
+    # a guess near or above the upper end jumps half a step below it, not a sliver
+    assert blocks.next_offset(-260e-12, -118.6e-12, guess, 14e-12) == pytest.approx(-125.6e-12)
+    assert blocks.next_offset(-140e-12, -118.6e-12, guess, 14e-12) == pytest.approx(-125.6e-12)
+    assert blocks.next_offset(-134e-12, -118.6e-12, guess, 14e-12) == pytest.approx(-125.6e-12)
+    assert blocks.next_offset(118.6e-12, 260e-12, -guess, 14e-12) == pytest.approx(125.6e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_staircase_step_of_codes_inside_the_range(order):
+    found = [conversion(offset, staircase_code(offset)) for offset in (-300e-12, -41e-12, -9e-12, 22e-12, 300e-12)]
+    assert blocks.staircase_step(found[::order]) == pytest.approx(10e-12, rel=0.1)
+    assert blocks.staircase_step([conversion(-300e-12, 0), conversion(-9e-12, 5), conversion(300e-12, 12)]) is None
 
 
 def drifting(offset):
@@ -375,3 +401,44 @@ def test_printed_reads_one_value():
 def test_printed_fails_on_a_missing_or_doubled_value(log):
     with pytest.raises(blocks.ExtractError):
         blocks.printed(log, "inoise_total")
+
+
+def conversion_table(start, stop, code, settles, vdd=1.2, step=10e-12, length=4e-9):
+    # start and stop ramps, and a code that reads all ones until settles after start, then code ones
+    time = np.arange(0, length, step)
+    table = {"time": time,
+             "v(start)": np.clip((time - start) / 40e-12, 0, 1) * vdd,
+             "v(stop)": np.clip((time - stop) / 40e-12, 0, 1) * vdd}
+    for stage in range(blocks.TDC_STAGES):
+        table[f"v(q{stage})"] = np.where((time < start + settles) | (stage < code), vdd, 0.0)
+    for stage in blocks.TAP_STAGES:
+        table[f"v(xtdc.start{stage})"] = np.clip((time - start - 50e-12 * stage) / 40e-12, 0, 1) * vdd
+        table[f"v(xtdc.stop{stage})"] = np.clip((time - stop - 50e-12 * stage) / 40e-12, 0, 1) * vdd
+    return table
+
+
+@pytest.mark.parametrize("late", [0.0, 0.4e-9])
+def test_conversion_is_read_after_the_later_edge(late):
+    # the code settles 1.3 ns after the later edge; with stop 0.4 ns late that is 1.7 ns after start
+    start, stop = 0.5e-9, 0.5e-9 + late - 30e-12
+    table = conversion_table(start, stop, 4, late + 1.3e-9)
+    found = blocks.conversions(table, 1, 1.2)
+    assert found[0]["code"] == 4
+    assert found[0]["offset"] == pytest.approx(late - 30e-12, abs=1e-12)
+    assert found[0]["leads"] == pytest.approx(np.zeros(11), abs=1e-12)
+
+
+def test_conversion_that_settles_late_fails():
+    table = conversion_table(0.5e-9, 0.47e-9, 4, 1.8e-9)
+    with pytest.raises(blocks.ExtractError):
+        blocks.conversions(table, 1, 1.2)
+
+
+def test_conversion_count_must_match():
+    table = conversion_table(0.5e-9, 0.47e-9, 4, 1.0e-9)
+    with pytest.raises(blocks.ExtractError):
+        blocks.conversions(table, 2, 1.2)
+
+
+def test_inside_the_range():
+    assert [blocks.inside({"code": code}) for code in (0, 1, 2, 11, 12)] == [False, False, True, True, False]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import corners, linear, loop, measure
-from model.filter import Gears, PIFilter
+from model.filter import Gears, PIFilter, Steering
 from model.plant import Plant, tdc_code, thermometer
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -159,6 +159,17 @@ def test_filter_holds_the_integrator_while_saturated():
     assert loop_filter.integ == 38 * 8192
 
 
+@pytest.mark.parametrize("shift, up, down", [(2, 52, 44), (3, 104, 88)])
+def test_saturated_gain_follows_its_shift(shift, up, down):
+    # alpha x4 or x8 at saturation, in quarter codes and rounded: (8 << shift) x 13 at code 12, x 11 at code 0
+    loop_filter = PIFilter(alpha=8, rho=49, preset=10, saturated_shift=shift)
+    loop_filter.capture(12)
+    assert loop_filter.update() == 10 + up
+    loop_filter = PIFilter(alpha=8, rho=49, preset=120, saturated_shift=shift)
+    loop_filter.capture(0)
+    assert loop_filter.update() == 120 - down
+
+
 def test_gear_schedule_counts():
     gears = Gears(((40, 1, 3), (60, 0, 1)))
     assert gears.shifts(0) == (1, 3) and gears.shifts(39) == (1, 3)
@@ -182,6 +193,71 @@ def test_dither_error_is_subtracted():
     assert loop_filter.twice_error(5, 4) == 2 * 8 * (-1 + 0.5)
     assert loop_filter.twice_error(7, 7) == 2 * 8 * (1 + 7 / 8)
     assert PIFilter().twice_error(5) == -1 and PIFilter().twice_error(6) == 1
+
+
+# frequency steering
+
+def steps_of(steering, codes, rho=49, slips=None):
+    slips = slips or [0] * len(codes)
+    steps = []
+    for code, slip in zip(codes, slips):
+        steering.capture(code, rho, slip)
+        steps.append(steering.step if steering.steer else None)
+    return steps
+
+
+@pytest.mark.parametrize("code, sign", [(12, 1), (0, -1)])
+def test_creep_after_thirty_two_saturated_conversions(code, sign):
+    # rho x 44 in 2^-13 code, so x 8 with the integrator's 16 fractional bits
+    steps = steps_of(Steering(fraction=16), [code] * 40)
+    assert steps[:31] == [None] * 31
+    assert steps[31:] == [sign * 49 * 44 * 8] * 9
+
+
+def test_creep_restarts_after_a_conversion_in_range():
+    steps = steps_of(Steering(), [12] * 31 + [6] + [0] * 31)
+    assert steps == [None] * 63
+    assert steps_of(Steering(), [12] * 31 + [0] * 2)[-1] == -49 * 44
+
+
+def test_slips_step_by_the_slip_rate():
+    # two slow slips 100 cycles apart: 1079000 x rho >> 6 in 2^-13 code
+    slips = [1] + [0] * 99 + [1]
+    steps = steps_of(Steering(), [6] * 101, slips=slips)
+    assert steps[:100] == [None] * 100
+    assert steps[100] == (1079000 * 49) >> 6
+    fast = steps_of(Steering(), [6] * 101, slips=[-s for s in slips])
+    assert fast[100] == -((1079000 * 49) >> 6)
+
+
+def test_slips_in_turn_or_too_close_do_not_steer():
+    assert steps_of(Steering(), [6] * 21, slips=[1] + [0] * 19 + [-1]) == [None] * 21
+    assert steps_of(Steering(), [6] * 4, slips=[1, 0, 0, 1]) == [None] * 4
+
+
+def test_steering_step_replaces_the_held_integrator():
+    loop_filter = PIFilter(alpha=8, rho=49, preset=38, steering=True)
+    loop_filter.start_tracking()
+    for _ in range(32):
+        loop_filter.capture(12)
+        loop_filter.update()
+    assert loop_filter.integ == 38 * 8192
+    loop_filter.capture(12)
+    loop_filter.update()
+    assert loop_filter.integ == 38 * 8192 + 49 * 44
+
+
+def test_slip_counter_counts_between_falling_edges():
+    counter = loop.SlipCounter()
+    # one DIV edge in each interval between falling edges, then one interval without
+    steps = [[1000.0], [1000.0], [1000.0], [1000.0], [6000.0], [6000.0], [6000.0], [6000.0], [6000.0]]
+    slips = [counter.capture(edges) for edges in steps]
+    # the interval from the fourth falling edge to the fifth holds no edge, seen two captures later
+    assert slips == [0, 0, 0, 0, 0, 0, 1, 0, 0]
+    counter = loop.SlipCounter()
+    # an edge after REF falls and another before the next fall: two in the sixth interval
+    slips = [counter.capture(edges) for edges in [[1000.0]] * 4 + [[1000.0, 5000.0]] + [[1000.0]] * 3]
+    assert slips == [0, 0, 0, 0, 0, 0, 0, -1]
 
 
 # linear loop and gain normalisation

@@ -143,6 +143,22 @@ def test_bad_relock_fails(trajectory, tolerance):
         measure.settling_cycle(trajectory, tolerance)
 
 
+def test_run_that_never_relocks_reads_its_length():
+    decay = {"phase_ps": 50 * 0.9 ** np.arange(100), "step_ps": 8.65}
+    assert figures.settling_or_length(decay) == 17
+    stuck = {"phase_ps": np.linspace(50, 20, 400), "step_ps": 8.65}
+    assert figures.settling_or_length(stuck) == 400
+    stuck["phase_ps"] = -stuck["phase_ps"]
+    assert figures.settling_or_length(stuck) == 400
+
+
+def test_garbled_relock_run_still_fails():
+    with pytest.raises(measure.MeasureError):
+        figures.settling_or_length({"phase_ps": [], "step_ps": 8.65})
+    with pytest.raises(measure.MeasureError):
+        figures.settling_or_length({"phase_ps": [50, float("nan"), 1], "step_ps": 8.65})
+
+
 def test_peak_to_peak_over_windows():
     values = np.zeros(40)
     values[20] = 3.0

@@ -124,7 +124,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_empty_file_fails(tmp_path):
     (tmp_path / "spur.dat").write_text("")
-    with pytest.raises((MeasureError, IndexError)):
+    with pytest.raises(MeasureError):
         spur.measure(tmp_path / "spur.dat")
 
 
@@ -230,3 +230,134 @@ def test_pattern_parse():
 def test_pattern_garbled_fails(text):
     with pytest.raises(MeasureError):
         spur.parse_pattern(text, 10, 4)
+
+
+def test_stop_edge_at_the_lock_point():
+    corner = spur.CORNERS["ss"]
+    phases = [4.0, -7.5, 12.0]
+    text = spur.stimulus([50, 51, 52, 53], phases, corner, 1.14, still=False)
+    line = next(line for line in text.splitlines() if line.startswith("vstop"))
+    numbers = [float(value) for value in re.search(r"pwl\(([^)]*)\)", line).group(1).split()]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    rising = np.flatnonzero((values[:-1] == 0) & (values[1:] > 0))
+    middles = (times[rising] + times[rising + 1]) / 2
+    rises = spur.FIRST_RISE + spur.PERIOD * np.arange(len(phases))
+    expected = rises + 1e-12 * (corner["buffer_ps"] + corner["boundary_ps"] + np.array(phases))
+    assert middles == pytest.approx(expected, abs=1e-15)
+
+
+def test_stimulus_sets_the_step():
+    text = spur.stimulus([37, 38], [0.0], spur.CORNERS["tt"], 1.2, still=False)
+    assert f".csparam maxstep={spur.MAX_STEP:.6g}" in text.splitlines()
+
+
+# edges of a tank slowed as a trapezoidal step of 5 ps slows it
+@pytest.mark.parametrize("frequency", [3.99e9, 4.0e9, 4.02e9])
+def test_tank_frequency_takes_out_the_step(frequency):
+    slowed = np.arctan(np.pi * frequency * 5e-12) / (np.pi * 5e-12)
+    edges = np.arange(400) / slowed
+    assert spur.tank_frequency(edges, 10e-9, 90e-9, 5e-12) == pytest.approx(frequency, abs=2e3)
+    assert spur.tank_frequency(edges, 10e-9, 90e-9, 2.5e-12) < frequency - 3e6
+
+
+def test_tank_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        spur.tank_frequency(np.arange(40) / 4e9, 0.0, 10e-9, 5e-12)
+
+
+def ports(offsets_ps, corner, supply=1.2):
+    """Ref and stop waves whose rises lie offsets_ps apart, one pair a reference cycle."""
+    time = np.arange(0, spur.FIRST_RISE + spur.PERIOD * len(offsets_ps), 1e-12)
+    reference = np.zeros_like(time)
+    stop = np.zeros_like(time)
+    for cycle, offset_ps in enumerate(offsets_ps):
+        rise = spur.FIRST_RISE + 1e-12 * corner["buffer_ps"] + cycle * spur.PERIOD
+        reference += supply * np.clip((time - rise) / 40e-12 + 0.5, 0, 1) * (time < rise + 3e-9)
+        late = rise + 1e-12 * offset_ps
+        stop += supply * np.clip((time - late) / 40e-12 + 0.5, 0, 1) * (time < late + 3e-9)
+    return time, reference, stop
+
+
+def test_offsets_at_the_lock_point():
+    corner = spur.CORNERS["tt"]
+    phases = np.linspace(-20, 20, 12)
+    time, reference, stop = ports(corner["boundary_ps"] + phases, corner)
+    errors = spur.offset_error_ps(time, reference, stop, 1.2, phases, corner, 0.0)
+    assert len(errors) == 12
+    assert np.max(np.abs(errors)) < 0.05
+
+
+def test_offsets_of_the_wrong_sign():
+    corner = spur.CORNERS["tt"]
+    phases = np.zeros(12)
+    time, reference, stop = ports(np.full(12, -corner["boundary_ps"]), corner)
+    errors = spur.offset_error_ps(time, reference, stop, 1.2, phases, corner, 0.0)
+    assert errors == pytest.approx(np.full(12, -2 * corner["boundary_ps"]), abs=0.05)
+
+
+def test_offsets_without_stop_fail():
+    corner = spur.CORNERS["tt"]
+    time, reference, _ = ports(np.zeros(12), corner)
+    with pytest.raises(MeasureError):
+        spur.offset_error_ps(time, reference, np.zeros_like(time), 1.2, np.zeros(12), corner, 0.0)
+
+
+def test_cells_that_the_netlist_lacks():
+    netlist = ".subckt dco_core p n vtail en vdd vss\n.ends\n.SUBCKT Ref_Buffer a y vdd vss\n.ends\n"
+    assert spur.missing_cells(netlist) == ["bias_beta", "dco_coarse_unit", "dco_fine_unit", "ref_retime",
+                                           "tdc_stage"]
+    assert spur.missing_cells("") == spur.CELLS
+    assert spur.missing_cells("".join(f".subckt {cell} a b\n.ends\n" for cell in spur.CELLS)) == []
+
+
+def test_deck_includes_the_lacking_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    text = spur.deck("header.spice", str(netlist))
+    lines = text.splitlines()
+    assert lines[1:3] == [".include header.spice", f".include {netlist}"]
+    for cell in spur.CELLS:
+        assert f".include {os.path.join(spur.ROOT, 'build', 'xschem', cell + '.spice')}" in lines
+    assert "$ROOT" not in text and "$PDK_ROOT" not in text
+
+
+def test_deck_without_a_schematic_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.setattr(spur, "ROOT", str(tmp_path))
+    with pytest.raises(MeasureError):
+        spur.deck("header.spice", str(netlist))
+
+
+def stepped_record(path, phase=lambda time: 0.0 * time):
+    """A tank on a grid of 5 ps steps, 1 ps for 300 ps after every reference
+    rise, slowed as the trapezoidal rule slows it on that grid."""
+    grid = [np.arange(0, spur.FIRST_RISE, 5e-12)]
+    for rise in spur.FIRST_RISE + spur.PERIOD * np.arange(int(spur.LENGTH / spur.PERIOD) + 1):
+        grid += [np.arange(rise, rise + 300e-12, 1e-12), np.arange(rise + 300e-12, rise + spur.PERIOD, 5e-12)]
+    time = np.unique(np.concatenate(grid))
+    time = time[np.concatenate(([True], np.diff(time) > 0.5e-12)) & (time < spur.LENGTH)]
+    omega = 2 * np.pi * carrier
+    steps = np.diff(time)
+    lag = np.concatenate(([0.0], np.cumsum(omega * (omega * steps) ** 2 / 12 * steps)))
+    wave = 0.5 * np.sin(omega * time - lag + phase(time))
+    zeros = np.zeros_like(time)
+    with open(path, "w") as handle:
+        handle.write("time v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)\n")
+        np.savetxt(handle, np.column_stack([time, wave, -wave, zeros + 1.2, zeros, zeros, zeros]), fmt="%.12e")
+    return path
+
+
+def test_step_pattern_is_taken_out(tmp_path):
+    path = stepped_record(tmp_path / "spur.dat")
+    spur_dbc, _ = spur.measure(path)
+    assert spur_dbc < -100
+    time, waves = spur.read_waveforms(path, ["p", "n", "vdd", "ckr", "ref", "stop"])
+    knots = spur.knots_of(time, waves["ckr"], 1.2, spur.WINDOW_START)
+    raw = spur.rising_edges(time, waves["p"] - waves["n"], 0.0)
+    assert spur.sideband_dbc(raw, knots) > -90
+
+
+def test_tone_on_a_step_pattern(tmp_path):
+    spur_dbc, _ = spur.measure(stepped_record(tmp_path / "spur.dat", tone(0.004)))
+    assert spur_dbc == pytest.approx(20 * np.log10(0.002), abs=0.2)

@@ -21,7 +21,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {input stage: matches M1, opens while div2 is low} 540 45 0 0 0.15 0.15 {}
+T {input stage: matches M1, opens while the clock is low} 540 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3
 l=0.13u
 w=0.3u
@@ -39,7 +39,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {precharge: 250 ps of div2 low is ample} -60 265 0 0 0.15 0.15 {}
+T {precharge: 500 ps of clock low is ample} -60 265 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M5
 l=0.13u
 w=0.6u
@@ -145,7 +145,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -30 2 0 {name=l5 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 620 30 2 0 {name=l6 sig_type=std_logic lab=sampled}
-C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=div2}
+C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=clock}
 C {lab_pin.sym} 620 0 2 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -30 2 0 {name=l9 sig_type=std_logic lab=sampled}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=ref}
@@ -153,14 +153,14 @@ C {lab_pin.sym} 1220 30 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 190 2 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 250 2 0 {name=l14 sig_type=std_logic lab=precharged}
-C {lab_pin.sym} -20 220 0 0 {name=l15 sig_type=std_logic lab=div2}
+C {lab_pin.sym} -20 220 0 0 {name=l15 sig_type=std_logic lab=clock}
 C {lab_pin.sym} 20 220 2 0 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 190 2 0 {name=l17 sig_type=std_logic lab=precharged}
 C {lab_pin.sym} 580 220 0 0 {name=l18 sig_type=std_logic lab=sampled}
 C {lab_pin.sym} 620 250 2 0 {name=l19 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 620 220 2 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 190 2 0 {name=l21 sig_type=std_logic lab=middle}
-C {lab_pin.sym} 1180 220 0 0 {name=l22 sig_type=std_logic lab=div2}
+C {lab_pin.sym} 1180 220 0 0 {name=l22 sig_type=std_logic lab=clock}
 C {lab_pin.sym} 1220 250 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 220 2 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 410 2 0 {name=l25 sig_type=std_logic lab=vdd}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 20 470 2 0 {name=l26 sig_type=std_logic lab=held}
 C {lab_pin.sym} -20 440 0 0 {name=l27 sig_type=std_logic lab=precharged}
 C {lab_pin.sym} 20 440 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 410 2 0 {name=l29 sig_type=std_logic lab=held}
-C {lab_pin.sym} 580 440 0 0 {name=l30 sig_type=std_logic lab=div2}
+C {lab_pin.sym} 580 440 0 0 {name=l30 sig_type=std_logic lab=clock}
 C {lab_pin.sym} 620 470 2 0 {name=l31 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 620 440 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 410 2 0 {name=l33 sig_type=std_logic lab=lower}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1180 880 0 0 {name=l58 sig_type=std_logic lab=disable}
 C {lab_pin.sym} 1220 910 2 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 880 2 0 {name=l60 sig_type=std_logic lab=vss}
 C {ipin.sym} -200 -160 0 0 {name=p1 lab=ref}
-C {ipin.sym} -50 -160 0 0 {name=p2 lab=div2}
+C {ipin.sym} -50 -160 0 0 {name=p2 lab=clock}
 C {opin.sym} 100 -160 0 0 {name=p3 lab=ckr}
 C {ipin.sym} 250 -160 0 0 {name=p4 lab=en}
 C {iopin.sym} -200 -200 0 0 {name=p5 lab=vdd}

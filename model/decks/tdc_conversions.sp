@@ -14,7 +14,7 @@ venable ensource 0 pwl(0 0 0.3n 0 0.35n {vdd})
 renable ensource en 1k
 
 * reference as in the loop, with the retiming stage's input on it
-vref refsource 0 pulse(0 {vdd} @ref_delay@ 100p 100p 3.9n @period@)
+vref refsource 0 pulse(0 {vdd} @ref_delay@ 100p 100p @ref_high@ @period@)
 rref refsource ref_in 50
 xrefbuf ref_in start vddrive 0 ref_buffer
 xretime start 0 ckr en vddrive 0 ref_retime

@@ -11,7 +11,7 @@ temperature −40 to 105 °C, devices sg13_lv with rppd and cap_cmim.
 
 ```
  ref_in ─► ref_buffer ─┬─────────────────────────► TDC start   12-stage vernier TDC ─► q[11:0]
-                       └─► ref_retime (clock DIV2) ─► CKR        TDC stop ◄─┐              │
+                       └─► ref_retime (clock DIV4) ─► CKR        TDC stop ◄─┐              │
                                                       │                     │              ▼
  coil ── dco_core ─┬─► etspc_div2 ─DIV2─► tspc_div2 ×4 ─► DIV ───────────────┘   loop logic (REF)
   coarse bank ─────┤                                                              PI filter, lock
@@ -23,47 +23,78 @@ temperature −40 to 105 °C, devices sg13_lv with rppd and cap_cmim.
 ## Results
 
 Figures at the three corners of the specification: tt (1.2 V, 27 °C), ss
-(1.14 V, 105 °C) and ff (1.26 V, −40 °C). Every figure comes from the
-schematics (no layout is drawn yet), from `signoff sim signoff/rodclk.toml
-BENCH --corner C --samples 0` on 2026-12-21 (dco, divider, bias) and
-2026-12-22 (tdc, lock) unless the run column says otherwise. `signoff run` in CI makes them again on every landing.
+(1.14 V, 105 °C) and ff (1.26 V, −40 °C). Every transistor figure comes from
+the schematics (no layout is drawn yet). The run column names the bench, and
+each bench's runs, commands and CPU are recorded in `runs/`: `runs/blocks.md`
+(dco, tdc, divider), `runs/lock.md`, `runs/model.md`, `runs/loop.md` and
+`runs/spur.md`, all of 2026-12-22 on the working tree that this revision
+holds. Figures of the model bench are from the phase-domain model on block
+figures extracted from the schematics at that corner, and jitter is an
+estimate from simulated sensitivities and device noise. `signoff run` in CI
+makes every figure again.
 
-| Row | Limit | tt | ss | ff | Run | State |
-|---|---|---|---|---|---|---|
-| dco_low | ≤ 3.9 GHz | 3.629 | 3.522 | 3.738 | dco | met |
-| dco_high | ≥ 4.1 GHz | 4.437 | 4.351 | 4.520 | dco | met |
-| dco_cover | ≥ 0 MHz | 9.0 | 10.9 | 15.5 | dco | met |
-| dco_overlap | ≥ 25 % | 47.1 | 35.5 | 58.2 | dco | met |
-| dco_overlap_mismatch | ≥ 25 %, 5 samples | 46.1 to 47.8 | | | dco, `--samples 5` at tt | met |
-| dco_fine_step | ≤ 500 kHz | 347.8 | 329.1 | 481.0 | dco | met |
-| tdc_step | ≤ 15 ps | 8.65 | 12.28 | 5.93 | tdc | met |
-| tdc_range | ≥ 60 ps | 103.8 | 147.3 | 71.2 | tdc | met |
-| tdc_range_mismatch | ≥ 60 ps, 5 samples | 64.0 to 103.8 | | | tdc, `--samples 5` at tt | met |
-| tdc_saturates | 1 | 1 | 1 | 1 | tdc | met |
-| divider_ratio | 0 errors | 0 | 0 | 0 | divider | met |
-| divider_glitch | 0 glitches | 0 | 0 | 0 | divider | met |
-| bias_start | 1 | 1 | 1 | 1 | bias | met |
-| lock_typical | locked = 1 | 1, final error 4.95 ps | | | lock (`make lock`), 806 CPU s | met |
-| lock_start (own row) | 50 ± 5 ps | 48.6 | | | lock | met |
-| ref_spur, jitter, bandwidth, peaking, relock, relock_drift | | | | | | open: the spur bench and the model are not built |
-| lock_corners, lock_count, lock_sign, model_match, det_jitter, power | | | | | | open: the loop bench is not built |
-| logic and flow rows | | | | | | open: the logic bench and the flow are not built |
+| Row | Limit | tt | ss | ff | Run | From | State |
+|---|---|---|---|---|---|---|---|
+| lock_typical | locked = 1 | 1, final error 7.57 ps | | | lock | schematic | met |
+| lock_start (own row) | 50 ± 5 ps | 52.98 | | | lock | schematic | met |
+| lock_corners | settled = 1 | 1 | 1 | 1 | loop | schematic | met |
+| lock_count | 1 | 1 | 1 | 1 | loop | schematic | met |
+| lock_sign | 1 | 1 | 1 | 1 | loop | schematic | met |
+| model_match | ≤ 20 % | 11.05 | 5.03 | 5.09 | loop | schematic and model | met |
+| det_jitter | ≤ 3 ps | 2.894 | 4.651 | 2.314 | loop | schematic | missed at ss |
+| power | ≤ 90 mW at tt | 6.07 | 4.80 | 7.23 | loop | schematic | met |
+| power_stretch | ≤ 60 mW at tt | 6.07 | | | loop | schematic | met |
+| ref_spur | ≤ −40 dBc | −83.36 | −86.83 | −77.61 | spur | schematic | met |
+| ref_spur_stretch | ≤ −45 dBc | −83.36 | −86.83 | −77.61 | spur | schematic | met |
+| jitter | ≤ 1.5 ps | 0.620 | 0.470 | 0.856 | model | model | met (estimate) |
+| bandwidth | 1.6 to 2.4 MHz | 2.248 | 2.568 | 2.084 | model | model | missed at ss |
+| peaking | ≤ 1.0 dB | 0.496 | 0.599 | 0.535 | model | model | met |
+| relock | ≤ 30 cycles | 8 | 7 | 6 | model | model | met |
+| relock_drift | ≤ 2.0 µs | 1.880 | 1.048 | 7.008 | model | model | missed at ff |
+| dco_low | ≤ 3.9 GHz | 3.645 | 3.539 | 3.752 | dco | schematic | met |
+| dco_high | ≥ 4.1 GHz | 4.459 | 4.374 | 4.538 | dco | schematic | met |
+| dco_cover | ≥ 0 MHz | 14.3 | 8.6 | 11.1 | dco | schematic | met |
+| dco_overlap | ≥ 25 % | 47.3 | 35.0 | 58.4 | dco | schematic | met |
+| dco_overlap_mismatch | ≥ 25 %, 5 samples | 46.6 at worst | | | dco, `--samples 5`, bank lines on inverters | schematic | met |
+| dco_fine_step | ≤ 500 kHz | 356.0 | 271.1 | 438.0 | dco | schematic | met |
+| tdc_step | ≤ 15 ps | 9.561 | 13.192 | 6.371 | tdc | schematic | met |
+| tdc_range | ≥ 60 ps | 114.7 | 158.3 | 76.5 | tdc | schematic | met |
+| tdc_range_mismatch | ≥ 60 ps, 5 samples | 98.3 at worst | | | tdc, `--samples 5` | schematic | met |
+| tdc_saturates | 1 | 1 | 1 | 1 | tdc | schematic | met |
+| divider_ratio | 0 errors | 0 | 163 | 0 | divider | schematic | missed at ss, reduced swing |
+| divider_glitch | 0 glitches | 0 | 4 | 0 | divider | schematic | missed at ss, reduced swing |
+| bias_start | 1 | 1 | 1 | 1 | bias | schematic | met |
+| logic_bench | 0 failed cases | 0 | | | logic | RTL around the model | met |
+| logic_cases | ≥ 8 cases | 17 | | | logic | RTL around the model | met |
+| logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
+| flow_violations, flow_slack_slow, flow_slack_fast, logic_power | | | | | | | open: the flow is not built |
 
-At typical 4.000 GHz lies in coarse band 34 at fine code 38, with a fine step
-of 238 kHz. The TDC's boundary of codes 5 and 6, driven through the loop's own
-drivers, lies at 8.93 ps (DIV after REF) at typical, 14.61 ps at ss and
-2.32 ps at ff.
+The 200-point check of dj_ps is recorded in `runs/loop.md`. The dco bench also
+prints the design review's figures (F3, F4, F12): least single-ended swing
+0.932, 0.726 and 1.048 V peak to peak, largest fine step over the mean
+1.13, 1.04 and 1.14, and supply pushing −176, −150 and −193 MHz/V at tt, ss
+and ff. The TDC's boundary of codes 5 and 6, driven through the loop's own
+drivers, lies at −61.05 ps (DIV before REF) at tt, −83.41 ps at ss and
+−46.27 ps at ff. The divider's misses at ss are at the reduced swing of the
+design review's F6 (0.29 V a side); at the fixed drive every corner is clean.
+
+At typical 4.000 GHz lies in coarse band 32 at fine code 67.4 in the lock
+deck, with a fine step of 239 kHz.
 
 ![lock transient](doc/lock_typical.png)
 
 The whole loop on transistors (schematic, typical, lock bench) relocks from its
-retained codes with DIV 48.6 ps late at the tracking gains, lies within one TDC
-step of the lock point from cycle 14 and sets its lock flag at cycle 24 of 32.
-The attempts at this row are in `runs/lock.md`, the loop bring-up from
-behavioural blocks in `runs/bringup.md`, the CPU of every bench in
-`runs/cpu.md`, and the design review in `doc/design_review.rst`. The TDC's
-slow stop edge and the retiming flop's margin in lock are open design findings
-(`doc/failures.rst`, `signoff/pending`).
+retained codes with DIV 52.98 ps late at the tracking gains, lies within one
+TDC step of the lock point from cycle 21 and sets its lock flag at cycle 28 of
+38. The loop bench runs the same loop at every corner from the codes and gains
+that calibration gives there. The phase noise by source at typical, an
+estimate from the model, is in `doc/phase_noise.png`.
+
+![phase noise at typical](doc/phase_noise.png)
+
+The CPU of every bench is in `runs/cpu.md`, the design review in
+`doc/design_review.rst`, the design failures in `doc/failures.rst`, and the
+open items with their reasons in `signoff/pending`.
 
 `signoff` (the machine's sign-off command, `signoff help`) is a tool this
 project needs: it runs the benches at every corner and judges each figure
@@ -79,7 +110,7 @@ Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` installed), two
 commands do all the set-up:
 
 ```
-make lock    # builds netlists and the logic, runs the lock bench at typical (about 14 CPU minutes), prints the results table
+make lock    # builds netlists and the logic, runs the lock bench at typical (about 17 CPU minutes), prints the results table
 make test    # builds, runs pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -92,11 +123,12 @@ make test    # builds, runs pytest, then signoff run on each configuration in si
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | hand-written levels above the leaf cells: DCO tank with its banks, and with its code register and decoder, coil, loop divider, output divider, TDC, analog top |
-| `rtl/` | loop filter, lock detector and the d_cosim wrapper, which also holds the DCO's code register in the closed-loop decks |
+| `rtl/` | loop logic (`rodclk_ctrl`: filter, lock detector, sequencer, band search, gain normalisation, edge counter, frequency steering, reference monitor, registers, output gate) and the d_cosim wrappers, which also hold the DCO's code register in the closed-loop decks |
+| `model/` | phase-domain model, its block extraction and the `model` and `loop` benches |
 | `benches/` | ngspice decks of the signoff benches and the closed-loop harness |
-| `measure/` | measurement scripts run after the decks |
+| `measure/` | measurement scripts of the benches |
 | `bringup/` | behavioural blocks and the script of the loop bring-up |
 | `tests/` | pytest cases, RTL benches and their inputs |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `runs/` | recorded runs: bring-up, lock attempts, CPU times |
-| `doc/` | logic, verification, design review, design failures |
+| `runs/` | recorded runs of every bench, attempts at hard rows, CPU times |
+| `doc/` | logic, model, verification, design review, design failures, plots |

@@ -20,25 +20,33 @@ of runs sharing the machine.
 
 ## Signoff benches
 
-| bench | simulated | CPU a corner | command |
-|---|---|---|---|
-| dco | 96.8 ns, 28 code segments | 499 s (tt), 488 s (ss), 515 s (ff) | `signoff sim signoff/rodclk.toml dco --corner C --samples 0` |
-| tdc | 55 conversions through the loop's drivers, 5 ps maximum step | about 480 s a corner (1447 s user for tt, ss and ff side by side); 463 s (tt) and 467 to 476 s (5 mismatch samples, three at a time) | `signoff sim signoff/rodclk.toml tdc --samples 0`, then `--corner tt --samples 5` |
-| divider | 3.4 to 4.6 GHz, ratio and enable sweeps | 438 s (tt), 378 s (ss), 417 s (ff) | `signoff sim signoff/rodclk.toml divider --corner C --samples 0` |
-| bias | four supply and enable cases | 25 to 30 s (tt), 26 s (ss), 26 s (ff) | `signoff sim signoff/rodclk.toml bias --corner C --samples 0` |
-| lock | 262 ns, 32 reference cycles | 806 s with seven copies of the same deck beside it (the copies 778 to 838 s), 773 s with up to three other runs beside it; `minutes = 30` | `signoff sim signoff/rodclk.toml lock --corner tt` |
+Loaded CPU a corner, each from `signoff sim signoff/rodclk.toml BENCH --corner C
+--samples 0` on 2026-12-22 with four to seven other simulations on the 8-core
+machine (load average 4 to 7), as recorded in the run files named. Budgets are
+loaded CPU a corner, and each `minutes` setting is about twice the loaded time.
 
-The dco, divider and bias figures above were taken with the SPARSE solver.
-With KLU the dco bench at tt ran in about 180 s of wall time beside three other
-runs, and gave the same figures. The dco bench was budgeted at 5 minutes a
-corner, the divider bench at 4 and the tdc bench at 3: the tdc bench is over
-since it drives the TDC through the loop's own drivers at a 5 ps step. The
-first 2 ns of the dco deck took 7.35 s and of the tdc deck 3.5 to 4.1 s.
+| bench | simulated | tt | ss | ff | budget | minutes | record |
+|---|---|---|---|---|---|---|---|
+| dco | 103 ns of code segments with the code register, 6 ns at a pushed supply, 6 ns 10 K warmer | 228 s | 221 s | 226 s | 5 min | 30 (default) | `runs/blocks.md` |
+| tdc | each corner's own window of conversions through the loop's drivers, 5 ps maximum step | 291 s | 356 s | 215 s | 5 min | 30 (default) | `runs/blocks.md` |
+| tdc, 5 mismatch samples at tt | as above | 259 to 352 s a sample | | | | | `runs/blocks.md` |
+| divider | 31 ns twice, at the fixed drive and at the reduced swing | 324 s | 254 s | 299 s | 5 min | 30 (default) | `runs/blocks.md` |
+| bias | four supply and enable cases | 25 to 30 s | 26 s | 26 s | | 30 (default) | earlier runs |
+| lock | 309 ns, 38 reference cycles | 1010 to 1015 s | | | 20 min | 34 | `runs/lock.md` |
+| model | block extraction, then the model | 327 s | 294 s | 315 s | 5 min | 12 | `runs/model.md` |
+| loop | extraction and model, then the transistor loop | 1568 s | 1522 s | 1512 s | 30 min | 54 | `runs/loop.md` |
+| spur | 8 reference cycles, switching and still | 647 s | 666 s | 777 s | 15 min | 26 | `runs/spur.md` |
+| logic | cocotb cases and the reset test in Icarus | 120 to 160 s | | | | 30 (default) | |
 
-Seven copies of the lock deck ran beside the signoff run on the 8-core
-machine, and every one took within 9 % of the lock bench's time alone, so
-eight such runs side by side slow each other far less than the 1.65 to 1.87
-measured on the first loop.
+Over budget: the model bench at tt (327 s against 300 s), the tdc bench at
+ss (356 s) and the divider bench at tt (324 s). A variant of the dco bench
+with kit inverters on its bank lines in place of the code register ran in 57
+to 69 s, but the bench keeps the register on the DCO's supply. The loop bench's
+figures are the whole command, extraction and model included (three runs side
+by side in three copies of the tree, with three dco runs beside them for
+their first five minutes). Every corner is under 30 minutes, so the two-run
+form of the design review's F8
+stands nowhere. The 200-point check of dj_ps at tt took 3030 s outside CI.
 
 ## Loop bring-up
 
@@ -59,11 +67,11 @@ network of `benches/supply.sp`.
 |---|---|---|
 | DCO with banks (`dco_tank`) | 72 transistors and 25 kit capacitors and resistors | 150 |
 | code register and decoder (dco bench only) | 536 in 38 kit cells | |
-| TDC with its 12 logic-input loads | 350 | 400 |
-| loop and output dividers | 153 | |
+| TDC with its stop drivers and 12 logic-input loads | 358 | 400 |
+| loop divider (with the div4 inverter) and output divider | 78, 77 | |
 | output buffer, reference buffer, retiming flop, bias | 10, 4, 15, 19 | |
 | bank drivers of the closed-loop decks | 48 in 24 kit inverters | |
-| closed-loop deck | 671 transistors, and 37 kit capacitors and resistors with the supply network | 700 |
+| closed-loop deck | 681 transistors, and 37 kit capacitors and resistors with the supply network | 700 |
 
 `tests/test_device_budget.py` counts them from the netlists and holds the
 budgets.

@@ -103,3 +103,89 @@ A kit MIM capacitor behind a switch was not tried. Its ±10 % corners run
 against the MOS loads' spread, so a mix of the two might track within about
 5 %, but a cap_cmim of 1.15 µm a side holds about 2 fF, five times the unit
 that this step needs (the kit's smallest size was not checked).
+
+## In the closed loop at tt: a trial outside the product
+
+The deck below was a candidate and is not in the product. The closed-loop
+decks (`benches/lock.sp`, the loop bench) still run without the dither.
+
+
+In the candidate deck `ref_dither` sits between `ref_buffer` and the TDC's start inside
+`rodclk_analog` (`spice/rodclk.sp`), and the retiming flop still takes `ref`
+undelayed. The three level lines are ports of the top. In
+`benches/loop_harness.sp`, one kit buffer (sg13g2_buf_1) a line drives them
+from the logic's dither outputs, which are outputs 25 to 27 of `loop_cosim`
+through the same dac_bridge as the bank lines. The logic is built with
+`LEVELS=8 ALPHA_BITS=4 PROPORTIONAL_FRACTION=1` (Makefile `rtl_presets`:
+coarse 32, fine 67, α 25, ρ 50, `WAKE_GEARS=0`, `START_CYCLES=0`). α and ρ
+come from `DESIGN.constants` in `model/bench.py` with the figures behind the
+undithered presets (fine gain 236.5 kHz, TDC step 9.561 ps, G = 0.0495).
+With those figures α is 25 in 1/16 code (1.56 codes a step, against 1.5 codes
+before) and ρ stays at 50. The model's typed tt corner would give 22 and 45.
+
+The start keeps 50 ps from the lock point. The deck moves the second
+reference edge earlier by 56.06 ps: the cell's delay at level 0 (51.4 ps from
+`ref` to the TDC's start, both read at half of REF's peak) plus half of the
+9.31 ps step fitted in the undithered run. The delay was read in this deck on
+its first reference edge, not taken from the table above, where the delay at
+level 0 is 54.66 ps. The reference buffer's delay becomes 138.9 ps (137.0 ps
+before), because `ref` now drives the cell's long pull-down.
+
+| run | command | tree | result | CPU |
+|---|---|---|---|---|
+| 2 ns timing | plain ngspice on the lock deck composed as signoff composes it, `.tran 5p 2n` | the candidate below | cell delay at level 0 51.43 ps, reference buffer delay 138.86 ps | 35.3 s (8.6 s transient, the rest the operating point) |
+| dithered lock | `signoff sim signoff/rodclk.toml lock --corner tt --samples 0` | working tree of 2026-12-22 16:42 UTC, with the candidate | locked = 1, initial error 56.72 ps, final 4.15 ps, settled at cycle 11, flag at cycle 20, fitted step 8.648 ps, lock point −11.63 ps. lock_start is missed (56.72 ps, at most 55) | 961 s, 62,453 time points, load average 5.4 to 7.4 on 8 cores |
+
+The phase of DIV against the fitted lock point (ps) over the 38 conversions,
+and the TDC code of each:
+
+```
+56.7 56.5 50.9 33.1 18.2 15.1 12.8 11.7 10.6  9.8  9.1  8.3  7.6  6.8  6.2  6.2  6.0  5.5  4.9
+ 4.9  4.8  4.4  4.1  3.8  3.5  3.0  2.5  2.5  2.3  2.0  1.7  1.3  1.1  0.7  1.0  0.8  0.3  0.6
+12 12 11 9 8 7 7 6 7 7 7 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 5 6 6 6 5 6 6
+```
+
+The run starts with the TDC saturated at code 12, so the first two
+conversions take four times α. This accounts for the fast first steps, and it
+is why the run settles 10 cycles earlier than the undithered run (attempt 7
+of `runs/lock.md`, which started at code 11). The settling cycle therefore
+does not compare the two filters.
+
+The fitted lock point lies 52.3 ps after the undithered run's (−63.91 ps),
+rather than the 56.06 ps by which the deck moved the start. The start
+therefore sits 3.8 ps further out than it was placed, and lock_start is missed
+by 1.7 ps. In the fit the codes of the dithered conversions give the level-0
+boundary plus about half a step, which is also where the loop's mean error is
+zero, and the loop does settle onto the fitted point (mean of the last ten
+conversions 1.18 ps above it, and still falling). The 3.4 ps between the two
+shifts is larger than the 1.1 ps spread of the sweep in `runs/lock.md` and is
+not explained. If `dither_shift` were set to the 52.3 ps measured in this run,
+the start should repeat the undithered run's 53 ps. That deck has not been
+run.
+
+### Ten cycles in lock
+
+Both runs are read the same way, with `measure/lock.py`'s cycles over the last
+ten conversions (28 to 37). The undithered run is attempt 7's folder.
+
+| run | peak-to-peak | drift over the ten | peak-to-peak about the drift | largest cycle-to-cycle step |
+|---|---|---|---|---|
+| without dither (α 6 in 1/4 code, rounded) | 6.07 ps | −0.68 ps a cycle | 0.36 ps | 0.76 ps |
+| with dither (α 25 in 1/16 code, unrounded) | 1.97 ps | −0.20 ps a cycle | 0.67 ps | 0.46 ps |
+
+Neither run reaches a steady limit cycle within 38 conversions. In both, the
+ten-cycle peak-to-peak is set by the tail of the settling, because the
+integrator is still removing the retained code's offset from the lock code.
+The ratio of 3 between the two runs therefore reflects their different tails
+and not yet the dither's effect on the bang-bang cycle. The phase-domain
+model (`model/loop.py`, no noise, step 9.31 ps, fine gain 239 kHz, retained
+code 0.36 code below the lock code, the same α and ρ) gives 3.75 and 2.75 ps
+over conversions 28 to 37, and 1.23 and 0.34 ps over conversions 190 to 199,
+without and with the dither. Those figures come from the model, not from
+these runs.
+
+### Device count
+
+The cell (17 transistors) and the three buffers (12) bring the closed-loop
+deck to 710 transistors, over the 700 of its budget, and
+`tests/test_device_budget.py::test_closed_loop` fails.

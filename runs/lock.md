@@ -9,11 +9,84 @@ codes with a 50 ps phase error, inside signoff's time limit. Figures are from
 | 1 | 1184 transistors (kit code register and decoder on transistors), SPARSE solver, 48 cycles from a start-up run, wake-up gears | `python bringup/compose.py 5` | locked = 1 outside signoff, initial error 86.7 ps, final 7.6 ps; signoff stopped at 30 minutes | 5902 s |
 | 2 | 671 transistors (register and decoder held by the cosim wrapper, a kit inverter on each of the 24 bank lines), KLU, tank started at its steady amplitude, filter on the first valid conversion, tracking gains, 32 cycles, boundary 12 ps | `signoff sim signoff/rodclk.toml lock --corner tt` | locked = 1, initial error 50.64 ps, final 4.33 ps, settled at cycle 14, flag at cycle 24, fitted step 9.36 ps, lock point 9.58 ps | 773 s with up to three other runs beside it |
 | 3 | as attempt 2, first edge placed from the tdc bench's boundary_ps at tt (8.93 ps) | `signoff sim signoff/rodclk.toml lock --corner tt`, with seven copies of the same deck beside it | locked = 1, initial error 48.6 ps, final 4.95 ps, settled at cycle 14, flag at cycle 24, fitted step 10.21 ps, lock point 8.66 ps | 806 s; the seven copies 778 to 838 s |
+| 4 | the circuits below (fine segments of equal fingers, two stop drivers, retiming on div4) with the presets of attempt 3 (34, 38, α 8, ρ 49), boundary −61.05 ps, first edge 8.3078 ns | `signoff sim signoff/rodclk.toml lock --corner tt` (`runs/retime.md`) | locked = 0: the DCO runs 0.19 % fast at the retained codes and the TDC saturates at code 0 from the fourth conversion | 692 s |
+| 5 | presets from short runs of this deck at its own step (coarse 32, fine 67), normalised gains (α 6, ρ 50), 40 cycles, first DIV edge 8.3353 ns and buffer delay 135.9 ps read at 0.6 V | `signoff sim signoff/rodclk.toml lock --corner tt` | locked = 1, initial error 53.35 ps, final 5.88 ps, settled at cycle 21, flag at cycle 28, fitted step 9.13 ps, lock point −63.11 ps | 1161 s, with the sweep deck below and three or four other simulations beside it |
+| 6 | as attempt 5, both edges read at half of REF's peak (0.629 V) as `measure/lock.py` reads them (8.3376 ns, 137.0 ps), 38 cycles | `signoff sim signoff/rodclk.toml lock --corner tt` | locked = 1, initial error 52.98 ps, final 7.57 ps, settled at cycle 21, flag at cycle 28, fitted step 9.31 ps, lock point −63.91 ps | 1010 s, with four to six other simulations beside it (load average 5.7 to 6.3 on 8 cores) |
+| 7 | the deck as committed (comments changed since attempt 6) | `signoff sim signoff/rodclk.toml lock --corner tt` | waveforms identical to attempt 6, so every figure repeats | 1015 s, with about five other simulations beside it (load average 5.0 to 6.7) |
+
+## Attempt 6 in detail
+
+The committed deck. The working tree of 2026-12-22 15:24 UTC held uncommitted
+changes to `spice/div32.sp`, `spice/rodclk.sp`, `spice/tdc.sp`,
+`xschem/dco_fine_unit.sch` and `xschem/ref_retime.sch`: every fine segment is
+made of equal 0.7 um fingers, two `ref_buffer` in parallel drive the TDC's
+stop line, and the reference flop is clocked by div4 (`runs/retime.md`). The
+phase of DIV against the lock point (ps) over the 38 conversions, and the TDC
+code of each (`doc/lock_typical.png`, made by `python bringup/plot_lock.py
+RUN_FOLDER doc/lock_typical.png TITLE` from this run's folder):
+
+```
+53.0 52.8 51.9 48.4 44.8 41.2 37.7 34.4 31.0 27.9 25.5 23.3 20.9 19.2 17.1 15.1 14.3 13.2 12.0
+11.1  9.9  8.7  7.6  6.9  6.1  5.4  4.6  4.0  3.5  2.8  2.1  1.3  0.6 -0.2 -0.8 -1.2 -1.9 -2.5
+11 11 11 11 10 10 10 9 9 8 8 8 8 7 7 7 7 7 7 7 7 6 6 6 6 6 6 6 6 6 6 6 6 6 6 5 5 5
+```
+
+The phase lies within one step of the lock point from cycle 21, so the 16
+cycles in lock end at cycle 36 and the run has one cycle of margin. The flag
+is set at cycle 28. The first conversion sits 10.93 ps before REF, within
+0.12 ps of where the deck places it. The fitted lock point (−63.91 ps) lies
+2.9 ps below the tdc bench's boundary, which puts the start at 52.98 ps
+rather than 50 ps. The phase-domain model with α 6, ρ 50, the run's fitted
+step, a fine gain of 239 kHz and the retained code 0.36 code below the lock
+code follows this trajectory within 2.1 ps and settles one cycle earlier.
+
+Attempt 5 ran the same presets over 40 cycles and settled at the same cycle.
+Its first edge and buffer delay were read at 0.6 V, where DIV's 71 ps edge
+crosses 2.4 ps earlier than at half the 1.259 V peak of REF that
+`measure/lock.py` uses, so the run started 1.3 ps later than placed.
+
+## Presets at the deck's step
+
+Short runs of the lock deck with plain ngspice, the logic held in reset so
+that the retained codes stay loaded, the tank's zero crossings counted over
+4 ns windows. The frequency settles about 14 ns after the start.
+
+| coarse, fine | DCO frequency, 18 to 30 ns | length | CPU |
+|---|---|---|---|
+| 32, 40 | 3.99356 GHz | 50 ns | 179 s |
+| 32, 63 | 3.99895 GHz | 197 ns | 711 s |
+| 32, 64 | 3.99924 GHz | 50 ns | 185 s |
+| 32, 67 | 3.99992 GHz | 30 ns | 135 s |
+| 32, 70 | 4.00063 GHz | 30 ns | 130 s |
+
+4.000 GHz lies at fine 67.36 in band 32, with 239 kHz a code between 67 and
+70, so the retained code is 67. Band 32 puts it near the middle of the fine
+range. At this deck's 5 ps step the tank runs about 3.7 MHz slower than at
+2.5 ps, which is why the code lies 15 codes above the 52 found by the
+2.5 ps runs of `runs/loop.md`. The deck's first DIV edge (8.3376 ns) and
+buffer delay (137.0 ps) are read at half of REF's peak from the run of
+attempt 5, before its first code load. The 30 ns run at 67 gives 8.3378 ns
+and 137.1 ps read the same way.
+
+The run at fine 63 is a TDC sweep inside the deck: DIV drifts 2.1 ps a cycle
+against REF, and the code read at each of 24 conversions gives the
+boundaries through the loop's own drivers:
+
+| boundary | DIV against REF |
+|---|---|
+| 3 to 4 | −83.1 ± 1.1 ps |
+| 4 to 5 | −72.7 ± 1.1 ps |
+| 5 to 6 | −62.2 ± 1.1 ps |
+| 6 to 7 | −51.7 ± 1.1 ps |
+
+The 5 to 6 boundary lies within 1.2 ps of the tdc bench's −61.05 ps, so the
+deck keeps the bench's figure. The lock points fitted in attempts 5 and 6
+(−63.11 and −63.91 ps) lie within 1.8 ps of the sweep's.
 
 ## Attempt 3 in detail
 
-The committed deck. The phase of DIV against REF at the TDC's ports (ps) over
-the 32 conversions, and the TDC code of each (`doc/lock_typical.png`):
+The deck committed at 1a020e9. The phase of DIV against REF at the TDC's
+ports (ps) over the 32 conversions, and the TDC code of each:
 
 ```
 54.6 54.0 52.4 48.3 44.1 39.8 35.8 32.1 28.5 25.9 22.8 20.1 18.1 15.9 14.2 12.1
@@ -73,3 +146,9 @@ ring as they did on transistors (F5), but they are the only schedule here
 that relocks 12 codes of drift within the 2 µs of relock_drift, so standby
 exit needs them or frequency steering. The model bench, still to be built,
 makes the final choice for both cases.
+
+Attempts 5 and 6 take α and ρ from gain normalisation at the new figures, as
+`model/bench.py` does for the transistor loop (`TRANSISTOR_DESIGN`): a fine
+gain of 236.5 kHz (fine 40 to 64 in band 32 of this deck) and the tdc bench's
+step of 9.561 ps give G = 0.0495, so α = 6 (1.5 codes a step) and ρ = 50.
+Attempts 2 and 3 ran α 8, which predates the normalisation.

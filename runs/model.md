@@ -18,9 +18,10 @@ G is the loop gain in TDC steps a reference cycle per fine code. The wake-up
 delay has no bench yet, so the model takes 100 ps at every corner (the design
 review's estimate) plus ±125 ps of DCO phase.
 
-The jitter row is not given here: it needs the DCO phase noise from the block
-extraction (`model.blocks.extract()`), which had not landed when these runs
-were made. No figure of the `model` or `loop` bench has been made yet.
+The sections up to "The chosen design at the typed-in corners" use these
+typed-in figures. The `model` bench itself takes its figures from the block
+extraction at each corner (`model.blocks.extract()`), and its runs are at the
+end.
 
 ## Check against the transistor loop
 
@@ -154,8 +155,9 @@ integrator held) corrects up to 4α·5.5 codes (48 at ss, 30 at tt, 18 at ff),
 so frequency steering from the DIV count is not needed for these rows. The
 RTL's gears relock fastest but ring twice as much in lock.
 
-Decision: 40 cycles at α×2 and ρ×8, then 60 cycles at α×1 and ρ×2, then
-tracking. It relocks in 8 cycles from 50 ps, in 11 to 22 cycles from the
+Decision at the typed-in corners: 40 cycles at α×2 and ρ×8, then 60 cycles
+at α×1 and ρ×2, then tracking. The extracted corners overturn it (relock after
+drift, at the end). It relocks in 8 cycles from 50 ps, in 11 to 22 cycles from the
 wake-up error, and in 0.66 to 0.78 µs after 40 °C, with 2.5 times margin on
 relock_drift and half the ringing of the RTL's gears.
 
@@ -182,29 +184,224 @@ Every run above is one Python process on one core, with the figures of the
 typed-in corners. The model bench itself (block extraction excluded) needs
 about 8 s a corner for its loop runs and 8 s for the noise runs.
 
-## Model bench at tt
+## Model bench at tt, ss and ff
 
-| attempt | command | result | CPU |
+Every run is `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/rodclk.toml
+model --corner C --samples 0`, one corner at a time on one core, on the
+working tree of 2026-12-22 with the F2 stop drivers of the TDC, the fine
+fingers of one width and the retiming on div4. The bench entry needs `cell`
+to list the eight cells that the block decks instantiate (dco_core,
+dco_coarse_unit, dco_fine_unit, bias_beta, ref_buffer, ref_retime, tdc_stage,
+tspc_div2). Without it signoff writes an empty netlist and the first deck
+stops on `unknown subckt: bias_beta`.
+
+| run | corner | result | CPU (user + sys) |
 |---|---|---|---|
-| 1 | `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/rodclk.toml model --corner tt --samples 0` | no figures: the block extraction stopped in its TDC pass ("no conversion inside the range on both sides of the stages' threshold"), and the bench exited 1 | not recorded |
-| 2 | the same, with the block extraction of 07:57 | jitter_ps 0.613, bandwidth_mhz 1.754 (2.071 at 2 ps), peaking_db 0.552, relock_cycles 8, relock_wake_cycles 14, drift_relock_us 2.84 (missed, max 2), quantisation_jitter_ps 0.284, model_dj_ps 1.22, ALPHA 24, RHO 49 | extraction 246 s of ngspice, model 8.4 s of Python |
+| 1 | tt | jitter 0.613 ps, bandwidth 1.754 MHz, peaking 0.552 dB, relock 8, relock_drift 2.84 µs (missed), with the RTL's gears of the time and the TDC search of the time | 299 s |
+| 2 | ss | no figures: the first TDC conversion, whose stop edge came 436 ps after start, had not settled 1.5 ns after start | 160 s |
+| 3 | ss | the code is read from 1.5 ns after the later edge, and a first run placed for the path delays of every corner; a bisection that crept 1 ps a run left the code 3 to 4 bracket 141 ps wide, so the step read 32.9 ps and bandwidth 4.23 MHz | 332 s |
+| 4 to 6 | ss | the rules for predictions near a bracket's end, in turn (below): a bracket still too wide after three or four runs, or over the CPU | 277 to 306 s |
+| 7 | ss | step 16.0 ps, bandwidth 2.66 MHz (missed), other rows met | 247 s |
+| 8 | ss | the step taken as (T7 − T5)/2: the code 6 to 7 bracket was 42 ps wide after three runs | 225 s |
+| 9, 10 | tt | three runs: the code 3 to 4 bracket 15.1 ps, then the code 5 to 6 bracket 4.9 ps wide | 244 s each |
+| final | tt | every row met: jitter 0.620 ps, bandwidth 2.248 MHz, peaking 0.496 dB, relock 12, relock_drift 0.264 µs | 270 s |
+| final | ss | jitter 0.470 ps, bandwidth 2.568 MHz (missed), peaking 0.599 dB, relock 11, relock_drift 0.344 µs | 210 s |
+| final | ff | every row met: jitter 0.856 ps, bandwidth 2.084 MHz, peaking 0.535 dB, relock 9, relock_drift 0.384 µs | 220 s |
 
-The extraction gives a temperature slope of −34.5 ppm/K at tt (from 27 °C
-and 67 °C) where the dco bench gives −5.11 ppm/K (a 10 K step), so the 40 °C
-drift is 22.4 fine codes, not 3.4, and the gears chosen above miss
-relock_drift. Its DCO phase noise is −101.1 dBc/Hz at 1 MHz with a 1/f³
-corner of 80 MHz. The jitter figure is an estimate from simulated
-sensitivities and device noise.
+The runs marked final used attempt 4 of the gears below (60 cycles at α×4
+and ρ×32, then 60 cycles at α×1 and ρ×2, α×8 at a saturated conversion).
+The logic could not take those constants (see "Relock after drift"), so the
+bench was run again with the logic's own: the 8-level rotating dither, α in
+1/16 code unrounded, frequency steering, 40 cycles at α×2 and ρ×8 then 60 at
+α×1 and ρ×2 after a start, and α×4 at a saturated conversion. Those runs
+(`signoff sim signoff/rodclk.toml model --corner C --samples 0`, the three
+corners side by side in three copies of the working tree of 2026-12-22
+17:14 UTC, with five other simulations beside them) are the bench's figures:
 
-With the slope set to −35 ppm/K at every corner (a sensitivity run of
-`model/study.py`'s loop, not a block figure) no schedule run so far meets
-relock_drift at all three corners: the chosen gears give 4.50 µs at tt and no
-relock at ff (20 codes of drift against the 18 codes that the saturated
-proportional path corrects there), the RTL's gears 2.50 µs and no relock at
-ff, and an integrator that is not held while saturated relocks the drift
-(1.87 to 2.43 µs with the RTL's gears, 0.54 to 2.20 µs with 40 cycles of α×2,
-ρ×16) but takes 41 to 212 cycles from the wake-up error. Steering the
-integrator by 1/8 to 1/2 code a cycle after 8 or 16 saturated cycles in a row
-gave 1.90 to 7.5 µs. The gear schedule and frequency steering are therefore
-open again; the slope that the model must meet has to be settled between the
-dco bench and the block extraction first.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 0.620 | 0.470 | 0.856 |
+| bandwidth_mhz | 2.248 | 2.568 (missed) | 2.084 |
+| peaking_db | 0.496 | 0.599 | 0.535 |
+| relock_cycles | 8 | 7 | 6 |
+| drift_relock_us | 1.880 | 1.048 | 7.008 (missed) |
+| relock_wake_cycles | 14 | 9 | 18 |
+| CPU (user + sys) | 327 s | 294 s | 315 s |
+
+The table below is of the runs marked final, with attempt 4's gears; the
+figures that do not depend on the gears are the same in both. Jitter figures are estimates from simulated
+sensitivities and device noise, on the schematics.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 0.620 | 0.470 | 0.856 |
+| quantisation_jitter_ps | 0.306 | 0.351 | 0.216 |
+| bandwidth at 1 ps, 2 ps (MHz) | 1.866, 2.248 | 2.568, 1.786 | 1.961, 2.084 |
+| peaking at 1 ps, 2 ps (dB) | 0.469, 0.496 | 0.382, 0.599 | 0.431, 0.535 |
+| relock_cycles | 12 | 11 | 9 |
+| relock_wake_cycles | 14 | 13 | 22 |
+| drift_relock_us | 0.264 | 0.344 | 0.384 |
+| model_dj_ps | 1.240 | 1.549 | 1.079 |
+| ALPHA, RHO | 27, 55 | 44, 88 | 15, 31 |
+| lock band, fine code | 32, 63 | 40, 29 | 23, 87 |
+| fine gain (kHz a code) | 246.7 | 211.3 | 294.5 |
+| temperature slope (ppm/K), drift over 40 °C | −34.5, 22.4 codes | −33.6, 25.5 codes | −40.1, 21.8 codes |
+| L(1 MHz) at 4 GHz, estimate (dBc/Hz), 1/f³ corner (MHz) | −101.1, 80.4 | −106.3, 17.9 | −97.7, 216 |
+| TDC step (T8 − T4)/4 (ps) | 11.08 ± 1.2 | 15.16 ± 1.7 | 7.36 ± 1.0 |
+| TDC boundary (ps, DIV after REF at the ports) | −62.03 ± 0.57 | −89.08 ± 0.81 | −46.70 ± 0.45 |
+| python_cpu_s | 9.8 | 9.1 | 9.8 |
+
+The TDC brackets are 8 ps for T4 and T8, to keep the extraction within its
+CPU, so the step is known to ±1 to ±2 ps. The bandwidth at 1 ps follows the
+step closely: the same tt block figures with the step of run 1 (9.93 ps,
+brackets under 1 ps) gave 1.754 MHz where 11.08 ps gives 1.866 MHz.
+
+### Bandwidth at ss
+
+At ss the loop's response to a 1 ps reference phase reaches 2.57 MHz. The
+model's dither step is one eighth of the TDC step, 1.9 ps at ss, larger than
+the modulation, and the quantised loop then answers 1 ps with more gain than
+the linear loop. On the block figures of run 7 at ss the bandwidth at 1 ps is
+2.11 MHz with the step set to 13.0 ps, 2.46 MHz with 14.5 ps and 2.66 MHz with
+16.0 ps (`model.figures.bandwidth`, by hand). In the circuit the dither's step
+is the delay step of `ref_dither`, not an eighth of the TDC step, and the gain
+normalisation measures the gain through it. The row at ss therefore waits on
+the model taking the dither's own step from a deck of `ref_dither` at the
+corner, which it does not yet do.
+
+### TDC search
+
+The ss failure had two causes. The first conversion of the first run was
+placed 250 ps above the range for the tt path delays, but the stop path is
+190 ps slower than the start path at ss (128 ps at tt), so stop came 436 ps
+after start and the last stages had not decided 1.5 ns after start. A stage
+decides only once both edges have passed it, so the code is now read from
+1.5 ns after the later edge, and the first run converts at −450, −300, −220
+and −140 ps of source offset, which leaves a conversion inside the range or
+one on each side of it at every corner. Second, the threshold line places
+T4 about 3 ps high at ss and about 5 ps low at tt, and the bisection, which
+trusted the line to 2 ps, crept a few ps a run toward the true transition.
+A prediction within half the staircase's step of a bracket's end now steps
+in by half a step, and a bracket under 8 ps is cut at least a quarter from
+either end. The first conversion must read code 0, and a bracket still wider
+than its limit after four runs fails the extraction instead of giving a
+step from it (run 3 took a step from a 141 ps bracket).
+
+A TDC conversion costs 8 to 10 s of CPU, most of it at the edges: a run at a
+6 ns conversion period in place of 8 ns cost more CPU (57 s against 49 s for
+the first run at ss), so the period stays.
+
+## Temperature slope
+
+The dco bench of the README figures (−5.11 ppm/K at tt) ran the tank from an
+ideal 100 µA reference into a diode, with a 10 K step. The extraction runs it
+from `bias_beta`, as the loop does, with a 40 K step. A check deck (the
+`dco_codes.sp` circuit at band 32, fine code 63, 30 ns at each temperature,
+frequency in 1.4 ns windows every 2 ns, both tails, tt) separates the two:
+
+| tail | 27 °C | 37 °C | 67 °C | slope, 10 K | slope, 40 K | tail current |
+|---|---|---|---|---|---|---|
+| `bias_beta` | 4.000183 GHz | 3.998716 GHz | 3.994519 GHz | −36.7 ppm/K | −35.4 ppm/K | 3.614, 3.647, 3.748 mA |
+| ideal 100 µA | 3.998301 GHz | 3.998095 GHz | 3.997163 GHz | −5.15 ppm/K | −7.1 ppm/K | 3.564 mA at each |
+
+The tank alone moves by −5 to −7 ppm/K. The current of `bias_beta` rises by
+0.09 %/K, the swing grows with it, and the frequency falls by about 30 ppm/K
+more, since the tank's frequency falls as its swing grows. The extraction's
+−34.5 ppm/K is therefore the right figure for the circuit as built; the
+typed −5.11 ppm/K belongs to a tail reference that the design does not have.
+The extraction reads about 2 % low, because it measures 4.55 to 5.95 ns after
+the start while the bias is still settling (−34.8 ppm/K at 6 ns in the check
+deck against −35.4 ppm/K settled). The dco bench of the working tree also runs
+from `bias_beta` now; it was not rerun here.
+
+## Relock after drift
+
+`python model/study.py drift --blocks B_tt B_ss B_ff` (9 s of CPU), where B_C is `blocks.json` of the final model bench run at C. The drift
+is the slope times 40 °C, 21.8 to 25.5 fine codes. The wake-up error is
+100 ± 125 ps. The RTL's steering constants (creep after 32 saturated
+conversions at 44ρ·2⁻¹³ code a cycle, slips timed from 4 cycles apart with
+1079000ρ·2⁻¹³ code) are those of `rtl/frequency_steering.sv`.
+
+| gears | corner | drift | relock from 50 ps | from the wake-up error | after 40 °C |
+|---|---|---|---|---|---|
+| 40 ×2/×8, 60 ×1/×2, no steering | tt | 22.4 codes | 8 | 14 | 1.88 µs |
+| 40 ×2/×8, 60 ×1/×2, no steering | ss | 25.4 codes | 7 | 9 | 1.05 µs |
+| 40 ×2/×8, 60 ×1/×2, no steering | ff | 21.8 codes | 6 | 18 | no relock |
+| 40 ×2/×8, 60 ×1/×2 | tt | 22.4 codes | 8 | 14 | 1.88 µs |
+| 40 ×2/×8, 60 ×1/×2 | ss | 25.4 codes | 7 | 9 | 1.05 µs |
+| 40 ×2/×8, 60 ×1/×2 | ff | 21.8 codes | 6 | 18 | 7.01 µs |
+| 40 ×4/×8, 60 ×1/×2 | tt | 22.4 codes | 10 | 16 | 2.37 µs |
+| 40 ×4/×8, 60 ×1/×2 | ss | 25.4 codes | 5 | 11 | 1.64 µs |
+| 40 ×4/×8, 60 ×1/×2 | ff | 21.8 codes | 10 | 22 | 7.34 µs |
+| 40 ×2/×16, 60 ×1/×2 | tt | 22.4 codes | 25 | 14 | 0.74 µs |
+| 40 ×2/×16, 60 ×1/×2 | ss | 25.4 codes | 19 | 9 | 0.76 µs |
+| 40 ×2/×16, 60 ×1/×2 | ff | 21.8 codes | 6 | 25 | 7.38 µs |
+| 40 ×4/×16, 60 ×1/×2 | tt | 22.4 codes | 11 | 18 | 1.69 µs |
+| 40 ×4/×16, 60 ×1/×2 | ss | 25.4 codes | 9 | 13 | 1.11 µs |
+| 40 ×4/×16, 60 ×1/×2 | ff | 21.8 codes | 10 | 23 | 7.53 µs |
+| 40 ×4/×16, 60 ×2/×4 | tt | 22.4 codes | 11 | 18 | 1.69 µs |
+| 40 ×4/×16, 60 ×2/×4 | ss | 25.4 codes | 9 | 13 | 1.05 µs |
+| 40 ×4/×16, 60 ×2/×4 | ff | 21.8 codes | 10 | 23 | 6.43 µs |
+| 60 ×4/×32, 60 ×1/×2 | tt | 22.4 codes | 12 | 18 | 0.29 µs |
+| 60 ×4/×32, 60 ×1/×2 | ss | 25.4 codes | 11 | 13 | 0.33 µs |
+| 60 ×4/×32, 60 ×1/×2 | ff | 21.8 codes | 11 | 22 | 7.06 µs |
+| 60 ×4/×32, 60 ×1/×2, no steering | tt | 22.4 codes | 12 | 18 | 0.29 µs |
+| 60 ×4/×32, 60 ×1/×2, no steering | ss | 25.4 codes | 11 | 13 | 0.33 µs |
+| 60 ×4/×32, 60 ×1/×2, no steering | ff | 21.8 codes | 11 | 22 | no relock |
+| 60 ×4/×32, 60 ×1/×2, integrator free when saturated | tt | 22.4 codes | 12 | 31 | 0.26 µs |
+| 60 ×4/×32, 60 ×1/×2, integrator free when saturated | ss | 25.4 codes | 11 | 22 | 0.88 µs |
+| 60 ×4/×32, 60 ×1/×2, integrator free when saturated | ff | 21.8 codes | 14 | 37 | 0.94 µs |
+| 60 ×4/×32, 60 ×1/×2, saturated α×8 | tt | 22.4 codes | 12 | 14 | 0.26 µs |
+| 60 ×4/×32, 60 ×1/×2, saturated α×8 | ss | 25.4 codes | 11 | 13 | 0.34 µs |
+| 60 ×4/×32, 60 ×1/×2, saturated α×8 | ff | 21.8 codes | 9 | 22 | 0.38 µs |
+
+Attempt 1, the RTL's gears and steering: tt 1.88 µs, ss 1.05 µs, ff 7.01 µs
+(missed). At ff the drift, 21.8 codes, exceeds what α×4 corrects at a
+saturated conversion (4 × 0.94 × 5.5 = 20.6 codes), so the phase sits at
+saturation with the integrator held, and only the creep brings it back;
+without the steering ff does not relock in 1000 cycles. At tt the figure
+follows the TDC step: 2.84 µs with the 9.93 ps step of the first tt run.
+
+Attempt 2, a stiffer first gear (60 cycles at α×4 and ρ×32): tt 0.29 µs, ss
+0.33 µs, ff 7.06 µs (missed), since the limit at ff is the saturated gain.
+
+Attempt 3, an integrator that is not held while saturated: 0.26 to 0.94 µs
+after drift, but 22 to 37 cycles from the wake-up error alone, since the
+integrator winds up during a saturated start with no frequency error.
+
+Attempt 4, α×8 at a saturated conversion (41 codes at ff, 88 % over the
+drift there) with the stiff first gear: every corner relocks within 0.39 µs
+after drift in the model, in 9 to 12 cycles from 50 ps and in 13 to 22 cycles
+from the wake-up error. With these constants in `rodclk_ctrl` (GEAR_FIRST 60,
+GEAR_LAST 120, ALPHA_SHIFT_FIRST 2, RHO_SHIFT_FIRST 5, ALPHA_SHIFT_SATURATED 3
+on its `pi_filter`) the logic bench (`signoff sim signoff/rodclk.toml logic`,
+162 s) missed two of its 17 cases, both with calibration landing at fine code
+52 of band 33: `band_end/lock_fine=2.0`, where gain normalisation set ρ = 42
+against the model's 45 (outside its 6 %), and
+`saturated_frequency_error/direction=up`, where the integrator moved 0.7 of
+the 55 codes and the phase stood 11.9 steps from the boundary in the last 64
+cycles. With α×8 the saturated proportional term alone nearly holds the
+55-code error, so the steering has little to act on. The logic therefore keeps
+its constants, the model bench models them, and relock_drift at ff stays
+unmet at 7.01 µs.
+
+
+## Circuit fault caught by the model
+
+Each patch was applied to a copy of the working tree, `make build` was run
+there, and `signoff sim signoff/rodclk.toml model --corner C --samples 0`
+gave the figures.
+
+| patch | corner | result | CPU |
+|---|---|---|---|
+| `bias_beta`'s MP1 and MP2 drawn at 1.04 µm by 0.13 µm (same W/L) | tt | jitter 0.620 → 1.024 ps (1/f³ coefficient ×3.15), every row met | 243 s |
+| `bias_beta`'s MP1, MP2, MN1 and MN2 at 0.13 µm length | ff | jitter 0.856 → 1.005 ps, every row met | |
+| `tdc_stage`'s stop-line pull-down M5 at 2.2 µm instead of 1.5 µm | tt | α 27 → 32, bandwidth 2.131 MHz, every row met | 316 s |
+| the same M5 at 1.2 µm | tt | no figures: the relock run ended outside one step, and the bench stopped on it | 204 s |
+| `dco_core`'s tail M5 at 0.13 µm instead of 0.26 µm length, with the bench reading a relock run that ends outside one step as its own length | tt | drift over 40 °C 66.7 codes instead of 22.4, relock_drift 8 µs (the 1000-cycle run's length, missed), jitter 1.150 ps, other rows met | 264 s |
+
+The bench used to stop when a relock run had not settled by its last cycle,
+so a circuit that cannot relock gave no figure. `model/figures.py` now reads
+such a run as its own length, a lower bound, and the row fails with that
+figure. The last patch is the `[[fault]]` `dco_tail_length`
+(`tests/faults/dco_tail_length.patch`, row relock_drift).

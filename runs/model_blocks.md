@@ -53,63 +53,66 @@ correlation. The reference buffer's input noise from 10 kHz to 5 GHz (the
 bandwidth of the bench's 100 ps REF edge) over the slope of that edge gives
 `ref_jitter_fs`.
 
-**TDC.** A first run converts 300 ps beyond the top of the range, at three
-offsets 30 ps apart and 300 ps below. Later runs bisect the transitions to codes
-2, 4, 6, 8 and 12 until their brackets are at most 10, 2, 1, 2 and 10 ps wide.
-Each conversion is placed from the lags at the stages' inputs and a threshold
-line fitted over the stage number. Each later run starts with a warm-up
-conversion 5 ps below its first target, which is not counted. The boundary is
-the middle of the code 5 to 6 bracket, the step (T8 − T4)/4, the mean step
-(T12 − T2)/10 and the range 12 times the mean step, as the tdc bench defines it
-for a staircase within one step.
+**TDC.** A first run converts at four offsets: one over 100 ps below the
+range, then three 80 ps apart, so that the path delays of every corner leave
+at least one inside the range or one on each side of it. Later runs bisect
+the transitions to codes 4, 6 and 8 until their brackets are at most 8, 2.5
+and 8 ps wide, in at most four runs. Each conversion is placed from the lags
+at the stages' inputs and a threshold line fitted over the stage number. The line
+places a transition a few ps to one side at some corners (low at tt, high at
+ss), so a prediction within half the staircase's mean step of a bracket's end,
+or outside it, steps in by half a step instead, and a bracket up to 8 ps wide
+is cut at least a quarter from either end. Each later run starts with a
+warm-up conversion 5 ps below its first target, which is not counted. A code
+is read from 1.5 ns after the later of the start and stop edges, since a
+stage decides only once both have passed it. The boundary is the middle of the
+code 5 to 6 bracket and the step (T8 − T4)/4, as the tdc bench defines it,
+known to within ±2 ps at worst. The tdc bench gives the range and the
+saturation.
 
 ## Results
 
-At ss the run failed in the TDC's first run: the first conversion (300 ps above the range, taken without a warm-up) did not hold its code from 1.5 to 3.5 ns after REF, so `extract()` raised and the bench exited non-zero. ff was not run.
-
 `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/rodclk.toml model --corner C --samples 0`
-at tt on 2026-12-22, with the netlists of that day (the fine-bank unit and
-`spice/tdc.sp` as they stood at the run, both then being changed).
+on 2026-12-22, one corner at a time, with the netlists of the working tree of
+that day (F2 stop drivers in `spice/tdc.sp`, the fine fingers of one width,
+the retiming on div4). Every figure is from the schematics.
 
-| Figure | tt |
-|---|---|
-| lock band, fine code | 32, 63 |
-| frequency at the lock code (GHz) | 4.00011 |
-| fine gain at the lock code (kHz a code) | 246.7 |
-| mean fine gain, band −1, band, band +1 (kHz a code) | 128.3, 238.7, 158.1 |
-| band step below, above (MHz) | 15.49, 10.95 |
-| temperature slope (ppm/K) | −34.5 |
-| swing (V, differential peak), DCO current (mA) | 0.986, 3.62 |
-| ISF rms, mean (rad/fC into p) | 2.56e-4, 5.3e-5 |
-| L(1 MHz), estimate (dBc/Hz) | −101.1 |
-| a₂ (1/f² part), estimate | 0.962 |
-| 1/f³ corner, estimate (MHz) | 80.4 |
-| reference buffer jitter, estimate (fs rms) | 60.5 |
-| TDC boundary, code 5 to 6 (ps, DIV after REF) | −62.11 ± 0.41 |
-| TDC step (T8 − T4)/4 (ps) | 9.93 |
-| TDC mean step, range (ps) | 9.25, 111.1 |
-| TDC saturates | 1 |
-| conversions counted, runs | 19, 5 |
-| CPU of the extraction (s) | 246 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock band, fine code | 32, 63 | 40, 29 | 23, 87 |
+| frequency at the lock code (GHz) | 4.00011 | 3.99996 | 4.00001 |
+| fine gain at the lock code (kHz a code) | 246.7 | 211.3 | 294.5 |
+| mean fine gain, band −1, band, band +1 (kHz a code) | 128.3, 238.7, 158.1 | 158.1, 210.3, 168.6 | 275.8, 278.2, 271.5 |
+| band step below, above (MHz) | 15.49, 10.95 | 16.77, 12.11 | 9.22, 14.08 |
+| temperature slope (ppm/K), 40 K step | −34.5 | −33.6 (to 65 °C) | −40.1 (to 0 °C) |
+| swing (V, differential peak), DCO current (mA) | 0.986, 3.62 | 0.845, 2.98 | 1.070, 4.08 |
+| ISF rms, mean (rad/fC into p) | 2.56e-4, 5.3e-5 | 2.80e-4, 3.9e-5 | 2.54e-4, 6.4e-5 |
+| L(1 MHz), estimate (dBc/Hz) | −101.1 | −106.3 | −97.7 |
+| a₂ (1/f² part), estimate | 0.962 | 1.235 | 0.786 |
+| 1/f³ corner, estimate (MHz) | 80.4 | 17.9 | 216 |
+| reference buffer jitter, estimate (fs rms) | 60.5 | 95.4 | 39.6 |
+| TDC T4, T6, T8 (ps, DIV after REF at the ports) | −84.7, −62.0, −40.4 | −119.5, −89.1, −58.9 | −61.6, −46.7, −32.2 |
+| half-widths of their brackets (ps) | 2.4, 0.6, 2.4 | 3.5, 0.8, 3.4 | 2.0, 0.4, 2.2 |
+| TDC step (T8 − T4)/4 (ps) | 11.08 | 15.16 | 7.36 |
+| conversions counted, runs | 13, 5 | 11, 4 | 11, 4 |
+| CPU of the extraction (s) | 257 | 198 | 208 |
 
-At tt the five largest flicker sources are all in `bias_beta`: XMP2 56 %, XMN3
-16 %, XMP1 11 %, XMN1 10 %, XMP3 5 %. The tank's own devices give under 1 %.
-
-## Against the dco and tdc benches
-
-The README's dco figures (band 34, fine code 38, fine step 238 kHz at tt) come
-from the dco bench with an ideal 100 µA tail reference and the earlier fine
-unit. With the tail bias from `bias_beta` the tank runs at 3.6 mA, and 4.000 GHz
-lies in band 32 at code 63 with 247 kHz a code. The README's tdc figures (step
-8.65 ps, boundary 8.93 ps at tt) are from the TDC before the stop line's driver
-was added to `spice/tdc.sp`; with it the boundary moves to −62.1 ps at the
-ports, since stop now passes two reference buffers before the first stage. On
-the earlier TDC this search bracketed T5 in −4.88 to −0.57 ps, T6 in 6.42 to
-7.23 ps and T7 in 18.79 to 21.52 ps, inside the tdc bench's own brackets of
-−3.8 to 1.2, 6.3 to 11.6 and 17.0 to 22.5 ps (its 5 ps sweep). Neither bench
-has been rerun on today's netlists here.
+The tdc bench on the same netlists gives the boundary as −61.05, −83.41 and
+−46.27 ps. At ss the extraction's −89.1 ps lies 5.7 ps away: conversions at
+ss depend on the ones before them by several ps (−109.3 ps read code 4 after
+a saturated conversion and −104.6 ps read code 4 while −102.9 ps read 5 after
+others), so a boundary from one sequence of conversions carries that spread.
 
 ## Findings
+
+- The DCO's temperature slope with `bias_beta` is −34 to −40 ppm/K, against
+  −5 to −7 ppm/K from an ideal tail reference: the bias current rises by
+  0.09 %/K and the tank's frequency falls as its swing grows
+  (`runs/model.md`, temperature slope).
+- The stop path through the two `tspc_div2` stages is slower than the start
+  path through `ref_buffer` by 128 ps at tt and 190 ps at ss, so the port
+  offsets of a conversion move by 60 ps between corners for one source
+  offset.
 
 - The tank's 1/f³ corner, about 80 MHz at tt, is set by the flicker noise of
   `bias_beta`, which reaches the tail unfiltered through the 72.5 to 1 mirror
@@ -131,16 +134,19 @@ has been rerun on today's netlists here.
 
 ## CPU
 
-CPU of every deck at tt, with one to four other runs on the machine:
+CPU of every deck in the final runs, with two to six other runs on the
+machine:
 
-| Deck | CPU (s) |
-|---|---|
-| survey codes | 13.3 |
-| lock codes and temperature | 16.7 |
-| ISF, 24 kicks, 2 tanks, 40 ns | 34.9 |
-| noise, 16 points and the reference buffer | 19.0 |
-| TDC, 5 runs, 19 counted and 4 warm-up conversions | 162.1 |
-| total | 246 |
+| Deck | tt | ss | ff |
+|---|---|---|---|
+| survey codes | 16.0 | 16.1 | 13.1 |
+| lock codes and temperature | 22.1 | 17.7 | 17.1 |
+| ISF, 24 kicks, 2 tanks, 40 ns | 44.0 | 46.3 | 43.7 |
+| noise, 16 points and the reference buffer | 21.1 | 14.9 | 20.3 |
+| TDC, first run (4 conversions) | 34.5 | 27.3 | 30.2 |
+| TDC, later runs | 119.4 (4) | 76.1 (3) | 83.2 (3) |
+| total | 257 | 198 | 208 |
 
-The extraction's budget is 4 CPU minutes a corner; tt is 6 s over it, and the
-TDC search takes two thirds of it at about 8 s a conversion.
+With the model's 9 to 10 s of Python the bench takes 210 to 270 s of CPU a
+corner. A TDC conversion costs 8 to 10 s, and the search's brackets for T4
+and T8 are 8 ps wide to stay within that.
