@@ -78,8 +78,21 @@ budgets.
 
 ## Whole CI run
 
-`.ci/run` on a fresh clone with an empty HOME (commit 5995d31) took 23 minutes
-from start to `SIGNOFF OPEN`: set-up, netlists and the logic about 1 minute,
+`.ci/run` on a fresh clone with an empty HOME (commit 40d11d9) took 32
+minutes 17 s from start to the verdict (214 minutes of user CPU): set-up,
+netlists and the logic about 2 minutes, pytest 99 s (343 passed), then
+`signoff run` with the spec check in 1590 s and the two faults in 223 s.
+The worst figure of every row matched the runs recorded in `runs/`, except
+dco_overlap_mismatch, whose samples were recorded on the dco deck's inverter
+variant (46.63 there against 46.83 % here). In that run the lock deck took
+783 s of ngspice time and the loop decks 1245, 1150 and 1132 s at tt, ss
+and ff, with up to eight runs side by side. The verdict was
+SIGNOFF FAIL on the faults check alone, because relock_drift, which the
+dco_tail_length fault aims at, already fails at ff; that fault is now listed
+in `signoff/pending`.
+
+The run before the loop, spur and model benches (commit 5995d31) took 23
+minutes: set-up, netlists and the logic about 1 minute,
 pytest 33 s (75 passed), then `signoff run` 1327 s for the benches. signoff
 ran the lock bench beside the dco bench (three corners and five samples), then
 beside the tdc bench, then the divider and bias benches, up to eight runs at a
