@@ -78,7 +78,7 @@ budgets.
 
 ## Whole CI run
 
-`.ci/run` on a fresh clone with an empty HOME (commit 40d11d9) took 32
+`.ci/run` on a fresh clone with an empty HOME (commit b9112bd) took 32
 minutes 17 s from start to the verdict (214 minutes of user CPU): set-up,
 netlists and the logic about 2 minutes, pytest 99 s (343 passed), then
 `signoff run` with the spec check in 1590 s and the two faults in 223 s.
@@ -89,7 +89,9 @@ variant (46.63 there against 46.83 % here). In that run the lock deck took
 and ff, with up to eight runs side by side. The verdict was
 SIGNOFF FAIL on the faults check alone, because relock_drift, which the
 dco_tail_length fault aims at, already fails at ff; that fault is now listed
-in `signoff/pending`.
+in `signoff/pending`. The next run (commit 1e01a4b), with that row added,
+took 33 minutes 22 s (226 minutes of user CPU; spec check 1668 s, faults
+221 s) and ended SIGNOFF OPEN, every failed item on the pending list.
 
 The run before the loop, spur and model benches (commit 5995d31) took 23
 minutes: set-up, netlists and the logic about 1 minute,
