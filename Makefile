@@ -32,10 +32,12 @@ netlists: $(netlists)
 
 rtl: build/rtl/loop_cosim.vvp
 
-# retained codes and tracking gains of the typical lock run (runs/lock.md)
+# retained codes, tracking gains and the 8-level dither of the typical lock
+# run (runs/lock.md, runs/dither.md), alpha in 1/16 code
 rtl_presets := -Ploop_cosim.COARSE_PRESET=32 -Ploop_cosim.FINE_PRESET=67 \
-	-Ploop_cosim.ALPHA=6 -Ploop_cosim.RHO=50 -Ploop_cosim.WAKE_GEARS=0 \
-	-Ploop_cosim.START_CYCLES=0
+	-Ploop_cosim.ALPHA=22 -Ploop_cosim.RHO=44 -Ploop_cosim.WAKE_GEARS=0 \
+	-Ploop_cosim.START_CYCLES=0 -Ploop_cosim.LEVELS=8 -Ploop_cosim.ALPHA_BITS=4 \
+	-Ploop_cosim.PROPORTIONAL_FRACTION=1
 
 build/rtl/loop_cosim.vvp: $(wildcard rtl/*.sv rtl/cosim/*.sv) Makefile
 	@mkdir -p build/rtl

@@ -122,7 +122,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 5p 31n 0 5p
+* The step is capped at 8 ps, not 5 ps, which saves a third of the time points.
+* The error control still adds points on every edge, and the delays and powers
+* of the passing runs moved by less than 0.6 ps and 0.1 % against a 5 ps cap.
+tran 8p 31n 0 8p
 wrdata divider.txt v(pa) v(div2a) v(diva) v(outa) v(pb) v(div2b) v(divb) v(outb) v(pc) v(div2c) v(divc) v(outc) v(en) v(sel) v(pd) v(outs0) v(outs1) v(outs2) v(outs3) v(outs4) v(xs0.en) v(xs1.en) v(xs2.en) v(xs3.en) v(xs4.en) v(xs0.sel) v(xs1.sel) v(xs2.sel) v(xs3.sel) v(xs4.sel) v(xdivb.c1) v(xdivb.c2) v(xdivb.c3) i(vsupply32) i(vsupplyout)
 
 * again at 20 % below the least tank swing of the dco bench at this corner (swing_min_v, the
@@ -142,7 +145,7 @@ echo "low_swing_v = $&low"
 set low_swing = $&low
 alterparam swing = $low_swing
 reset
-tran 5p 31n 0 5p
+tran 8p 31n 0 8p
 wrdata divider_low.txt v(pa) v(div2a) v(diva) v(outa) v(pb) v(div2b) v(divb) v(outb) v(pc) v(div2c) v(divc) v(outc) v(en) v(sel) v(pd) v(outs0) v(outs1) v(outs2) v(outs3) v(outs4) v(xs0.en) v(xs1.en) v(xs2.en) v(xs3.en) v(xs4.en) v(xs0.sel) v(xs1.sel) v(xs2.sel) v(xs3.sel) v(xs4.sel) v(xdivb.c1) v(xdivb.c2) v(xdivb.c3) i(vsupply32) i(vsupplyout)
 rusage all
 .endc

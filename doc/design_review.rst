@@ -63,10 +63,11 @@ that covers it. A case marked open has no covering test yet and is listed in
    * - R6
      - After a 40 °C drift the integral tail relocks too slowly.
      - blocks relock_drift
-     - Gear shift after start (α×4, ρ×16 for 40 cycles, α×2, ρ×4 for 60) and
-       α×4 with the integrator held while saturated.
+     - Gear shift after start and α×4 with the integrator held while
+       saturated. A restart from retained codes takes its own gears (α×4,
+       ρ×32 for 60 cycles, then α×1, ρ×2 for 60, α×8 when saturated).
      - ``tests/rtl/tb_gear.sv``, ``tests/rtl/tb_saturation.sv``,
-       relock_drift.
+       ``tests/rtl/tb_resume.sv``, relock_drift.
    * - R7
      - The wake-up phase error spans a DCO period and boosting both paths
        winds the integrator up.
@@ -124,7 +125,8 @@ that covers it. A case marked open has no covering test yet and is listed in
      - Relock after drift had no margin at −20 ppm/K.
      - degrades relock_drift
      - Gear shift; the DCO bench prints its temperature slope.
-     - ``slope_ppm_k`` of the dco bench; relock_drift is open.
+     - ``slope_ppm_k`` of the dco bench, relock_drift (the model bench's
+       extraction reads −34.5 ppm/K at tt on the schematic, ``runs/model.md``).
    * - S1
      - With the integrator held in saturation, a frequency error left by band
        search or standby larger than 4 × α × 5.5 codes is never removed and
@@ -217,8 +219,8 @@ that covers it. A case marked open has no covering test yet and is listed in
      - threatens relock and relock_drift
      - The model chooses the gear schedule with the logic's constants, and
        the lock bench runs at the gains of a relock from retained codes.
-     - relock and relock_drift at every corner (relock_drift missed at ff,
-       ``signoff/pending``), the logic bench's ``standby_wake`` case.
+     - relock and relock_drift at every corner, the logic bench's
+       ``standby_wake`` case.
    * - F6
      - The divider bench drove the full-rate cells with a fixed swing.
      - can hide a divider failure at ss
@@ -244,7 +246,8 @@ that covers it. A case marked open has no covering test yet and is listed in
        (``runs/model.md``); the delay cell is ``ref_dither``.
      - bandwidth, peaking and ``model_dj_ps`` of the model bench, the dither
        bench (``runs/dither.md``), the logic bench's ``dither_step`` case.
-       The dither is not yet in the transistor loop (``dither_loop``).
+       The lock and loop benches run it on transistors; the spur bench does
+       not yet (``dither_loop``).
    * - F10
      - CI missed its 60-minute target at the planned budgets.
      - costs CI time

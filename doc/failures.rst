@@ -141,14 +141,18 @@ Divide-by-3 failing at ss and 4.6 GHz
    5 µm/2.5 µm.
 
 Dividers failing at ss at the reduced swing (open)
-   Run 20 % below the dco bench's least swing at ss (0.29 V peak a side, at
-   1.14 V and 105 °C), the loop divider's full-rate stage gave 58 periods
-   where 59 were due at 4.6 GHz, the output divider missed most periods at
-   4.0 and 4.6 GHz, and four of the five standby copies were not held low:
-   163 errors and 4 glitches, against none at the fixed drive and none at tt
-   and ff. A copy driven about the DCO's own common mode (0.671 V) did not
-   divide at all. The fix is not found. The levers are the full-rate stages'
-   input sensitivity and the tank's swing at ss.
+   At 0.29 V a side about VDD/2, at 1.14 V and 105 °C, the clock inverters of
+   the full-rate cells do not switch fully. Forward body bias makes their PMOS
+   the stronger device, so the threshold sits above the tank's middle. The
+   clock of ``etspc_div2`` stays high for two thirds of the period and falls
+   only to 0.25 V, the weak precharge of its first stage does not finish, and
+   the stage divides by 4 at 4.6 GHz. The output divider needs about 0.40 V a
+   side at 4.6 GHz, because its retiming flop's precharged node discharges too
+   slowly and data arriving late in the low phase are missed. Centring the
+   thresholds mends 4.0 GHz but not 4.6 GHz and adds short pulses in standby,
+   and AC coupling with self-bias gives less than unity gain at this corner.
+   The levers left are the cells' topology and the tank's swing at ss
+   (``runs/blocks.md``).
 
 TDC
 ---
@@ -202,6 +206,15 @@ Sweep over its CPU
    four conversions beyond either end, the window told from the supply, and
    the printed figures are the same to their last digit except boundary_ps,
    which moves by less than 0.07 ps.
+
+Short sweep cycle moving the step
+   A tdc bench on a 5 ns REF cycle at 50 % duty moved the ss step from 13.192
+   to 13.651 ps. The last divider stage's dynamic nodes floated for a shorter
+   time, so stop left 0.16 ps earlier and the 5 ps sweep crossed a transition
+   lying within 0.2 ps of a sweep point, and the lines' falling edges and
+   precharge (about 3.2 ns at ss) had not finished before the next edge. The
+   bench keeps the loop's 4 ns low phase and shortens only the high phase to
+   2 ns, and every code then matches the 8 ns sweep.
 
 Closed loop
 -----------
@@ -306,6 +319,34 @@ Reset edge counted as a conversion
    sat one cycle off the model's (model_error_pct 24.3 % against 2.9 %). The
    placement now gives the first conversion's time to the measurement.
 
+Dithered start outside its window
+   The lock deck moved its start by the dither cell's delay at level 0 plus
+   half a TDC step (56.06 ps), but the lock point moved by only 52.3 ps, so
+   the run started 56.72 ps from lock. The deck now moves the start by the
+   measured 52.3 ps and starts 52.30 ps from lock. The 3.8 ps difference is
+   not explained.
+
+Dither lines over the device budget
+   A kit buffer on each of the three dither level lines took the closed-loop
+   deck to 710 transistors against 700. The lines reach only the cell's
+   control inverters and settle 4 ns before a conversion, so the bridge now
+   drives them directly (698 transistors).
+
+Dithered lock run one cycle short
+   With α and ρ normalised on the dither cell's own step (22 and 44), the lock
+   run settled at cycle 23, so a conversion outside one step fell inside the
+   last 16 of 38 and locked read 0. The deck runs 41 conversions.
+
+Deterministic jitter from the package resonance (open)
+   The supply rings near 0.93 GHz (0.5 nH against 60 pF) after every REF edge,
+   and the output path's delay follows it at 0.45 to 0.64 ps/mV, which puts a
+   2.2 to 2.6 ps pattern repeating every reference period on clk_out at every
+   corner. With the dither and the lower α at tt, the loop also settles more
+   slowly, and det_jitter reads 3.49 ps at tt (2.89 ps without the dither).
+   out_buffer on its own filtered branch halves the pattern at tt on a
+   diagnostic deck, but a branch for the whole output path stops the output
+   divider at ss, whose supply margin is under 20 mV (``runs/pattern.md``).
+
 Measurement
 -----------
 
@@ -380,8 +421,29 @@ Temperature slope from an ideal tail
    The model took the DCO's slope from a dco bench with an ideal tail
    reference (−5.1 ppm/K). With ``bias_beta`` the tail current rises about
    0.09 %/K and the slope is −32 to −40 ppm/K, so 40 °C of drift in standby
-   moves the lock code by 22 to 25 codes and relock_drift is missed at ff
-   (``runs/model.md``).
+   moves the lock code by 22 to 25 codes (``runs/model.md``).
+
+Relock after drift too slow at ff
+   At ff the 21.8-code drift exceeds what α×4 corrects at a saturated
+   conversion (20.6 codes), so the phase hovered at the end of the TDC range,
+   saturated in about half the conversions. The steering's count of 32
+   saturated conversions kept restarting and the integrator moved at the
+   tracking ρ, so relock took 7.0 µs. A restart from retained codes now takes
+   its own gears (60 cycles at α×4 and ρ×32, then 60 at α×1 and ρ×2, with α×8
+   at a saturated conversion), and relocks in 0.29 to 0.82 µs in the model.
+
+Stiffer gears breaking calibration
+   One gear schedule served every start, so a stiffer first gear with α×8
+   when saturated also changed calibration. The band search took another path
+   and the gain measurement read ρ 42 against the model's 45, and in tracking
+   α×8 nearly held a 55-code frequency error with the proportional term alone,
+   so the integrator moved only 0.7 codes of it. Both logic bench cases
+   failed. The stiffer gears now apply only to a restart from retained codes.
+
+Bandwidth high at ss in the model
+   The model took the dither's delay step as an eighth of the TDC step (1.9 ps
+   at ss), larger than the 1 ps modulation, and read 2.57 MHz. It now takes
+   the ``ref_dither`` step at each corner (1.41 ps at ss) and reads 2.29 MHz.
 
 Relock run without a figure
    A relock run that had not settled by its last cycle stopped the model bench,

@@ -121,12 +121,20 @@ step and ρ in 2⁻¹² code a step. Both come from gain normalisation. With
      - α
      - ρ
      - Integrator
-   * - first 40 cycles after a start
+   * - first 40 cycles after a band load or hop
      - ×2
      - ×8
      - adds
    * - next 60 cycles
      - ×1
+     - ×2
+     - adds
+   * - first 60 cycles after a resume from retained codes
+     - ×4 (×8 when saturated)
+     - ×32
+     - adds
+   * - next 60 cycles after a resume
+     - ×1 (×8 when saturated)
      - ×2
      - adds
    * - tracking
@@ -146,12 +154,16 @@ step and ρ in 2⁻¹² code a step. Both come from gain normalisation. With
      - —
      - held
 
-The gear schedule (the two lengths and the four shifts) is a set of parameters
-of ``pi_filter`` and ``rodclk_ctrl``, with the values above as defaults of ``rodclk_ctrl``
-(``loop_control`` keeps ×4 and ×16, then ×2 and ×4),
-because the phase-domain model chooses it. The gears restart whenever the loop
-closes: at each band of calibration, at standby exit and when the reference
-returns. A load sets the integrator and clears the delta-sigma accumulator.
+The two gear schedules (lengths, shifts and the saturated α of each) are
+parameters of ``pi_filter`` and ``rodclk_ctrl``, with the values above as
+defaults of ``rodclk_ctrl`` (``loop_control`` keeps ×4 and ×16, then ×2 and
+×4, and never takes the resume gears), because the phase-domain model chooses
+them. The gears restart whenever the loop closes. A band of calibration or a
+hop takes the first schedule. Standby exit and the reference's return resume
+from retained codes that may carry the drift of the pause, so they take the
+stiffer resume schedule, whose α×8 at a saturated conversion holds the 22 to
+25 codes of a 40 °C drift (model bench on the schematic block figures,
+``runs/model.md``). A load sets the integrator and clears the delta-sigma accumulator.
 
 Lock detection
 --------------

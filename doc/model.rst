@@ -14,7 +14,7 @@ Loop equations
 The phase :math:`x_k` is the delay of the DIV edge after REF at the TDC's
 ports at conversion :math:`k`, less the boundary of codes 5 and 6, in ps.
 With TDC step :math:`s`, dither level :math:`l_k` and a dither step of
-:math:`r s / 8`, the TDC reads
+:math:`r s / 8` (the delay step of ``ref_dither``), the TDC reads
 
 .. math::
 
@@ -41,7 +41,8 @@ first-order delta-sigma on the fine code are
    c_k = \lfloor I_k + P_k + a_{k-1} \rfloor, \qquad
    a_k = I_k + P_k + a_{k-1} - c_k .
 
-While the TDC reads 0 or 12, :math:`I_k` is held and :math:`g_\alpha = 8`.
+While the TDC reads 0 or 12, :math:`I_k` is held and :math:`g_\alpha` is 8
+in the resume gears and 4 otherwise.
 :math:`I_k` is clamped to the fine range and :math:`c_k` to 0 to 127.
 :math:`\alpha` has 4 fractional bits, :math:`\rho` 12, and the integrator 16.
 
@@ -95,11 +96,17 @@ by a factor :math:`r` reads as :math:`G/r` and is normalised with it.
 Gears
 -----
 
-After a start from retained codes (standby exit or relock) the loop runs 40
-cycles at :math:`\alpha\times2, \rho\times8`, then 60 cycles at
-:math:`\alpha\times1, \rho\times2`, then at the tracking gains, as the
-logic does. A saturated conversion takes :math:`\alpha\times4` in every
-gear.
+The logic has two gear schedules. After a resume from retained codes
+(standby exit or the reference's return) it runs 60 cycles at
+:math:`\alpha\times4, \rho\times32`, then 60 cycles at
+:math:`\alpha\times1, \rho\times2`, then the tracking gains, and a
+saturated conversion takes :math:`\alpha\times8` in both gears. After a band
+load of calibration or a hop it runs 40 cycles at
+:math:`\alpha\times2, \rho\times8`, then 60 cycles at
+:math:`\alpha\times1, \rho\times2`, with :math:`\alpha\times4` when
+saturated. In tracking a saturated conversion takes :math:`\alpha\times4`.
+Every start that the model runs is a resume, so the model holds the resume
+gears only.
 
 Noise
 -----
@@ -140,6 +147,10 @@ Inputs
    * - wake-up delay
      - 100 ps at every corner, the design review's estimate, until a
        standby-exit bench measures it
+   * - dither step
+     - the ``dither`` bench's step of ``ref_dither`` at the corner on the
+       schematic (1.056, 1.406 and 0.816 ps at tt, ss and ff), typed into
+       ``model/corners.py``, since the model bench does not run the cell
 
 ``model/corners.py`` also holds the block figures of tt, ss and ff typed in
 with their runs, for the logic bench's plant and the design study.
@@ -184,7 +195,8 @@ gives the TDC word, the DIV edges of the period, standby and restart.
 Decisions
 ---------
 
-The choices below were made on the model at the typed-in corners
+The choices below were made on the model at the typed-in corners, and those
+of the dither step and the gears also at the extracted ones
 (``runs/model.md``, model figures).
 
 Dithered detector
@@ -203,18 +215,24 @@ Dither step
    delay step must lie within ±10 % of one eighth of the TDC step at every
    corner to keep the detector linear over the modulation. With that,
    0.8 to 1.2 times the nominal step gives 1.67 to 2.35 MHz except one case
-   at ss (2.48 MHz at 1.2 times).
+   at ss (2.48 MHz at 1.2 times). The model takes the cell's own step. With
+   an eighth of the extracted TDC step in its place (1.9 ps at ss, more than
+   the 1 ps modulation) the loop answered 1 ps at ss up to 2.57 MHz, outside
+   the row.
 
 Gears and steering
    The temperature slope of the DCO with its bias block is −34 to −40 ppm/K
    at the three corners, so 40 °C of drift in standby moves the lock code by
-   22 to 25 fine codes. At ff that is more than :math:`\alpha\times4` at a
-   saturated conversion corrects (20.6 codes), and the loop then relocks in
-   7 µs with the held integrator and the logic's creep (against no relock in
-   1000 cycles without the creep). A saturated gain of :math:`\alpha\times8`
-   and a first gear of 60 cycles at :math:`\alpha\times4, \rho\times32`
-   relock in 0.26 to 0.38 µs after the drift in the model, but with them the
-   logic bench missed its saturated frequency-error case, because the
-   proportional term alone then nearly holds a 55-code error and the steering
-   has little to act on. The logic keeps its gears, and relock_drift at ff is
-   unmet (``runs/model.md``).
+   22 to 25 fine codes. With the gentle gears this is more than
+   :math:`\alpha\times4` at a saturated conversion corrects at ff. The
+   phase then hovers at the end of the TDC's range, saturated in about half
+   the conversions, so the integrator moves only at the tracking
+   :math:`\rho` and the creep, which needs 32 saturated conversions in a
+   row, seldom acts, and the loop relocks in 7 µs. The resume gears, with
+   :math:`\alpha\times8` at a saturated conversion, relock within 0.82 µs
+   after the drift at every corner. Calibration keeps the gentle gears,
+   because its gain measurement recentres the phase between patterns in the
+   first gear and read 12 % apart when the search took another path under
+   the stiffer one. Tracking keeps :math:`\alpha\times4` when saturated, so
+   that a large frequency error in tracking still saturates the TDC and is
+   steered out by the creep.

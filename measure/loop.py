@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from waveforms import MeasureError, rising_edges
+from waveforms import MeasureError, read_table, rising_edges
 
 columns = (["v(ref)", "v(div)", "v(lock)"] + [f"v(q{index})" for index in range(12)]
            + ["v(clk_out)", "v(xtop.p)", "v(xtop.n)", "i(vsupply)"])
@@ -23,26 +23,6 @@ flag_delay = 7.5e-9
 lock_boundary = 6
 # a move away from the lock point smaller than this share of a step is drift, not a correction
 sign_tolerance = 0.1
-
-
-def read_table(path, names, rows=100):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-    if header[1:] != list(names):
-        raise MeasureError(f"{path}: unexpected columns {header}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from error
-    if data.shape[1] != len(names) + 1 or data.shape[0] < rows:
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time running back or values not finite")
-    # breakpoints repeat a time point
-    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
 def conversions(time, waves, supply, first=None):
@@ -122,15 +102,6 @@ def tank_cycles(time, tank, instants):
     index = np.searchsorted(crossings, instants, side="right") - 1
     fraction = (instants - crossings[index]) / (crossings[index + 1] - crossings[index])
     return index + fraction
-
-
-def tank_frequency(time, tank, end, span=4e-9):
-    """Mean frequency of the tank over the span that ends at end, from its rising zero crossings."""
-    crossings = rising_edges(time, tank, 0.0)
-    crossings = crossings[(crossings > end - span) & (crossings <= end)]
-    if len(crossings) < 8:
-        raise MeasureError(f"only {len(crossings)} tank periods in the {span * 1e9:.3g} ns before {end:.4e} s")
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
 def count_ok(time, tank, refs):

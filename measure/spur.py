@@ -21,7 +21,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import MeasureError, read_waveforms, rising_edges  # noqa: E402
+from waveforms import MeasureError, read_waveforms, rising_edges, tank_frequency  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -302,16 +302,6 @@ def measure(path):
     return sideband_dbc(edges, knots), ripple_mv(time, waves["vdd"], knots[0], knots[-1])
 
 
-def tank_frequency(edges, start, stop, step):
-    """Mean frequency of the edges between start and stop, with the slowing of
-    a trapezoidal step of step taken out."""
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < 64:
-        raise MeasureError(f"{len(inside)} edges from {start:.4g} to {stop:.4g} s")
-    simulated = (len(inside) - 1) / (inside[-1] - inside[0])
-    return np.tan(np.pi * simulated * step) / (np.pi * step)
-
-
 def offset_error_ps(time, reference, stop, supply, phases, corner, start):
     """Stop after ref at the TDC's ports, less the lock point plus the loop's
     phase of that cycle, for every reference rise from start on."""
@@ -336,7 +326,7 @@ def lock_check(path, phases, corner):
     supply = np.median(waves["vdd"])
     knots = knots_of(time, waves["ckr"], supply, WINDOW_START)
     edges = rising_edges(time, waves["p"] - waves["n"], 0.0)
-    frequency = tank_frequency(edges, knots[0], knots[-1], MAX_STEP)
+    frequency = tank_frequency(edges, knots[0], knots[-1], 64, MAX_STEP)
     errors = offset_error_ps(time, waves["ref"], waves["stop"], supply, phases, corner, knots[0] - PERIOD)
     return frequency, errors
 
@@ -375,22 +365,14 @@ def missing_cells(netlist_text):
 
 
 def deck(header, netlist):
-    """benches/spur.sp with the corner's header and the cells in front, and the paths resolved.
-
-    A command bench gets a netlist of one cell at most, so the cells that it
-    lacks are taken from their schematic netlists.
-    """
+    """benches/spur.sp with the corner's header and cells in front, and the paths resolved."""
     with open(netlist) as handle:
         missing = missing_cells(handle.read())
-    schematics = [os.path.join(ROOT, "build", "xschem", f"{cell}.spice") for cell in missing]
-    absent = [path for path in schematics if not os.path.isfile(path)]
-    if absent:
-        raise MeasureError(f"no netlist {', '.join(absent)} (make build)")
     if missing:
-        print(f"schematic netlists of {' '.join(missing)}", file=sys.stderr)
+        raise MeasureError(f"{netlist} defines no {', '.join(missing)} (the bench's cell list)")
     with open(os.path.join(ROOT, "benches", "spur.sp")) as handle:
         title, *body = handle.read().splitlines()
-    includes = [f".include {path}" for path in [header, netlist, *schematics]]
+    includes = [f".include {path}" for path in [header, netlist]]
     text = "\n".join([title, *includes, *body]) + "\n"
     return text.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 

@@ -3,6 +3,7 @@ import math
 import os
 import sys
 import time
+from dataclasses import replace
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -12,17 +13,26 @@ from model import corners, figures, loop, measure, noise  # noqa: E402
 
 # The design as the logic holds it (rtl/rodclk_ctrl.sv): an 8-level rotating
 # reference-delay dither, alpha in 1/16 code joining the delta-sigma
-# unrounded, frequency steering, the gears of every start and alpha x4 at a
-# saturated conversion. A stiffer first gear with alpha x8 when saturated
-# relocks the drift at ff in the model, but fails the logic bench's
-# saturated frequency error case (runs/model.md), so the logic keeps these.
+# unrounded, frequency steering and alpha x4 at a saturated conversion in
+# tracking. Every start that the model runs is a resume from retained codes,
+# so it takes the resume gears: 60 cycles at alpha x4 and rho x32, then 60 at
+# alpha x1 and rho x2, with alpha x8 at a saturated conversion in both.
 DESIGN = loop.Design(levels=8, sequence="rotate", alpha_bits=4, proportional_fraction=True,
-                     schedule=((40, 1, 3), (60, 0, 1)), steering=True, saturated_shift=2)
+                     schedule=((60, 2, 5, 3), (60, 0, 1, 3)), steering=True, saturated_shift=2)
 
-# The logic as the transistor loop runs it today: alpha in quarter codes,
-# rounded to whole codes, no dither, tracking gains from the first conversion.
-TRANSISTOR_DESIGN = loop.Design(levels=1, alpha_bits=2, proportional_fraction=False, schedule=())
+# The logic as the transistor loop runs it: the dither and gains of DESIGN,
+# tracking gains from the first conversion and no frequency steering, which
+# the cosim wrapper leaves out.
+TRANSISTOR_DESIGN = replace(DESIGN, schedule=(), steering=False)
+TRANSISTOR_PARAMETERS = {"LEVELS": DESIGN.levels, "ALPHA_BITS": DESIGN.alpha_bits,
+                         "PROPORTIONAL_FRACTION": int(DESIGN.proportional_fraction)}
 PHASE_ERROR_PS = 50.0
+
+# The dither moves the loop's lock point later by the cell's delay at level 0
+# and about half a TDC step. At tt the lock deck measured 52.3 ps
+# (runs/dither.md); ss and ff scale it by the cell's delay at level 0 there
+# (79.381 and 38.608 ps against 54.659 ps, dither bench, runs/dither.md).
+DITHER_SHIFT_PS = {"tt": 52.3, "ss": 52.3 * 79.381 / 54.659, "ff": 52.3 * 38.608 / 54.659}
 
 
 class BenchError(RuntimeError):
@@ -94,9 +104,10 @@ def transistor_figures(corner, directory):
         "rho": rho,
         "wake_gears": 0,
         "gear_cycles": 0,
-        "boundary_s": corner["tdc_boundary_ps"] * 1e-12,
+        "boundary_s": (corner["tdc_boundary_ps"] + DITHER_SHIFT_PS[corner["name"]]) * 1e-12,
         "phase_error_s": PHASE_ERROR_PS * 1e-12,
         "fine_step_hz": corner["kdco_hz"],
+        "parameters": TRANSISTOR_PARAMETERS,
     }
     result = transistor.run(presets, directory)
 

@@ -68,6 +68,11 @@ TYPED = {
     },
 }
 
+# Delay step of ref_dither a level at each corner, on the schematic, from the
+# dither bench (benches/dither.sp with measure/dither.py, seed 1, runs/dither.md).
+# The model bench does not run the cell, so a change to it is typed in here.
+DITHER_STEP_PS = {"tt": 1.0562, "ss": 1.4057, "ff": 0.8155}
+
 REQUIRED = ("tdc_step_ps", "tdc_boundary_ps", "lock_band", "lock_fine", "kdco_hz", "slope_ppm_k", "wake_delay_ps")
 
 
@@ -133,6 +138,10 @@ def from_blocks(blocks):
         "pn_f2_hz": float(blocks["pn_f2_hz"]),
         "pn_f3_hz2": float(blocks["pn_f3_hz2"]),
         "ref_jitter_fs": float(blocks["ref_jitter_fs"]),
-        "runs": {"blocks": f"model.blocks.extract() at {blocks['corner']}"},
+        "dither_step_ps": DITHER_STEP_PS.get(blocks["corner"]),
+        "runs": {"blocks": f"model.blocks.extract() at {blocks['corner']}",
+                 "dither": f"dither bench at {blocks['corner']}, runs/dither.md"},
     }
+    if corner["dither_step_ps"] is None:
+        raise CornerError(f"no dither step at corner {blocks['corner']}")
     return check(corner)

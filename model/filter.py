@@ -21,17 +21,29 @@ COUNT_MAX = (1 << 6) - 1
 
 @dataclass
 class Gears:
-    """Gears after a start as (cycles, alpha shift, rho shift); the tracking gains follow."""
+    """Gears after a start as (cycles, alpha shift, rho shift); the tracking gains follow.
+
+    A gear may add a fourth entry, the alpha shift at a saturated conversion
+    in that gear, in place of the filter's own.
+    """
 
     schedule: tuple = WAKE_SCHEDULE
 
-    def shifts(self, count):
+    def gear(self, count):
         end = 0
-        for cycles, alpha_shift, rho_shift in self.schedule:
-            end += cycles
+        for gear in self.schedule:
+            end += gear[0]
             if count < end:
-                return alpha_shift, rho_shift
-        return 0, 0
+                return gear
+        return None
+
+    def shifts(self, count):
+        gear = self.gear(count)
+        return (0, 0) if gear is None else (gear[1], gear[2])
+
+    def saturated_shift(self, count, tracking):
+        gear = self.gear(count)
+        return tracking if gear is None or len(gear) < 4 else gear[3]
 
     @property
     def length(self):
@@ -140,7 +152,7 @@ class PIFilter:
         saturated = tdc == 0 or tdc >= TDC_TOP
         alpha_shift, rho_shift = self.gears.shifts(self.gear_count)
         if saturated:
-            alpha_shift = self.saturated_shift
+            alpha_shift = self.gears.saturated_shift(self.gear_count, self.saturated_shift)
         e2 = self.twice_error(tdc, level)
 
         # alpha in 2^-alpha_bits code, rounded half away from zero; rho in 2^-12 code

@@ -29,17 +29,24 @@ class Design:
     hold_saturated: bool = True
     saturated_shift: int = SATURATED_SHIFT
 
+    def dither_ratio(self, corner, ratio=1.0):
+        """The dither step over its nominal, a TDC step over the levels: the cell's own where the corner gives it."""
+        if self.levels > 1 and corner.get("dither_step_ps"):
+            ratio *= corner["dither_step_ps"] * self.levels / corner["tdc_step_ps"]
+        return ratio
+
     def constants(self, corner, dither_ratio=1.0):
         """ALPHA in 2^-alpha_bits code and RHO in 2^-12 code, as the gain normalisation sets them.
 
         The normalisation measures G through the detector with the dither
         running, so a dither step off its nominal scales G by the inverse.
+        dither_ratio scales the step beyond the corner's own.
         """
         if not self.normalise:
             return self.alpha, self.rho
         g = linear.normalised_gain(corner["kdco_hz"] * corner.get("gain_scale", 1.0), corner["tdc_step_ps"])
         if self.levels > 1:
-            g /= dither_ratio
+            g /= self.dither_ratio(corner, dither_ratio)
         return max(1, round((1 << self.alpha_bits) * G_ALPHA / g)), max(1, round(4096 * G_RHO / g))
 
 
@@ -113,7 +120,7 @@ def run(corner, design=Design(), case=Case()):
         loop_filter.start_tracking()
     dither = Dither(design.levels, design.sequence, seed=case.seed)
     step_ps = corner["tdc_step_ps"]
-    dither_step_ps = case.dither_ratio * step_ps / design.levels
+    dither_step_ps = design.dither_ratio(corner, case.dither_ratio) * step_ps / design.levels
 
     phase = np.empty(case.cycles)
     output = np.empty(case.cycles)

@@ -49,7 +49,8 @@ DRIFT_DESIGNS = {
                                                 saturated_shift=2),
     "60 x4/x32, 60 x1/x2, integrator free when saturated": replace(DESIGN, schedule=((60, 2, 5), (60, 0, 1)),
                                                                    saturated_shift=2, hold_saturated=False),
-    "60 x4/x32, 60 x1/x2, saturated x8": DESIGN,
+    "60 x4/x32, 60 x1/x2, saturated x8": replace(DESIGN, schedule=((60, 2, 5), (60, 0, 1)), saturated_shift=3),
+    "60 x4/x32, 60 x1/x2, saturated x8 in the gears, x4 in tracking": DESIGN,
 }
 
 RATIOS = (0.8, 0.9, 1.1, 1.2)

@@ -12,7 +12,7 @@ from pathlib import Path
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root / "measure"))
 
-from waveforms import MeasureError  # noqa: E402
+from waveforms import MeasureError, tank_frequency  # noqa: E402
 
 # measure/loop.py by its path, since model/ has a loop module of its own
 _spec = importlib.util.spec_from_file_location("loop_measure", root / "measure" / "loop.py")
@@ -186,15 +186,15 @@ def transient(directory, name, vvp, codes, tref, stop, control, vdd, title, step
     return log, cpu + more, points
 
 
-def place(directory, vvp, presets, vdd, step, state, end=probe_end, name="probe"):
+def place(directory, vvp, presets, vdd, step, state, end=probe_end):
     """First DIV edge, the reference buffer's delay and the DCO's frequency before the last DIV edge, from a short run."""
     control = ["save v(ref) v(div) v(xtop.p) v(xtop.n)",
                "run",
-               f"wrdata {name}.dat v(ref) v(div) v(xtop.p) v(xtop.n)"]
-    _, cpu, _ = transient(directory, name, vvp, (presets["coarse"], presets["fine"]), probe_ref + period,
+               "wrdata probe.dat v(ref) v(div) v(xtop.p) v(xtop.n)"]
+    _, cpu, _ = transient(directory, "probe", vvp, (presets["coarse"], presets["fine"]), probe_ref + period,
                           end, control, vdd, "rodclk closed loop: first DIV edge", step, state)
     try:
-        time, waves = measure.read_table(Path(directory) / f"{name}.dat",
+        time, waves = measure.read_table(Path(directory) / "probe.dat",
                                          ["v(ref)", "v(div)", "v(xtop.p)", "v(xtop.n)"], rows=50)
     except MeasureError as error:
         raise TransistorError(str(error)) from error
@@ -207,7 +207,8 @@ def place(directory, vvp, presets, vdd, step, state, end=probe_end, name="probe"
 
     # the DCO's frequency at the preset codes over the last 4 ns before the last DIV edge
     try:
-        frequency = measure.tank_frequency(time, waves["v(xtop.p)"] - waves["v(xtop.n)"], div_edges[-1])
+        tank = measure.rising_edges(time, waves["v(xtop.p)"] - waves["v(xtop.n)"], 0.0)
+        frequency = tank_frequency(tank, div_edges[-1] - 4e-9, div_edges[-1], 8)
     except MeasureError as error:
         raise TransistorError(f"probe run: {error}") from error
 

@@ -91,6 +91,7 @@ module loop_control #(
     .alpha(8'(ALPHA)),
     .rho(13'(RHO)),
     .restart_gears(1'b0),
+    .resume(1'b0),
     .hold(1'b0),
     .steer(1'b0),
     .steer_step('0),

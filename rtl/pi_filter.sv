@@ -11,6 +11,15 @@ module pi_filter #(
   parameter int unsigned ALPHA_SHIFT_SECOND = 1,
   parameter int unsigned RHO_SHIFT_SECOND = 2,
   parameter int unsigned ALPHA_SHIFT_SATURATED = 2,
+  // The same for the gears after a resume from retained codes, where the
+  // frequency error can hold the tdc in saturation through the first gear.
+  parameter int unsigned RESUME_GEAR_FIRST = GEAR_FIRST,
+  parameter int unsigned RESUME_GEAR_LAST = GEAR_LAST,
+  parameter int unsigned RESUME_ALPHA_SHIFT_FIRST = ALPHA_SHIFT_FIRST,
+  parameter int unsigned RESUME_RHO_SHIFT_FIRST = RHO_SHIFT_FIRST,
+  parameter int unsigned RESUME_ALPHA_SHIFT_SECOND = ALPHA_SHIFT_SECOND,
+  parameter int unsigned RESUME_RHO_SHIFT_SECOND = RHO_SHIFT_SECOND,
+  parameter int unsigned RESUME_ALPHA_SHIFT_SATURATED = ALPHA_SHIFT_SATURATED,
   // levels of the reference-delay dither (1, 2, 4 or 8), 1 for none
   parameter int unsigned LEVELS = 1,
   // fractional bits of alpha
@@ -32,6 +41,8 @@ module pi_filter #(
   // codes per tdc step in units of 2^-12 code, below 8192
   input  logic [12:0]             rho,
   input  logic                    restart_gears,
+  // with restart_gears, to take the resume gears
+  input  logic                    resume,
   input  logic                    hold,
   input  logic                    steer,
   input  logic signed [25:0]      steer_step,
@@ -48,7 +59,7 @@ module pi_filter #(
   // step (without the dither) or an eighth of a step (with it), so rho times
   // e needs EXTRA + 1 bits below rho's own 2^-12 resolution to stay exact
   // and free of rounding bias.
-  localparam int GEAR_WIDTH = $clog2(GEAR_LAST + 1);
+  localparam int GEAR_WIDTH = $clog2((RESUME_GEAR_LAST > GEAR_LAST ? RESUME_GEAR_LAST : GEAR_LAST) + 1);
   localparam int TOTAL = WIDTH + 8;
   localparam int PROP_SHIFT = FRACTION - 1 - EXTRA - ALPHA_BITS;
   localparam logic [WIDTH-1:0] INTEG_MAX = '1;
@@ -57,6 +68,10 @@ module pi_filter #(
 
   logic                    saturated;
   logic [GEAR_WIDTH-1:0]   gear_count;
+  logic [GEAR_WIDTH-1:0]   gear_first;
+  logic [GEAR_WIDTH-1:0]   gear_last;
+  logic                    resumed;
+  logic [3:0]              saturated_shift;
   logic [1:0]              gear;
   logic [3:0]              alpha_shift;
   logic [3:0]              rho_shift;
@@ -92,28 +107,33 @@ module pi_filter #(
   assign index = tdc > 4'd12 ? 4'd12 : tdc;
 
   // gear shift after start
-  assign gear = gear_count < GEAR_WIDTH'(GEAR_FIRST) ? 2'd0
-              : gear_count < GEAR_WIDTH'(GEAR_LAST)  ? 2'd1 : 2'd2;
+  assign gear_first = GEAR_WIDTH'(resumed ? RESUME_GEAR_FIRST : GEAR_FIRST);
+  assign gear_last = GEAR_WIDTH'(resumed ? RESUME_GEAR_LAST : GEAR_LAST);
+  assign gear = gear_count < gear_first ? 2'd0
+              : gear_count < gear_last  ? 2'd1 : 2'd2;
 
   always_comb begin
     case (gear)
       2'd0: begin
-        alpha_shift = 4'(ALPHA_SHIFT_FIRST);
-        rho_shift = 4'(RHO_SHIFT_FIRST);
+        alpha_shift = 4'(resumed ? RESUME_ALPHA_SHIFT_FIRST : ALPHA_SHIFT_FIRST);
+        rho_shift = 4'(resumed ? RESUME_RHO_SHIFT_FIRST : RHO_SHIFT_FIRST);
+        saturated_shift = 4'(resumed ? RESUME_ALPHA_SHIFT_SATURATED : ALPHA_SHIFT_SATURATED);
       end
       2'd1: begin
-        alpha_shift = 4'(ALPHA_SHIFT_SECOND);
-        rho_shift = 4'(RHO_SHIFT_SECOND);
+        alpha_shift = 4'(resumed ? RESUME_ALPHA_SHIFT_SECOND : ALPHA_SHIFT_SECOND);
+        rho_shift = 4'(resumed ? RESUME_RHO_SHIFT_SECOND : RHO_SHIFT_SECOND);
+        saturated_shift = 4'(resumed ? RESUME_ALPHA_SHIFT_SATURATED : ALPHA_SHIFT_SATURATED);
       end
       default: begin
         alpha_shift = 4'd0;
         rho_shift = 4'd0;
+        saturated_shift = 4'(ALPHA_SHIFT_SATURATED);
       end
     endcase
   end
 
   assign alpha_gear = 12'(alpha) << alpha_shift;
-  assign alpha_saturated = 12'(alpha) << ALPHA_SHIFT_SATURATED;
+  assign alpha_saturated = 12'(alpha) << saturated_shift;
   assign rho_gear = 18'(rho) << rho_shift;
 
   // Products of every code in the present gear and dither level. The gains,
@@ -162,6 +182,7 @@ module pi_filter #(
       integ_low <= 1'b0;
       integ_high <= 1'b0;
       gear_count <= WAKE_GEARS ? '0 : GEAR_WIDTH'(GEAR_LAST);
+      resumed <= 1'b0;
     end else begin
       if (steer) begin
         step_q <= steer_step;
@@ -181,10 +202,12 @@ module pi_filter #(
         hold_q <= !steer;
       end
 
-      if (restart_gears)
+      if (restart_gears) begin
         gear_count <= '0;
-      else if (run && gear_count < GEAR_WIDTH'(GEAR_LAST))
+        resumed <= resume;
+      end else if (run && gear_count < gear_last) begin
         gear_count <= gear_count + 1'b1;
+      end
     end
   end
 

@@ -1,11 +1,23 @@
 module rodclk_ctrl #(
-  // gear schedule after every start of the loop
+  // gear schedule after a band load of calibration or a hop
   parameter int unsigned GEAR_FIRST = 40,
   parameter int unsigned GEAR_LAST = 100,
   parameter int unsigned ALPHA_SHIFT_FIRST = 1,
   parameter int unsigned RHO_SHIFT_FIRST = 3,
   parameter int unsigned ALPHA_SHIFT_SECOND = 0,
   parameter int unsigned RHO_SHIFT_SECOND = 1,
+  parameter int unsigned ALPHA_SHIFT_SATURATED = 2,
+  // Gear schedule after a resume from retained codes (standby exit or the
+  // reference's return). The codes then carry the drift of the pause, up to
+  // 25 fine codes over 40 C, which alpha x4 at a saturated conversion cannot
+  // hold at ff, so the resume gears are stiffer and saturate at alpha x8.
+  parameter int unsigned RESUME_GEAR_FIRST = 60,
+  parameter int unsigned RESUME_GEAR_LAST = 120,
+  parameter int unsigned RESUME_ALPHA_SHIFT_FIRST = 2,
+  parameter int unsigned RESUME_RHO_SHIFT_FIRST = 5,
+  parameter int unsigned RESUME_ALPHA_SHIFT_SECOND = 0,
+  parameter int unsigned RESUME_RHO_SHIFT_SECOND = 1,
+  parameter int unsigned RESUME_ALPHA_SHIFT_SATURATED = 3,
   // gains of the loop before normalisation, alpha in 1/16 code
   parameter logic [7:0]  ALPHA_CALIBRATION = 8'd22,
   parameter logic [12:0] RHO_CALIBRATION = 13'd45
@@ -282,6 +294,14 @@ module rodclk_ctrl #(
     .RHO_SHIFT_FIRST(RHO_SHIFT_FIRST),
     .ALPHA_SHIFT_SECOND(ALPHA_SHIFT_SECOND),
     .RHO_SHIFT_SECOND(RHO_SHIFT_SECOND),
+    .ALPHA_SHIFT_SATURATED(ALPHA_SHIFT_SATURATED),
+    .RESUME_GEAR_FIRST(RESUME_GEAR_FIRST),
+    .RESUME_GEAR_LAST(RESUME_GEAR_LAST),
+    .RESUME_ALPHA_SHIFT_FIRST(RESUME_ALPHA_SHIFT_FIRST),
+    .RESUME_RHO_SHIFT_FIRST(RESUME_RHO_SHIFT_FIRST),
+    .RESUME_ALPHA_SHIFT_SECOND(RESUME_ALPHA_SHIFT_SECOND),
+    .RESUME_RHO_SHIFT_SECOND(RESUME_RHO_SHIFT_SECOND),
+    .RESUME_ALPHA_SHIFT_SATURATED(RESUME_ALPHA_SHIFT_SATURATED),
     .LEVELS(LEVELS),
     .ALPHA_BITS(ALPHA_BITS),
     .PROPORTIONAL_FRACTION(1)
@@ -294,6 +314,7 @@ module rodclk_ctrl #(
     .alpha(alpha),
     .rho(rho),
     .restart_gears(search_restart || sequence_restart || ref_return),
+    .resume(!search_restart),
     .hold(ref_lost_ref),
     .steer(steer && run),
     .steer_step(steer_step),

@@ -1,7 +1,8 @@
-* rodclk analog top: every analog block, the dco's bank lines as ports
+* rodclk analog top: every analog block, the dco's bank lines and the dither's
+* level lines as ports
 .subckt rodclk_analog ref_in clk_out sel3 en ref ckr div
 + c0 c1 c2 c3 c4 c5 f0 f1 f2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 vdd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 d0 d1 d2 vdd vss
 
 * bias and reference
 xbias en en vtail vnw vdd vss bias_beta
@@ -12,9 +13,10 @@ xretime ref div4 ckr en vdd vss ref_retime
 xdco p n vtail en c0 c1 c2 c3 c4 c5 f0 f1 f2
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss dco_tank
 
-* loop divider and tdc
+* loop divider, reference dither and tdc
 xdiv p div2 div4 div en vnw vdd vss div32
-xtdc ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd vss tdc
+xdither ref start d0 d1 d2 vdd vss ref_dither
+xtdc start div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd vss tdc
 
 * output path
 xout p p sel3 retimed en vnw vdd vss outdiv

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 import loop  # noqa: E402
+from waveforms import tank_frequency  # noqa: E402
 
 root = os.path.join(os.path.dirname(__file__), "..")
 period = 8e-9
@@ -183,32 +184,37 @@ def tank_wave(frequency_before, frequency_after, change, end=20e-9):
     return time, 0.5 * np.sin(2 * np.pi * (phase + 0.1))
 
 
+def frequency(time, tank, end):
+    """The tank's frequency over the 4 ns before end, as the loop bench reads it."""
+    return tank_frequency(loop.rising_edges(time, tank, 0.0), end - 4e-9, end, 8)
+
+
 def test_known_tank_frequency():
     time, tank = tank_wave(4.0e9, 4.0e9, 0)
-    assert loop.tank_frequency(time, tank, 16e-9) == pytest.approx(4.0e9, rel=2e-5)
+    assert frequency(time, tank, 16e-9) == pytest.approx(4.0e9, rel=2e-5)
 
 
 def test_tank_frequency_over_last_span_only():
     # 3.99 GHz until 10 ns, 4.01 GHz after: only the span before the end counts
     time, tank = tank_wave(3.99e9, 4.01e9, 10e-9)
-    assert loop.tank_frequency(time, tank, 16e-9) == pytest.approx(4.01e9, rel=2e-5)
-    assert loop.tank_frequency(time, tank, 9.5e-9) == pytest.approx(3.99e9, rel=2e-5)
+    assert frequency(time, tank, 16e-9) == pytest.approx(4.01e9, rel=2e-5)
+    assert frequency(time, tank, 9.5e-9) == pytest.approx(3.99e9, rel=2e-5)
     time, tank = tank_wave(4.01e9, 3.99e9, 10e-9)
-    assert loop.tank_frequency(time, tank, 16e-9) == pytest.approx(3.99e9, rel=2e-5)
+    assert frequency(time, tank, 16e-9) == pytest.approx(3.99e9, rel=2e-5)
 
 
 def test_tank_frequency_counts_one_edge_a_period():
     time, tank = tank_wave(4.0e9, 4.0e9, 0)
-    assert loop.tank_frequency(time, -tank, 16e-9) == pytest.approx(4.0e9, rel=2e-5)
+    assert frequency(time, -tank, 16e-9) == pytest.approx(4.0e9, rel=2e-5)
 
 
 def test_tank_frequency_without_oscillation_fails():
     time = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(loop.MeasureError):
-        loop.tank_frequency(time, np.full_like(time, 0.3), 16e-9)
+        frequency(time, np.full_like(time, 0.3), 16e-9)
     time, tank = tank_wave(4.0e9, 4.0e9, 0)
     with pytest.raises(loop.MeasureError):
-        loop.tank_frequency(time, tank, 1e-9)
+        frequency(time, tank, 1e-9)
 
 
 def test_first_conversion_given(table):
@@ -373,3 +379,28 @@ def test_settled_run_compared_to_settling(monkeypatch):
     assert figures["settling_cycles"] == 10
     errors[-1] = -12.0
     assert bench_figures(monkeypatch, errors)["settling_cycles"] == 30
+
+
+def test_loop_bench_runs_the_dithered_logic(monkeypatch):
+    from model import bench, corners, transistor
+    corner = corners.typed("tt")
+    given = {}
+
+    def run(presets, directory):
+        given.update(presets)
+        raise transistor.TransistorError("presets only")
+
+    monkeypatch.setattr(transistor, "run", run)
+    with pytest.raises(transistor.TransistorError):
+        bench.transistor_figures(corner, ".")
+    assert given["parameters"] == {"LEVELS": 8, "ALPHA_BITS": 4, "PROPORTIONAL_FRACTION": 1}
+    # alpha in 1/16 code from the dithered normalisation
+    assert (given["alpha"], given["rho"]) == bench.DESIGN.constants(corner)
+    # the dither moves the lock point 52.3 ps later at tt
+    assert given["boundary_s"] == pytest.approx((corner["tdc_boundary_ps"] + 52.3) * 1e-12)
+
+
+def test_tank_frequency_without_step_is_the_plain_mean():
+    edges = np.arange(100) / 4.0e9
+    assert tank_frequency(edges, 0.0, 1.0, 8) == pytest.approx(4.0e9, rel=1e-12)
+    assert tank_frequency(edges, 0.0, 1.0, 8, 5e-12) == pytest.approx(4.0e9 * 1.00132, rel=1e-4)

@@ -37,6 +37,9 @@ def test_block_figures_give_the_lock_code():
               "dco_slope_ppm_k": -5.0, "pn_f2_hz": 10.0, "pn_f3_hz2": 1e6, "ref_jitter_fs": 50.0}
     corner = corners.from_blocks(blocks)
     assert corner["lock_fine"] == pytest.approx(37.75)
+    assert corner["dither_step_ps"] == corners.DITHER_STEP_PS["tt"]
+    with pytest.raises(corners.CornerError):
+        corners.from_blocks(dict(blocks, corner="nokit"))
     del blocks["dco_kdco_hz"]
     with pytest.raises(corners.CornerError):
         corners.from_blocks(blocks)
@@ -177,6 +180,20 @@ def test_gear_schedule_counts():
     assert gears.shifts(100) == (0, 0) and gears.length == 100
 
 
+def test_gear_may_set_its_saturated_shift():
+    gears = Gears(((60, 2, 5, 3), (60, 0, 1)))
+    assert gears.shifts(0) == (2, 5) and gears.saturated_shift(59, 2) == 3
+    assert gears.saturated_shift(60, 2) == 2 and gears.saturated_shift(120, 2) == 2
+    # alpha x8 at a saturated conversion in the first gear, x4 once it ends
+    loop_filter = PIFilter(alpha=8, rho=49, preset=10, gears=gears)
+    loop_filter.capture(12)
+    assert loop_filter.update() == 10 + 104
+    loop_filter = PIFilter(alpha=8, rho=49, preset=10, gears=gears)
+    loop_filter.start_tracking()
+    loop_filter.capture(12)
+    assert loop_filter.update() == 10 + 52
+
+
 def test_delta_sigma_averages_the_fraction():
     loop_filter = PIFilter(alpha=8, rho=49, preset=38)
     loop_filter.integ = int(38.25 * 8192)
@@ -277,6 +294,29 @@ def test_normalisation_constants_at_the_corners():
     assert design.constants(corners.typed("ss")) == (35, 71)
     assert design.constants(corners.typed("ff")) == (13, 26)
     assert linear.normalised_gain(238.336e3, 8.646) == pytest.approx(0.05513, rel=1e-3)
+
+
+def test_the_cell_dither_step_scales_the_normalised_gains(typical):
+    # a dither step of 0.8 of s/8 reads G 1/0.8 high through the detector, so both gains fall by 0.8
+    design = loop.Design(levels=8, alpha_bits=4)
+    assert design.dither_ratio(typical) == 1.0
+    typical["dither_step_ps"] = 0.8 * typical["tdc_step_ps"] / 8
+    assert design.dither_ratio(typical) == pytest.approx(0.8)
+    assert design.dither_ratio(typical, 1.1) == pytest.approx(0.88)
+    assert design.constants(typical) == (round(22 * 0.8), round(45 * 0.8))
+    assert loop.Design(levels=1).dither_ratio(typical) == 1.0
+
+
+def test_the_cell_dither_step_delays_the_reference(typical, monkeypatch):
+    delays = []
+    monkeypatch.setattr(Plant, "set_reference_delay", lambda plant, delay: delays.append(delay))
+    design = loop.Design(levels=8, alpha_bits=4, proportional_fraction=True, schedule=())
+    loop.run(typical, design, loop.Case(cycles=8))
+    assert sorted(delays) == pytest.approx([(level - 4) * typical["tdc_step_ps"] / 8 for level in range(8)])
+    delays.clear()
+    typical["dither_step_ps"] = 1.5
+    loop.run(typical, design, loop.Case(cycles=8))
+    assert sorted(delays) == pytest.approx([(level - 4) * 1.5 for level in range(8)])
 
 
 # the quantised loop against the transistor lock run

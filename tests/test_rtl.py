@@ -22,6 +22,7 @@ BENCHES = [
     "tb_edge_counter",
     "tb_ref_monitor",
     "tb_steering",
+    "tb_resume",
 ]
 
 

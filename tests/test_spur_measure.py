@@ -256,13 +256,13 @@ def test_stimulus_sets_the_step():
 def test_tank_frequency_takes_out_the_step(frequency):
     slowed = np.arctan(np.pi * frequency * 5e-12) / (np.pi * 5e-12)
     edges = np.arange(400) / slowed
-    assert spur.tank_frequency(edges, 10e-9, 90e-9, 5e-12) == pytest.approx(frequency, abs=2e3)
-    assert spur.tank_frequency(edges, 10e-9, 90e-9, 2.5e-12) < frequency - 3e6
+    assert spur.tank_frequency(edges, 10e-9, 90e-9, 64, 5e-12) == pytest.approx(frequency, abs=2e3)
+    assert spur.tank_frequency(edges, 10e-9, 90e-9, 64, 2.5e-12) < frequency - 3e6
 
 
 def test_tank_frequency_needs_edges():
     with pytest.raises(MeasureError):
-        spur.tank_frequency(np.arange(40) / 4e9, 0.0, 10e-9, 5e-12)
+        spur.tank_frequency(np.arange(40) / 4e9, 0.0, 10e-9, 64, 5e-12)
 
 
 def ports(offsets_ps, corner, supply=1.2):
@@ -310,22 +310,20 @@ def test_cells_that_the_netlist_lacks():
     assert spur.missing_cells("".join(f".subckt {cell} a b\n.ends\n" for cell in spur.CELLS)) == []
 
 
-def test_deck_includes_the_lacking_cells(tmp_path):
+def test_deck_includes_header_and_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in spur.CELLS))
     text = spur.deck("header.spice", str(netlist))
     lines = text.splitlines()
     assert lines[1:3] == [".include header.spice", f".include {netlist}"]
-    for cell in spur.CELLS:
-        assert f".include {os.path.join(spur.ROOT, 'build', 'xschem', cell + '.spice')}" in lines
+    assert not any("xschem" in line for line in lines)
     assert "$ROOT" not in text and "$PDK_ROOT" not in text
 
 
-def test_deck_without_a_schematic_fails(tmp_path, monkeypatch):
+def test_deck_with_a_cell_missing_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    monkeypatch.setattr(spur, "ROOT", str(tmp_path))
-    with pytest.raises(MeasureError):
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in spur.CELLS[1:]))
+    with pytest.raises(MeasureError, match=spur.CELLS[0]):
         spur.deck("header.spice", str(netlist))
 
 

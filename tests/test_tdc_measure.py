@@ -23,18 +23,18 @@ def ramp(time, edge, rise=40e-12):
     return np.clip((time - edge) / rise + 0.5, 0, 1)
 
 
-def record(offsets, codes, settles=None, swap=False):
-    """Waveforms of a sweep: one conversion a period, q held by the latch between conversions."""
+def record(offsets, codes, settles=None, swap=False, cycle=period, high=period / 2):
+    """Waveforms of a sweep: one conversion a cycle, q held by the latch between conversions."""
     count = len(offsets)
     settles = np.full(count, 0.6e-9) if settles is None else np.asarray(settles)
-    time = np.arange(0, (count + 0.75) * period, resolution)
-    starts = 1e-9 + period * np.arange(count)
+    time = np.arange(0, (count + 0.75) * cycle, resolution)
+    starts = 1e-9 + cycle * np.arange(count)
     stops = starts + np.asarray(offsets)
     start = np.zeros_like(time)
     stop = np.zeros_like(time)
     for begin, end in zip(starts, stops):
-        start = np.maximum(start, ramp(time, begin) - ramp(time, begin + period / 2))
-        stop = np.maximum(stop, ramp(time, end) - ramp(time, end + period / 2))
+        start = np.maximum(start, ramp(time, begin) - ramp(time, begin + high))
+        stop = np.maximum(stop, ramp(time, end) - ramp(time, end + high))
     if swap:
         start, stop = stop, start
     levels = np.zeros((tdc.stages, len(time)))
@@ -72,6 +72,16 @@ def test_known_step(tmp_path):
     assert result["transitions"][6] == pytest.approx(48e-12, abs=3e-12)
 
 
+def test_short_cycle(tmp_path):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    path = tmp_path / "tdc_transfer.txt"
+    write(path, *record(offsets, staircase(offsets, 10e-12, -12e-12), cycle=6e-9, high=2e-9))
+    result = measure(path)
+    assert result["step"] == pytest.approx(10e-12, abs=0.6e-12)
+    assert result["saturates"] == 1
+    assert result["boundary"] == pytest.approx(48e-12, abs=3e-12)
+
+
 def test_doubled_step(tmp_path):
     offsets = np.arange(-60e-12, 281e-12, 5e-12)
     path = tmp_path / "tdc_transfer.txt"
@@ -97,15 +107,17 @@ def test_swapped_lines_fail(tmp_path):
         measure(path)
 
 
-def test_late_code_shortens_range(tmp_path):
+# a code that changes after the hold starts, on the loop's cycle and on the
+# short cycle, where it changes after the falling edges
+@pytest.mark.parametrize("cycle, high, settle", [(8e-9, 4e-9, 2e-9), (6e-9, 2e-9, 2.5e-9)])
+def test_late_code_shortens_range(tmp_path, cycle, high, settle):
     offsets = np.arange(-50e-12, 176e-12, 5e-12)
     codes = staircase(offsets, 10e-12, -12e-12)
     settles = np.full(len(offsets), 0.6e-9)
-    settles[np.argmin(np.abs(offsets - 60e-12))] = 2e-9
+    settles[np.argmin(np.abs(offsets - 60e-12))] = settle
     path = tmp_path / "tdc_transfer.txt"
-    write(path, *record(offsets, codes, settles))
-    result = measure(path)
-    assert result["range"] < 80e-12
+    write(path, *record(offsets, codes, settles, cycle=cycle, high=high))
+    assert measure(path)["range"] < 80e-12
 
 
 def test_no_saturation(tmp_path):

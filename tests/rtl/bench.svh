@@ -9,21 +9,12 @@ logic [6:0]  fine;
 logic        lock;
 logic [2:0]  dither;
 
-int checks = 0;
-int errors = 0;
+`include "check.svh"
 
 always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
 function automatic logic [11:0] thermometer(int code);
   return 12'((1 << code) - 1);
-endfunction
-
-function automatic void check(bit ok, string what);
-  checks++;
-  if (!ok) begin
-    errors++;
-    $display("FAIL at %0t ps: %s", $time, what);
-  end
 endfunction
 
 // tdc code settles shortly after each ref rising edge

@@ -14,8 +14,7 @@ module tb_edge_counter;
   logic        slip_slow;
   logic        slip_fast;
 
-  int checks = 0;
-  int errors = 0;
+  `include "check.svh"
   int slow = 0;
   int fast = 0;
   int skew = 10;
@@ -26,14 +25,6 @@ module tb_edge_counter;
 
   edge_counter counter (.div_clk, .div_rst_n(rst_n), .ref_clk, .rst_n, .enable, .total, .count, .valid,
                         .slip_slow, .slip_fast);
-
-  function automatic void check(bit ok, string what);
-    checks++;
-    if (!ok) begin
-      errors++;
-      $display("FAIL at %0t ps: %s", $time, what);
-    end
-  endfunction
 
   always #(REF_PERIOD / 2) ref_clk = !ref_clk;
 

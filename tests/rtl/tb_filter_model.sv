@@ -43,6 +43,7 @@ module tb_filter_model #(
     .alpha(8'(ALPHA)),
     .rho(13'(RHO)),
     .restart_gears(1'b0),
+    .resume(1'b0),
     .hold(1'b0),
     .steer(1'b0),
     .steer_step('0),

@@ -11,20 +11,11 @@ module tb_ref_monitor;
   logic ref_on = 1'b1;
   logic ref_lost;
 
-  int checks = 0;
-  int errors = 0;
+  `include "check.svh"
   int div_cycles = 0;
   int lost_at;
 
   ref_monitor monitor (.ref_clk, .rst_n, .div_clk, .div_rst_n(rst_n), .ref_lost);
-
-  function automatic void check(bit ok, string what);
-    checks++;
-    if (!ok) begin
-      errors++;
-      $display("FAIL at %0t ps: %s", $time, what);
-    end
-  endfunction
 
   // DIV drifts slowly through every phase of REF
   always #(REF_PERIOD / 2) if (ref_on) ref_clk = !ref_clk;

@@ -15,21 +15,12 @@ module tb_steering;
   logic               steer;
   logic signed [22:0] steer_step;
 
-  int checks = 0;
-  int errors = 0;
+  `include "check.svh"
   int steered;
   int last_step;
 
   frequency_steering steering (.ref_clk, .rst_n, .enable, .tdc, .slip_slow, .slip_fast, .rho(13'(RHO)),
                                .steer, .steer_step);
-
-  function automatic void check(bit ok, string what);
-    checks++;
-    if (!ok) begin
-      errors++;
-      $display("FAIL at %0t ps: %s", $time, what);
-    end
-  endfunction
 
   always #(REF_PERIOD / 2) ref_clk = !ref_clk;
 

@@ -35,34 +35,34 @@ makes every figure again.
 
 | Row | Limit | tt | ss | ff | Run | From | State |
 |---|---|---|---|---|---|---|---|
-| lock_typical | locked = 1 | 1, final error 7.57 ps | | | lock | schematic | met |
-| lock_start (own row) | 50 ± 5 ps | 52.98 | | | lock | schematic | met |
+| lock_typical | locked = 1 | 1, final error 6.29 ps | | | lock | schematic | met |
+| lock_start (own row) | 50 ± 5 ps | 52.30 | | | lock | schematic | met |
 | lock_corners | settled = 1 | 1 | 1 | 1 | loop | schematic | met |
 | lock_count | 1 | 1 | 1 | 1 | loop | schematic | met |
 | lock_sign | 1 | 1 | 1 | 1 | loop | schematic | met |
-| model_match | ≤ 20 % | 11.05 | 5.03 | 5.09 | loop | schematic and model | met |
-| det_jitter | ≤ 3 ps | 2.894 | 4.651 | 2.314 | loop | schematic | missed at ss |
+| model_match | ≤ 20 % | 8.96 | 8.40 | 3.96 | loop | schematic and model | met |
+| det_jitter | ≤ 3 ps | 3.490 | 3.054 | 2.688 | loop | schematic | missed at tt and ss |
 | power | ≤ 90 mW at tt | 6.07 | 4.80 | 7.23 | loop | schematic | met |
 | power_stretch | ≤ 60 mW at tt | 6.07 | | | loop | schematic | met |
 | ref_spur | ≤ −40 dBc | −83.36 | −86.83 | −77.61 | spur | schematic | met |
 | ref_spur_stretch | ≤ −45 dBc | −83.36 | −86.83 | −77.61 | spur | schematic | met |
-| jitter | ≤ 1.5 ps | 0.620 | 0.470 | 0.856 | model | model | met (estimate) |
-| bandwidth | 1.6 to 2.4 MHz | 2.248 | 2.568 | 2.084 | model | model | missed at ss |
-| peaking | ≤ 1.0 dB | 0.496 | 0.599 | 0.535 | model | model | met |
-| relock | ≤ 30 cycles | 8 | 7 | 6 | model | model | met |
-| relock_drift | ≤ 2.0 µs | 1.880 | 1.048 | 7.008 | model | model | missed at ff |
+| jitter | ≤ 1.5 ps | 0.722 | 0.484 | 0.953 | model | model | met (estimate) |
+| bandwidth | 1.6 to 2.4 MHz | 1.759 | 2.293 | 2.085 | model | model | met |
+| peaking | ≤ 1.0 dB | 0.454 | 0.591 | 0.674 | model | model | met |
+| relock | ≤ 30 cycles | 15 | 14 | 10 | model | model | met |
+| relock_drift | ≤ 2.0 µs | 0.288 | 0.328 | 0.816 | model | model | met |
 | dco_low | ≤ 3.9 GHz | 3.645 | 3.539 | 3.752 | dco | schematic | met |
 | dco_high | ≥ 4.1 GHz | 4.459 | 4.374 | 4.538 | dco | schematic | met |
 | dco_cover | ≥ 0 MHz | 14.3 | 8.6 | 11.1 | dco | schematic | met |
 | dco_overlap | ≥ 25 % | 47.3 | 35.0 | 58.4 | dco | schematic | met |
 | dco_overlap_mismatch | ≥ 25 %, 5 samples | 46.8 at worst | | | dco, `--samples 5` in CI | schematic | met |
 | dco_fine_step | ≤ 500 kHz | 356.0 | 271.1 | 438.0 | dco | schematic | met |
-| tdc_step | ≤ 15 ps | 9.561 | 13.192 | 6.371 | tdc | schematic | met |
+| tdc_step | ≤ 15 ps | 9.561 | 13.192 | 6.370 | tdc | schematic | met |
 | tdc_range | ≥ 60 ps | 114.7 | 158.3 | 76.5 | tdc | schematic | met |
 | tdc_range_mismatch | ≥ 60 ps, 5 samples | 98.3 at worst | | | tdc, `--samples 5` | schematic | met |
 | tdc_saturates | 1 | 1 | 1 | 1 | tdc | schematic | met |
-| divider_ratio | 0 errors | 0 | 163 | 0 | divider | schematic | missed at ss, reduced swing |
-| divider_glitch | 0 glitches | 0 | 4 | 0 | divider | schematic | missed at ss, reduced swing |
+| divider_ratio | 0 errors | 0 | 165 | 0 | divider | schematic | missed at ss, reduced swing |
+| divider_glitch | 0 glitches | 0 | 2 | 0 | divider | schematic | missed at ss, reduced swing |
 | bias_start | 1 | 1 | 1 | 1 | bias | schematic | met |
 | logic_bench | 0 failed cases | 0 | | | logic | RTL around the model | met |
 | logic_cases | ≥ 8 cases | 17 | | | logic | RTL around the model | met |
@@ -74,8 +74,8 @@ prints the design review's figures (F3, F4, F12): least single-ended swing
 0.932, 0.726 and 1.048 V peak to peak, largest fine step over the mean
 1.13, 1.04 and 1.14, and supply pushing −176, −150 and −193 MHz/V at tt, ss
 and ff. The TDC's boundary of codes 5 and 6, driven through the loop's own
-drivers, lies at −61.05 ps (DIV before REF) at tt, −83.41 ps at ss and
-−46.27 ps at ff. The divider's misses at ss are at the reduced swing of the
+drivers, lies at −61.01 ps (DIV before REF) at tt, −83.31 ps at ss and
+−46.25 ps at ff. The divider's misses at ss are at the reduced swing of the
 design review's F6 (0.29 V a side); at the fixed drive every corner is clean.
 
 At typical 4.000 GHz lies in coarse band 32 at fine code 67.4 in the lock
@@ -83,11 +83,12 @@ deck, with a fine step of 239 kHz.
 
 ![lock transient](doc/lock_typical.png)
 
-The whole loop on transistors (schematic, typical, lock bench) relocks from its
-retained codes with DIV 52.98 ps late at the tracking gains, lies within one
-TDC step of the lock point from cycle 21 and sets its lock flag at cycle 28 of
-38. The loop bench runs the same loop at every corner from the codes and gains
-that calibration gives there. The phase noise by source at typical, an
+The whole loop on transistors (schematic, typical, lock bench), with the
+reference dither ahead of the TDC's start, relocks from its retained codes
+with DIV 52.30 ps late at the tracking gains, lies within one TDC step of the
+lock point from cycle 23 and sets its lock flag at cycle 28 of 41. The loop
+bench runs the same loop at every corner from the codes and gains that
+calibration gives there. The spur bench does not yet hold the dither. The phase noise by source at typical, an
 estimate from the model, is in `doc/phase_noise.png`.
 
 ![phase noise at typical](doc/phase_noise.png)
@@ -110,7 +111,7 @@ Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` installed), two
 commands do all the set-up:
 
 ```
-make lock    # builds netlists and the logic, runs the lock bench at typical (about 17 CPU minutes), prints the results table
+make lock    # builds netlists and the logic, runs the lock bench at typical (about 17 to 21 CPU minutes), prints the results table
 make test    # builds, runs pytest, then signoff run on each configuration in signoff/
 ```
 

@@ -86,41 +86,150 @@ own functions and gave the same step, range, saturation and boundary. The
 ss sweep still takes over five CPU minutes, because its linear range alone
 spans 32 conversions at a 5 ps increment.
 
-## divider
+### 6 ns sweep cycle
 
-The bench runs twice, at the fixed drive of 0.45 V peak a side and at 20 %
-below the dco bench's swing_min_v at the same corner (0.9286, 0.7258 and
-1.0464 V peak to peak at tt, ss and ff, from the runs above), that is 0.37144,
-0.29032 and 0.41856 V peak a side. Both runs drive the tank nodes about
-VDD/2. errors and glitches, which the rows judge, add up both runs. These
-runs took the low swings from the dco deck's inverter variant (0.9286 V at tt
-and 1.0464 V at ff); the deck now holds the swings of the runs above (0.9316 V
-and 1.0482 V, 0.3 % and 0.2 % more), and ss is unchanged.
+The sweep now runs a 6 ns cycle in place of the loop's 8 ns. REF and stop are
+high for 2 ns and low for 4 ns. The low phase, which holds the lines' falling
+edges and the precharge (about 3.2 ns at ss) and the last divider stage's
+input before each stop edge, is that of the loop, so only quiet time after
+each conversion is removed. power_uw is given at 125 MHz: each whole
+conversion's current is spread over 8 ns, and the current read 1.6 to 1.9 ns
+after the last REF edge fills the other 2 ns. Each run was made by
+`signoff sim signoff/rodclk.toml tdc --corner C --samples 0`, with other
+simulations beside it.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| errors (both runs) | 0 | 163 | 0 |
-| glitches (both runs) | 0 | 4 | 0 |
-| errors_low_swing | 0 | 163 | 0 |
-| glitches_low_swing | 0 | 4 | 0 |
-| delay_div2_ps, fixed drive and low swing | 154.67, 159.11 | 187.00, 174.92 | 121.93, 122.95 |
-| delay_div_ps, fixed drive and low swing | 682.91, 687.51 | 941.26, 922.22 | 505.97, 506.99 |
-| power_div32_mw, fixed drive and low swing | 0.17687, 0.17491 | 0.14211, 0.10238 | 0.21753, 0.21703 |
-| power_outdiv_mw, fixed drive and low swing | 0.57292, 0.55825 | 0.44905, 0.30294 | 0.7531, 0.74827 |
-| CPU, both runs | 324.2 s | 254.2 s | 298.6 s |
+| step_ps | 9.561 | 13.192 | 6.370 |
+| range_ps | 114.73 | 158.30 | 76.44 |
+| saturates | 1 | 1 | 1 |
+| settle_ns | 0.837 | 1.326 | 0.638 |
+| boundary_ps | -61.01 | -83.31 | -46.25 |
+| power_uw | 105.04 | 92.777 | 119.57 |
+| time points, 8 ns cycle | 52531 | 63976 | 39451 |
+| time points, 6 ns cycle | 39722 | 48367 | 29842 |
+| CPU | 274.0 s (load 3.7 to 5.5) | 283.1 s (load 6.7 to 6.9) | 195.8 s (load 5.5 to 6.4) |
+
+Every conversion gave the same code as the 8 ns sweep at every corner. The
+boundary moved by 0.02 to 0.03 ps and ff's step by 0.001 ps. power_uw is 0.3
+to 0.6 % higher than before because the old average included the first 1 ns,
+before any conversion. Run back to back at a load of about 6.7, the ss sweep
+took 283.1 s against 387.8 s for the 8 ns cycle. A second 6 ns ss run at a
+load of 5.0 to 5.7 took 336.3 s, so the CPU time depends on the load beside
+it, while the time-point count (0.756 of the 8 ns sweep's at every corner)
+does not.
+
+`signoff sim signoff/rodclk.toml tdc --corner tt --samples 5 -j 1` ran the
+nominal run (203.6 s) and five samples one after another. Every sample gave
+the same codes as on the 8 ns cycle.
+
+| sample | step_ps | range_ps | saturates | boundary_ps | CPU |
+|---|---|---|---|---|---|
+| 1 | 9.559 | 114.71 | 1 | -56.64 | 227.1 s |
+| 2 | 8.195 | 98.33 | 1 | -61.76 | 200.1 s |
+| 3 | 9.102 | 109.22 | 1 | -59.79 | 196.8 s |
+| 4 | 9.561 | 114.73 | 1 | -56.46 | 195.3 s |
+| 5 | 10.009 | 120.11 | 1 | -58.12 | 189.4 s |
+
+tdc_range_mismatch is met, 98.33 ps at worst (sample 2).
+
+A first attempt ran a 5 ns cycle at 50 % duty at ss: step_ps 13.651,
+range_ps 163.81, saturates 1, boundary_ps -83.50, 216.8 s of CPU at a load of
+0.4 to 3.6. Stop left the divider 0.16 ps early, and a 1.2 ns low phase on
+the divider input took only half of that away. The falling edges and the
+precharge had not ended before the next edge.
+
+## divider
+
+The bench runs twice, at the fixed drive of 0.45 V peak a side and at 20 %
+below the dco bench's swing_min_v at the same corner (0.9316, 0.7258 and
+1.0482 V peak to peak at tt, ss and ff, from the runs above), that is 0.37264,
+0.29032 and 0.41928 V peak a side. Both runs drive the tank nodes about
+VDD/2. errors and glitches, which the rows judge, add up both runs. CPU below
+is the user time of `signoff sim` from `/usr/bin/time`, which matched
+ngspice's own total elapsed time within 1.5 s wherever both were read.
+
+The transient's step is capped at 8 ps. Run side by side at tt, the former
+5 ps cap took 241.7 s for 6718 time points in each run and the 8 ps cap
+169.8 s for 4352. Against 5 ps runs (the side-by-side run at tt, the earlier
+table's at ff and the 5 ps run at ss below) the delays of the passing runs
+moved by at most 0.5 ps, 0.6 ps in the fixed-drive run at ss, and the powers
+by at most 0.1 %. At tt the 5 ps cap gave 154.67 and 159.03 ps,
+682.91 and 687.43 ps, 0.17687 and 0.17495 mW, and 0.57292 and 0.55853 mW.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| errors (both runs) | 0 | 165 | 0 |
+| glitches (both runs) | 0 | 2 | 0 |
+| errors_low_swing | 0 | 165 | 0 |
+| glitches_low_swing | 0 | 2 | 0 |
+| delay_div2_ps, fixed drive and low swing | 154.9, 159.24 | 187.33, 166.96 | 122.1, 123.1 |
+| delay_div_ps, fixed drive and low swing | 683.38, 687.89 | 941.77, 949.83 | 506.37, 507.36 |
+| power_div32_mw, fixed drive and low swing | 0.17689, 0.17496 | 0.14213, 0.093696 | 0.21764, 0.21715 |
+| power_outdiv_mw, fixed drive and low swing | 0.57296, 0.55856 | 0.44912, 0.2964 | 0.75319, 0.74849 |
+| CPU, both runs | 169.8 s | 174.4 s | 216.4 s |
+
+A first 8 ps run at tt, with more load on the machine, took 246.0 s. With the 5 ps cap the same cells gave 163 errors and 4 glitches at
+ss (217.3 s), all in the low-swing run. The low-swing run at ss fails, so
+which marginal edges fail depends on the step, and its delays and powers are
+taken over failing edges and mean little.
 
 divider_ratio and divider_glitch are missed at ss, by the low-swing run
 alone. At 0.29 V peak a side the loop divider's full-rate stage gives 58
-wrong or missing periods at 4.6 GHz where 59 are expected, the output
+wrong or missing periods at 4.6 GHz, where 59 are expected, the output
 divider misses most periods at 4.0 and 4.6 GHz, and four of the five standby
-copies are not held low through standby (post.log of the run). The delays and powers of that run
-are taken over the failing edges and mean little.
+copies are not held low through standby (post.log of the 5 ps run).
 
 A copy of the divider deck with one run only, at 0.29032 V peak a side about
 0.6713 V (the dco bench's common_mode_v at ss) instead of VDD/2, run the same
 way at ss and measured with `measure/divider.py`'s `analyse`, gave 322 errors
 and no glitch: no divider toggled at all, and no standby copy was held low.
 The tank's own common mode therefore makes the low-swing miss worse, not better.
+
+### Attempts at the reduced swing at ss
+
+Each attempt changed the cells in a copy of the tree and ran
+`signoff sim signoff/rodclk.toml divider --corner ss --samples 0` with the
+5 ps cap. None is kept.
+
+| attempt | change | errors | glitches | misses | CPU |
+|---|---|---|---|---|---|
+| 1 | etspc_div2 only: MC2 1 µm, M1 0.8 µm, M2 and M3 1.2 µm, M8 and M9 0.8 µm | 149 | 4 | the fixed-drive run now fails at 4.6 GHz (v(div2c) 42, v(divc) 2) and v(divb) at 4.0 GHz (2); low swing 103 | 337.0 s |
+| 2 | clock inverters' NMOS widened so that their threshold sits on VDD/2 at ss: MC2 1.2 µm in etspc_div2, 3 µm in etspc_div23, 1.8 µm in dco_retime | 51 | 32 | v(divc) at 4.6 GHz at both swings (2 each); v(outc) at 4.6 GHz at the low swing (47); short pulses on all five standby copies at the low swing | 318.7 s |
+| 3 | every clock inverter AC-coupled through cap_cmim (7, 10 and 8 µm square) and self-biased by rppd 0.5 µm by 40 µm from its output to its gate, sizes kept | 298 | 1 | the fixed-drive run now fails at 4.6 GHz (v(outc) 48, v(divc) 2); at the low swing v(div2b), v(outb) and v(outc) at 4.0 and 4.6 GHz | 216.0 s |
+
+A reduced deck (one `div32` and one `outdiv` on one tank side at 4.6 GHz, the
+bench's tank model and loads, 7 to 10 ns at a 2 ps step, not kept in the
+repository) was used at ss to look inside the cells. With today's cells the
+clock of etspc_div2 swings from 0.25 to 1.15 V and is high for 67 % of the
+period at 0.29 V a side, against 0.00 to 1.18 V and 56 % at the fixed drive.
+Forward body bias makes the inverter's PMOS the stronger device, so its
+threshold sits above the tank's middle. The precharge of x through the weak
+M1 then does not finish in the short low phase, and the stage divides by 4.
+Of 0.33, 0.36, 0.40 and 0.45 V a side, the loop divider's full-rate stage
+divides correctly from 0.36 V up. The output divider does so at 0.45 V and,
+apart from the periods just after the enable and the ratio change, at 0.40 V,
+but not at 0.36 V, which is about the dco bench's least swing at ss (0.363 V
+a side).
+
+With the clock inverters' thresholds centred (MC2 1.2, 4 and 2.4 µm) the
+reduced deck divides correctly at 4.0 GHz at both swings. At 4.6 GHz, with
+attempt 2's sizes, the data of dco_retime arrive late in its low phase, x is
+only precharged to 0.74 to 0.82 V, and the precharged node y falls to 0.75 V
+only before the high phase ends. Wider M1 to M6 in
+dco_retime and a wider second flop in etspc_div23 did not recover it. A
+self-biased AC-coupled inverter gave less than unity gain at 4.6 GHz at ss
+(0.44 V peak to peak out of 0.58 V in, 2 µm/1 µm into a 3.4 µm stage), and
+with rppd of 10 to 100 kΩ as its feedback the clock of etspc_div2 swung
+between about 0.3 and 0.87 V only. An ideal 100 kΩ resistor in its place
+gave 0.1 to 1.04 V, so the resistor's own capacitance is what loads the
+clock node.
+
+The reduced deck also read the dividers' load on the tank node at ss and
+4.6 GHz: about 21 to 23 fF. `spice/rodclk.sp` puts the loop divider and both
+inputs of the output divider on p and nothing on n, while `benches/dco.sp` and
+`benches/spur.sp` load each tank side with 15 fF for the dividers. That
+difference is listed in `signoff/pending` (tank_load_balance).
 
 ## Mismatch at tt
 
@@ -155,17 +264,41 @@ tt sweep. Every sample saturates at both ends inside the sweep.
 
 tdc_range_mismatch is met, 98.34 ps at worst (sample 2).
 
+## Fault bias_startup_label
+
+`tests/faults/bias_startup_label.patch` gives the drain of `bias_beta`'s
+start-up device MN5 a mistyped label (vpp for vp). On a patched copy of the
+working tree of 2026-12-22 22:45 UTC, after `make build`,
+`signoff sim signoff/rodclk.toml bias --corner C --samples 0` printed:
+
+| corner | started | CPU |
+|---|---|---|
+| tt | 0 (missed) | 24.3 s |
+| ss | 1 | 17.9 s |
+| ff | 0 (missed) | 18.7 s |
+
+At ss (105 °C) leakage alone lifts the beta multiplier out of its
+zero-current state, at tt and ff only the start-up device does. bias_start
+is met at every corner without the patch, so the fault is caught at tt and
+ff. It is the `[[fault]]` `bias_startup_label`.
+
 ## Fault divider_vnw (not kept)
 
-A patch that ties the n-wells of the loop divider's full-rate stage (`xfull`
-in `spice/div32.sp`) to VDD, so that stage loses the forward body bias, was
-tried as the second circuit fault. On a patched copy, after `make netlists`,
-`signoff sim signoff/rodclk.toml divider --corner ss --samples 0` printed
-errors 165 and glitches 4 in 279.3 s: 2 errors in the fixed-drive run (v(divc)
-at 4.6 GHz, one period seen and two wrong or missing, where the unpatched run
-has none) and the low-swing run's 163 errors and 4 glitches, the same as
-unpatched. At tt the patched copy printed errors 0 and glitches 0 at both
-swings (253 s); ff was not run. divider_ratio fails at ss with or without the
-patch and passes at tt with it, so the patch turned no passing item that it
-was run on into a failing one. It is not a [[fault]] entry until the
-low-swing miss at ss is mended.
+A patch that ties the PMOS bodies of the three full-rate
+cells (etspc_div2, etspc_div23 and dco_retime, 39 devices) to VDD instead of
+vnw, so that the dividers lose their forward body bias, was tried as the
+second circuit fault. It is not kept in `tests/faults/` until it can catch. On a patched copy, after
+`make netlists`, `signoff sim signoff/rodclk.toml divider --corner ss
+--samples 0` with the 8 ps cap printed errors 235 and glitches 2 (179.5 s).
+The fixed-drive run, which passes unpatched, gave 50 errors and 2 glitches
+there: v(divc) at 4.6 GHz (2) and v(outc) at 4.6 GHz (48). The low-swing run
+gave 185 errors and no glitch. At tt the patched copy printed errors 0 and
+glitches 0 at both swings (180.5 s), with delay_div2_ps 164.05 against 154.9.
+ff was not run. divider_ratio fails at ss with or without the patch, so the
+patch turns no passing item into a failing one yet. It is not a [[fault]]
+entry until the low-swing miss at ss is mended.
+
+An earlier form of the patch that tied only the loop divider's full-rate
+stage (`xfull` in `spice/div32.sp`) to VDD gave, with the 5 ps cap, errors 165
+and glitches 4 at ss in 279.3 s (2 errors in the fixed-drive run) and errors
+0 and glitches 0 at tt (253 s).

@@ -28,25 +28,37 @@ loaded CPU a corner, and each `minutes` setting is about twice the loaded time.
 | bench | simulated | tt | ss | ff | budget | minutes | record |
 |---|---|---|---|---|---|---|---|
 | dco | 103 ns of code segments with the code register, 6 ns at a pushed supply, 6 ns 10 K warmer | 228 s | 221 s | 226 s | 5 min | 30 (default) | `runs/blocks.md` |
-| tdc | each corner's own window of conversions through the loop's drivers, 5 ps maximum step | 291 s | 356 s | 215 s | 5 min | 30 (default) | `runs/blocks.md` |
-| tdc, 5 mismatch samples at tt | as above | 259 to 352 s a sample | | | | | `runs/blocks.md` |
-| divider | 31 ns twice, at the fixed drive and at the reduced swing | 324 s | 254 s | 299 s | 5 min | 30 (default) | `runs/blocks.md` |
-| bias | four supply and enable cases | 25 to 30 s | 26 s | 26 s | | 30 (default) | earlier runs |
-| lock | 309 ns, 38 reference cycles | 1010 to 1015 s | | | 20 min | 34 | `runs/lock.md` |
-| model | block extraction, then the model | 327 s | 294 s | 315 s | 5 min | 12 | `runs/model.md` |
-| loop | extraction and model, then the transistor loop | 1568 s | 1522 s | 1512 s | 30 min | 54 | `runs/loop.md` |
+| tdc | each corner's own window of conversions through the loop's drivers on a 6 ns cycle, 5 ps maximum step | 274 s (204 s at load 3 to 4) | 283 s at load 6.8, 336 s at load 5 to 5.7 | 196 s | 5 min | 30 (default) | `runs/blocks.md` |
+| tdc, 5 mismatch samples at tt | as above | 189 to 227 s a sample | | | | | `runs/blocks.md` |
+| divider | 31 ns twice, at the fixed drive and at the reduced swing, 8 ps maximum step | 170 s | 174 s | 216 s | 5 min | 30 (default) | `runs/blocks.md` |
+| bias | four supply and enable cases | 24 s | 18 s | 19 s | | 30 (default) | `runs/blocks.md` (fault bias_startup_label, same deck) |
+| lock | 333 ns, 41 reference cycles, with the reference dither | 987 s at load 3.5 to 4, 1261 s at load 4 to 7 | | | 20 min | 42 | `runs/lock.md` |
+| model | block extraction, then the model | 325 s | 273 s | 298 s | 5 min | 12 | `runs/model.md` |
+| loop | extraction and model, then the transistor loop with the reference dither | 2230 s (transistor part 1868 s) | 1954 s (1624 s) | 1879 s (1533 s) | 30 min | 76 | `runs/loop.md` |
 | spur | 8 reference cycles, switching and still | 647 s | 666 s | 777 s | 15 min | 26 | `runs/spur.md` |
+| output_pattern, outside signoff (`measure/pattern.py`) | four reference periods of the analog top at lock codes | 223 s | 219 s | 251 s | | | `runs/pattern.md` |
+| output_supply, outside signoff (`measure/pattern.py step`) | the output path on an ideal tank with a supply step | 16 to 19 s | 10 to 11 s | 11 to 12 s | | | `runs/pattern.md` |
 | logic | cocotb cases and the reset test in Icarus | 120 to 160 s | | | | 30 (default) | |
 
-Over budget: the model bench at tt (327 s against 300 s), the tdc bench at
-ss (356 s) and the divider bench at tt (324 s). A variant of the dco bench
+Over budget: the model bench at tt (325 s against 300 s; its block
+extraction alone takes about 198 s on an idle machine and 312 s loaded) and
+the tdc bench at ss when the load beside it is light (336 s at a load of 5 to
+5.7, 283 s at 6.8), because the CPU a time point varies with the mix of runs
+beside it (4.6 to 8 ms a point over the day). The time points of the tdc
+bench fell to 0.756 of the 8 ns sweep's at every corner, and the divider
+bench's to 0.65 with an 8 ps maximum step. A variant of the dco bench
 with kit inverters on its bank lines in place of the code register ran in 57
 to 69 s, but the bench keeps the register on the DCO's supply. The loop bench's
-figures are the whole command, extraction and model included (three runs side
-by side in three copies of the tree, with three dco runs beside them for
-their first five minutes). Every corner is under 30 minutes, so the two-run
-form of the design review's F8
-stands nowhere. The 200-point check of dj_ps at tt took 3030 s outside CI.
+transistor part at tt (1868 s, 124,167 time points, load 3 to 6) is over its
+30 minutes loaded, where the undithered run of the same length took 1625 s at
+the same number of points, and the lock bench at load 4 to 7 (1261 s) is over
+its 20 minutes. The loop bench's
+figures are the whole command, extraction and model included, each run in its
+own copy of the tree with other simulations beside it. The two-run form of
+the design review's F8 is not built. At ss and ff the transistor part is
+under 30 minutes; at tt one run measured 31.1 minutes, with the same number
+of time points as an undithered run of 27.1 minutes, so the excess is the
+load beside it, and the tt corner keeps the single run. The 200-point check of dj_ps at tt took 3030 s outside CI.
 
 ## Loop bring-up
 
@@ -92,6 +104,17 @@ dco_tail_length fault aims at, already fails at ff; that fault is now listed
 in `signoff/pending`. The next run (commit 1e01a4b), with that row added,
 took 33 minutes 22 s (226 minutes of user CPU; spec check 1668 s, faults
 221 s) and ended SIGNOFF OPEN, every failed item on the pending list.
+
+`.ci/run` on a fresh clone with an empty HOME of the sources that first held
+the reference dither in the lock and loop decks and three faults,
+took 43 minutes 24 s (266 minutes of user CPU): pytest 123 s (365 passed),
+the spec check 2058 s and the faults 396 s. It ended SIGNOFF OPEN, every
+failed item on the pending list, and each of the three faults caught
+(bias_startup_label by bias_start at tt and ff, logic_proportional_sign by
+logic_bench, dco_tail_length by relock_drift at 8 µs at every corner). The
+lock deck took 1129 s of ngspice analysis time and the loop decks 1643, 1553
+and 1557 s at tt, ss and ff, with up to eight runs side by side. Every row's
+worst figure matched the runs recorded in `runs/`.
 
 The run before the loop, spur and model benches (commit 5995d31) took 23
 minutes: set-up, netlists and the logic about 1 minute,

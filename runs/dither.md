@@ -104,69 +104,101 @@ against the MOS loads' spread, so a mix of the two might track within about
 5 %, but a cap_cmim of 1.15 µm a side holds about 2 fF, five times the unit
 that this step needs (the kit's smallest size was not checked).
 
-## In the closed loop at tt: a trial outside the product
+## In the closed loop
 
-The deck below was a candidate and is not in the product. The closed-loop
-decks (`benches/lock.sp`, the loop bench) still run without the dither.
-
-
-In the candidate deck `ref_dither` sits between `ref_buffer` and the TDC's start inside
+`ref_dither` sits between `ref_buffer` and the TDC's start inside
 `rodclk_analog` (`spice/rodclk.sp`), and the retiming flop still takes `ref`
 undelayed. The three level lines are ports of the top. In
-`benches/loop_harness.sp`, one kit buffer (sg13g2_buf_1) a line drives them
-from the logic's dither outputs, which are outputs 25 to 27 of `loop_cosim`
-through the same dac_bridge as the bank lines. The logic is built with
-`LEVELS=8 ALPHA_BITS=4 PROPORTIONAL_FRACTION=1` (Makefile `rtl_presets`:
-coarse 32, fine 67, α 25, ρ 50, `WAKE_GEARS=0`, `START_CYCLES=0`). α and ρ
-come from `DESIGN.constants` in `model/bench.py` with the figures behind the
-undithered presets (fine gain 236.5 kHz, TDC step 9.561 ps, G = 0.0495).
-With those figures α is 25 in 1/16 code (1.56 codes a step, against 1.5 codes
-before) and ρ stays at 50. The model's typed tt corner would give 22 and 45.
+`benches/loop_harness.sp` the logic's dither outputs (outputs 25 to 27 of
+`loop_cosim`) drive them through the same dac_bridge as the bank lines, with
+40 ps edges. The lines reach only the cell's own control inverters and change
+on the falling edge of REF, 4 ns before the next conversion, so they need no
+kit buffer. The closed-loop deck holds 698 transistors against its budget of
+700 (`tests/test_device_budget.py`): 650 in `rodclk_analog`, the cell's 17
+among them, and 48 in the bank inverters.
 
-The start keeps 50 ps from the lock point. The deck moves the second
-reference edge earlier by 56.06 ps: the cell's delay at level 0 (51.4 ps from
-`ref` to the TDC's start, both read at half of REF's peak) plus half of the
-9.31 ps step fitted in the undithered run. The delay was read in this deck on
-its first reference edge, not taken from the table above, where the delay at
-level 0 is 54.66 ps. The reference buffer's delay becomes 138.9 ps (137.0 ps
-before), because `ref` now drives the cell's long pull-down.
+Both closed-loop decks build the logic with `LEVELS=8 ALPHA_BITS=4
+PROPORTIONAL_FRACTION=1` and run it at tracking gains from the first
+conversion. α and ρ are those of the gain normalisation (`DESIGN.constants`
+in `model/bench.py`), which measures G through the dithered detector and so
+takes the cell's own step at the corner. The lock deck's (Makefile
+`rtl_presets`) are taken at the figures behind its undithered presets (fine
+gain 236.5 kHz, TDC step 9.561 ps) and the cell's step at tt (1.0562 ps):
+α is 22 in 1/16 code (1.375 codes a step, against 1.5 codes before) and ρ is
+44. Before the cell's step entered the normalisation the same figures gave
+α 25 and ρ 50, which trials 1 and 2 below ran. The loop bench takes α and ρ
+at each corner's extracted figures (`runs/loop.md`).
 
-| run | command | tree | result | CPU |
+### Lock point
+
+The dithered loop holds the mean of e = tdc − 6 + level/8 at zero, which puts
+its lock point after the undithered one by the cell's delay at level 0 and
+about half a TDC step. Trial 1 placed its start from those figures (51.4 ps,
+read in the deck on the first edge, plus half of the 9.31 ps step fitted in
+the undithered run), and its fitted lock point came 52.3 ps after the
+undithered run's (−63.91 ps), 3.8 ps short of the sum. The difference is
+larger than the 1.1 ps spread of the sweep in `runs/lock.md` and is not
+explained. The lock deck therefore moves its start by the measured 52.3 ps
+(`dither_shift` in `benches/lock.sp`), and trials 2 to 5 started 52.1 to
+52.3 ps from their fitted lock points.
+
+The loop bench adds the same 52.3 ps to the extracted boundary at tt, and at
+ss and ff that shift scaled by the cell's delay at level 0 there (75.96 and
+36.94 ps, `DITHER_SHIFT_PS` in `model/bench.py`). Its runs started 48.3 to
+52.9 ps from their fitted lock points.
+
+`measure/lock.py` and `measure/loop.py` fit the step and the lock point from
+the codes alone. A dithered code depends on the level as well as on the
+phase, so the fit returns the code 5 to 6 boundary at the mean level, 7/16 of
+a step after the level-0 boundary, while the mean error is zero half a step
+after it. The fitted point therefore lies about a sixteenth of a step (0.6 ps
+at tt) before the point that the loop holds.
+
+### Lock deck at tt
+
+Every trial is `signoff sim signoff/rodclk.toml lock --corner tt --samples 0`
+on the schematics. CPU is user and system time of the whole command.
+
+| trial | deck | tree | result | CPU |
 |---|---|---|---|---|
-| 2 ns timing | plain ngspice on the lock deck composed as signoff composes it, `.tran 5p 2n` | the candidate below | cell delay at level 0 51.43 ps, reference buffer delay 138.86 ps | 35.3 s (8.6 s transient, the rest the operating point) |
-| dithered lock | `signoff sim signoff/rodclk.toml lock --corner tt --samples 0` | working tree of 2026-12-22 16:42 UTC, with the candidate | locked = 1, initial error 56.72 ps, final 4.15 ps, settled at cycle 11, flag at cycle 20, fitted step 8.648 ps, lock point −11.63 ps. lock_start is missed (56.72 ps, at most 55) | 961 s, 62,453 time points, load average 5.4 to 7.4 on 8 cores |
+| 1 | a kit buffer (sg13g2_buf_1) on each level line, 710 transistors, α 25, ρ 50, start moved by 56.06 ps, 38 conversions | working tree of 2026-12-22 16:42 UTC | locked = 1, initial error 56.72 ps (lock_start missed, at most 55), final 4.15 ps, settled at cycle 11, flag at cycle 20, fitted step 8.648 ps, lock point −11.63 ps | 961 s, 62,453 time points, load average 5.4 to 7.4 on 8 cores |
+| 2 | level lines from the bridge, 698 transistors, α 25, ρ 50, start moved by 52.3 ps, 38 conversions | working tree of 2026-12-22 21:10 UTC | locked = 1, initial error 52.14 ps, final 6.76 ps, settled at cycle 19, flag at cycle 28, fitted step 9.278 ps, lock point −10.83 ps | 1060 s, 62,462 time points, load 4 to 7 |
+| 3 | as 2, α 22, ρ 44 | as 2 | locked = 0: the phase is within one step from cycle 23, and cycle 22 (code 7, 9.30 ps against a fitted step of 9.044 ps) lies inside the last 16 of 38 conversions; initial error 52.10 ps, flag at cycle 28, lock point −10.79 ps | 1015 s, 62,472 time points, load 2.5 to 5.5 |
+| 4 | as 3, 41 conversions | as 2 | locked = 1, initial error 52.30 ps, final 6.29 ps, settled at cycle 23, flag at cycle 28, fitted step 9.077 ps, lock point −11.00 ps | 1261 s, 67,321 time points, load 4 to 7 |
+| 5 | as 4 | `/work/main` of 23:04 UTC (rtl/ and model/ of the relock-after-drift change; no divider cell changed) with these decks | waveforms identical to trial 4, so every figure repeats: locked = 1, lock_start 52.30 ps | 987 s, 67,321 time points, load 3.5 to 4 |
 
-The phase of DIV against the fitted lock point (ps) over the 38 conversions,
-and the TDC code of each:
+Trial 1's first conversion read code 12, so its first two conversions took
+α×4, which is why it settled 8 cycles before trial 2, whose first conversion
+read code 11. At the lower α of trial 3 the loop settles four cycles later
+than in trial 2, one cycle too late for 38 conversions, so the deck now runs
+41, which leaves two cycles of margin.
+
+The phase of DIV against the fitted lock point (ps) at each conversion, and
+the TDC code of each:
 
 ```
+trial 1
 56.7 56.5 50.9 33.1 18.2 15.1 12.8 11.7 10.6  9.8  9.1  8.3  7.6  6.8  6.2  6.2  6.0  5.5  4.9
  4.9  4.8  4.4  4.1  3.8  3.5  3.0  2.5  2.5  2.3  2.0  1.7  1.3  1.1  0.7  1.0  0.8  0.3  0.6
 12 12 11 9 8 7 7 6 7 7 7 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 5 6 6 6 5 6 6
+trial 2
+52.1 52.0 51.1 47.7 43.7 40.1 36.6 33.4 30.0 26.7 24.1 21.9 19.5 17.7 15.6 14.2 13.0 11.8 10.5
+ 9.2  8.1  7.4  6.8  6.2  5.7  5.1  4.5  4.0  3.5  3.0  2.4  2.1  1.6  0.8  0.2 -0.1 -0.4 -0.8
+11 11 11 10 10 10 10 9 9 8 8 8 8 7 7 7 7 7 7 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 5 6 5
+trial 3
+52.1 51.9 51.2 48.3 44.8 41.3 37.4 34.3 31.2 28.5 25.9 23.9 21.6 20.1 18.1 17.0 15.9 14.8 13.4
+12.7 11.7 10.5  9.3  8.4  7.3  6.1  5.6  5.4  4.9  4.4  3.8  3.5  3.2  2.7  2.1  1.6  1.0  0.5
+11 11 11 11 11 10 10 9 9 9 8 8 8 7 7 7 7 7 7 7 7 7 7 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6
+trial 4
+52.3 52.1 51.4 48.5 45.1 41.5 37.7 34.5 31.4 28.7 26.1 24.1 21.8 20.3 18.3 17.2 16.1 15.0 13.6 12.9
+11.9 10.7  9.5  8.6  7.5  6.3  5.8  5.6  5.1  4.6  4.0  3.7  3.4  2.9  2.3  1.8  1.2  0.7  0.1 -0.2 -0.7
+11 11 11 11 11 10 10 9 9 9 8 8 8 7 7 7 7 7 7 7 7 7 7 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 5 6
 ```
-
-The run starts with the TDC saturated at code 12, so the first two
-conversions take four times α. This accounts for the fast first steps, and it
-is why the run settles 10 cycles earlier than the undithered run (attempt 7
-of `runs/lock.md`, which started at code 11). The settling cycle therefore
-does not compare the two filters.
-
-The fitted lock point lies 52.3 ps after the undithered run's (−63.91 ps),
-rather than the 56.06 ps by which the deck moved the start. The start
-therefore sits 3.8 ps further out than it was placed, and lock_start is missed
-by 1.7 ps. In the fit the codes of the dithered conversions give the level-0
-boundary plus about half a step, which is also where the loop's mean error is
-zero, and the loop does settle onto the fitted point (mean of the last ten
-conversions 1.18 ps above it, and still falling). The 3.4 ps between the two
-shifts is larger than the 1.1 ps spread of the sweep in `runs/lock.md` and is
-not explained. If `dither_shift` were set to the 52.3 ps measured in this run,
-the start should repeat the undithered run's 53 ps. That deck has not been
-run.
 
 ### Ten cycles in lock
 
-Both runs are read the same way, with `measure/lock.py`'s cycles over the last
-ten conversions (28 to 37). The undithered run is attempt 7's folder.
+Trial 1 and the undithered run (attempt 7 of `runs/lock.md`) read the same
+way, with `measure/lock.py`'s cycles over conversions 28 to 37:
 
 | run | peak-to-peak | drift over the ten | peak-to-peak about the drift | largest cycle-to-cycle step |
 |---|---|---|---|---|
@@ -182,10 +214,5 @@ model (`model/loop.py`, no noise, step 9.31 ps, fine gain 239 kHz, retained
 code 0.36 code below the lock code, the same α and ρ) gives 3.75 and 2.75 ps
 over conversions 28 to 37, and 1.23 and 0.34 ps over conversions 190 to 199,
 without and with the dither. Those figures come from the model, not from
-these runs.
-
-### Device count
-
-The cell (17 transistors) and the three buffers (12) bring the closed-loop
-deck to 710 transistors, over the 700 of its budget, and
-`tests/test_device_budget.py::test_closed_loop` fails.
+these runs. Trials 2 and 4, whose first conversions read code 11, read 4.21 and 4.39 ps
+over their last ten conversions, still in the tail of their settling.

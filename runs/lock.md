@@ -13,10 +13,15 @@ codes with a 50 ps phase error, inside signoff's time limit. Figures are from
 | 5 | presets from short runs of this deck at its own step (coarse 32, fine 67), normalised gains (α 6, ρ 50), 40 cycles, first DIV edge 8.3353 ns and buffer delay 135.9 ps read at 0.6 V | `signoff sim signoff/rodclk.toml lock --corner tt` | locked = 1, initial error 53.35 ps, final 5.88 ps, settled at cycle 21, flag at cycle 28, fitted step 9.13 ps, lock point −63.11 ps | 1161 s, with the sweep deck below and three or four other simulations beside it |
 | 6 | as attempt 5, both edges read at half of REF's peak (0.629 V) as `measure/lock.py` reads them (8.3376 ns, 137.0 ps), 38 cycles | `signoff sim signoff/rodclk.toml lock --corner tt` | locked = 1, initial error 52.98 ps, final 7.57 ps, settled at cycle 21, flag at cycle 28, fitted step 9.31 ps, lock point −63.91 ps | 1010 s, with four to six other simulations beside it (load average 5.7 to 6.3 on 8 cores) |
 | 7 | the deck as committed (comments changed since attempt 6) | `signoff sim signoff/rodclk.toml lock --corner tt` | waveforms identical to attempt 6, so every figure repeats | 1015 s, with about five other simulations beside it (load average 5.0 to 6.7) |
+| 8 | ref_dither ahead of the TDC's start and the 8-level dither in the logic (`runs/dither.md`, trial 2): 698 transistors, α 25 and ρ 50 in 1/16 code, start moved by the dither's measured 52.3 ps, 38 cycles | `signoff sim signoff/rodclk.toml lock --corner tt --samples 0` | locked = 1, initial error 52.14 ps, final 6.76 ps, settled at cycle 19, flag at cycle 28, fitted step 9.278 ps, lock point −10.83 ps | 1060 s, load 4 to 7 |
+| 9 | as 8 with α 22 and ρ 44, the normalisation with the dither cell's own step (trial 3) | as 8 | locked = 0: settled at cycle 23, one cycle too late for 38 | 1015 s |
+| 10 | as 9, 41 cycles (trial 4) | as 8 | locked = 1, initial error 52.30 ps, final 6.29 ps, settled at cycle 23, flag at cycle 28, fitted step 9.077 ps, lock point −11.00 ps | 1261 s, load 4 to 7 |
+| 11 | as 10 on the tree with the rtl/ and model/ of the relock-after-drift change (trial 5) | as 8 | waveforms identical to attempt 10 | 987 s, load 3.5 to 4 |
 
 ## Attempt 6 in detail
 
-The committed deck. The working tree of 2026-12-22 15:24 UTC held uncommitted
+The last deck without the dither. The dithered deck of attempts 10 and 11
+is described in `runs/dither.md`. The working tree of 2026-12-22 15:24 UTC held uncommitted
 changes to `spice/div32.sp`, `spice/rodclk.sp`, `spice/tdc.sp`,
 `xschem/dco_fine_unit.sch` and `xschem/ref_retime.sch`: every fine segment is
 made of equal 0.7 um fingers, two `ref_buffer` in parallel drive the TDC's

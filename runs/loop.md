@@ -252,3 +252,122 @@ included, on the schematics.
 | ff | 1 | 1 | 1 | 5.09 | 2.314 | 7.226 | 52.18 | 10 | 1512 s |
 
 Every row of the bench is met at every corner except det_jitter at ss.
+
+## With the reference dither
+
+The bench runs the dithered loop: `ref_dither` ahead of the TDC's start and
+the logic built with `LEVELS=8 ALPHA_BITS=4 PROPORTIONAL_FRACTION=1`
+(`runs/dither.md`). `transistor_figures()` of `model/bench.py` takes the
+transistor design as `DESIGN` without gears and frequency steering, passes
+the three parameters to the compiled logic, takes α and ρ from its constants
+at the corner's extracted figures, and adds the dither's shift of the lock
+point to the extracted boundary (`DITHER_SHIFT_PS`). The model that
+model_error_pct compares with runs the same dithered filter. Every run is
+`signoff sim signoff/rodclk.toml loop --corner C --samples 0` in its own copy
+of the tree, with `ref_dither` in the bench's cell list, on the schematics.
+CPU is user and system time of the whole command (block extraction, model and
+transistor loop), with the transistor part and its time points in brackets.
+Load is the load average on the 8-core machine during the run.
+
+Two trees were run. In tree (a), `/work/main` of 2026-12-22 21:10 UTC with
+the dither in the decks, the normalisation takes the dither's step as s/8. In
+tree (b), the same with rtl/ and model/ of 22:25 UTC, it takes the cell's own
+step at the corner (`corners.DITHER_STEP_PS`), which lowers α and ρ by the
+cell's step over s/8 (0.76 at tt, 0.74 at ss and 0.89 at ff against the
+extracted TDC steps of 11.08, 15.16 and 7.36 ps). Tree (b) is the final one:
+its rtl/, model/, measure/, spice/ and xschem/ are those of `/work/main` at
+23:04 UTC, and no divider cell had changed there by then. Runs K and L ran
+in copies made at 22:25 UTC, whose files were checked to be the same.
+
+| run | tree | corner | α, ρ | settled | count_ok | sign_ok | model_error_pct | dj_ps | power_mw | initial_error_ps | settling cycles | lock flag at | conversions | CPU | load |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| H | a | tt | 27, 55 | 1 | 1 | 1 | 10.02 | 2.987 | 6.074 | 51.89 | 13 | 25 | 37 | 2272 s (1913 s, 120,950) | 4 to 7 |
+| I | a | ss | 44, 88 | 1 | 1 | 1 | 9.13 | 4.856 (missed) | 4.803 | 48.34 | 11 | 22 | 34 | 2103 s (1765 s, 111,700) | 4 to 7 |
+| J | a | ff | 15, 31 | 1 | 1 | 1 | 5.31 | 2.503 | 7.233 | 52.94 | 10 | 20 | 32 | 1831 s (1427 s, 108,030) | 4 to 7 |
+| K | b | tt | 21, 42 | 1 | 1 | 1 | 8.96 | 3.490 (missed) | 6.074 | 52.61 | 17 | 26 | 38 | 2230 s (1868 s, 124,167) | 3 to 6 |
+| L | b | ss | 32, 65 | 1 | 1 | 1 | 8.40 | 3.054 (missed) | 4.804 | 48.98 | 16 | 24 | 36 | 1954 s (1624 s, 118,140) | 3 to 6 |
+| M | b | ff | 13, 27 | 1 | 1 | 1 | 3.96 | 2.688 | 7.232 | 52.95 | 11 | 22 | 34 | 1879 s (1533 s, 114,459) | 1 to 4 |
+
+Fitted TDC step and lock point: H 9.30 ps, −12.41 ps; I 12.06 ps, −12.01 ps;
+J 6.22 ps, −13.01 ps; K 9.70 ps, −13.13 ps; L 12.77 ps, −12.64 ps; M 6.20 ps, −13.03 ps.
+The undithered runs of the same bench ("Bench runs on the final tree" above)
+read dj_ps 2.894, 4.651 and 2.314 ps at tt, ss and ff.
+
+Trajectories (DIV phase against the fitted lock point in ps, and the TDC code):
+
+```
+H tt  51.9 50.9 49.3 44.8 40.0 35.1 30.5 26.6 22.9 19.6 16.9 14.2 11.6 9.9 7.7 6.4 5.0 3.9 2.6
+      1.6 0.7 -0.5 -1.9 -2.7 -3.2 -3.7 -4.2 -4.4 -4.8 -5.0 -5.4 -5.6 -6.0 -6.6 -7.1 -7.0 -7.3
+      11 11 11 10 10 9 9 8 8 8 7 7 7 6 6 6 6 6 6 6 6 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
+I ss  48.3 48.9 47.3 42.6 38.5 34.0 29.6 25.6 22.1 19.0 16.8 14.7 12.6 10.5 9.1 7.4 6.3 4.9 3.6
+      2.7 1.7 0.6 -0.7 -1.8 -3.1 -3.9 -4.6 -5.1 -5.0 -5.1 -5.1 -4.8 -4.6 -4.9
+      10 9 9 9 9 8 8 7 7 7 7 6 7 6 6 6 6 6 6 6 6 6 6 5 6 5 5 5 5 5 5 5 6 5
+J ff  52.9 52.4 47.7 34.8 21.3 10.7 8.1 6.2 4.8 3.9 3.0 2.4 1.6 0.9 0.1 -0.5 -1.3 -1.7 -2.2
+      -2.6 -2.6 -2.9 -2.8 -3.1 -3.1 -3.4 -3.9 -3.8 -4.2 -4.1 -4.5 -4.4
+      12 12 12 11 9 7 7 6 6 6 6 6 6 6 6 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
+K tt  52.6 51.7 50.2 46.8 43.0 39.0 35.3 31.9 29.2 26.5 23.7 21.3 18.7 17.0 15.2 13.7 12.1 10.2 8.6
+      7.2 5.5 4.1 2.9 2.0 0.7 -0.1 -0.8 -1.8 -2.7 -3.6 -4.1 -4.7 -5.2 -5.5 -6.2 -6.4 -6.8 -7.1
+      11 11 11 10 10 9 9 8 9 8 8 7 7 7 7 7 7 7 7 6 6 6 6 5 6 6 6 5 5 5 5 5 5 5 5 5 5 5
+L ss  49.0 49.5 48.3 44.8 41.7 38.6 35.1 32.1 29.7 27.1 24.4 22.2 20.7 18.9 17.1 15.3 13.5 11.8 10.4
+      9.2 8.2 7.3 6.2 5.3 4.3 3.3 2.1 1.4 0.4 -0.5 -1.6 -2.5 -3.5 -4.6 -5.0 -5.6
+      10 9 9 9 9 8 8 8 8 7 7 7 7 7 7 6 7 6 6 6 6 6 6 6 6 6 6 6 6 6 6 5 6 5 5 5
+M ff  53.0 52.4 48.3 37.1 25.3 16.4 13.6 11.2 9.8 8.4 7.4 6.2 4.8 3.9 3.1 2.4 1.6 1.0 0.2
+      -0.4 -1.3 -1.7 -2.1 -2.1 -2.4 -2.8 -3.3 -3.2 -3.6 -3.5 -3.9 -4.3 -4.7 -4.7
+      12 12 12 11 10 8 8 7 7 7 7 6 6 6 6 6 6 6 6 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
+```
+
+### Rows at each corner with the dither
+
+From runs K, L and M, the final tree.
+
+| row | figure | tt | ss | ff |
+|---|---|---|---|---|
+| lock_corners | loop.settled ≥ 1 | 1 | 1 | 1 |
+| lock_count | loop.count_ok | 1 | 1 | 1 |
+| lock_sign | loop.sign_ok | 1 | 1 | 1 |
+| model_match | loop.model_error_pct ≤ 20 % | 8.96 | 8.40 | 3.96 |
+| det_jitter | loop.dj_ps ≤ 3 ps | 3.490 (missed) | 3.054 (missed) | 2.688 |
+| power | loop.power_mw ≤ 90 mW at tt | 6.074 | 4.804 | 7.232 |
+
+det_jitter at tt, met without the dither (2.894 ps), is missed with it.
+
+### dj_ps with the dither
+
+This is an attempt at the det_jitter row at ss, which misses without the
+dither (4.651 ps). The clk_out edges of the last ten reference periods are
+split as under "dj_ps at ss" above: the mean of each reference period (the
+loop's wander about a straight line), the pattern that repeats every
+reference period, and the rest. The last column is the tank's own edges
+against a fitted clock over the same window.
+
+| run | dj_ps | pattern repeating every period | wander of the period means | rest | tank |
+|---|---|---|---|---|---|
+| H tt | 2.987 | 2.61 ps | 0.46 ps | 0.29 ps | 0.61 ps |
+| I ss | 4.856 | 2.51 ps | 1.76 ps | 1.40 ps | 2.52 ps |
+| J ff | 2.503 | 2.24 ps | 0.35 ps | 0.31 ps | 0.56 ps |
+| K tt | 3.490 | 2.60 ps | 0.69 ps | 0.47 ps | 1.10 ps |
+| L ss | 3.054 | 2.54 ps | 0.70 ps | 1.72 ps | 1.12 ps |
+| M ff | 2.688 | 2.25 ps | 0.45 ps | 0.29 ps | 0.66 ps |
+
+The dither leaves the pattern of the output divider and buffer (2.2 to
+2.6 ps) as it was. What it changes is the loop's part: the proportional term
+now moves every reference cycle by up to 7/8 of a step times α (2.4 codes at
+ss in run I), since the quantisation error of each conversion moves with the
+level, so the fine code steps within every period. Whether the ten-cycle
+window then adds 0.3 or 2.3 ps to the pattern depends on where it falls in
+the tail of the settling, which α sets: at the lower α of tree (b) dj_ps at
+ss fell from 4.856 to 3.054 ps and at tt rose from 2.987 to 3.490 ps, with
+every run still 4 to 7 ps below the lock point and moving at up to 0.5 ps a
+cycle when it stops. With 2.2 to 2.6 ps of the 3 ps taken by the
+reference-rate pattern, the row holds at a corner only when the loop's part
+of the window stays under about 0.5 ps, and neither tree does that at tt and
+ss together.
+
+A by-hand run outside signoff (`transistor_figures()` of run K's tree with the
+signoff environment and `blocks.json` of run K, `model.transistor.max_cycles`
+52 and `settle_window` 20, so that the window lies 10 to 20 cycles after the
+lock flag) ran 48 conversions at tt and read dj_ps 3.379 ps (pattern 2.59 ps,
+wander 0.56 ps, rest 0.45 ps; 2124 s CPU, 2009 s and 156,329 time points in
+the loop run). The phase was still falling through the window, to −9.7 ps
+with code 4 in three of its last nine conversions, so a later window does not
+bring tt under 3 ps at these gains either.

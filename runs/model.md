@@ -216,7 +216,9 @@ bench was run again with the logic's own: the 8-level rotating dither, α in
 α×1 and ρ×2 after a start, and α×4 at a saturated conversion. Those runs
 (`signoff sim signoff/rodclk.toml model --corner C --samples 0`, the three
 corners side by side in three copies of the working tree of 2026-12-22
-17:14 UTC, with five other simulations beside them) are the bench's figures:
+17:14 UTC, with five other simulations beside them) were the bench's figures
+until attempt 6 of "Relock after drift", whose runs are at the end of that
+section:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -265,9 +267,34 @@ the linear loop. On the block figures of run 7 at ss the bandwidth at 1 ps is
 2.11 MHz with the step set to 13.0 ps, 2.46 MHz with 14.5 ps and 2.66 MHz with
 16.0 ps (`model.figures.bandwidth`, by hand). In the circuit the dither's step
 is the delay step of `ref_dither`, not an eighth of the TDC step, and the gain
-normalisation measures the gain through it. The row at ss therefore waits on
-the model taking the dither's own step from a deck of `ref_dither` at the
-corner, which it does not yet do.
+normalisation measures the gain through it. The model now takes that step
+from the cell (below, "Dither step of the cell").
+
+### Dither step of the cell
+
+`model/corners.py` now holds the step of `ref_dither` at each corner from the
+dither bench on the schematic (`runs/dither.md`: 1.0562, 1.4057 and 0.8155 ps
+at tt, ss and ff), and the model delays REF by that step a level. Against the
+extracted TDC steps (11.08, 15.16 and 7.36 ps) the ratio to s/8 is 0.763,
+0.742 and 0.886, and the normalisation reads G divided by it, as the logic's
+does. `model.figures.bandwidth` on the blocks.json of the model bench runs of
+2026-12-22 21:11 to 21:26 UTC, by hand (about 4 s a corner and ratio):
+
+| corner | dither step taken as | ratio | ALPHA, RHO | 1 ps | 2 ps |
+|---|---|---|---|---|---|
+| tt | the cell's step | 0.763 | 21, 42 | 1.76 MHz, 0.45 dB | 2.10 MHz, 0.34 dB |
+| tt | the cell's ratio to the tdc bench's step | 0.977 | 27, 54 | 1.87 MHz, 0.41 dB | 2.25 MHz, 0.48 dB |
+| ss | the cell's step | 0.742 | 32, 65 | 1.88 MHz, 0.29 dB | 2.29 MHz, 0.59 dB |
+| ss | the cell's ratio to the tdc bench's step | 0.916 | 40, 81 | 2.33 MHz, 0.33 dB | 2.02 MHz, 0.41 dB |
+| ff | the cell's step | 0.886 | 13, 27 | 2.02 MHz, 0.61 dB | 2.09 MHz, 0.67 dB |
+| ff | the cell's ratio to the tdc bench's step | 1.100 | 17, 34 | 2.09 MHz, 0.49 dB | 2.18 MHz, 0.30 dB |
+
+Both readings meet the row at every corner. The model takes the cell's step
+in ps, the quantity that the 1 ps modulation is set against. The two readings
+differ because the extraction's TDC step (11.08 ± 1.2 ps at tt) is well above
+the tdc bench's (8.65 ps), so the gains that the logic will set in the
+circuit lie between the two rows of each corner until the two TDC figures
+agree.
 
 ### TDC search
 
@@ -385,6 +412,108 @@ cycles. With α×8 the saturated proportional term alone nearly holds the
 its constants, the model bench models them, and relock_drift at ff stays
 unmet at 7.01 µs.
 
+A trace of the worst case of attempt 1 at ff (−40 °C, wake-up error −25 ps,
+876 cycles) shows why the creep acts late. After the first 60 cycles the
+phase hovers between codes 0 and 3, saturated in about half the conversions,
+so the count of 32 saturated conversions in a row restarts again and again,
+and the integrator moves only at the tracking ρ, 0.02 to 0.03 code a cycle.
+
+Before attempt 5, other saturated gains were run by hand with
+`model.figures` on the same blocks.json (about 1 s a design and corner).
+With the dither step an eighth of the TDC step: α×8 when saturated in both
+gentle gears gave 2.01, 1.00 and 7.89 µs after drift at tt, ss and ff, in
+the first gentle gear only 1.88, 1.00 and 8.00 µs, and 40 cycles at α×2 and
+ρ×16 then 60 at α×1 and ρ×4, both α×8 when saturated, 0.52, 0.65 and
+5.53 µs. With the cell's dither step, the resume gears of attempt 6 with
+α×16 when saturated in the first gear gave 0.30, 0.33 µs and no relock in
+1000 cycles at ff, where the saturated term then overshoots. A saturated
+gain alone does not reach the row at ff; it needs the stiff first gear,
+whose ρ×32 moves the integrator while the phase is in range.
+
+Attempt 5, attempt 4 with α×8 at a saturated conversion in the gears only
+and α×4 in tracking, one schedule for every start of the loop. The logic's
+saturated frequency-error case runs in tracking, so it keeps α×4 there. The
+model's figures are those of attempt 4 (0.26 to 0.38 µs after drift with the
+dither step an eighth of the TDC step). The logic bench
+(`signoff sim signoff/rodclk.toml logic`, 170 s) passed
+`saturated_frequency_error/direction=up` this time but again missed
+`band_end/lock_fine=2.0` with ρ = 42 against the model's 45. Calibration runs
+the gears too: the band search closes the loop after each band load and the
+gain normalisation recentres the phase between its patterns in the first
+gear. With the stiffer first gear the search took another path (three band
+steps measured instead of one) and landed at fine code 52 instead of 51, and
+the normalisation read a response of 7680 instead of 6832, 12 % apart for the
+same fine gain. The gain measurement is sensitive to the loop's state during
+calibration, so calibration keeps the gentle schedule.
+
+Attempt 6, two schedules. A band load of calibration or a hop restarts the
+gears of today (40 cycles at α×2 and ρ×8, then 60 at α×1 and ρ×2, α×4 when
+saturated). A resume from retained codes (standby exit or the reference's
+return), where the codes carry the drift of the pause, restarts the resume
+gears: 60 cycles at α×4 and ρ×32, then 60 at α×1 and ρ×2, with α×8 at a
+saturated conversion in both, and α×4 in tracking. Every start that the model
+runs is a resume. The logic bench passed every case (17 of 17, 174 s), with
+calibration cycle for cycle as before (the same bands, codes, gains and
+responses in every case) and relock after the four wake-ups of
+`standby_wake` in 47, 31, 41 and 23 cycles (48, 30, 44 and 24 before). The
+drift table above was run again with the dither step of the cell
+(`python model/study.py drift --blocks B_tt B_ss B_ff` on the blocks.json of
+the model bench runs of 2026-12-22 21:11 to 21:26 UTC, 17 s CPU):
+
+| gears | corner | drift | relock from 50 ps | from the wake-up error | after 40 °C |
+|---|---|---|---|---|---|
+| 40 ×2/×8, 60 ×1/×2 (the logic before attempt 6) | tt | 22.4 codes | 11 | 19 | 4.26 µs |
+| 40 ×2/×8, 60 ×1/×2 (the logic before attempt 6) | ss | 25.4 codes | 9 | 15 | 2.03 µs |
+| 40 ×2/×8, 60 ×1/×2 (the logic before attempt 6) | ff | 21.8 codes | 9 | 22 | 7.39 µs |
+| 60 ×4/×32, 60 ×1/×2 | ff | 21.8 codes | 13 | 22 | 5.50 µs |
+| 60 ×4/×32, 60 ×1/×2, integrator free when saturated | ff | 21.8 codes | 16 | 37 | 1.05 µs |
+| resume gears (attempt 6) | tt | 22.4 codes | 15 | 14 | 0.29 µs |
+| resume gears (attempt 6) | ss | 25.4 codes | 14 | 12 | 0.33 µs |
+| resume gears (attempt 6) | ff | 21.8 codes | 10 | 17 | 0.82 µs |
+
+With the cell's step the normalised gains fall (α 21, 32 and 13 in place of
+27, 44 and 15), so the gentle gears now miss the row at tt and ss as well.
+The resume gears meet it at every corner, and with each of the three readings
+of the dither step (the cell's step in ps, the cell's ratio to the tdc
+bench's step, and an eighth of the TDC step) they relock within 0.82 µs after
+drift, in 9 to 15 cycles from 50 ps and in 12 to 22 cycles from the wake-up
+error. The first gear at α×4 and ρ×32 rings more than the gentle one, but
+it ends in lock within 15 cycles at every corner, and tracking, where the
+jitter, bandwidth and peaking are taken, is unchanged.
+
+
+### Runs of attempt 6
+
+`PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/rodclk.toml model --corner C
+--samples 0` with the resume gears and the cell's dither step, each corner in
+its own copy of the working tree of 2026-12-22 21:42 UTC. The tt run had the
+end of a logic bench run, a drift study and then the ss run beside it, and the
+ff run had the ss run beside it. Jitter figures
+are estimates from simulated sensitivities and device noise, on the
+schematics.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 0.722 | 0.484 | 0.953 |
+| quantisation_jitter_ps | 0.235 | 0.271 | 0.206 |
+| bandwidth at 1 ps, 2 ps (MHz) | 1.759, 2.107 | 1.880, 2.293 | 2.024, 2.085 |
+| peaking at 1 ps, 2 ps (dB) | 0.454, 0.336 | 0.291, 0.591 | 0.607, 0.674 |
+| bandwidth_mhz | 1.759 | 2.293 | 2.085 |
+| peaking_db | 0.454 | 0.591 | 0.674 |
+| relock_cycles | 15 | 14 | 10 |
+| relock_wake_cycles | 14 | 12 | 17 |
+| drift_relock_us | 0.288 | 0.328 | 0.816 |
+| model_dj_ps | 1.216 | 1.311 | 0.695 |
+| ALPHA, RHO | 21, 42 | 32, 65 | 13, 27 |
+| python_cpu_s | 11.0 | 10.7 | 13.3 |
+| CPU (user + sys) | 325 s | 273 s | 298 s |
+
+Every row is met at every corner. The jitter rises at tt and ff (0.620 to
+0.722 ps, 0.856 to 0.953 ps) because the lower normalised gains leave more of
+the DCO's noise in band. The block extraction is the same decks as before;
+its CPU grows with the load beside it (198 s of ngspice at tt with one model
+run beside, 312 s with three or four runs beside), so the bench at tt stays
+near 300 s under load, and its ngspice runs were not shortened.
 
 ## Circuit fault caught by the model
 
@@ -405,3 +534,14 @@ so a circuit that cannot relock gave no figure. `model/figures.py` now reads
 such a run as its own length, a lower bound, and the row fails with that
 figure. The last patch is the `[[fault]]` `dco_tail_length`
 (`tests/faults/dco_tail_length.patch`, row relock_drift).
+
+Two more runs of this kind, on copies of the working tree of 2026-12-22:
+
+| tree | patch | corner | result | CPU |
+|---|---|---|---|---|
+| before the resume gears | `tdc_stage`'s stop-line M5 at 1.2 µm | tt | α 18, ρ 36, relock 6 cycles, relock_drift 8 µs (missed), other rows met | 201 s |
+| with the resume gears (attempt 6) | `dco_tail_length.patch` | tt | drift 66.7 codes, relock_drift 8 µs (missed), jitter 1.390 ps, bandwidth 2.244 MHz, peaking 0.436 dB, relock 15, every other row met | 293 s, load about 6 |
+
+Without the patch relock_drift is now met at every corner. In the CI run of
+the sources that first held the resume gears, signoff counted the fault as
+caught: relock_drift read 8 µs at every corner with the patch.
