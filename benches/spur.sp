@@ -1,12 +1,12 @@
-spur bench: the dco in lock with the tdc, retiming flop and code register on its supply
+spur bench: the dco in lock with the tdc, reference dither, retiming flop and code register on its supply
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/dco.sp
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/tdc.sp
 .include $ROOT/benches/supply.sp
 
-* reference, retiming clock, stop and code lines of one corner's lock, with the run's
-* length and largest step, written by measure/spur.py
+* reference, retiming clock, stop, code lines and dither levels of one corner's lock,
+* with the run's length and largest step, written by measure/spur.py
 .include stimulus.sp
 
 * supply through the package, decoupling and grid
@@ -41,10 +41,17 @@ cclock div4 0 3f
 rstop stopsource stop 100
 cstop stop 0 3f
 
-* tdc and retiming flop, with the register clock and its wire
-xtdc ref stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd 0 tdc
+* reference dither ahead of the tdc's start, as in the loop, and the retiming
+* flop on ref itself
+xdither ref start level0 level1 level2 vdd 0 ref_dither
+xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd 0 tdc
 xretime ref div4 ckr en vdd 0 ref_retime
 cckr ckr 0 5f
+
+* level lines from the logic's flops
+rlevel0 level0source level0 1k
+rlevel1 level1source level1 1k
+rlevel2 level2source level2 1k
 
 * code lines from the logic's flops
 rd0 d0source d0 1k
@@ -69,9 +76,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)
+save v(p) v(n) v(vdd) v(ckr) v(ref) v(stop) v(start)
 tran $&maxstep $&length 0 $&maxstep
 rusage all
-wrdata spur.dat v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)
+wrdata spur.dat v(p) v(n) v(vdd) v(ckr) v(ref) v(stop) v(start)
 .endc
 .end

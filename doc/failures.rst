@@ -365,6 +365,15 @@ Spur lock codes taken from an ideal supply
    and the buffer delay are now measured in the spur bench itself at each
    corner, and stop lands within 0.6 ps of its lock point.
 
+Spur stop placed from the dither bench's cell delay
+   The dither bench gives the cell's delay at level 0 as 54.66 ps at tt, but
+   in the spur bench, on the supply network and driving the TDC's start, it
+   reads 51.06 ps, and the cell's load on ``ref`` slows the reference buffer
+   by 2 ps. Stop placed from the dither bench's figure would have landed
+   3.6 ps (0.38 of a TDC step) late. Both delays are now read in the spur
+   bench itself at each corner, and stop lands within 0.72 ps of its lock
+   point less the level's delay.
+
 Repeated time points in the waveform file
    ``wrdata`` at its default precision printed neighbouring time points equal,
    and the lock script refused the file. The deck sets ``numdgt=12`` and the

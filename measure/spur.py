@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Reference spur of the DCO in lock, from its edge times.
 
-Run by signoff as a command bench: it takes the corner's lock pattern from the
-RTL filter, writes the stimulus of benches/spur.sp, runs the deck with the TDC
-and retiming flop switching and again with them held still, and prints
+Run by signoff as a command bench: it takes the corner's lock pattern (fine
+codes and dither levels) from the RTL filter, writes the stimulus of
+benches/spur.sp, runs the deck with the TDC, the dither cell and the retiming
+flop switching and again with them held still, and prints
 spur_dbc, spur_still_dbc and the supply ripple at the reference frequency,
 with the DCO's frequency and the TDC's largest offset error from its lock
 point over the window as checks of the lock.
@@ -20,10 +21,13 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import MeasureError, read_waveforms, rising_edges, tank_frequency  # noqa: E402
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from waveforms import MeasureError, read_waveforms, rising_edges, tank_frequency  # noqa: E402
+from model.bench import TRANSISTOR_DESIGN, TRANSISTOR_PARAMETERS  # noqa: E402
+from model.corners import DITHER_STEP_PS  # noqa: E402
+from model.linear import code_gain_ps  # noqa: E402
 
 REFERENCE_HZ = 125e6
 PERIOD = 8e-9
@@ -33,15 +37,17 @@ LEAST_MARGIN_DB = 10.0
 # Source timing. Ref starts high and falls once 1.2 ns into the run, between
 # two clock edges, which loads the first code. It rises 2 ns in and every
 # period after, and the code lines follow 0.5 ns after a rising edge. The
-# window opens at the second load after the first, about 13 ns later, once the
-# tank's amplitude has settled: the still bench's floor falls by about 2 dB for
-# each nanosecond of settling.
+# dither's level lines move 0.3 ns after ref starts to fall, as the logic's
+# falling-edge flops move them. The window opens at the second load after the
+# first, about 13 ns later, once the tank's amplitude has settled: the still
+# bench's floor falls by about 2 dB for each nanosecond of settling.
 FIRST_FALL = 1.2e-9
 FIRST_RISE = 2.0e-9
 STILL_AFTER = 2.5e-9
 EDGE = 100e-12
 CODE_DELAY = 0.5e-9
 CODE_EDGE = 50e-12
+LEVEL_DELAY = 0.3e-9
 WINDOW_START = 14e-9
 STOP_EDGE = 100e-12
 
@@ -66,56 +72,64 @@ LENGTH = FIRST_KNOT + PERIOD * (np.ceil((WINDOW_START - FIRST_KNOT) / PERIOD) + 
 
 # Lock of each corner: the tdc bench's step and code 5 to 6 boundary, the
 # band and fractional fine code at which the dco holds 4.000 GHz in this bench
-# on its own supply, the fine step, and the reference buffer's delay from the
-# start of the source's edge to ref (runs/spur.md names the runs).
+# on its own supply, the fine step, the reference buffer's delay from the
+# start of the source's edge to ref, and the dither cell's delay from ref to
+# the tdc's start at level 0 (runs/spur.md names the runs). The cell's step is
+# the dither bench's, as the gain normalisation takes it.
 CORNERS = {
     "tt": {"step_ps": 9.561, "boundary_ps": -61.05, "coarse": 32, "lock_code": 56.5, "kdco_khz": 236.2,
-           "buffer_ps": 135.5},
+           "buffer_ps": 137.5, "dither_ps": 51.06, "dither_step_ps": DITHER_STEP_PS["tt"]},
     "ss": {"step_ps": 13.192, "boundary_ps": -83.41, "coarse": 40, "lock_code": 24.9, "kdco_khz": 205.5,
-           "buffer_ps": 162.0},
+           "buffer_ps": 164.6, "dither_ps": 73.85, "dither_step_ps": DITHER_STEP_PS["ss"]},
     "ff": {"step_ps": 6.371, "boundary_ps": -46.27, "coarse": 23, "lock_code": 80.0, "kdco_khz": 277.8,
-           "buffer_ps": 118.9},
+           "buffer_ps": 120.5, "dither_ps": 36.12, "dither_step_ps": DITHER_STEP_PS["ff"]},
 }
 
 # the project's cells that the bench holds
-CELLS = ["bias_beta", "dco_core", "dco_coarse_unit", "dco_fine_unit", "ref_buffer", "ref_retime", "tdc_stage"]
+CELLS = ["bias_beta", "dco_core", "dco_coarse_unit", "dco_fine_unit", "ref_buffer", "ref_dither", "ref_retime",
+         "tdc_stage"]
 
-# tracking gains of the lock run at typical; other corners scale them as gain
-# normalisation does, by the tdc step over the dco's phase gain
-ALPHA_TYPICAL = 8
-RHO_TYPICAL = 49
 SETTLED_CYCLES = 2000
+
+COLUMNS = ["p", "n", "vdd", "ckr", "ref", "stop", "start"]
+LEVELS = TRANSISTOR_PARAMETERS["LEVELS"]
 
 
 def gain_ps(kdco_khz):
     """Phase that one fine code moves DIV in one reference cycle."""
-    return kdco_khz * 1e3 / 4.0e9 * PERIOD * 1e12
+    return code_gain_ps(kdco_khz * 1e3)
 
 
 def gains(corner):
-    typical = CORNERS["tt"]
-    scale = (corner["step_ps"] / typical["step_ps"]) * (gain_ps(typical["kdco_khz"]) / gain_ps(corner["kdco_khz"]))
-    return round(ALPHA_TYPICAL * scale), round(RHO_TYPICAL * scale)
+    """Alpha and rho as the gain normalisation sets them for the dithered logic
+    that the loop bench runs, from this corner's figures."""
+    return TRANSISTOR_DESIGN.constants({"kdco_hz": corner["kdco_khz"] * 1e3, "tdc_step_ps": corner["step_ps"],
+                                        "dither_step_ps": corner["dither_step_ps"]})
 
 
 def parse_pattern(text, first, count):
-    """Fine codes and DIV phases (ps) of count cycles from cycle first of the
-    RTL lock run; the code list starts one cycle earlier, with the code that
-    the register holds before the first of them."""
+    """Fine codes, DIV phases (ps) and dither levels of count cycles from
+    cycle first of the RTL lock run; the code list starts one cycle earlier,
+    with the code that the register holds before the first of them."""
     rows = []
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 4 and all(re.fullmatch(r"\d+", field) for field in fields[:3]):
-            rows.append((int(fields[0]), int(fields[2]), float(fields[3])))
+        if len(fields) == 5 and all(re.fullmatch(r"\d+", field) for field in fields[:4]):
+            rows.append((int(fields[0]), int(fields[2]), int(fields[3]), float(fields[4])))
     if len(rows) < first + count:
         raise MeasureError(f"the lock run gave {len(rows)} cycles, not {first + count}")
     window = rows[first - 1:first + count]
-    codes = [code for code, _, _ in window]
+    codes = [code for code, _, _, _ in window]
+    levels = [level for _, _, level, _ in window[1:]]
     if any(code > 127 for code in codes):
         raise MeasureError("fine code above 127")
-    if not all(locked for _, locked, _ in window):
+    if any(level >= LEVELS for level in levels):
+        raise MeasureError(f"dither level above {LEVELS - 1}")
+    if len(set(levels)) < min(LEVELS, count):
+        raise MeasureError(f"the pattern holds {len(set(levels))} dither levels, not {LEVELS}")
+    if not all(locked for _, locked, _, _ in window):
         raise MeasureError("the filter is not in lock over the pattern")
-    return codes, [phase for _, _, phase in window[1:]]
+    return codes, [phase for _, _, _, phase in window[1:]], levels
 
 
 def lock_pattern(corner, folder, count):
@@ -126,7 +140,9 @@ def lock_pattern(corner, folder, count):
         "FINE_PRESET": preset,
         "ALPHA": alpha,
         "RHO": rho,
+        **TRANSISTOR_PARAMETERS,
         "STEP_PS": corner["step_ps"],
+        "DITHER_PS": corner["dither_step_ps"],
         "GAIN_PS": gain_ps(corner["kdco_khz"]),
         "LOCK_CODE": corner["lock_code"],
         "CYCLES": SETTLED_CYCLES + count + 1,
@@ -146,7 +162,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def levels(times, values, edge):
+def line_points(times, values, edge):
     """PWL points of a line that holds values[0] and takes values[k] at times[k - 1]."""
     points = [(0.0, values[0])]
     for time, before, after in zip(times, values[:-1], values[1:]):
@@ -155,8 +171,9 @@ def levels(times, values, edge):
     return points
 
 
-def stimulus(codes, phases, corner, supply, still):
-    """Sources of the reference, the retiming clock, stop and the 13 code lines."""
+def stimulus(codes, phases, levels, corner, supply, still):
+    """Sources of the reference, the retiming clock, stop, the 13 code lines
+    and the dither's three level lines."""
     rises = FIRST_RISE + PERIOD * np.arange(len(phases))
     lines = [f".csparam length={LENGTH:.6g}", f".csparam maxstep={MAX_STEP:.6g}"]
 
@@ -185,11 +202,14 @@ def stimulus(codes, phases, corner, supply, still):
         lines.append(f"vclock clocksource 0 pulse(0 {supply:.6g} {clock_start:.6g} {CLOCK_EDGE:.6g} "
                      f"{CLOCK_EDGE:.6g} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.6g} {CLOCK_PERIOD:.6g})")
 
-    # stop at the lock point plus the loop's phase in that cycle
+    # Stop at the lock point plus the loop's phase in that cycle. The lock
+    # point is the boundary after the start that the cell gives at level 0,
+    # and the level's own delay is left to the cell.
     stop = [(0.0, 0.0)]
     if not still:
         for rise, phase in zip(rises, phases):
-            edge = rise + 1e-12 * (corner["buffer_ps"] + corner["boundary_ps"] + phase) - STOP_EDGE / 2
+            delay = corner["buffer_ps"] + corner["dither_ps"] + corner["boundary_ps"] + phase
+            edge = rise + 1e-12 * delay - STOP_EDGE / 2
             stop += [(edge, 0.0), (edge + STOP_EDGE, supply), (edge + PERIOD / 2, supply),
                      (edge + PERIOD / 2 + STOP_EDGE, 0.0)]
     lines.append(f"vstop stopsource 0 {pwl(stop)}")
@@ -202,7 +222,14 @@ def stimulus(codes, phases, corner, supply, still):
             values = [supply * ((code >> bit) & 1) for code in shown]
         else:
             values = [supply * ((corner["coarse"] >> (bit - 7)) & 1)]
-        lines.append(f"vd{bit} d{bit}source 0 {pwl(levels(changes, values, CODE_EDGE))}")
+        lines.append(f"vd{bit} d{bit}source 0 {pwl(line_points(changes, values, CODE_EDGE))}")
+
+    # level lines, moved after each fall of ref for the conversion that follows
+    changes = rises[:-1] + PERIOD / 2 + LEVEL_DELAY
+    shown = levels[:1] if still else levels
+    for bit in range(3):
+        values = [supply * ((level >> bit) & 1) for level in shown]
+        lines.append(f"vlevel{bit} level{bit}source 0 {pwl(line_points(changes, values, CODE_EDGE))}")
     return "\n".join(lines) + "\n"
 
 
@@ -294,7 +321,7 @@ def knots_of(time, clock, supply, start):
 
 
 def measure(path):
-    time, waves = read_waveforms(path, ["p", "n", "vdd", "ckr", "ref", "stop"])
+    time, waves = read_waveforms(path, COLUMNS)
     knots = knots_of(time, waves["ckr"], np.median(waves["vdd"]), WINDOW_START)
     if time[-1] < knots[-1]:
         raise MeasureError(f"{path}: ends at {time[-1]:.4g} s, before the window closes at {knots[-1]:.4g} s")
@@ -302,32 +329,34 @@ def measure(path):
     return sideband_dbc(edges, knots), ripple_mv(time, waves["vdd"], knots[0], knots[-1])
 
 
-def offset_error_ps(time, reference, stop, supply, phases, corner, start):
-    """Stop after ref at the TDC's ports, less the lock point plus the loop's
-    phase of that cycle, for every reference rise from start on."""
-    rises = rising_edges(time, reference, supply / 2)
+def offset_error_ps(time, start, stop, supply, phases, levels, corner, begin):
+    """Stop after start at the TDC's ports, less the lock point plus the loop's
+    phase of that cycle less the level's delay, for every start from begin on."""
+    rises = rising_edges(time, start, supply / 2)
     stops = rising_edges(time, stop, supply / 2)
-    rises = rises[rises >= start]
+    rises = rises[rises >= begin]
     if len(rises) < CYCLES or len(stops) == 0:
-        raise MeasureError(f"{len(rises)} ref and {len(stops)} stop edges in the window")
+        raise MeasureError(f"{len(rises)} start and {len(stops)} stop edges in the window")
     errors = []
     for rise in rises:
-        cycle = int(round((rise - FIRST_RISE - 1e-12 * corner["buffer_ps"]) / PERIOD))
+        cycle = int(round((rise - FIRST_RISE - 1e-12 * (corner["buffer_ps"] + corner["dither_ps"])) / PERIOD))
         if cycle >= len(phases):
             break
         nearest = stops[np.argmin(np.abs(stops - rise))]
-        errors.append((nearest - rise) * 1e12 - corner["boundary_ps"] - phases[cycle])
+        expected = corner["boundary_ps"] + phases[cycle] - levels[cycle] * corner["dither_step_ps"]
+        errors.append((nearest - rise) * 1e12 - expected)
     return np.array(errors)
 
 
-def lock_check(path, phases, corner):
+def lock_check(path, phases, levels, corner):
     """The dco's frequency over the window and the TDC's offset errors."""
-    time, waves = read_waveforms(path, ["p", "n", "vdd", "ckr", "ref", "stop"])
+    time, waves = read_waveforms(path, COLUMNS)
     supply = np.median(waves["vdd"])
     knots = knots_of(time, waves["ckr"], supply, WINDOW_START)
     edges = rising_edges(time, waves["p"] - waves["n"], 0.0)
     frequency = tank_frequency(edges, knots[0], knots[-1], 64, MAX_STEP)
-    errors = offset_error_ps(time, waves["ref"], waves["stop"], supply, phases, corner, knots[0] - PERIOD)
+    errors = offset_error_ps(time, waves["start"], waves["stop"], supply, phases, levels, corner,
+                             knots[0] - PERIOD)
     return frequency, errors
 
 
@@ -400,15 +429,15 @@ def run(corner_name, length=None, step=None):
     spiceinit(folder)
 
     cycles = int(np.ceil((LENGTH - FIRST_RISE) / PERIOD)) + 1
-    codes, phases = lock_pattern(corner, folder, cycles)
+    codes, phases, levels = lock_pattern(corner, folder, cycles)
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     figures = {}
     for mode in ("switching", "still"):
         cpu = simulate(os.path.join(folder, mode), text,
-                       stimulus(codes, phases, corner, supply, mode == "still"))
+                       stimulus(codes, phases, levels, corner, supply, mode == "still"))
         figures[mode] = cpu
         print(f"{mode}: {cpu:.1f} CPU s", file=sys.stderr)
-    return codes, phases, figures
+    return codes, phases, levels, figures
 
 
 def main():
@@ -418,8 +447,9 @@ def main():
     arguments = parser.parse_args()
     try:
         corner_name = os.environ.get("SIGNOFF_CORNER", "")
-        codes, phases, cpu = run(corner_name, arguments.length, arguments.step)
+        codes, phases, levels, cpu = run(corner_name, arguments.length, arguments.step)
         print(f"lock pattern: {' '.join(map(str, codes))}", file=sys.stderr)
+        print(f"dither levels: {' '.join(map(str, levels))}", file=sys.stderr)
         for mode, seconds in cpu.items():
             print(f"cpu_{mode}_s = {seconds:.1f}")
         if arguments.length is not None:
@@ -427,7 +457,8 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         switching, ripple = measure(os.path.join(folder, "switching", "spur.dat"))
         still, still_ripple = measure(os.path.join(folder, "still", "spur.dat"))
-        frequency, errors = lock_check(os.path.join(folder, "switching", "spur.dat"), phases, CORNERS[corner_name])
+        frequency, errors = lock_check(os.path.join(folder, "switching", "spur.dat"), phases, levels,
+                                       CORNERS[corner_name])
     except (MeasureError, KeyError, subprocess.CalledProcessError) as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1

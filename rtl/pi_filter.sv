@@ -26,6 +26,10 @@ module pi_filter #(
   parameter int unsigned ALPHA_BITS = 2,
   // 1 to pass alpha e to the delta-sigma unrounded, 0 to round it to whole codes
   parameter bit PROPORTIONAL_FRACTION = 0,
+  // fraction of the integrator and delta-sigma state at reset, in
+  // 2^-FRACTION code, for a start that carries a running loop's state
+  parameter int unsigned INTEG_PRESET_FRACTION = 0,
+  parameter int unsigned DS_PRESET = 0,
   localparam int EXTRA = $clog2(LEVELS),
   localparam int FRACTION = 13 + EXTRA,
   localparam int WIDTH = 7 + FRACTION
@@ -63,7 +67,7 @@ module pi_filter #(
   localparam int TOTAL = WIDTH + 8;
   localparam int PROP_SHIFT = FRACTION - 1 - EXTRA - ALPHA_BITS;
   localparam logic [WIDTH-1:0] INTEG_MAX = '1;
-  localparam logic [WIDTH-1:0] INTEG_PRESET = WIDTH'(FINE_PRESET) << FRACTION;
+  localparam logic [WIDTH-1:0] INTEG_PRESET = (WIDTH'(FINE_PRESET) << FRACTION) | WIDTH'(INTEG_PRESET_FRACTION);
   localparam int UNIT = (2 * LEVELS) << ALPHA_BITS;
 
   logic                    saturated;
@@ -238,7 +242,7 @@ module pi_filter #(
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       integ <= INTEG_PRESET;
-      ds_acc <= '0;
+      ds_acc <= FRACTION'(DS_PRESET);
       fine <= 7'(FINE_PRESET);
     end else if (load) begin
       integ <= load_value;

@@ -20,5 +20,11 @@ xtdc start div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd vss tdc
 
 * output path
 xout p p sel3 retimed en vnw vdd vss outdiv
-xbuf retimed clk_out en vdd vss out_buffer
+xbuf retimed clk_out en vbuf vss out_buffer
+
+* The buffer's own supply branch keeps the package ring that the reference
+* edges excite out of its delay: about 19 ohm and 45 pF, 15 mV drop at 0.77 mA.
+* The output divider stays on vdd, since it has under 20 mV of margin at ss.
+xrbuf vdd vbuf vss rppd w=20u l=1.2u m=1 b=0
+xcbuf vbuf vss cap_cmim w=100u l=100u m=3
 .ends

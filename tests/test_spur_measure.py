@@ -25,9 +25,9 @@ def record(path, phase=lambda time: 0.0 * time, extra=None, length=spur.LENGTH, 
     if loads is not None:
         for load in loads:
             clock[(time > load - 2e-9) & (time <= load)] = 1.2
-    columns = [time, amplitude * wave, -amplitude * wave, vdd, clock, np.zeros_like(time), np.zeros_like(time)]
+    columns = [time, amplitude * wave, -amplitude * wave, vdd, clock] + [np.zeros_like(time)] * 3
     with open(path, "w") as handle:
-        handle.write("time v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)\n")
+        handle.write("time v(p) v(n) v(vdd) v(ckr) v(ref) v(stop) v(start)\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
     return path
 
@@ -187,6 +187,11 @@ def pwl_value(line, time):
     return np.interp(time, numbers[0::2], numbers[1::2])
 
 
+def level_at(text, time):
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vlevel")}
+    return sum(int(pwl_value(lines[f"vlevel{bit}"], time) > 0.6) << bit for bit in range(3))
+
+
 def code_at(text, time):
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vd")}
     bits = [pwl_value(lines[f"vd{bit}"], time) > 0.6 for bit in range(13)]
@@ -199,16 +204,30 @@ def test_stimulus_carries_the_codes_in_order():
     corner = spur.CORNERS["tt"]
     codes = [37, 39, 36, 38]
     phases = [0.5, -0.5, 1.0]
-    text = spur.stimulus(codes, phases, corner, 1.2, still=False)
+    text = spur.stimulus(codes, phases, [0, 4, 2], corner, 1.2, still=False)
     assert code_at(text, 1e-9) == (corner["coarse"], 37)
     for cycle, code in enumerate(codes[1:]):
         after = spur.FIRST_RISE + cycle * spur.PERIOD + spur.CODE_DELAY + 0.1e-9
         assert code_at(text, after) == (corner["coarse"], code)
 
 
+def test_stimulus_moves_the_level_after_each_fall():
+    corner = spur.CORNERS["tt"]
+    levels = [3, 7, 0, 4]
+    text = spur.stimulus([37, 39, 36, 38, 40], [0.5, -0.5, 1.0, 0.0], levels, corner, 1.2, still=False)
+    assert level_at(text, 0.0) == 3
+    for cycle, level in enumerate(levels):
+        rise = spur.FIRST_RISE + cycle * spur.PERIOD
+        assert level_at(text, rise) == level
+        assert level_at(text, rise + spur.PERIOD / 2 + spur.LEVEL_DELAY - 0.01e-9) == level
+    for cycle, level in enumerate(levels[1:]):
+        fall = spur.FIRST_RISE + cycle * spur.PERIOD + spur.PERIOD / 2
+        assert level_at(text, fall + spur.LEVEL_DELAY + spur.CODE_EDGE + 0.01e-9) == level
+
+
 def test_still_stimulus_holds_after_the_first_load():
     corner = spur.CORNERS["tt"]
-    text = spur.stimulus([37, 39, 36, 38], [0.5, -0.5, 1.0], corner, 1.2, still=True)
+    text = spur.stimulus([37, 39, 36, 38], [0.5, -0.5, 1.0], [6, 1, 5], corner, 1.2, still=True)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
     late = np.linspace(spur.STILL_AFTER + 0.1e-9, spur.LENGTH, 50)
     for name in ("vref", "vclock", "vstop"):
@@ -216,38 +235,51 @@ def test_still_stimulus_holds_after_the_first_load():
     assert pwl_value(lines["vref"], 0.0) == pytest.approx(1.2)
     assert pwl_value(lines["vref"], spur.FIRST_RISE) == 0
     assert code_at(text, spur.LENGTH) == (corner["coarse"], 37)
+    assert level_at(text, 0.0) == 6
+    assert level_at(text, spur.LENGTH) == 6
+
+
+ROTATION = [0, 4, 2, 6, 1, 5, 3, 7]
+
+
+def pattern_text(cycles=30, level=lambda cycle: ROTATION[cycle % 8], locked=1):
+    return "\n".join(f"{38 + (cycle % 3) - 1} 6 {locked} {level(cycle)} {0.1 * cycle:.4f}"
+                     for cycle in range(cycles))
 
 
 def test_pattern_parse():
-    text = "\n".join(f"{38 + (cycle % 3) - 1} 6 1 {0.1 * cycle:.4f}" for cycle in range(20))
-    codes, phases = spur.parse_pattern(text, 10, 4)
-    assert codes == [37, 38, 39, 37, 38]
-    assert phases == pytest.approx([1.0, 1.1, 1.2, 1.3])
+    codes, phases, levels = spur.parse_pattern(pattern_text(), 10, 9)
+    assert codes == [37, 38, 39, 37, 38, 39, 37, 38, 39, 37]
+    assert phases == pytest.approx([1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8])
+    assert levels == [2, 6, 1, 5, 3, 7, 0, 4, 2]
 
 
-@pytest.mark.parametrize("text", ["", "x 6 1 0.1\n" * 30, "38 6 1\n" * 30, "38 6 0 0.1\n" * 30,
-                                  "138 6 1 0.1\n" * 30])
+@pytest.mark.parametrize("text", ["", "x 6 1 0 0.1\n" * 30, "38 6 1 0\n" * 30, "38 6 1 0.1\n" * 30,
+                                  "138 6 1 0 0.1\n" * 30, pattern_text(locked=0), pattern_text(cycles=18),
+                                  pattern_text(level=lambda cycle: 8), pattern_text(level=lambda cycle: "x"),
+                                  pattern_text(level=lambda cycle: -1), pattern_text(level=lambda cycle: 3)])
 def test_pattern_garbled_fails(text):
     with pytest.raises(MeasureError):
-        spur.parse_pattern(text, 10, 4)
+        spur.parse_pattern(text, 10, 9)
 
 
 def test_stop_edge_at_the_lock_point():
     corner = spur.CORNERS["ss"]
     phases = [4.0, -7.5, 12.0]
-    text = spur.stimulus([50, 51, 52, 53], phases, corner, 1.14, still=False)
+    text = spur.stimulus([50, 51, 52, 53], phases, [7, 0, 3], corner, 1.14, still=False)
     line = next(line for line in text.splitlines() if line.startswith("vstop"))
     numbers = [float(value) for value in re.search(r"pwl\(([^)]*)\)", line).group(1).split()]
     times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
     rising = np.flatnonzero((values[:-1] == 0) & (values[1:] > 0))
     middles = (times[rising] + times[rising + 1]) / 2
     rises = spur.FIRST_RISE + spur.PERIOD * np.arange(len(phases))
-    expected = rises + 1e-12 * (corner["buffer_ps"] + corner["boundary_ps"] + np.array(phases))
+    start = corner["buffer_ps"] + corner["dither_ps"]
+    expected = rises + 1e-12 * (start + corner["boundary_ps"] + np.array(phases))
     assert middles == pytest.approx(expected, abs=1e-15)
 
 
 def test_stimulus_sets_the_step():
-    text = spur.stimulus([37, 38], [0.0], spur.CORNERS["tt"], 1.2, still=False)
+    text = spur.stimulus([37, 38], [0.0], [0], spur.CORNERS["tt"], 1.2, still=False)
     assert f".csparam maxstep={spur.MAX_STEP:.6g}" in text.splitlines()
 
 
@@ -266,46 +298,58 @@ def test_tank_frequency_needs_edges():
 
 
 def ports(offsets_ps, corner, supply=1.2):
-    """Ref and stop waves whose rises lie offsets_ps apart, one pair a reference cycle."""
+    """Start and stop waves whose rises lie offsets_ps apart, one pair a reference cycle."""
     time = np.arange(0, spur.FIRST_RISE + spur.PERIOD * len(offsets_ps), 1e-12)
-    reference = np.zeros_like(time)
+    start = np.zeros_like(time)
     stop = np.zeros_like(time)
     for cycle, offset_ps in enumerate(offsets_ps):
-        rise = spur.FIRST_RISE + 1e-12 * corner["buffer_ps"] + cycle * spur.PERIOD
-        reference += supply * np.clip((time - rise) / 40e-12 + 0.5, 0, 1) * (time < rise + 3e-9)
+        rise = spur.FIRST_RISE + 1e-12 * (corner["buffer_ps"] + corner["dither_ps"]) + cycle * spur.PERIOD
+        start += supply * np.clip((time - rise) / 40e-12 + 0.5, 0, 1) * (time < rise + 3e-9)
         late = rise + 1e-12 * offset_ps
         stop += supply * np.clip((time - late) / 40e-12 + 0.5, 0, 1) * (time < late + 3e-9)
-    return time, reference, stop
+    return time, start, stop
 
 
+# the cell delays start by the level's units, so stop follows it by that much less
 def test_offsets_at_the_lock_point():
     corner = spur.CORNERS["tt"]
     phases = np.linspace(-20, 20, 12)
-    time, reference, stop = ports(corner["boundary_ps"] + phases, corner)
-    errors = spur.offset_error_ps(time, reference, stop, 1.2, phases, corner, 0.0)
+    levels = np.array(ROTATION + ROTATION[:4])
+    time, start, stop = ports(corner["boundary_ps"] + phases - levels * corner["dither_step_ps"], corner)
+    errors = spur.offset_error_ps(time, start, stop, 1.2, phases, levels, corner, 0.0)
     assert len(errors) == 12
     assert np.max(np.abs(errors)) < 0.05
+
+
+def test_offsets_with_the_level_added():
+    corner = spur.CORNERS["ff"]
+    phases = np.zeros(12)
+    levels = np.array(ROTATION + ROTATION[:4])
+    time, start, stop = ports(corner["boundary_ps"] + levels * corner["dither_step_ps"], corner)
+    errors = spur.offset_error_ps(time, start, stop, 1.2, phases, levels, corner, 0.0)
+    assert errors == pytest.approx(2 * levels * corner["dither_step_ps"], abs=0.05)
 
 
 def test_offsets_of_the_wrong_sign():
     corner = spur.CORNERS["tt"]
     phases = np.zeros(12)
-    time, reference, stop = ports(np.full(12, -corner["boundary_ps"]), corner)
-    errors = spur.offset_error_ps(time, reference, stop, 1.2, phases, corner, 0.0)
+    time, start, stop = ports(np.full(12, -corner["boundary_ps"]), corner)
+    errors = spur.offset_error_ps(time, start, stop, 1.2, phases, np.zeros(12, dtype=int), corner, 0.0)
     assert errors == pytest.approx(np.full(12, -2 * corner["boundary_ps"]), abs=0.05)
 
 
 def test_offsets_without_stop_fail():
     corner = spur.CORNERS["tt"]
-    time, reference, _ = ports(np.zeros(12), corner)
+    time, start, _ = ports(np.zeros(12), corner)
     with pytest.raises(MeasureError):
-        spur.offset_error_ps(time, reference, np.zeros_like(time), 1.2, np.zeros(12), corner, 0.0)
+        spur.offset_error_ps(time, start, np.zeros_like(time), 1.2, np.zeros(12), np.zeros(12, dtype=int), corner,
+                             0.0)
 
 
 def test_cells_that_the_netlist_lacks():
     netlist = ".subckt dco_core p n vtail en vdd vss\n.ends\n.SUBCKT Ref_Buffer a y vdd vss\n.ends\n"
-    assert spur.missing_cells(netlist) == ["bias_beta", "dco_coarse_unit", "dco_fine_unit", "ref_retime",
-                                           "tdc_stage"]
+    assert spur.missing_cells(netlist) == ["bias_beta", "dco_coarse_unit", "dco_fine_unit", "ref_dither",
+                                           "ref_retime", "tdc_stage"]
     assert spur.missing_cells("") == spur.CELLS
     assert spur.missing_cells("".join(f".subckt {cell} a b\n.ends\n" for cell in spur.CELLS)) == []
 
@@ -341,8 +385,9 @@ def stepped_record(path, phase=lambda time: 0.0 * time):
     wave = 0.5 * np.sin(omega * time - lag + phase(time))
     zeros = np.zeros_like(time)
     with open(path, "w") as handle:
-        handle.write("time v(p) v(n) v(vdd) v(ckr) v(ref) v(stop)\n")
-        np.savetxt(handle, np.column_stack([time, wave, -wave, zeros + 1.2, zeros, zeros, zeros]), fmt="%.12e")
+        handle.write("time v(p) v(n) v(vdd) v(ckr) v(ref) v(stop) v(start)\n")
+        np.savetxt(handle, np.column_stack([time, wave, -wave, zeros + 1.2, zeros, zeros, zeros, zeros]),
+                   fmt="%.12e")
     return path
 
 
@@ -350,7 +395,7 @@ def test_step_pattern_is_taken_out(tmp_path):
     path = stepped_record(tmp_path / "spur.dat")
     spur_dbc, _ = spur.measure(path)
     assert spur_dbc < -100
-    time, waves = spur.read_waveforms(path, ["p", "n", "vdd", "ckr", "ref", "stop"])
+    time, waves = spur.read_waveforms(path, spur.COLUMNS)
     knots = spur.knots_of(time, waves["ckr"], 1.2, spur.WINDOW_START)
     raw = spur.rising_edges(time, waves["p"] - waves["n"], 0.0)
     assert spur.sideband_dbc(raw, knots) > -90
@@ -359,3 +404,30 @@ def test_step_pattern_is_taken_out(tmp_path):
 def test_tone_on_a_step_pattern(tmp_path):
     spur_dbc, _ = spur.measure(stepped_record(tmp_path / "spur.dat", tone(0.004)))
     assert spur_dbc == pytest.approx(20 * np.log10(0.002), abs=0.2)
+
+
+# alpha = 16 G_ALPHA / G and rho = 4096 G_RHO / G, with G taken through the
+# cell's step: 0.4724 ps a code over eight steps of 1.0562 ps at tt
+def test_gains_of_the_dithered_filter():
+    assert spur.gains(spur.CORNERS["tt"]) == (22, 44)
+    assert spur.gains(spur.CORNERS["ss"]) == (33, 67)
+    assert spur.gains(spur.CORNERS["ff"]) == (14, 29)
+
+
+def test_lock_pattern_of_the_logic(tmp_path):
+    corner = spur.CORNERS["tt"]
+    codes, phases, levels = spur.lock_pattern(corner, str(tmp_path), 16)
+    assert len(codes) == 17 and len(phases) == 16
+    start = ROTATION.index(levels[0])
+    assert levels == (ROTATION * 3)[start:start + 16]
+    assert set(codes) <= {55, 56, 57, 58}
+
+    # the tdc code of every cycle is the phase less the level's delay
+    rows = [line.split() for line in (tmp_path / "spur_lock.txt").read_text().splitlines()]
+    rows = [fields for fields in rows if len(fields) == 5]
+    for fields in rows[100:]:
+        level, phase = int(fields[3]), float(fields[4])
+        expected = int(np.floor((phase - level * corner["dither_step_ps"]) / corner["step_ps"])) + 6
+        assert int(fields[1]) == min(max(expected, 0), 12)
+    held = [float(fields[4]) for fields in rows[spur.SETTLED_CYCLES:]]
+    assert 0 < np.mean(held) < corner["step_ps"]

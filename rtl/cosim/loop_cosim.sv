@@ -18,6 +18,11 @@ module loop_cosim #(
   parameter int unsigned LEVELS = 1,
   parameter int unsigned ALPHA_BITS = 2,
   parameter bit PROPORTIONAL_FRACTION = 0,
+  // the resume gears of rodclk_ctrl from the first conversion, and the
+  // integrator fraction and delta-sigma state at reset (loop_control)
+  parameter bit RESUME_GEARS = 0,
+  parameter int unsigned INTEG_PRESET_FRACTION = 0,
+  parameter int unsigned DS_PRESET = 0,
   localparam int OUTPUTS = LEVELS > 1 ? 28 : 25
 ) (
   // d_cosim gives the first node of a list to the leftmost bit of the
@@ -71,7 +76,10 @@ module loop_cosim #(
     .RHO_SHIFT_SECOND(RHO_SHIFT_SECOND),
     .LEVELS(LEVELS),
     .ALPHA_BITS(ALPHA_BITS),
-    .PROPORTIONAL_FRACTION(PROPORTIONAL_FRACTION)
+    .PROPORTIONAL_FRACTION(PROPORTIONAL_FRACTION),
+    .RESUME_GEARS(RESUME_GEARS),
+    .INTEG_PRESET_FRACTION(INTEG_PRESET_FRACTION),
+    .DS_PRESET(DS_PRESET)
   ) control (
     .ref_clk(in_level[0]),
     .rst_n(in_level[1]),

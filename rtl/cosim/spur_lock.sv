@@ -2,10 +2,15 @@
 
 module spur_lock #(
   parameter int unsigned FINE_PRESET = 38,
-  parameter int unsigned ALPHA = 8,
-  parameter int unsigned RHO = 49,
-  // tdc step, and phase that one fine code moves DIV in one reference cycle
+  parameter int unsigned ALPHA = 22,
+  parameter int unsigned RHO = 44,
+  parameter int unsigned LEVELS = 8,
+  parameter int unsigned ALPHA_BITS = 4,
+  parameter bit PROPORTIONAL_FRACTION = 1,
+  // tdc step, the dither cell's step, and phase that one fine code moves DIV
+  // in one reference cycle
   parameter real STEP_PS = 9.5,
+  parameter real DITHER_PS = 1.19,
   parameter real GAIN_PS = 0.476,
   // fine code at which the dco runs at exactly 32 times the reference
   parameter real LOCK_CODE = 38.0,
@@ -22,6 +27,7 @@ module spur_lock #(
   logic [5:0]  coarse;
   logic [6:0]  fine;
   logic        lock;
+  logic [2:0]  level;
 
   real    phase = 0.0;
   integer older = FINE_PRESET;
@@ -33,28 +39,34 @@ module spur_lock #(
     .ALPHA(ALPHA),
     .RHO(RHO),
     .WAKE_GEARS(1'b0),
-    .START_CYCLES(0)
+    .START_CYCLES(0),
+    .LEVELS(LEVELS),
+    .ALPHA_BITS(ALPHA_BITS),
+    .PROPORTIONAL_FRACTION(PROPORTIONAL_FRACTION)
   ) control (
     .ref_clk(ref_clk),
     .rst_n(rst_n),
     .q(q),
     .coarse(coarse),
     .fine(fine),
-    .lock(lock)
+    .lock(lock),
+    .dither(level)
   );
 
   always #(PERIOD_PS / 2) ref_clk = ~ref_clk;
 
-  // DIV phase against the boundary of codes 5 and 6, one conversion a cycle
+  // DIV phase against the boundary of codes 5 and 6 at level 0, one
+  // conversion a cycle. The cell delays start by the level's units, so the
+  // tdc sees the phase less that delay.
   always @(posedge ref_clk) begin
     #1;
     phase = phase - GAIN_PS * (LATE * older + (1.0 - LATE) * newer - LOCK_CODE);
-    code = $rtoi($floor(phase / STEP_PS)) + 6;
+    code = $rtoi($floor((phase - level * DITHER_PS) / STEP_PS)) + 6;
     code = code < 0 ? 0 : code > 12 ? 12 : code;
     q <= (13'd1 << code) - 13'd1;
     older = newer;
     newer = fine;
-    $display("%0d %0d %0d %0.4f", fine, code, lock, phase);
+    $display("%0d %0d %0d %0d %0.4f", fine, code, lock, level, phase);
   end
 
   // a level set at time zero is no edge, so reset is pulsed

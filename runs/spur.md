@@ -6,7 +6,168 @@ every corner, with -45 dBc as the stretch row. Figures come from
 the schematic netlists. The phase sidebands are from noiseless transients,
 so they are deterministic spurs, not noise.
 
-## Bench
+## With the reference dither
+
+The bench holds `ref_dither` between the reference buffer and the TDC's
+start, as `rodclk_analog` (`spice/rodclk.sp`) has it, and runs the dithered
+lock pattern. The supply, the DCO and its register, the sources, the window,
+the chord between loads, the correction of the trapezoidal slowing and the
+still rule are those of the undithered bench described under "Without the
+dither" below.
+
+### Bench
+
+| block | form | drive |
+|---|---|---|
+| reference dither (`ref_dither`) | transistors | input from `ref`, output to the TDC's start |
+| level lines d0 to d2 of the cell | sources through 1 kΩ with 50 ps edges | the pattern's level, 0.3 ns after each fall of the REF source |
+| TDC (`tdc`) | transistors | start from the cell, stop from 100 Ω with 100 ps edges at the lock point plus the loop's phase of that cycle |
+
+The retiming flop still takes `ref` undelayed. The cell's lines d0, d1 and
+d2 carry bits 0 to 2 of the level (1, 2 and 4 unit loads). The still bench
+holds them at the pattern's first level. The script includes
+`build/xschem/ref_dither.spice` with the other seven cells and fails on a
+netlist that lacks it, so the bench's `cell` list in `signoff/rodclk.toml`
+must name `ref_dither`.
+
+The middle of each stop edge is placed at the REF source's rise plus
+`buffer_ps`, `dither_ps`, the tdc bench's boundary and the loop's phase. The
+phase is the DIV phase against the level-0 boundary, and the level's own
+delay is left to the cell, so the TDC sees the phase less the level times
+the cell's step, as the logic's model does. `buffer_ps` (source to `ref`)
+and `dither_ps` (`ref` to start at level 0) were read in this deck, from
+2.6 ns runs with one REF rise at level 7 (attempt 14), with seven of the
+cell's steps taken off the cell's delay:
+
+| corner | buffer_ps | before the cell | dither_ps | dither bench's delay at level 0 |
+|---|---|---|---|---|
+| tt | 137.52 | 135.5 | 51.06 | 54.659 ps |
+| ss | 164.62 | 162.0 | 73.85 | 79.381 ps |
+| ff | 120.51 | 118.9 | 36.12 | 38.608 ps |
+
+The cell's load on `ref` slows the buffer by 1.6 to 2.6 ps. The cell itself
+is 2.5 to 5.5 ps faster here than in the dither bench (`runs/dither.md`), so
+stop placed from the dither bench's figure would land 3.6 ps late at tt, 0.38
+of a TDC step. The difference was not traced. `measure/spur.py` types the
+figures read here, the buffer delay rounded to 0.1 ps.
+
+### Lock pattern
+
+`rtl/cosim/spur_lock.sv` builds `loop_control` with LEVELS 8, ALPHA_BITS 4
+and PROPORTIONAL_FRACTION 1 (`TRANSISTOR_PARAMETERS` in `model/bench.py`,
+passed in by the script) and takes the level of each conversion from its
+`dither` output, the bit-reversed count that moves on REF's falling edge.
+Its TDC converts the DIV phase less the level times the cell's step, the
+dither bench's 1.0562, 1.4057 and 0.8155 ps at tt, ss and ff
+(`DITHER_STEP_PS` in `model/corners.py`). α and ρ are
+`TRANSISTOR_DESIGN.constants()` at the TDC and fine steps typed in
+`measure/spur.py` with the cell's step, the way the loop bench takes them at
+the extracted figures:
+
+| corner | α (1/16 code) | ρ (2⁻¹² code) | loop bench, runs K, L, M |
+|---|---|---|---|
+| tt | 22 | 44 | 21, 42 |
+| ss | 33 | 67 | 32, 65 |
+| ff | 14 | 29 | 13, 27 |
+
+With the cell's step in the normalisation the TDC step cancels from G, so α
+and ρ follow the fine step alone. They differ from the loop bench's by one or
+two counts because that bench takes the fine step from the extracted block
+figures and this one the fine steps typed here. At tt they equal the lock
+deck's 22 and 44.
+
+As before, the script takes the pattern from cycle 2000 and requires the lock
+flag over it. It now also requires a level from 0 to 7 on every line and all
+eight levels in the pattern. The fine codes loaded over the run (the first is
+the code held before the first REF rise), then the level, the model's TDC
+code and the DIV phase at each REF rise:
+
+| corner | fine codes | levels | TDC codes | phase |
+|---|---|---|---|---|
+| tt | 56 57 57 56 56 57 56 57 55 58 56 56 | 7 0 4 2 6 1 5 3 7 0 4 | 5 6 5 6 5 6 5 6 5 6 5 | 3.78 to 4.29 ps |
+| ss | 25 25 25 25 26 25 25 25 24 26 24 25 | 7 0 4 2 6 1 5 3 7 0 4 | 5 6 6 6 5 6 5 6 5 6 5 | 5.01 to 5.71 ps |
+| ff | 79 81 79 80 80 80 80 80 80 80 80 80 | 7 0 4 2 6 1 5 3 7 0 4 | 5 6 5 6 5 6 5 6 5 6 6 | 3.04 to 3.33 ps |
+
+The loop holds the phase 0.40, 0.40 and 0.50 of a TDC step after the level-0
+boundary, where the mean of the dithered error is zero.
+
+### Tests
+
+`tests/test_spur_measure.py` keeps the cases listed under "Without the
+dither", on records that now carry `v(start)`, and adds: the parse of a
+pattern with its levels (codes, phases and levels of a known text), a
+pattern that fails for a missing or non-numeric level, a level of 8, one level
+held throughout, a pattern not in lock and one too short; the level lines
+moving after each fall and held in the still stimulus; stop placed after the
+cell's delay; the offset check with the level's delay subtracted and, with
+it added, reading twice the delay; α and ρ at the three corners; and a run
+of the logic at tt whose levels follow the rotation 0 4 2 6 1 5 3 7 and whose
+TDC code is the phase less the level times the cell's step on every line.
+
+### Attempts
+
+Every run is in a copy of the tree of 2026-12-23 02:27 UTC with this bench,
+whose `signoff/rodclk.toml` names `ref_dither` in the bench's cells. Attempts
+13, 14 and 18 set the bench's command to `python3 measure/spur.py --length L`
+in that copy's toml, which runs both decks and prints their CPU only. CPU is
+user and system time of ngspice as the script prints it. The machine's
+load average was 6 to 8.5 on 8 cores during attempts 15 to 18.
+
+| attempt | bench | command | result | CPU |
+|---|---|---|---|---|
+| 13 | the dithered deck over 2 ns at tt | `signoff sim signoff/rodclk.toml spur --corner tt --samples 0` with `--length 2e-9` | ran | 17.4 s and 18.4 s |
+| 14 | over 2.6 ns, one REF rise at level 7 | same with `--length 2.6e-9`, `--corner tt`, `ss`, `ff` | the delays above | 23.1 and 22.6 s (tt), 24.1 and 25.2 s (ss), 23.0 and 29.9 s (ff) |
+| 15 | the dithered bench | `signoff sim signoff/rodclk.toml spur --corner tt --samples 0 --out build/signoff/spur_tt` | spur_dbc -84.00, spur_still_dbc -104.14, ripple_mv 0.1238 (still 0.0005), 4.000211 GHz, offset error 0.58 ps | 570.4 s and 503.2 s, 17,275 and 16,031 points |
+| 16 | as 15 | `... --corner ss ... --out build/signoff/spur_ss` | spur_dbc -84.15, spur_still_dbc -103.25, ripple_mv 0.1342 (still 0.0013), 4.000316 GHz, offset error 0.40 ps | 546.5 s and 475.6 s, 17,286 and 16,032 points |
+| 17 | as 15 | `... --corner ff ... --out build/signoff/spur_ff` | spur_dbc -81.34, spur_still_dbc -113.45, ripple_mv 0.1161 (still 0.0018), 4.000074 GHz, offset error 0.72 ps | 553.6 s and 482.7 s, 17,275 and 16,033 points |
+| 18 | over 6 ns at tt, the dithered deck and the undithered one (`measure/spur.py`, `benches/spur.sp` and `rtl/cosim/spur_lock.sv` as before this change, in a second copy) at the same time | attempt 13's command with `--length 6e-9` in each copy | the cell adds 10 % to a point of the switching run and nothing to the still run | switching 51.1 s (1,315 points) against 46.6 s (1,319), still 45.8 s (1,258) against 46.2 s (1,259) |
+
+Attempts 15 to 17 ran at the same time, each with its own `--out`, since
+signoff refuses a second run in a folder that is in use.
+
+### Results
+
+From attempts 15 to 17, on the schematic netlists:
+
+| corner | spur_dbc | spur_still_dbc | ripple_mv | frequency_ghz | offset_error_ps | row | stretch |
+|---|---|---|---|---|---|---|---|
+| tt | -84.00 | -104.14 | 0.124 | 4.000211 | 0.58 | met | met |
+| ss | -84.15 | -103.25 | 0.134 | 4.000316 | 0.40 | met | met |
+| ff | -81.34 | -113.45 | 0.116 | 4.000074 | 0.72 | met | met |
+
+The still bench reads 20.1, 19.1 and 32.1 dB below the switching one. Over
+the window the register holds mean codes of 56.5, 25.125 and 79.875, so the
+code of 4.000 GHz lies at 55.6, 23.6 and 79.6, 0.3 to 1.3 codes below the
+typed lock codes, as in attempts 6 to 8. Stop follows start at the TDC's
+ports within 0.72 ps of the lock point less the level's delay, an error that
+holds the cell's steps against their nominal value as well as the typed
+delays. Against the undithered bench (attempts 10 to 12) the spur is 0.6 dB
+lower at tt, 2.7 dB higher at ss and 3.7 dB lower at ff, at a ripple within
+2 % of its earlier value. The shares of the new pattern and of the cell in
+these changes were not separated.
+
+### CPU
+
+The bench costs 1073.6 CPU s at tt, 1022.1 s at ss and 1036.3 s at ff for
+both runs, one thread each (1079.6, 1028.4 and 1042.5 s of user and system
+time for the whole command, and 1099.8, 1049.7 and 1063.3 s of wall time),
+with the other two corners and about five other simulations on the 8-core
+machine (load average 6 to 8.5). That misses the budget of 900 s a corner by
+14 to 19 %. The run costs 33 ms a point in the switching deck
+against 20.5 ms in attempt 6 (352.7 s for 17,245 points). At the same time
+and load the cell adds 10 % to the switching deck and nothing to the still
+deck (attempt 18), so most of the rise is the machine's load. At the cost a
+point of attempt 10 the dithered bench would take about 700 s a corner; that
+is an estimate, not a run. The worst corner took 18.3 minutes of wall time,
+so a `minutes` setting of 37 gives it twice that.
+
+## Without the dither
+
+The sections below describe the bench before the reference dither, with the
+undithered pattern and no dither cell, and its attempts 1 to 12. They are
+kept as history.
+
+### Bench
 
 `benches/spur.sp` holds on one supply, through the package, decoupling and
 grid of `benches/supply.sp`:
@@ -39,7 +200,7 @@ The still bench is the same deck with REF, the flop's clock, stop and the code
 lines held after that first load (the clock stops at 2.5 ns), so the register
 holds one code and the TDC and flop do not switch in the window.
 
-## Lock pattern
+### Lock pattern
 
 The pattern is the landed logic's own. `rtl/cosim/spur_lock.sv` closes
 `loop_control` (the filter at tracking gains from the corner's preset) around
@@ -120,7 +281,7 @@ codes below the typed figures, because the bias is still settling and the
 frequency rises by about 20 kHz a nanosecond at 15 ns. Stop follows REF at
 the ports within 0.6 ps of its lock point at every corner.
 
-## Measurement
+### Measurement
 
 Edge times are the rising zero crossings of v(p) − v(n). The window is the
 eight reference cycles from the second register load after the first, about
@@ -156,7 +317,7 @@ with the slowing taken out, the offset check with stop on either side of its
 lock point and without stop, the cells taken from the schematic netlists, and
 missing, empty, garbled, short and dead records.
 
-## Attempts
+### Attempts
 
 | attempt | bench | command | result | CPU |
 |---|---|---|---|---|
@@ -191,7 +352,7 @@ slowing varies at the reference rate where the steps shorten around the
 edges, and at 5 ps it is large enough to show (see Measurement). Attempts 10
 to 12 rerun the three corners with the correction in the script.
 
-## Results
+### Results
 
 From attempts 10 to 12, on the schematic netlists of this tree:
 
@@ -210,7 +371,7 @@ apart, so their shares of that ripple are not separated. The ff figure is
 about 5 dB above the committed tree's −82.65 dBc at nearly the same ripple,
 and its cause was not traced.
 
-## CPU
+### CPU
 
 The bench costs 647.4 CPU s at tt, 666.4 s at ss and 776.7 s at ff for
 both runs, one thread each, with five to seven other simulations on the
