@@ -31,6 +31,10 @@ rodclk closed loop, every analog block on transistors, logic in d_cosim
 * half a cycle of current, which the operating point does not see.
 istart xtop.p xtop.n pwl(0 0 2p 17m 123p 17m 125p 0)
 
+* KLU finds no operating point with out_buffer on its own supply branch, so
+* the supply nodes are held at the one that SPARSE finds at tt.
+.ic v(vdd)=1.1942 v(xsupply.core)=1.19972
+
 * 41 conversions, for a start that settles within one step by cycle 25 and
 * then holds 16 cycles in lock
 .options method=trap klu

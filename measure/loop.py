@@ -15,11 +15,17 @@ from waveforms import MeasureError, read_table, rising_edges
 
 columns = (["v(ref)", "v(div)", "v(lock)"] + [f"v(q{index})" for index in range(12)]
            + ["v(clk_out)", "v(xtop.p)", "v(xtop.n)", "i(vsupply)"])
+# the fine code at the bank drivers: three binary lines and fifteen thermometer lines of eight
+fine_lines = ["v(f0)", "v(f1)", "v(f2)"] + [f"v(t{level})" for level in range(1, 16)]
+locked_columns = columns + fine_lines
 ratio = 32
 output_ratio = 2
 window = 10
 capture_delay = 4e-9
 flag_delay = 7.5e-9
+# the code register loads on the first DIV2 edge after REF falls, so the code is steady before the next REF edge
+code_delay = 7.5e-9
+edges_per_period = ratio // output_ratio
 lock_boundary = 6
 # a move away from the lock point smaller than this share of a step is drift, not a correction
 sign_tolerance = 0.1
@@ -169,6 +175,96 @@ def judge(path, supply, gears=0, first=None):
         "lock_point_s": float(lock_point),
         "step_s": float(step),
         "initial_error_s": float(errors[0]),
+    }
+
+
+def fine_codes(time, waves, supply, refs):
+    """Fine code that the DCO holds late in each reference period from refs on."""
+    threshold = supply / 2
+    samples = np.asarray(refs) + code_delay
+    if len(samples) == 0 or samples[-1] > time[-1]:
+        raise MeasureError("the bank lines do not cover the window")
+    bits = {name: np.interp(samples, time, waves[name]) > threshold for name in fine_lines}
+    codes = bits["v(f0)"] + 2 * bits["v(f1)"] + 4 * bits["v(f2)"]
+    levels = np.column_stack([bits[f"v(t{level})"] for level in range(1, 16)])
+    # a thermometer code is a run of ones from level 1
+    if np.any(np.diff(levels.astype(int), axis=1) > 0):
+        raise MeasureError("the bank's thermometer lines are not a thermometer code")
+    return codes + 8 * levels.sum(axis=1)
+
+
+def split_tie(errors, per_period=edges_per_period):
+    """Peak-to-peak of the window's clk_out error in three parts.
+
+    The wander is the mean of each reference period, the pattern the part
+    that repeats every period, and the rest what is left.
+    """
+    errors = np.asarray(errors, dtype=float)
+    periods = len(errors) // per_period
+    if periods < 2:
+        raise MeasureError(f"{len(errors)} clk_out edges hold fewer than two reference periods")
+    table = errors[:periods * per_period].reshape(periods, per_period)
+    means = table.mean(axis=1)
+    pattern = (table - means[:, None]).mean(axis=0)
+    rest = table - means[:, None] - pattern[None, :]
+    return {"pattern": float(np.ptp(pattern)), "wander": float(np.ptp(means)), "rest": float(np.ptp(rest))}
+
+
+def handover(phases, codes, model_phases, model_codes):
+    """Mean phase and mean code of the window less the model's over the same cycles, the hand-over residual."""
+    pairs = ((phases, model_phases, "phase"), (codes, model_codes, "code"))
+    for measured, model, name in pairs:
+        if len(measured) == 0 or len(measured) != len(model):
+            raise MeasureError(f"{len(measured)} measured and {len(model)} model values of the {name}")
+        if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+            raise MeasureError(f"the {name} is not finite")
+    return float(np.mean(phases) - np.mean(model_phases)), float(np.mean(codes) - np.mean(model_codes))
+
+
+def judge_window(path, supply, lock_point, first):
+    """Figures of a run that starts in lock: the last ten periods, with the lock point of the step run."""
+    time, waves = read_table(path, locked_columns)
+    threshold = supply / 2
+    ref_edges = rising_edges(time, waves["v(ref)"], threshold)
+    div_edges = rising_edges(time, waves["v(div)"], threshold)
+    if len(ref_edges) < 3 or len(div_edges) < 2:
+        raise MeasureError(f"{len(ref_edges)} REF and {len(div_edges)} DIV edges")
+    period = np.median(np.diff(ref_edges))
+    refs = ref_edges[(ref_edges > first - period / 2) & (ref_edges + capture_delay <= time[-1])]
+    if len(refs) < window + 1:
+        raise MeasureError(f"only {len(refs)} conversions")
+    phases, codes = [], []
+    for edge in refs:
+        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no DIV edge within half a period of REF at {edge:.4e} s")
+        sample = edge + capture_delay
+        codes.append(int(sum(np.interp(sample, time, waves[f"v(q{index})"]) > threshold for index in range(12))))
+        phases.append(nearest - edge)
+    refs, phases = np.array(refs), np.array(phases)
+    start, end = refs[-window - 1], refs[-1]
+
+    tank = waves["v(xtop.p)"] - waves["v(xtop.n)"]
+    counted, periods = count_ok(time, tank, refs[-window - 1:])
+    errors_tie, clock_period = tie(time, waves["v(clk_out)"], supply, start, end)
+    dco_period = (end - start) / (window * ratio)
+    if abs(clock_period / (output_ratio * dco_period) - 1) > 0.01:
+        raise MeasureError(f"clk_out runs at {1e-9 / clock_period:.4g} GHz, not the DCO divided by {output_ratio}")
+    split = split_tie(errors_tie)
+    return {
+        "count_ok": counted,
+        "dj_ps": float(np.ptp(errors_tie) * 1e12),
+        "pattern_ps": split["pattern"] * 1e12,
+        "wander_ps": split["wander"] * 1e12,
+        "rest_ps": split["rest"] * 1e12,
+        "power_mw": float(power(time, waves["i(vsupply)"], supply, start, end) * 1e3),
+        "cycles": len(refs),
+        "periods": [float(value) for value in periods],
+        "errors_ps": [float(value) for value in (phases - lock_point) * 1e12],
+        "codes": [int(value) for value in codes],
+        "fine": [int(value) for value in fine_codes(time, waves, supply, refs[-window - 1:-1])],
+        "ref_s": [float(value) for value in refs],
+        "window_s": [float(start), float(end)],
     }
 
 

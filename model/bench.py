@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from model import corners, figures, loop, measure, noise  # noqa: E402
+from model.filter import Gears, PIFilter  # noqa: E402
+from model.plant import Plant  # noqa: E402
 
 # The design as the logic holds it (rtl/rodclk_ctrl.sv): an 8-level rotating
 # reference-delay dither, alpha in 1/16 code joining the delta-sigma
@@ -20,13 +22,28 @@ from model import corners, figures, loop, measure, noise  # noqa: E402
 DESIGN = loop.Design(levels=8, sequence="rotate", alpha_bits=4, proportional_fraction=True,
                      schedule=((60, 2, 5, 3), (60, 0, 1, 3)), steering=True, saturated_shift=2)
 
-# The logic as the transistor loop runs it: the dither and gains of DESIGN,
-# tracking gains from the first conversion and no frequency steering, which
-# the cosim wrapper leaves out.
+# The logic as the transistor loop runs it: the dither and gains of DESIGN and
+# no frequency steering, which the cosim wrapper leaves out. The step run
+# resumes with the gears of DESIGN. The logic takes the restart at the first
+# conversion, which therefore runs at the first gear's shifts and the tracking
+# saturated shift and is not counted; the model's schedule adds it as a gear
+# of its own. The run that starts in lock takes tracking gains.
 TRANSISTOR_DESIGN = replace(DESIGN, schedule=(), steering=False)
+RESUME_DESIGN = replace(DESIGN, steering=False,
+                        schedule=((1, *DESIGN.schedule[0][1:3], DESIGN.saturated_shift), *DESIGN.schedule))
 TRANSISTOR_PARAMETERS = {"LEVELS": DESIGN.levels, "ALPHA_BITS": DESIGN.alpha_bits,
                          "PROPORTIONAL_FRACTION": int(DESIGN.proportional_fraction)}
 PHASE_ERROR_PS = 50.0
+# the step run needs no 100 points a DCO cycle, since no jitter is read from it
+STEP_RUN_MAX_STEP = 5e-12
+# hand-over residual above which the two runs do not join
+HANDOVER_PHASE_PS = 1.0
+HANDOVER_CODE = 0.5
+HANDOVER_CYCLES = 140
+# At the run in lock's 2.5 ps step the deck's tank runs 0.097 % faster than at
+# the step run's 5 ps (3.76 to 3.92 MHz at the three corners, runs/loop.md), so
+# that run reads its frequency at the code that this predicts for its lock.
+STEP_RUN_SLOWDOWN = 9.7e-4
 
 # The dither moves the loop's lock point later by the cell's delay at level 0
 # and about half a TDC step. At tt the lock deck measured 52.3 ps
@@ -93,48 +110,152 @@ def model_figures(corner, design=DESIGN):
     return results, spectra
 
 
+def deck_corner(corner, lock):
+    """The corner with its lock code at the transistor deck's own."""
+    return dict(corner, lock_fine=lock)
+
+
+def resume_model(corner, lock, error_ps, fine, cycles):
+    """The model from the step run's start, with the filter's state after every conversion.
+
+    loop.run keeps the filter to itself, so its state is replayed from the
+    model's conversions through the same filter.
+    """
+    corner = deck_corner(corner, lock)
+    # a whole code must not fall just below itself where loop.run adds the offset back
+    case = loop.Case(cycles=cycles, error_ps=error_ps, fine_offset=fine - lock + 1e-9, tracking=False)
+    result = loop.run(corner, RESUME_DESIGN, case)
+    start = corner["lock_fine"] + case.fine_offset
+    alpha, rho = RESUME_DESIGN.constants(corner)
+    replay = PIFilter(alpha=alpha, rho=rho, gears=Gears(RESUME_DESIGN.schedule), preset=int(math.floor(start)),
+                      levels=RESUME_DESIGN.levels, proportional_fraction=RESUME_DESIGN.proportional_fraction,
+                      alpha_bits=RESUME_DESIGN.alpha_bits, saturated_shift=RESUME_DESIGN.saturated_shift)
+    replay.integ = int(round(start * (1 << replay.fraction)))
+    dither = loop.Dither(RESUME_DESIGN.levels, RESUME_DESIGN.sequence, seed=case.seed)
+    integ, ds = [], []
+    for cycle, code in enumerate(result["tdc"]):
+        replay.capture(int(code), dither.next())
+        if replay.update() != result["fine"][cycle]:
+            raise BenchError(f"the replayed filter leaves the model at conversion {cycle}")
+        integ.append(replay.integ)
+        ds.append(replay.ds_acc)
+    result.update(integ=np.array(integ), ds=np.array(ds), fraction=replay.fraction)
+    return result
+
+
+def handover_cycle(levels):
+    """First conversion after the gears at which the dither sequence starts over, as the deck's logic starts it."""
+    end = Gears(RESUME_DESIGN.schedule).length
+    return end + (-end) % levels
+
+
+def locked_model(corner, integ, ds, phase_ps, cycles):
+    """The model of the run in lock, at tracking gains from a carried integrator and delta-sigma state.
+
+    The deck's logic holds the integrator's whole code until its first
+    update, where the model's loop held its last code, so this model starts
+    the same way: the DCO at that code and the first conversion at phase_ps.
+    """
+    design = TRANSISTOR_DESIGN
+    alpha, rho = design.constants(corner)
+    loop_filter = PIFilter(alpha=alpha, rho=rho, gears=Gears(()), levels=design.levels,
+                           proportional_fraction=design.proportional_fraction, alpha_bits=design.alpha_bits,
+                           saturated_shift=design.saturated_shift)
+    code = integ >> loop_filter.fraction
+    loop_filter.integ, loop_filter.ds_acc, loop_filter.fine = integ, ds, code
+    plant = Plant(corner, coarse=corner["lock_band"], fine=code, error_ps=phase_ps)
+    dither = loop.Dither(design.levels, design.sequence)
+    dither_step_ps = design.dither_ratio(corner) * corner["tdc_step_ps"] / design.levels
+    phase, fine = np.empty(cycles), np.empty(cycles, dtype=int)
+    for cycle in range(cycles):
+        level = dither.next()
+        plant.set_reference_delay((level - design.levels // 2) * dither_step_ps)
+        result = plant.step()
+        phase[cycle] = result["phase_ps"] + plant.reference_delay_ps
+        loop_filter.capture(result["tdc"], level)
+        fine[cycle] = loop_filter.update()
+        plant.set_codes(corner["lock_band"], fine[cycle])
+    # the code that the DCO holds late in each period, from the update at its REF edge
+    return {"phase_ps": phase, "fine": fine, "held": np.concatenate(([code], fine[:-1]))}
+
+
 def transistor_figures(corner, directory):
+    """The two-run form of the loop bench: a step run through the resume gears, and a run started in lock."""
     from model import transistor
 
-    alpha, rho = TRANSISTOR_DESIGN.constants(corner)
-    presets = {
-        "coarse": corner["lock_band"],
-        "fine": int(round(corner["lock_fine"])),
-        "alpha": alpha,
-        "rho": rho,
-        "wake_gears": 0,
-        "gear_cycles": 0,
-        "boundary_s": (corner["tdc_boundary_ps"] + DITHER_SHIFT_PS[corner["name"]]) * 1e-12,
-        "phase_error_s": PHASE_ERROR_PS * 1e-12,
-        "fine_step_hz": corner["kdco_hz"],
-        "parameters": TRANSISTOR_PARAMETERS,
-    }
-    result = transistor.run(presets, directory)
+    window = transistor.measure.window
+    alpha, rho = RESUME_DESIGN.constants(corner)
+    base = {"coarse": corner["lock_band"], "fine": int(round(corner["lock_fine"])), "alpha": alpha, "rho": rho,
+            "wake_gears": 0, "gear_cycles": 0, "fine_step_hz": corner["kdco_hz"],
+            "parameters": TRANSISTOR_PARAMETERS}
 
-    lock_point = result["lock_point_s"]
-    measured = (np.asarray(result["phase_s"], dtype=float) - lock_point) * 1e12
+    # step run
+    step_presets = dict(base, boundary_s=(corner["tdc_boundary_ps"] + DITHER_SHIFT_PS[corner["name"]]) * 1e-12,
+                        phase_error_s=PHASE_ERROR_PS * 1e-12, max_step_s=STEP_RUN_MAX_STEP,
+                        parameters=dict(TRANSISTOR_PARAMETERS, RESUME_GEARS=1))
+    state = {}
+    step = transistor.run(step_presets, os.path.join(directory, "step"), state)
+    lock_point = step["lock_point_s"]
+    measured = (np.asarray(step["phase_s"], dtype=float) - lock_point) * 1e12
     step_ps = corner["tdc_step_ps"]
     # a run that ends outside one step never settled, so the model is compared over all of it
     if abs(measured[-1]) > step_ps:
         settle = len(measured)
     else:
-        settle = max(10, measure.settling_cycle(measured, step_ps))
+        settle = max(window, measure.settling_cycle(measured, step_ps))
 
-    # the model starts where the transistor run started: its error and its retained code against its own lock code
-    deck_lock = result["fine_given"] - (result["preset_frequency_hz"] - corners.TARGET_HZ) / corner["kdco_hz"]
-    case = loop.Case(cycles=len(measured), error_ps=measured[0], fine_offset=result["fine_used"] - deck_lock)
-    model = loop.run(corner, TRANSISTOR_DESIGN, case)["phase_ps"]
+    # the model starts where the step run started: its error and its code against the deck's own lock code
+    step_lock = transistor.deck_lock(base, step["preset_frequency_hz"])
+    offset = step["fine_used"] - step_lock
+    model = resume_model(corner, step_lock, measured[0], step["fine_used"], len(measured))["phase_ps"]
+
+    # run in lock, from the model's state after the gears, mapped onto its deck's lock code
+    handed = {}
+
+    def handover(lock):
+        track = resume_model(corner, lock, measured[0], lock + offset, HANDOVER_CYCLES)
+        cycle = handover_cycle(RESUME_DESIGN.levels)
+        integ, ds = int(track["integ"][cycle - 1]), int(track["ds"][cycle - 1])
+        handed.update(lock=lock, cycle=cycle, integ=integ, ds=ds, phase_ps=float(track["phase_ps"][cycle]))
+        return {"fine": integ >> track["fraction"], "fraction": integ & ((1 << track["fraction"]) - 1), "ds": ds,
+                "phase_s": handed["phase_ps"] * 1e-12, "cycle": cycle}
+
+    hold_fine = int(round(step_lock - STEP_RUN_SLOWDOWN * step["preset_frequency_hz"] / corner["kdco_hz"]))
+    locked = transistor.run_locked(dict(base, fine=hold_fine, boundary_s=lock_point), os.path.join(directory, "lock"),
+                                   handover, state)
+
+    # hand-over residual over the window, against the model from the state handed over
+    first = locked["settle_cycles"]
+    follow = locked_model(deck_corner(corner, handed["lock"]), handed["integ"], handed["ds"], handed["phase_ps"],
+                        first + window + 1)
+    phase_residual, code_residual = transistor.measure.handover(
+        locked["errors_ps"][-window - 1:], locked["fine"], follow["phase_ps"][first:], follow["held"][first:-1])
 
     return {
-        "settled": int(result["settled"]),
-        "count_ok": int(result["count_ok"]),
-        "sign_ok": min(int(result["sign_ok"]), measure.corrects_sign(measured, step_ps)),
+        "settled": int(step["settled"]),
+        "count_ok": int(locked["count_ok"]),
+        "sign_ok": min(int(step["sign_ok"]), measure.corrects_sign(measured, step_ps)),
         "model_error_pct": measure.step_error_pct(model, measured, settle),
-        "dj_ps": float(result["dj_ps"]),
-        "power_mw": float(result["power_mw"]),
+        "dj_ps": float(locked["dj_ps"]),
+        "power_mw": float(locked["power_mw"]),
         "settling_cycles": settle,
         "initial_error_ps": float(measured[0]),
+        "handover_phase_ps": phase_residual,
+        "handover_code": code_residual,
+        "dj_pattern_ps": float(locked["pattern_ps"]),
+        "dj_wander_ps": float(locked["wander_ps"]),
+        "dj_rest_ps": float(locked["rest_ps"]),
+        "handover_cycle": handed["cycle"],
     }
+
+
+def handover_misses(results):
+    misses = []
+    if abs(results.get("handover_phase_ps", 0.0)) > HANDOVER_PHASE_PS:
+        misses.append(f"hand-over phase residual {results['handover_phase_ps']:.3f} ps, above {HANDOVER_PHASE_PS} ps")
+    if abs(results.get("handover_code", 0.0)) > HANDOVER_CODE:
+        misses.append(f"hand-over code residual {results['handover_code']:.3f}, above {HANDOVER_CODE} code")
+    return misses
 
 
 def main(argv):
@@ -161,7 +282,10 @@ def main(argv):
             return 1
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     print(f"python_cpu_s = {time.process_time() - started:.1f}")
-    return 0
+    misses = handover_misses(results)
+    for miss in misses:
+        print(f"bench: the two runs do not join: {miss}", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

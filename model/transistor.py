@@ -153,7 +153,7 @@ def ngspice(directory, name, text):
 
 
 def supply_point(directory, vvp, tref, vdd):
-    """The supply nodes' operating point of the deck with these codes, solved with SPARSE."""
+    """The supply nodes' operating point of the deck, solved with SPARSE."""
     names = " ".join(f"v({node})" for node in supply_nodes)
     control = ["op", f"print {names}"]
     log, cpu, _ = ngspice(directory, "supply_op", deck("rodclk closed loop: operating point", vvp, tref, None,
@@ -169,20 +169,25 @@ def supply_point(directory, vvp, tref, vdd):
     return values, cpu
 
 
-def transient(directory, name, vvp, codes, tref, stop, control, vdd, title, step, state):
-    """One transient run. Where KLU finds no operating point, the supply nodes are held at SPARSE's."""
+def transient(directory, name, vvp, tref, stop, control, vdd, title, step, state):
+    """One transient run. Where KLU finds no operating point, the supply nodes are held at SPARSE's.
+
+    The bank codes only switch capacitors, so the supply's operating point is
+    solved once and held for every code (at tt fine 63 and 67 gave the same
+    values to twelve digits).
+    """
     cpu = 0.0
-    if codes not in state and not state.get("klu_failed"):
+    if not state.get("klu_failed"):
         try:
             return ngspice(directory, name, deck(title, vvp, tref, stop, control, vdd, step))
         except OperatingPointError as error:
             cpu += error.cpu
             state["klu_failed"] = name
-    if codes not in state:
-        state[codes], more = supply_point(directory, vvp, tref, vdd)
+    if "supply" not in state:
+        state["supply"], more = supply_point(directory, vvp, tref, vdd)
         cpu += more
     log, more, points = ngspice(directory, name, deck(title, vvp, tref, stop, control, vdd, step,
-                                                      initial=state[codes]))
+                                                      initial=state["supply"]))
     return log, cpu + more, points
 
 
@@ -191,7 +196,7 @@ def place(directory, vvp, presets, vdd, step, state, end=probe_end):
     control = ["save v(ref) v(div) v(xtop.p) v(xtop.n)",
                "run",
                "wrdata probe.dat v(ref) v(div) v(xtop.p) v(xtop.n)"]
-    _, cpu, _ = transient(directory, "probe", vvp, (presets["coarse"], presets["fine"]), probe_ref + period,
+    _, cpu, _ = transient(directory, "probe", vvp, probe_ref + period,
                           end, control, vdd, "rodclk closed loop: first DIV edge", step, state)
     try:
         time, waves = measure.read_table(Path(directory) / "probe.dat",
@@ -203,7 +208,6 @@ def place(directory, vvp, presets, vdd, step, state, end=probe_end):
     if len(ref_edges) < 1 or len(div_edges) < 1:
         raise TransistorError(f"probe run: {len(ref_edges)} REF and {len(div_edges)} DIV edges")
     delay = ref_edges[0] - probe_ref
-    first_div = div_edges[0]
 
     # the DCO's frequency at the preset codes over the last 4 ns before the last DIV edge
     try:
@@ -211,15 +215,49 @@ def place(directory, vvp, presets, vdd, step, state, end=probe_end):
         frequency = tank_frequency(tank, div_edges[-1] - 4e-9, div_edges[-1], 8)
     except MeasureError as error:
         raise TransistorError(f"probe run: {error}") from error
+    return div_edges[0], delay, frequency, div_edges[-1], cpu
 
-    # The edge a period earlier releases the logic's reset synchroniser. Where
-    # the first DIV edge comes too early for it, the next one, 32 tank periods
-    # on, takes the first conversion.
-    tref = first_div - presets["boundary_s"] - presets["phase_error_s"] - delay
+
+def reference_time(first_div, frequency, phase_s, delay):
+    """REF edge that puts the first conversion's DIV edge phase_s after REF at the TDC's ports.
+
+    The edge a period earlier releases the logic's reset synchroniser. Where
+    the first DIV edge comes too early for it, the next one, 32 tank periods
+    on, takes the first conversion.
+    """
+    tref = first_div - phase_s - delay
     if tref - period < reset_margin:
         first_div += 32 / frequency
         tref += 32 / frequency
-    return tref, first_div, delay, frequency, cpu
+    return tref, first_div
+
+
+def centre(presets, frequency, first_div):
+    """The fine code moved by the DCO's error at the given code, and the first DIV edge at the new code.
+
+    Trap integration runs the tank about 0.03 % fast at 100 points a cycle and
+    0.1 % at the block benches' 50, some 17 fine codes apart, so the fine code
+    is centred on this deck's own frequency at the preset codes, as calibration
+    would centre it on the chip. The DIV edges move with the code. The tank
+    runs from the same start at the new frequency, so the edge moves in
+    proportion to its time, within a picosecond of a second short run.
+    """
+    given = int(presets["fine"])
+    fine = given - round((frequency - dco_target) / presets["fine_step_hz"])
+    if not 0 <= fine <= 127:
+        raise TransistorError(f"the DCO runs at {frequency / 1e9:.6f} GHz at coarse {presets['coarse']} "
+                              f"and fine {given}; fine {fine} would be needed")
+    return fine, moved_edge(presets, frequency, first_div, fine)
+
+
+def moved_edge(presets, frequency, first_div, fine):
+    used = frequency + (fine - int(presets["fine"])) * presets["fine_step_hz"]
+    return first_div * frequency / used, used
+
+
+def deck_lock(presets, frequency):
+    """The fine code, not rounded, at which this deck's DCO holds 4.000 GHz."""
+    return int(presets["fine"]) - (frequency - dco_target) / presets["fine_step_hz"]
 
 
 def loop_control(tref, gears, vdd):
@@ -245,42 +283,37 @@ def loop_control(tref, gears, vdd):
             f"wrdata loop.dat {waves}"]
 
 
-def run(presets, directory):
+def run(presets, directory, state=None):
+    """The loop from preset codes with a phase error, until the lock flag and ten more cycles.
+
+    state keeps the supply's operating point where KLU finds none, and may be
+    shared with further runs of the same deck.
+    """
     corner, vdd = environment()
     directory = os.path.abspath(directory)
     os.makedirs(directory, exist_ok=True)
     step = float(presets.get("max_step_s", max_step))
-    state = {}
+    state = {} if state is None else state
     vvp = compile_logic(presets, directory)
     end = settled_probe_end if presets.get("fine_step_hz") else probe_end
-    tref, first_div, delay, frequency, probe_cpu = place(directory, vvp, presets, vdd, step, state, end)
+    first_div, delay, frequency, _, probe_cpu = place(directory, vvp, presets, vdd, step, state, end)
     used_frequency = frequency
 
-    # Trap integration runs the tank about 0.03 % fast at 100 points a cycle and
-    # 0.1 % at the block benches' 50, some 17 fine codes apart, so the fine code
-    # is centred on this deck's own frequency at the preset codes, as calibration
-    # would centre it on the chip. The tail bias settles with a time constant of
-    # about 3 ns once the tank swings, and the frequency with it (1.5 fine codes
-    # at ff), so the short run lasts two DIV edges and the frequency is taken
-    # before the second.
+    # the tail bias settles with a time constant of about 3 ns once the tank
+    # swings, and the frequency with it (1.5 fine codes at ff), so the short
+    # run lasts two DIV edges and the frequency is taken before the second
     given = int(presets["fine"])
     if presets.get("fine_step_hz"):
-        presets = dict(presets, fine=given - round((frequency - dco_target) / presets["fine_step_hz"]))
-        if not 0 <= presets["fine"] <= 127:
-            raise TransistorError(f"the DCO runs at {frequency / 1e9:.6f} GHz at coarse {presets['coarse']} "
-                                  f"and fine {given}; fine {presets['fine']} would be needed")
-        # The DIV edges move with the code. The tank runs from the same start at
-        # the new frequency, so the edge moves in proportion to its time, within
-        # a picosecond of a second short run.
-        if presets["fine"] != given:
+        fine, (first_div, used_frequency) = centre(presets, frequency, first_div)
+        if fine != given:
+            presets = dict(presets, fine=fine)
             vvp = compile_logic(presets, directory)
-            used_frequency = frequency + (presets["fine"] - given) * presets["fine_step_hz"]
-            scale = frequency / used_frequency
-            first_div, tref = first_div * scale, tref + first_div * (scale - 1)
+    tref, first_div = reference_time(first_div, used_frequency, presets["boundary_s"] + presets["phase_error_s"],
+                                     delay)
 
     stop = tref + (max_cycles - 1) * period + code_settled
     control = loop_control(tref, gear_cycles(presets), vdd)
-    _, cpu, points = transient(directory, "loop", vvp, (presets["coarse"], presets["fine"]), tref, stop, control,
+    _, cpu, points = transient(directory, "loop", vvp, tref, stop, control,
                                vdd, f"rodclk closed loop at {corner} from preset codes with a phase error",
                                step, state)
 
@@ -294,6 +327,64 @@ def run(presets, directory):
                     "fine_given": given, "fine_used": int(presets["fine"]),
                     "operating_point": "sparse" if state.get("klu_failed") else "klu",
                     "presets": {name: value for name, value in presets.items() if name != "parameters"}})
+    (Path(directory) / "loop.json").write_text(json.dumps(figures, indent=1) + "\n")
+    return figures
+
+
+def locked_control():
+    waves = " ".join(measure.locked_columns)
+    return [f"save {waves}", "run", f"wrdata loop.dat {waves}"]
+
+
+def run_locked(presets, directory, handover, state=None):
+    """The loop started in lock from a carried state, for ten periods and the settling before them.
+
+    presets give the codes of the short run and the TDC's lock point
+    (boundary_s). handover(lock) gives, for the deck's own lock code, the
+    state to start from: the fine code, the integrator's fraction and the
+    delta-sigma accumulator below it (fine, fraction, ds), and the phase of
+    the first conversion against the lock point (phase_s).
+    """
+    corner, vdd = environment()
+    directory = os.path.abspath(directory)
+    os.makedirs(directory, exist_ok=True)
+    step = float(presets.get("max_step_s", max_step))
+    state = {} if state is None else state
+    vvp = compile_logic(presets, directory)
+    first_div, delay, frequency, settled_edge, probe_cpu = place(directory, vvp, presets, vdd, step, state,
+                                                                 settled_probe_end)
+    lock = deck_lock(presets, frequency)
+
+    start = handover(lock)
+    parameters = dict(presets.get("parameters", {}), INTEG_PRESET_FRACTION=start["fraction"],
+                      DS_PRESET=start["ds"])
+    held = dict(presets, fine=start["fine"], parameters=parameters)
+    if not 0 <= held["fine"] <= 127:
+        raise TransistorError(f"hand-over at fine code {held['fine']}")
+    vvp = compile_logic(held, directory)
+    first_div, used_frequency = moved_edge(presets, frequency, first_div, held["fine"])
+    tref, first_div = reference_time(first_div, used_frequency, presets["boundary_s"] + start["phase_s"], delay)
+
+    # The window opens at the first conversion from the DIV edge before which
+    # the short run read the frequency. Earlier the bias is still settling.
+    settle = max(0, round((settled_edge - first_div) / period))
+    conversions = settle + measure.window + 1
+    stop = tref + (conversions - 1) * period + code_settled
+    control = locked_control()
+    _, cpu, points = transient(directory, "loop", vvp, tref, stop, control, vdd,
+                               f"rodclk closed loop at {corner} started in lock", step, state)
+    try:
+        figures = measure.judge_window(Path(directory) / "loop.dat", vdd, presets["boundary_s"], tref + delay)
+    except MeasureError as error:
+        raise TransistorError(f"loop run: {error}") from error
+    if figures["cycles"] != conversions:
+        raise TransistorError(f"loop run: {figures['cycles']} conversions, {conversions} expected")
+    figures.update({"corner": corner, "cpu_s": probe_cpu + cpu, "loop_cpu_s": cpu, "time_points": points,
+                    "max_step_s": step, "first_div_s": first_div, "ref_delay_s": delay, "tref_s": tref,
+                    "settled_edge_s": settled_edge, "settle_cycles": settle, "preset_frequency_hz": frequency,
+                    "used_frequency_hz": used_frequency, "deck_lock": lock, "fine_given": int(presets["fine"]),
+                    "fine_used": held["fine"], "integ_fraction": start["fraction"], "ds": start["ds"],
+                    "operating_point": "sparse" if state.get("klu_failed") else "klu"})
     (Path(directory) / "loop.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures
 

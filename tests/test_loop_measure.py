@@ -352,21 +352,41 @@ def test_truncated_file_fails(tmp_path):
     assert run_main(tmp_path).returncode != 0
 
 
-def bench_figures(monkeypatch, errors):
+def step_result(errors, lock=-60e-12):
+    return {"settled": 1, "count_ok": 1, "sign_ok": 1, "dj_ps": 9.0, "power_mw": 6.0, "lock_point_s": lock,
+            "phase_s": list(lock + np.asarray(errors) * 1e-12), "fine_given": 38, "fine_used": 38,
+            "preset_frequency_hz": 4.0e9}
+
+
+def bench_figures(monkeypatch, errors, phase_offset=0.0, code_offset=0, lock=38.4):
+    """transistor_figures with both runs replaced: the run in lock repeats the model plus the given offsets."""
     from model import bench, corners, transistor
     corner = corners.typed("tt")
-    lock = -60e-12
-    result = {"settled": 0, "count_ok": 1, "sign_ok": 1, "dj_ps": 2.0, "power_mw": 6.0, "lock_point_s": lock,
-              "phase_s": list(lock + np.asarray(errors) * 1e-12), "fine_given": 60, "fine_used": 60,
-              "preset_frequency_hz": corners.TARGET_HZ}
-    monkeypatch.setattr(transistor, "run", lambda presets, directory: result)
-    return bench.transistor_figures(corner, ".")
+    given = {}
+
+    def run(presets, directory, state=None):
+        given["step"] = presets
+        return step_result(errors)
+
+    def run_locked(presets, directory, handover, state=None):
+        given["locked"] = presets
+        given["state"] = state = handover(lock)
+        follow = bench.locked_model(dict(corner, lock_fine=lock), (state["fine"] << 16) | state["fraction"],
+                                  state["ds"], state["phase_s"] * 1e12, 11)
+        given["follow"] = follow
+        return {"count_ok": 1, "dj_ps": 2.5, "power_mw": 6.1, "pattern_ps": 2.0, "wander_ps": 0.3, "rest_ps": 0.2,
+                "settle_cycles": 0, "errors_ps": list(follow["phase_ps"] + phase_offset),
+                "fine": list(follow["held"][:10] + code_offset)}
+
+    monkeypatch.setattr(transistor, "run", run)
+    monkeypatch.setattr(transistor, "run_locked", run_locked)
+    return bench.transistor_figures(corner, "."), given
 
 
 def test_unsettled_run_still_gives_figures(monkeypatch):
     # the error stalls at 15 ps, outside one step (8.6 ps), so the model is compared over the whole run
     errors = np.concatenate((np.linspace(50, 15, 10), np.full(20, 15.0)))
-    figures = bench_figures(monkeypatch, errors)
+    figures, _ = bench_figures(monkeypatch, errors)
     assert figures["settling_cycles"] == 30
     assert figures["initial_error_ps"] == pytest.approx(50)
     assert np.isfinite(figures["model_error_pct"])
@@ -374,33 +394,214 @@ def test_unsettled_run_still_gives_figures(monkeypatch):
 
 def test_settled_run_compared_to_settling(monkeypatch):
     errors = np.concatenate((50 * 0.8 ** np.arange(20), np.zeros(10)))
-    figures = bench_figures(monkeypatch, errors)
+    figures, _ = bench_figures(monkeypatch, errors)
     # 50 * 0.8^k falls inside 8.6 ps from k = 8 on
     assert figures["settling_cycles"] == 10
     errors[-1] = -12.0
-    assert bench_figures(monkeypatch, errors)["settling_cycles"] == 30
+    assert bench_figures(monkeypatch, errors)[0]["settling_cycles"] == 30
 
 
 def test_loop_bench_runs_the_dithered_logic(monkeypatch):
-    from model import bench, corners, transistor
+    from model import bench, corners
     corner = corners.typed("tt")
-    given = {}
-
-    def run(presets, directory):
-        given.update(presets)
-        raise transistor.TransistorError("presets only")
-
-    monkeypatch.setattr(transistor, "run", run)
-    with pytest.raises(transistor.TransistorError):
-        bench.transistor_figures(corner, ".")
-    assert given["parameters"] == {"LEVELS": 8, "ALPHA_BITS": 4, "PROPORTIONAL_FRACTION": 1}
+    _, given = bench_figures(monkeypatch, np.concatenate((50 * 0.8 ** np.arange(20), np.zeros(10))))
+    step = given["step"]
+    assert step["parameters"] == {"LEVELS": 8, "ALPHA_BITS": 4, "PROPORTIONAL_FRACTION": 1, "RESUME_GEARS": 1}
+    assert step["max_step_s"] == 5e-12
     # alpha in 1/16 code from the dithered normalisation
-    assert (given["alpha"], given["rho"]) == bench.DESIGN.constants(corner)
+    assert (step["alpha"], step["rho"]) == bench.DESIGN.constants(corner)
     # the dither moves the lock point 52.3 ps later at tt
-    assert given["boundary_s"] == pytest.approx((corner["tdc_boundary_ps"] + 52.3) * 1e-12)
+    assert step["boundary_s"] == pytest.approx((corner["tdc_boundary_ps"] + 52.3) * 1e-12)
+    assert step["phase_error_s"] == pytest.approx(50e-12)
+
+
+def test_run_in_lock_takes_the_step_run_lock_point(monkeypatch):
+    from model import bench, corners
+    _, given = bench_figures(monkeypatch, np.concatenate((50 * 0.8 ** np.arange(20), np.zeros(10))))
+    locked = given["locked"]
+    assert locked["boundary_s"] == pytest.approx(-60e-12)
+    assert locked["parameters"] == {"LEVELS": 8, "ALPHA_BITS": 4, "PROPORTIONAL_FRACTION": 1}
+    assert locked.get("max_step_s", 2.5e-12) == 2.5e-12
+    state = given["state"]
+    # the model's state after the gears from the step run's start (code 38, the deck's lock code 38),
+    # mapped onto the lock code of the run in lock, 38.4
+    track = bench.resume_model(corners.typed("tt"), 38.4, 50.0, 38.4, 140)
+    assert state["cycle"] == 128
+    assert (state["fine"] << 16) | state["fraction"] == track["integ"][127]
+    assert state["ds"] == track["ds"][127]
+    assert state["fine"] == pytest.approx(38.4, abs=1.5)
+    assert state["phase_s"] == pytest.approx(track["phase_ps"][128] * 1e-12)
+
+
+def test_locked_model_starts_where_the_model_goes_on():
+    from model import bench, corners
+    corner = dict(corners.typed("tt"), lock_fine=59.6)
+    track = bench.resume_model(corner, 59.6, 50.0, 60, 160)
+    follow = bench.locked_model(corner, int(track["integ"][127]), int(track["ds"][127]), track["phase_ps"][128], 20)
+    # the same first conversion and update; after it only the code of the first period differs
+    assert follow["phase_ps"][0] == pytest.approx(track["phase_ps"][128])
+    assert follow["fine"][0] == track["fine"][128]
+    assert follow["held"][0] == track["integ"][127] >> 16
+    assert np.max(np.abs(follow["phase_ps"] - track["phase_ps"][128:148])) < 5
+
+
+@pytest.mark.parametrize("phase, code", [(0.4, 0), (-0.4, 0), (0, 1), (0, -1), (1.5, 0), (-1.5, 0)])
+def test_known_handover_residual(monkeypatch, phase, code):
+    from model import bench
+    errors = np.concatenate((50 * 0.8 ** np.arange(20), np.zeros(10)))
+    figures, _ = bench_figures(monkeypatch, errors, phase_offset=phase, code_offset=code)
+    assert figures["handover_phase_ps"] == pytest.approx(phase, abs=1e-9)
+    assert figures["handover_code"] == pytest.approx(code, abs=1e-9)
+    misses = bench.handover_misses(figures)
+    assert len(misses) == int(abs(phase) > 1) + int(abs(code) > 0.5)
 
 
 def test_tank_frequency_without_step_is_the_plain_mean():
     edges = np.arange(100) / 4.0e9
     assert tank_frequency(edges, 0.0, 1.0, 8) == pytest.approx(4.0e9, rel=1e-12)
     assert tank_frequency(edges, 0.0, 1.0, 8, 5e-12) == pytest.approx(4.0e9 * 1.00132, rel=1e-4)
+
+
+def locked_table(tmp_path, errors, fine, columns=None, **options):
+    """A run in lock: the step run's table with the bank lines of each period's fine code."""
+    time, waves = waveforms(errors, **options)
+    refs = start + period * np.arange(-1, len(errors))
+    codes = np.zeros_like(time, dtype=int)
+    for cycle, code in enumerate(fine):
+        codes[time >= refs[1 + cycle] + 4.3e-9] = code
+    for bit in range(3):
+        waves[f"v(f{bit})"] = supply * ((codes >> bit) & 1)
+    for level in range(1, 16):
+        waves[f"v(t{level})"] = supply * ((codes >> 3) >= level)
+    columns = loop.locked_columns if columns is None else columns
+    path = tmp_path / "loop.dat"
+    table = np.column_stack([time] + [waves[name] for name in columns])
+    np.savetxt(path, table, header="time " + " ".join(columns), comments="", fmt="%.12e")
+    return path
+
+
+def in_lock(count=12):
+    return 1e-12 * np.array([0.5, -0.5] * (count // 2))
+
+
+def test_window_of_a_run_in_lock(tmp_path):
+    fine = [60, 61, 59, 60, 60, 61, 60, 59, 60, 61, 60]
+    path = locked_table(tmp_path, in_lock(), fine)
+    figures = loop.judge_window(path, supply, lock_point, start)
+    assert figures["cycles"] == 12
+    assert figures["count_ok"] == 1
+    assert figures["errors_ps"] == pytest.approx(list(in_lock() * 1e12), abs=0.05)
+    # the codes of the ten window periods, the second conversion's on
+    assert figures["fine"] == fine[1:11]
+    assert figures["dj_ps"] == pytest.approx(0, abs=0.02)
+    assert figures["power_mw"] == pytest.approx(12, rel=1e-3)
+
+
+def test_window_errors_against_the_given_lock_point(tmp_path):
+    path = locked_table(tmp_path, in_lock(), [60] * 11)
+    for shift in (2e-12, -3e-12):
+        errors = loop.judge_window(path, supply, lock_point + shift, start)["errors_ps"]
+        assert errors == pytest.approx(list((in_lock() - shift) * 1e12), abs=0.05)
+
+
+def test_window_code_of_high_thermometer_levels(tmp_path):
+    path = locked_table(tmp_path, in_lock(), [127] * 5 + [0] * 6)
+    assert loop.judge_window(path, supply, lock_point, start)["fine"] == [127] * 4 + [0] * 6
+
+
+def test_window_with_a_slip(tmp_path):
+    assert loop.judge_window(locked_table(tmp_path, in_lock(), [60] * 11, extra_cycle=5), supply, lock_point,
+                             start)["count_ok"] == 0
+
+
+def test_window_split_of_a_known_pattern(tmp_path):
+    # 1.2 ps late on the third edge after every REF edge, nothing else
+    pattern = lambda ticks: 1.2e-12 * ((ticks - 16) % 16 == 3)  # noqa: E731
+    figures = loop.judge_window(locked_table(tmp_path, in_lock(), [60] * 11, tie_rise=pattern), supply, lock_point, start)
+    assert figures["dj_ps"] == pytest.approx(1.2, abs=0.05)
+    assert figures["pattern_ps"] == pytest.approx(1.2 * 15 / 16, abs=0.1)
+    assert figures["wander_ps"] == pytest.approx(0, abs=0.1)
+
+
+def test_window_needs_the_bank_lines(tmp_path):
+    path = locked_table(tmp_path, in_lock(), [60] * 11, columns=loop.columns)
+    with pytest.raises(loop.MeasureError):
+        loop.judge_window(path, supply, lock_point, start)
+
+
+def test_window_too_short_fails(tmp_path):
+    path = locked_table(tmp_path, in_lock(10), [60] * 10)
+    with pytest.raises(loop.MeasureError):
+        loop.judge_window(path, supply, lock_point, start)
+
+
+def test_broken_thermometer_fails():
+    time = np.linspace(0, 20e-9, 100)
+    waves = {name: np.zeros_like(time) for name in loop.fine_lines}
+    waves["v(t3)"] = np.full_like(time, supply)
+    with pytest.raises(loop.MeasureError):
+        loop.fine_codes(time, waves, supply, [1e-9])
+    waves["v(t1)"] = waves["v(t2)"] = np.full_like(time, supply)
+    assert list(loop.fine_codes(time, waves, supply, [1e-9])) == [24]
+    with pytest.raises(loop.MeasureError):
+        loop.fine_codes(time, waves, supply, [15e-9])
+
+
+def split_errors(pattern, wander, rest_at=None, rest=0.0):
+    errors = np.tile(pattern, len(wander)) + np.repeat(wander, len(pattern))
+    if rest_at is not None:
+        errors[rest_at] += rest
+    return errors
+
+
+def test_split_of_known_parts():
+    pattern = np.zeros(16)
+    pattern[2], pattern[5] = 1.0, -0.5
+    wander = np.linspace(0, 0.8, 10)
+    split = loop.split_tie(split_errors(pattern, wander))
+    assert split["pattern"] == pytest.approx(1.5)
+    assert split["wander"] == pytest.approx(0.8)
+    assert split["rest"] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_split_rest_either_sign(sign):
+    split = loop.split_tie(split_errors(np.zeros(16), np.zeros(10), rest_at=37, rest=sign * 2.0))
+    # one edge off by 2: its period's mean moves by 2/16, its place in the pattern by 15/16 of 2/10
+    assert split["wander"] == pytest.approx(2 / 16)
+    assert split["pattern"] == pytest.approx(2 / 10)
+    assert split["rest"] == pytest.approx(2 * (15 / 16) * (9 / 10) + 2 * (15 / 16) / 10, abs=1e-9)
+
+
+def test_split_ignores_a_part_period():
+    errors = np.concatenate((split_errors(np.zeros(16), np.zeros(10)), [5.0]))
+    assert loop.split_tie(errors) == {"pattern": 0.0, "wander": 0.0, "rest": 0.0}
+
+
+def test_split_needs_two_periods():
+    with pytest.raises(loop.MeasureError):
+        loop.split_tie(np.zeros(20))
+
+
+@pytest.mark.parametrize("phase, code", [(0.7, 0.2), (-0.7, -0.2), (-1.4, 0.6)])
+def test_known_handover(phase, code):
+    model_phases = np.array([1.0, -2.0, 0.5, 3.0])
+    model_codes = np.array([60, 61, 59, 60])
+    residual = loop.handover(model_phases + phase, model_codes + code, model_phases, model_codes)
+    assert residual == pytest.approx((phase, code))
+
+
+def test_handover_mean_not_first_value():
+    # only the mean counts: a first value 4 ps off balanced by the others
+    assert loop.handover([4.0, -4.0, 0.0, 0.0], [60, 60], [0.0] * 4, [60, 60])[0] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("phases, codes, model_phases, model_codes", [
+    ([1.0, 2.0], [60], [1.0], [60]),
+    ([], [60], [], [60]),
+    ([1.0], [60, 61], [1.0], [60]),
+    ([float("nan")], [60], [1.0], [60]),
+])
+def test_garbled_handover_fails(phases, codes, model_phases, model_codes):
+    with pytest.raises(loop.MeasureError):
+        loop.handover(phases, codes, model_phases, model_codes)

@@ -44,8 +44,8 @@ makes every figure again.
 | det_jitter | ≤ 3 ps | 3.490 | 3.054 | 2.688 | loop | schematic | missed at tt and ss |
 | power | ≤ 90 mW at tt | 6.07 | 4.80 | 7.23 | loop | schematic | met |
 | power_stretch | ≤ 60 mW at tt | 6.07 | | | loop | schematic | met |
-| ref_spur | ≤ −40 dBc | −83.36 | −86.83 | −77.61 | spur | schematic | met |
-| ref_spur_stretch | ≤ −45 dBc | −83.36 | −86.83 | −77.61 | spur | schematic | met |
+| ref_spur | ≤ −40 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
+| ref_spur_stretch | ≤ −45 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
 | jitter | ≤ 1.5 ps | 0.722 | 0.484 | 0.953 | model | model | met (estimate) |
 | bandwidth | 1.6 to 2.4 MHz | 1.759 | 2.293 | 2.085 | model | model | met |
 | peaking | ≤ 1.0 dB | 0.454 | 0.591 | 0.674 | model | model | met |

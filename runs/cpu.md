@@ -35,7 +35,7 @@ loaded CPU a corner, and each `minutes` setting is about twice the loaded time.
 | lock | 333 ns, 41 reference cycles, with the reference dither | 987 s at load 3.5 to 4, 1261 s at load 4 to 7 | | | 20 min | 42 | `runs/lock.md` |
 | model | block extraction, then the model | 325 s | 273 s | 298 s | 5 min | 12 | `runs/model.md` |
 | loop | extraction and model, then the transistor loop with the reference dither | 2230 s (transistor part 1868 s) | 1954 s (1624 s) | 1879 s (1533 s) | 30 min | 76 | `runs/loop.md` |
-| spur | 8 reference cycles, switching and still | 647 s | 666 s | 777 s | 15 min | 26 | `runs/spur.md` |
+| spur | 8 reference cycles, switching and still, with the reference dither cell and the filter's dithered fine-code pattern | 1074 s at load 6 to 8.5 | 1022 s | 1036 s | 15 min | 37 | `runs/spur.md` |
 | output_pattern, outside signoff (`measure/pattern.py`) | four reference periods of the analog top at lock codes | 223 s | 219 s | 251 s | | | `runs/pattern.md` |
 | output_supply, outside signoff (`measure/pattern.py step`) | the output path on an ideal tank with a supply step | 16 to 19 s | 10 to 11 s | 11 to 12 s | | | `runs/pattern.md` |
 | logic | cocotb cases and the reset test in Icarus | 120 to 160 s | | | | 30 (default) | |

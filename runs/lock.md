@@ -17,6 +17,14 @@ codes with a 50 ps phase error, inside signoff's time limit. Figures are from
 | 9 | as 8 with α 22 and ρ 44, the normalisation with the dither cell's own step (trial 3) | as 8 | locked = 0: settled at cycle 23, one cycle too late for 38 | 1015 s |
 | 10 | as 9, 41 cycles (trial 4) | as 8 | locked = 1, initial error 52.30 ps, final 6.29 ps, settled at cycle 23, flag at cycle 28, fitted step 9.077 ps, lock point −11.00 ps | 1261 s, load 4 to 7 |
 | 11 | as 10 on the tree with the rtl/ and model/ of the relock-after-drift change (trial 5) | as 8 | waveforms identical to attempt 10 | 987 s, load 3.5 to 4 |
+| 12 | as 11 with the logic's resume gears (`RESUME_GEARS=1`: the restart at the first conversion, 60 cycles at α×4 and ρ×32, then 60 at ρ×2), as the logic resumes from retained codes, and out_buffer on its own supply branch, with the supply nodes held at SPARSE's operating point at tt (v(vdd) 1.1942 V, v(xsupply.core) 1.19972 V) because KLU finds none | as 8 | locked = 1, initial error 52.27 ps, final 4.715 ps, settled at cycle 14, fitted step 8.958 ps, lock point −11.82 ps | 920 s of ngspice analysis (15 min 23 s wall), with the three loop benches and three to four other simulations beside it (load 4 to 6.2) |
+
+From attempt 12 the deck runs the gear schedule that the logic takes to resume
+from retained codes. That schedule lasts 121 conversions, so it cannot end
+within the bench's limit of 40 reference cycles; the run holds 41 conversions,
+the lock flag and 16 cycles in lock, all in the first resume gear. Lock at the
+tracking gains after the gears is shown by the loop bench's run started in
+lock (`runs/loop.md`).
 
 ## Attempt 6 in detail
 
@@ -127,8 +135,8 @@ flag is set at cycle 24.
 
 ## Choice of the gains
 
-The gear schedule of a relock from retained codes is the tracking gains from
-the first conversion (`WAKE_GEARS=0`). The cycle model of the filter,
+Up to attempt 11 the gear schedule of a relock from retained codes was the
+tracking gains from the first conversion (`WAKE_GEARS=0`). The cycle model of the filter,
 `python bringup/quantised_loop.py --schedules`, runs each schedule over 8
 noise seeds with the retained code up to half a code off, at the gains that
 normalisation gives for each TDC step (largest figure over the seeds):

@@ -371,3 +371,101 @@ wander 0.56 ps, rest 0.45 ps; 2124 s CPU, 2009 s and 156,329 time points in
 the loop run). The phase was still falling through the window, to −9.7 ps
 with code 4 in three of its last nine conversions, so a later window does not
 bring tt under 3 ps at these gains either.
+
+## Two-run form with the resume gears
+
+The logic resumes from retained codes with its resume gears: one uncounted
+conversion at the first gear's shifts, 60 conversions at α×4 and ρ×32, then 60
+at ρ×2, 121 conversions in all (`RESUME_GEARS=1` of `rtl/loop_control.sv`, as
+`rodclk_ctrl` starts them on `restart_gears` with `resume`). A single run from
+the preset codes through the schedule and ten more cycles in lock would hold
+about 131 conversions, some 1,050 ns of the closed loop, or about 100 CPU
+minutes a corner at the cost a nanosecond of runs K to M. That is over the
+30 minutes after which the design review's F8 lets the two-run form stand, so
+the bench uses it at every corner:
+
+1. The step run: the logic with the resume gears, from the preset codes and a
+   50 ps error, at a 5 ps maximum step, until the lock flag and ten more
+   cycles (at most 40 conversions). It gives settled, sign_ok and
+   model_error_pct against the model with the same gears from the same start
+   (`RESUME_DESIGN`, the step run's own first error and its fine code against
+   the deck's lock code). No jitter is read from it.
+2. The run in lock: the logic at tracking gains, started from the model's
+   integrator fraction and delta-sigma accumulator at conversion 128 (the first
+   at which the 8-level dither starts over after the gears), with the fine code
+   and the first conversion's phase of the model there, mapped onto this
+   deck's own lock code. It runs at a 2.5 ps maximum step (100 points a DCO
+   cycle) for the bias's settling and eleven conversions, and gives count_ok,
+   dj_ps and power_mw from the last ten reference periods. The hand-over
+   residual is the window's mean phase and mean code less those of the model
+   started from the same state (`locked_model()`), and the bench fails above
+   1 ps or 0.5 code.
+
+The design review asks for model_error_pct "from the step run less the
+no-step run". The model here carries the same dither, gears and lock code as
+the step run, so the step run is compared with the model directly; no third
+run at the gears without a step was made.
+
+### Runs
+
+Step runs N, O and P are `signoff sim signoff/rodclk.toml loop --corner C
+--samples 0` in copies of `/work/main` of 2026-12-23 03:15 UTC, with the
+output buffer on its own supply branch (`runs/pattern.md`, attempt 3) and the
+lock and three to four other simulations beside them (load 4 to 6.2). Their
+runs in lock read their frequency at the preset code and moved the fine code
+12 to 16 codes over the extracted fine gain, and missed the hand-over:
+
+| corner | handover_phase_ps | handover_code | dj_ps | first conversion against the model | drift over the window |
+|---|---|---|---|---|---|
+| tt | −1.945 | −0.3 | 2.208 | −0.40 ps | −0.2 ps a cycle |
+| ss | −0.445 | −0.8 | 2.628 | −1.09 ps | none, codes 0.6 low |
+| ff | −2.192 | −0.3 | 2.097 | −0.90 ps | −0.23 ps a cycle |
+
+At the run in lock's 2.5 ps step the tank runs 0.097 % faster than at the
+step run's 5 ps (3.902, 3.922 and 3.756 MHz at the preset codes at tt, ss and
+ff), and the lock code lay 0.4 to 0.8 code below the one extrapolated over 12
+to 16 codes, a fine gain 3 to 5 % above the extracted mean. The run in lock
+now reads its frequency at the code that the step run's lock code and that
+shift predict (`STEP_RUN_SLOWDOWN`), 0 to 1 code from its own lock code. Runs
+Q, R and S are that run in lock again, from
+`transistor_figures()` with the saved result of step runs N, O and P in place
+of a second step run, on the same trees:
+
+| run | corner | α, ρ | settled | count_ok | sign_ok | model_error_pct | dj_ps | pattern | wander | rest | power_mw | handover_phase_ps | handover_code | lock flag at | conversions |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| N, Q | tt | 21, 42 | 1 | 1 | 1 | 9.049 | 1.747 | 1.339 | 0.485 | 0.358 | 6.063 | −0.817 | 0.1 | 20 | 32 and 12 |
+| O, R | ss | 32, 65 | 1 | 1 | 1 | 5.610 | 3.398 (missed) | 2.132 | 1.246 | 1.179 | 4.779 | 0.140 | −0.2 | 19 | 31 and 12 |
+| P, S | ff | 13, 27 | 1 | 1 | 1 | 15.166 | 2.347 | 1.791 | 0.555 | 0.451 | 7.217 | −0.453 | −0.1 | 20 | 32 and 11 |
+
+The step runs start at 52.52, 52.46 and 52.76 ps, settle within one step
+(fitted 8.91, 13.13 and 6.65 ps) after 11, 12 and 12 conversions and end
+within 3.9, 8.0 and 3.1 ps of the lock point. The first resume gear
+overshoots to −15.0, −18.0 and −13.7 ps at the sixth to tenth conversion and
+returns.
+
+```
+N tt  52.5 52.9 48.5 33.9 19.1 5.5 -4.7 -11.5 -14.6 -15.0 -13.8 -11.0 -8.7 -6.2 -4.8 -4.1 -3.8 -3.7 -3.7
+      -2.5 -1.8 -1.1 -1.2 -1.6 -0.9 -0.3 -0.6 -1.4 -3.0 -3.9 -3.2 -1.6
+O ss  52.5 52.4 48.1 34.1 20.8 7.4 -3.3 -9.9 -14.1 -15.9 -18.0 -17.1 -14.7 -11.7 -9.8 -9.4 -9.7 -10.1 -10.6
+      -9.3 -8.5 -8.0 -7.6 -6.3 -5.8 -4.9 -4.3 -2.1 -0.5 0.9 2.2
+P ff  52.8 52.9 49.7 36.3 16.7 -0.1 -8.9 -12.5 -13.7 -13.1 -11.1 -7.9 -5.2 -2.1 0.3 1.6 2.9 4.0 4.6
+      4.6 4.2 3.7 3.1 2.9 2.1 1.0 0.1 -0.3 -1.4 -1.6 -0.9 0.7
+Q tt  0.36 0.55 0.50 0.21 -0.21 -0.29 -0.38 -0.67 -1.18 -1.70 -1.74 -1.72
+R ss  0.09 0.51 0.62 0.23 -0.25 -0.40 -0.07 0.36 0.73 1.01 0.80 0.53
+S ff  -0.23 -0.29 -0.36 -0.63 -1.04 -1.11 -1.01 -0.72 -0.76 -0.83 -0.89
+```
+
+The runs in lock hold fine codes 50 to 52, 12 to 15 and 77 to 79, and the
+TDC reads 5 and 6 throughout. With the output buffer on its own branch the
+pattern repeating every reference period falls from 2.6 ps (run K) to 1.34 ps
+at tt and stays at 2.13 ps at ss and 1.79 ps at ff, as the diagnostic bench
+predicted (`runs/pattern.md`). At ss the pattern and the loop's own wander at
+tracking gains (1.25 ps here, 0.46 ps in the first run in lock from a
+different hand-over state) add to 3.40 ps, so det_jitter stays missed at ss.
+
+CPU (ngspice, one thread, at load 4 to 6.2): step runs 850, 714 and 830 s
+with their short runs, runs in lock 742, 643 and 685 s with theirs, and block
+extraction and model about 215, 185 and 193 s, so the bench costs about
+1,807, 1,542 and 1,708 s at tt, ss and ff (30.1, 25.7 and 28.5 minutes). KLU
+found no operating point at tt with the output buffer's branch, and both runs
+there held the supply nodes at SPARSE's (`operating_point = sparse`).
