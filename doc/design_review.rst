@@ -41,8 +41,9 @@ that covers it. A case marked open has no covering test yet and is listed in
      - A 40-cycle lock bench ends before a 32-cycle lock qualifier can set
        the flag.
      - blocks lock_typical
-     - 16-cycle qualifier, and a 32-cycle bench from a 50 ps error at the
-       tracking gains (F1).
+     - 16-cycle qualifier, and a 41-conversion bench from a 50 ps error
+       through the first of the resume gears that the logic takes from
+       retained codes (F1).
      - lock_typical and lock_start (``benches/lock.sp``),
        ``tests/test_lock_measure.py``.
    * - R4
@@ -113,8 +114,8 @@ that covers it. A case marked open has no covering test yet and is listed in
    * - R13
      - Deterministic jitter taken from the step run reads the step.
      - blocks det_jitter
-     - The loop bench takes dj_ps from the last ten cycles in lock, after
-       the gear schedule has ended (F8).
+     - The loop bench takes dj_ps from a run started in lock at the
+       tracking gains, after the gear schedule has ended (F8).
      - det_jitter at every corner.
    * - R14
      - The lock run overran 30 minutes and could not show lock.
@@ -176,7 +177,7 @@ that covers it. A case marked open has no covering test yet and is listed in
      - blocks lock_typical
      - KLU in every transient deck; the register and decoder held by the
        cosim wrapper in the closed-loop decks, with one kit inverter a bank
-       line; 32 cycles at the tracking gains of a relock from retained codes.
+       line; 41 conversions of a relock from retained codes.
      - lock_typical met in ``signoff run``; CPU in ``runs/cpu.md``;
        ``tests/test_cosim.py`` (register loads on CKR falling, decoder
        lines), ``tests/test_device_budget.py``.
@@ -232,11 +233,16 @@ that covers it. A case marked open has no covering test yet and is listed in
      - Ten transistor cycles taken at the wake-up gears would not start in
        lock, and the whole transistor lock is affordable at every corner.
      - blocks det_jitter, model_match and lock at ss and ff
-     - The loop bench runs the whole transistor loop at every corner from the
-       codes and gains that calibration gives there, with a 50 ps error,
-       until the gears end and ten cycles pass in lock.
+     - The loop bench runs the whole transistor loop at every corner in the
+       two-run form, because a run through the 121 conversions of the resume
+       gears would take about 100 CPU minutes a corner: a step run from the
+       codes and gains that calibration gives there and a 50 ps error, and a
+       run started in lock at the tracking gains from the model's integrator
+       and delta-sigma state after the gears. The bench prints the hand-over
+       residual and fails above 1 ps or 0.5 code.
      - lock_corners, lock_count, lock_sign, model_match, det_jitter, power;
-       ``runs/loop.md``, ``tests/test_loop_measure.py``.
+       ``runs/loop.md``, ``tests/test_loop_measure.py``,
+       ``tests/test_loop_control.py``.
    * - F9
      - In lock the TDC reads only codes 5 and 6 and acts as a bang-bang
        detector, which follows small reference modulation far above 2 MHz.
@@ -246,8 +252,8 @@ that covers it. A case marked open has no covering test yet and is listed in
        (``runs/model.md``); the delay cell is ``ref_dither``.
      - bandwidth, peaking and ``model_dj_ps`` of the model bench, the dither
        bench (``runs/dither.md``), the logic bench's ``dither_step`` case.
-       The lock and loop benches run it on transistors; the spur bench does
-       not yet (``dither_loop``).
+       The lock and loop benches run it on transistors, and the spur bench
+       runs the cell and the dithered fine-code pattern.
    * - F10
      - CI missed its 60-minute target at the planned budgets.
      - costs CI time

@@ -313,6 +313,22 @@ Fine code centred on an unsettled bias
    ff run stopped 15.5 ps below its lock point. The short run now lasts to
    18.5 ns and reads the frequency before the second DIV edge.
 
+Hand-over read at a distant fine code
+   The loop bench's run in lock read the deck's frequency at the preset code
+   and moved the fine code 12 to 16 codes over the extracted mean fine gain.
+   At 2.5 ps a step the tank runs 0.097 % faster than at the step run's 5 ps,
+   and the local gain was 3 to 5 % above the mean, so the lock code was 0.4 to
+   0.8 code off. The phase drifted 0.2 ps a cycle and the hand-over residual
+   read −1.9 ps at tt, −2.2 ps at ff and −0.8 code at ss. The run now reads
+   its frequency at the code that the step run's lock code and that shift
+   predict, within one code of its own lock code (residuals 0.8 ps or less).
+
+Operating point with the output buffer's branch under KLU
+   With out_buffer on its own supply branch (a kit rppd and cap_cmim) KLU
+   found no operating point for the closed-loop deck at tt. The loop bench's
+   SPARSE fallback holds the supply nodes there, and the lock deck holds them
+   with ``.ic`` at SPARSE's values at tt.
+
 Reset edge counted as a conversion
    Where the first conversion is the second DIV edge (ff), the reset
    synchroniser's REF edge was counted as a conversion, and the trajectory

@@ -54,8 +54,10 @@ The lock bench runs every analog block on transistors with the loop logic's
 SystemVerilog in ngspice's d_cosim, at 5 ps a time step (50 points a DCO
 cycle) with the KLU solver. It is a relock from retained codes at typical:
 the code register holds the preset codes (coarse 32, fine 67) and the filter
-starts from them at the tracking gains (``WAKE_GEARS=0``) on the first valid
-conversion, with DIV 50 ps late. The run lasts 38 reference cycles.
+starts from them with the resume gears that the logic takes after standby
+(``RESUME_GEARS=1``) on the first valid conversion, with DIV 50 ps late. The
+run lasts 41 conversions. The gears last 121, so the whole run and its 16
+cycles in lock fall in the first gear.
 
 The deck starts in the state that standby leaves:
 
@@ -88,6 +90,27 @@ every unsaturated cycle, and prints ``locked = 1`` only if the lock flag is
 set at the end and every one of the last 16 cycles lies within one fitted
 step of that boundary with the code at 5 or 6. It also prints
 ``initial_error_ps``, which must lie within 50 ± 5 ps.
+
+Closed loop at every corner
+---------------------------
+
+The loop bench runs the closed-loop deck of the lock bench at every corner,
+with the presets, gains and TDC boundary that the block extraction gives at
+that corner. A run from a phase error through the 121 conversions of the
+resume gears and ten more in lock would take about 100 CPU minutes, so the
+bench makes two runs:
+
+* A step run from the preset codes, with the fine code centred on the deck's
+  own frequency and DIV 50 ps late, through the first resume gear at a 5 ps
+  time step until the lock flag and ten more cycles (at most 40). It gives
+  ``settled``, ``sign_ok`` and ``model_error_pct`` against the model with the
+  same gears from the same start.
+* A run started in lock at the tracking gains, at a 2.5 ps time step, from
+  the model's integrator fraction, delta-sigma accumulator, fine code and
+  phase after the gears, mapped onto the deck's own lock code. Its last ten
+  reference periods give ``count_ok``, ``dj_ps`` and ``power_mw``. The window's
+  mean phase and mean code less the model's from the same state are the
+  hand-over residual, and the bench fails above 1 ps or 0.5 code.
 
 Supply network
 --------------
@@ -123,4 +146,6 @@ step response still reads 2 MHz. The model must therefore measure bandwidth
 and peaking on the quantised loop in lock, with a 1 to 2 ps reference
 modulation swept in frequency, and the model does so with the 8-level
 reference-delay dither that the logic subtracts (``doc/model.rst``). The
-transistor decks do not yet carry the dither (``signoff/pending``).
+lock and loop decks carry the delay cell ``ref_dither`` ahead of the TDC's
+start and the dithered logic, and the spur bench carries the cell and the
+fine-code pattern of the dithered filter in lock.

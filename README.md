@@ -27,23 +27,23 @@ Figures at the three corners of the specification: tt (1.2 V, 27 °C), ss
 the schematics (no layout is drawn yet). The run column names the bench, and
 each bench's runs, commands and CPU are recorded in `runs/`: `runs/blocks.md`
 (dco, tdc, divider), `runs/lock.md`, `runs/model.md`, `runs/loop.md` and
-`runs/spur.md`, all of 2026-12-22 on the working tree that this revision
-holds. Figures of the model bench are from the phase-domain model on block
+`runs/spur.md`, of 2026-12-22 and 2026-12-23 on the working trees that
+they name. Figures of the model bench are from the phase-domain model on block
 figures extracted from the schematics at that corner, and jitter is an
 estimate from simulated sensitivities and device noise. `signoff run` in CI
 makes every figure again.
 
 | Row | Limit | tt | ss | ff | Run | From | State |
 |---|---|---|---|---|---|---|---|
-| lock_typical | locked = 1 | 1, final error 6.29 ps | | | lock | schematic | met |
-| lock_start (own row) | 50 ± 5 ps | 52.30 | | | lock | schematic | met |
+| lock_typical | locked = 1 | 1, final error 4.72 ps | | | lock | schematic | met |
+| lock_start (own row) | 50 ± 5 ps | 52.27 | | | lock | schematic | met |
 | lock_corners | settled = 1 | 1 | 1 | 1 | loop | schematic | met |
 | lock_count | 1 | 1 | 1 | 1 | loop | schematic | met |
 | lock_sign | 1 | 1 | 1 | 1 | loop | schematic | met |
-| model_match | ≤ 20 % | 8.96 | 8.40 | 3.96 | loop | schematic and model | met |
-| det_jitter | ≤ 3 ps | 3.490 | 3.054 | 2.688 | loop | schematic | missed at tt and ss |
-| power | ≤ 90 mW at tt | 6.07 | 4.80 | 7.23 | loop | schematic | met |
-| power_stretch | ≤ 60 mW at tt | 6.07 | | | loop | schematic | met |
+| model_match | ≤ 20 % | 9.05 | 5.61 | 15.17 | loop | schematic and model | met |
+| det_jitter | ≤ 3 ps | 1.747 | 3.398 | 2.347 | loop | schematic | missed at ss |
+| power | ≤ 90 mW at tt | 6.06 | 4.78 | 7.22 | loop | schematic | met |
+| power_stretch | ≤ 60 mW at tt | 6.06 | | | loop | schematic | met |
 | ref_spur | ≤ −40 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
 | ref_spur_stretch | ≤ −45 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
 | jitter | ≤ 1.5 ps | 0.722 | 0.484 | 0.953 | model | model | met (estimate) |
@@ -85,10 +85,16 @@ deck, with a fine step of 239 kHz.
 
 The whole loop on transistors (schematic, typical, lock bench), with the
 reference dither ahead of the TDC's start, relocks from its retained codes
-with DIV 52.30 ps late at the tracking gains, lies within one TDC step of the
-lock point from cycle 23 and sets its lock flag at cycle 28 of 41. The loop
-bench runs the same loop at every corner from the codes and gains that
-calibration gives there. The spur bench does not yet hold the dither. The phase noise by source at typical, an
+with DIV 52.27 ps late through the first of the resume gears that the logic
+takes after standby, lies within one TDC step of the lock point from cycle 14,
+and raises its lock flag at the 29th of 42 reference edges. The loop bench
+runs the same loop at every corner in the two-run form of the design review's
+F8, because a run through the 121 conversions of the resume gears would take
+about 100 CPU minutes a corner: a step run through the first gear from the
+codes and gains that calibration gives there, and a run started in lock at
+the tracking gains from the model's filter state after the gears
+(`runs/loop.md`). The spur bench holds the dither cell and the fine-code
+pattern that the dithered filter produces in lock. The phase noise by source at typical, an
 estimate from the model, is in `doc/phase_noise.png`.
 
 ![phase noise at typical](doc/phase_noise.png)

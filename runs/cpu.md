@@ -32,9 +32,9 @@ loaded CPU a corner, and each `minutes` setting is about twice the loaded time.
 | tdc, 5 mismatch samples at tt | as above | 189 to 227 s a sample | | | | | `runs/blocks.md` |
 | divider | 31 ns twice, at the fixed drive and at the reduced swing, 8 ps maximum step | 170 s | 174 s | 216 s | 5 min | 30 (default) | `runs/blocks.md` |
 | bias | four supply and enable cases | 24 s | 18 s | 19 s | | 30 (default) | `runs/blocks.md` (fault bias_startup_label, same deck) |
-| lock | 333 ns, 41 reference cycles, with the reference dither | 987 s at load 3.5 to 4, 1261 s at load 4 to 7 | | | 20 min | 42 | `runs/lock.md` |
+| lock | 333 ns, 41 reference cycles, with the reference dither and the resume gears | 920 s at load 4 to 6.2 (987 s and 1261 s at tracking gains) | | | 20 min | 42 | `runs/lock.md` |
 | model | block extraction, then the model | 325 s | 273 s | 298 s | 5 min | 12 | `runs/model.md` |
-| loop | extraction and model, then the transistor loop with the reference dither | 2230 s (transistor part 1868 s) | 1954 s (1624 s) | 1879 s (1533 s) | 30 min | 76 | `runs/loop.md` |
+| loop | extraction and model, then the two-run form: a step run through the first resume gear at a 5 ps step and a run started in lock at 2.5 ps | about 1807 s (step run 850 s, run in lock 742 s) | about 1542 s (714 s, 643 s) | about 1708 s (830 s, 685 s) | 30 min | 76 | `runs/loop.md`, runs N to S |
 | spur | 8 reference cycles, switching and still, with the reference dither cell and the filter's dithered fine-code pattern | 1074 s at load 6 to 8.5 | 1022 s | 1036 s | 15 min | 37 | `runs/spur.md` |
 | output_pattern, outside signoff (`measure/pattern.py`) | four reference periods of the analog top at lock codes | 223 s | 219 s | 251 s | | | `runs/pattern.md` |
 | output_supply, outside signoff (`measure/pattern.py step`) | the output path on an ideal tank with a supply step | 16 to 19 s | 10 to 11 s | 11 to 12 s | | | `runs/pattern.md` |
@@ -48,17 +48,15 @@ beside it (4.6 to 8 ms a point over the day). The time points of the tdc
 bench fell to 0.756 of the 8 ns sweep's at every corner, and the divider
 bench's to 0.65 with an 8 ps maximum step. A variant of the dco bench
 with kit inverters on its bank lines in place of the code register ran in 57
-to 69 s, but the bench keeps the register on the DCO's supply. The loop bench's
-transistor part at tt (1868 s, 124,167 time points, load 3 to 6) is over its
-30 minutes loaded, where the undithered run of the same length took 1625 s at
-the same number of points, and the lock bench at load 4 to 7 (1261 s) is over
-its 20 minutes. The loop bench's
+to 69 s, but the bench keeps the register on the DCO's supply. The loop bench in its two-run form is at its 30 minutes at tt (about 1807 s at
+load 4 to 6.2) and under it at ss and ff, and the lock bench with the resume
+gears is under its 20 minutes (920 s). The spur bench with the dither cell
+and its pattern (1022 to 1074 s at load 6 to 8.5) is over its 15 minutes. The loop bench's
 figures are the whole command, extraction and model included, each run in its
-own copy of the tree with other simulations beside it. The two-run form of
-the design review's F8 is not built. At ss and ff the transistor part is
-under 30 minutes; at tt one run measured 31.1 minutes, with the same number
-of time points as an undithered run of 27.1 minutes, so the excess is the
-load beside it, and the tt corner keeps the single run. The 200-point check of dj_ps at tt took 3030 s outside CI.
+own copy of the tree with other simulations beside it. A single run through the 121 conversions of the resume gears would take about
+100 CPU minutes a corner, so the loop bench uses the two-run form of the design
+review's F8 at every corner (`runs/loop.md`). The 200-point check of dj_ps at
+tt, on the earlier single run at tracking gains, took 3030 s outside CI.
 
 ## Loop bring-up
 
