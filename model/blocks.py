@@ -139,20 +139,30 @@ def code_segments(codes):
     return [(start, stop - GUARD_S - WINDOW_S, stop - GUARD_S) for start, stop in zip(starts, stops)]
 
 
-def run_codes(setting, name, codes, cpu):
-    """Frequency, swing and current of the tank at each code, and the first code again at the other temperature."""
+OTHER_RUN = """
+* first segment again at the second temperature
+option temp={temp}
+tran 5p {stop} 0 5p
+let vd = v(p)-v(n)
+wrdata {table} vd tsense
+rusage all"""
+
+
+def run_codes(setting, name, codes, cpu, warm=True):
+    """Frequency, swing and current of the tank at each code, and with warm the temperature slope
+    from the first code run again at the other temperature (None without warm)."""
     segments = code_segments(codes)
     other = other_temperature(setting["temp"])
+    other_run = OTHER_RUN.format(temp=f"{other:g}", stop=f"{segments[0][2] * 1e9 + 0.05:.4f}n",
+                                 table=f"{name}_other.data") if warm else ""
     text = fill("dco_codes.sp", {
         "header": setting["header"], "netlist": setting["netlist"], "stdcells": setting["stdcells"],
         "root": setting["root"], "drivers": drivers(codes, setting["vdd"]),
-        "stop": f"{segments[-1][2] * 1e9 + 0.05:.4f}n", "first_stop": f"{segments[0][2] * 1e9 + 0.05:.4f}n",
-        "other_temp": f"{other:g}", "table": f"{name}.data", "other_table": f"{name}_other.data",
+        "stop": f"{segments[-1][2] * 1e9 + 0.05:.4f}n", "table": f"{name}.data", "other_run": other_run,
     })
     simulate(setting, name, text, cpu)
     try:
         table = dco_measure.read_table(str(setting["folder"] / f"{name}.data"))
-        warm = dco_measure.read_table(str(setting["folder"] / f"{name}_other.data"))
         measured = []
         for start, first, last in segments:
             inside = (table["time"] >= first) & (table["time"] <= last)
@@ -161,13 +171,16 @@ def run_codes(setting, name, codes, cpu):
                 "swing_v": 0.5 * (np.max(table["vd"][inside]) - np.min(table["vd"][inside])),
                 "current_ma": 1e3 * np.mean(table["idd"][inside]),
             })
+        if not warm:
+            return measured, None
+        warm_table = dco_measure.read_table(str(setting["folder"] / f"{name}_other.data"))
         first, last = segments[0][1:]
-        other_hz = dco_measure.frequency(warm["time"], warm["vd"], first, last)
+        other_hz = dco_measure.frequency(warm_table["time"], warm_table["vd"], first, last)
     except dco_measure.MeasureError as error:
         raise ExtractError(f"{name}: {error}") from error
-    shift = warm["tsense"][-1] - table["tsense"][-1]
+    shift = warm_table["tsense"][-1] - table["tsense"][-1]
     if abs(shift - (other - setting["temp"])) > 0.5:
-        raise ExtractError(f"{name}: the second run is at {warm['tsense'][-1]:g} C, not {other:g} C")
+        raise ExtractError(f"{name}: the second run is at {warm_table['tsense'][-1]:g} C, not {other:g} C")
     slope = (other_hz / measured[0]["hz"] - 1.0) / shift * 1e6
     return measured, slope
 
@@ -240,7 +253,7 @@ def lock_codes(band, fine):
 
 def extract_dco(setting, cpu):
     survey = survey_codes()
-    measured, _ = run_codes(setting, "dco_survey", survey, cpu)
+    measured, _ = run_codes(setting, "dco_survey", survey, cpu, warm=False)
     band, fine = predicted_lock(fit_bank(survey, [point["hz"] for point in measured]))
 
     for attempt in range(3):
@@ -535,14 +548,17 @@ def phase_noise(coefficients, phases, spectra):
 
 
 def run_noise(setting, code, phases, held_p, held_n, carrier_hz, cpu):
+    text = fill("ref_noise.sp", {
+        "header": setting["header"], "netlist": setting["netlist"], "stdcells": setting["stdcells"],
+        "reference_band": f"{REFERENCE_BAND_HZ:g}",
+    })
+    reference = printed(simulate(setting, "ref_noise", text, cpu), "inoise_total")
     text = fill("dco_noise.sp", {
         "header": setting["header"], "netlist": setting["netlist"], "stdcells": setting["stdcells"],
         "root": setting["root"], "drivers": drivers([code], setting["vdd"]),
         "runs": noise_runs(held_p, held_n, carrier_hz),
-        "reference_band": f"{REFERENCE_BAND_HZ:g}",
     })
-    log = simulate(setting, "dco_noise", text, cpu)
-    reference = printed(log, "inoise_total")
+    simulate(setting, "dco_noise", text, cpu)
     spectra = []
     for index in range(len(phases)):
         spectrum = {}

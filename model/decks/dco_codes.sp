@@ -33,12 +33,6 @@ let vd = v(p)-v(n)
 let idd = -i(vsup)
 wrdata @table@ vd idd tsense
 rusage all
-
-* first segment again at the second temperature
-option temp=@other_temp@
-tran 5p @first_stop@ 0 5p
-let vd = v(p)-v(n)
-wrdata @other_table@ vd tsense
-rusage all
+@other_run@
 .endc
 .end

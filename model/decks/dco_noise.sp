@@ -23,24 +23,13 @@ hsensep sensep 0 vholdp 1
 hsensen sensen 0 vholdn 1
 esum sensesum 0 poly(2) sensep 0 sensen 0 0 1 1
 
-* reference buffer held at its trip point, loaded by the retiming stage and the tdc's first stage
-vrefin refin 0 dc 0.6 ac 1
-xrefbuf refin refout vdd 0 ref_buffer
-xrefretime refout 0 refckr en vdd 0 ref_retime
-xrefstage refout 0 refstart refstop refq en vdd 0 tdc_stage
-cstartwire refout 0 2f
-
 * SPARSE, since KLU breaks the noise analysis
 .control
 set num_threads=1
 set filetype=ascii
-dc vrefin 0 1.3 5m
-let half = v(vdd)[0] / 2
-meas dc trip find v(refin) when v(refout)=$&half
-alter vrefin dc = $&trip
-noise v(refout) vrefin dec 10 1e4 @reference_band@
-print inoise_total
-setplot const
+* Each operating point starts from gmin stepping, which at tt halved this deck's
+* CPU and moved its white phase noise by 0.07 % (runs/model.md).
+option noopiter
 @runs@
 rusage all
 .endc

@@ -33,7 +33,7 @@ loaded CPU a corner, and each `minutes` setting is about twice the loaded time.
 | divider | 31 ns twice, at the fixed drive and at the reduced swing, 8 ps maximum step | 170 s | 174 s | 216 s | 5 min | 30 (default) | `runs/blocks.md` |
 | bias | four supply and enable cases | 24 s | 18 s | 19 s | | 30 (default) | `runs/blocks.md` (fault bias_startup_label, same deck) |
 | lock | 333 ns, 41 reference cycles, with the reference dither and the resume gears | 920 s at load 4 to 6.2 (987 s and 1261 s at tracking gains) | | | 20 min | 42 | `runs/lock.md` |
-| model | block extraction, then the model | 325 s | 273 s | 298 s | 5 min | 12 | `runs/model.md` |
+| model | block extraction, then the model | 325 s before the extraction cut; 214 s after it at load 1.6 | 273 s | 298 s | 5 min | 12 | `runs/model.md` |
 | loop | extraction and model, then the two-run form: a step run through the first resume gear at a 5 ps step and a run started in lock at 2.5 ps | about 1807 s (step run 850 s, run in lock 742 s) | about 1542 s (714 s, 643 s) | about 1708 s (830 s, 685 s) | 30 min | 76 | `runs/loop.md`, runs N to S |
 | spur | 8 reference cycles, switching and still, with the reference dither cell and the filter's dithered fine-code pattern | 1074 s at load 6 to 8.5 | 1022 s | 1036 s | 15 min | 37 | `runs/spur.md` |
 | output_pattern, outside signoff (`measure/pattern.py`) | four reference periods of the analog top at lock codes | 223 s | 219 s | 251 s | | | `runs/pattern.md` |
@@ -41,7 +41,9 @@ loaded CPU a corner, and each `minutes` setting is about twice the loaded time.
 | logic | cocotb cases and the reset test in Icarus | 120 to 160 s | | | | 30 (default) | |
 
 Over budget: the model bench at tt (325 s against 300 s; its block
-extraction alone takes about 198 s on an idle machine and 312 s loaded) and
+extraction alone takes about 198 s on an idle machine and 312 s loaded; the
+extraction cut of `runs/model.md` saves about 5 % of it, so about 310 s
+loaded, an estimate) and
 the tdc bench at ss when the load beside it is light (336 s at a load of 5 to
 5.7, 283 s at 6.8), because the CPU a time point varies with the mix of runs
 beside it (4.6 to 8 ms a point over the day). The time points of the tdc

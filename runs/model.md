@@ -515,6 +515,31 @@ its CPU grows with the load beside it (198 s of ngspice at tt with one model
 run beside, 312 s with three or four runs beside), so the bench at tt stays
 near 300 s under load, and its ngspice runs were not shortened.
 
+### Extraction cost
+
+The survey of the DCO's codes no longer runs its first segment again at the
+second temperature (its slope was never read; the lock code's run keeps it),
+the reference buffer's noise runs in a deck of its own (`ref_noise.sp`), and
+the DCO's noise deck starts each held operating point from gmin stepping
+(`option noopiter`). `signoff sim signoff/rodclk.toml model --corner tt
+--samples 0` on the working tree of 2026-12-23 04:26 UTC, in its own copy,
+beside a loop bench run and a pytest run (load 1.2 to 1.6):
+
+| deck | before (the loop bench's extraction beside it, same time) | after |
+|---|---|---|
+| dco_survey | 13.4 s | 12.2 s |
+| dco_noise, with the reference's noise | 20.0 s | 9.5 s, and 0.5 s for ref_noise |
+| all block decks | 211.5 s | 201.2 s |
+| whole command (user + sys) | | 213.6 s |
+
+Every printed figure is the same to five digits (jitter_ps 0.72207,
+bandwidth_mhz 1.7591, peaking_db 0.45424, relock 15, relock_drift 0.288 µs,
+α 21, ρ 42). The phase noise in blocks.json moved by at most 0.0016 dB at any
+offset and the white coefficient by 0.07 %. The TDC passes (about 127 s at
+tt) are unchanged. At the load of attempt 6 the bench at tt would take about
+310 s, an estimate scaled from the 325 s of that run, still over the 300 s
+budget.
+
 ## Circuit fault caught by the model
 
 Each patch was applied to a copy of the working tree, `make build` was run
