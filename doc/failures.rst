@@ -323,6 +323,15 @@ Hand-over read at a distant fine code
    its frequency at the code that the step run's lock code and that shift
    predict, within one code of its own lock code (residuals 0.8 ps or less).
 
+Hand-over too short for the check at 200 points
+   The loop bench's run in lock at 1.25 ps a step missed the hand-over,
+   residual −1.37 ps with the hold code set from the 2.5 ps shift (five codes
+   above its lock code) and −1.13 ps with the hold code on its lock code, and
+   read dj_ps 8.1 % and 15.5 % above the 2.5 ps run. Twelve conversions hold
+   the hand-over's own settling, which changes from run to run by more than
+   the step does. Not fixed: the check on the two-run form needs longer runs
+   in lock at both steps (``runs/loop.md``).
+
 Operating point with the output buffer's branch under KLU
    With out_buffer on its own supply branch (a kit rppd and cap_cmim) KLU
    found no operating point for the closed-loop deck at tt. The loop bench's

@@ -69,7 +69,7 @@ makes every figure again.
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
 | flow_violations, flow_slack_slow, flow_slack_fast, logic_power | | | | | | | open: the flow is not built |
 
-The 200-point check of dj_ps is recorded in `runs/loop.md`. The dco bench also
+The 200-point check of dj_ps is recorded in `runs/loop.md`: 0.8 % on the earlier single run, and on the two-run form +8.1 % and +15.5 % in two runs whose hand-overs missed the bench's 1 ps, so there it is not decided. The dco bench also
 prints the design review's figures (F3, F4, F12): least single-ended swing
 0.932, 0.726 and 1.048 V peak to peak, largest fine step over the mean
 1.13, 1.04 and 1.14, and supply pushing −176, −150 and −193 MHz/V at tt, ss

@@ -58,7 +58,9 @@ figures are the whole command, extraction and model included, each run in its
 own copy of the tree with other simulations beside it. A single run through the 121 conversions of the resume gears would take about
 100 CPU minutes a corner, so the loop bench uses the two-run form of the design
 review's F8 at every corner (`runs/loop.md`). The 200-point check of dj_ps at
-tt, on the earlier single run at tracking gains, took 3030 s outside CI.
+tt, on the earlier single run at tracking gains, took 3030 s outside CI, and on
+the two-run form the runs in lock at 200 points took 946 and 1158 s (runs T and U)
+at load 1.2 to 2.6, with the whole command 1957 and 2306 s of user and system time.
 
 ## Loop bring-up
 

@@ -219,6 +219,41 @@ dj_ps moves by 0.023 ps (0.8 %) from 100 to 200 points, inside the 10 % that
 the bench's step must hold. The reference-rate pattern of clk_out reads 2.70 ps
 at 200 points against 2.64 ps at 100.
 
+### On the two-run form
+
+Runs T and U are `signoff sim signoff/rodclk.toml loop --corner tt --samples 0`
+in a copy of the tree of 2026-12-23 04:24 UTC (commit e4ccc38) with
+`model.transistor.max_step` at 1.25e-12, so that the run in lock takes 200
+points a DCO cycle; the step run keeps its 5 ps and is run N's again, figure
+for figure. At 1.25 ps the tank runs about 1.2 MHz faster than at 2.5 ps, so
+its own lock code lies five codes below the one that `STEP_RUN_SLOWDOWN`
+(9.7e-4, set from the 2.5 ps runs) predicts. Run U set it to 1.25e-3 in that
+copy, which puts the hold code on the deck's lock code. One to three other
+simulations ran beside them (load 1.2 to 2.6).
+
+| run | maximum step | slowdown | fine given, used | deck lock code | dj_ps | pattern | wander | rest | handover_phase_ps | handover_code | power_mw | CPU of the run in lock (its transient) | time points |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Q | 2.5 ps | 9.7e-4 | 52, not kept | not kept | 1.747 | 1.339 | 0.485 | 0.358 | −0.817 | 0.1 | 6.063 | 742 s | not kept |
+| T | 1.25 ps | 9.7e-4 | 52, 47 | 47.05 | 1.889 | 1.349 | 0.525 | 0.398 | −1.368 (missed) | 0.0 | 6.063 | 946 s (787 s) | 80,878 |
+| U | 1.25 ps | 1.25e-3 | 47, 46 | 46.92 | 2.018 | 1.322 | 0.721 | 0.454 | −1.133 (missed) | 0.3 | 6.064 | 1158 s (953 s) | 80,889 |
+
+```
+T tt  -0.58 -0.45 -0.55 -0.93 -1.46 -1.57 -1.71 -1.88 -1.85 -1.74 -1.86 -2.04
+U tt   0.28  0.87  1.07  0.91  0.78  0.40 -0.15 -0.46 -1.04 -1.51 -1.29 -1.66
+```
+
+The bench stops on both, since each hand-over residual is over its 1 ps, so
+signoff printed no row; the figures are from the runs' `command.log` and
+`loop.json`. Against run Q, dj_ps rises by 8.1 % in run T and 15.5 % in run
+U. The pattern repeating every reference period moves by +0.7 % and −1.3 %,
+and the wander by +8 % and +49 %: the two runs in lock at 200 points differ
+from each other by more than run T differs from run Q, and both drift by 1.5
+to 2.5 ps over their twelve conversions, so the window still holds the
+hand-over's own settling. On the two-run form the check of 10 % is therefore
+met in run T, missed in run U and not decided: it needs windows long enough
+for the hand-over to settle at both steps, which these runs did not have. The
+single run above (runs E and G, 0.8 %) remains the recorded check.
+
 ## Earlier runs
 
 Runs of 2026-12-22 07:24 UTC (tt) and 08:27 UTC (ff), before the TDC's stop
