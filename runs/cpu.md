@@ -92,6 +92,33 @@ budgets.
 
 ## Whole CI run
 
+`.ci/run` on a fresh clone of commit 8eeff49 with an empty HOME (2026-12-23,
+05:47 to 06:33 UTC) took 46 minutes 0 s (279 minutes of user CPU): pytest
+135 s (410 passed), the spec check 2134 s and the faults 458 s. It ended
+SIGNOFF OPEN, every failed item on the pending list (det_jitter at ss,
+divider_ratio and divider_glitch at ss, the four flow rows and the goal
+power_total_mw), each of the three faults caught, and every row's worst
+figure equal to the runs recorded in `runs/` (lock_typical 1 with the first
+error at 52.27 ps). CPU of each bench in that run, read from its run folder,
+with up to eight runs side by side:
+
+| bench | tt | ss | ff | budget |
+|---|---|---|---|---|
+| lock, ngspice analysis | 1170 s | | | 20 min |
+| loop: block decks, step run, run in lock (each with its short runs) | 227 + 1162 + 724 = 2113 s | 204 + 932 + 721 = 1857 s | 209 + 1133 + 733 = 2075 s | 30 min |
+| spur: switching and still runs | 351 + 343 = 694 s | 347 + 316 = 663 s | 352 + 311 = 662 s | 15 min |
+| model: block decks and Python | 237 + 12 s | 190 + 9 s | 204 + 11 s | 5 min |
+| dco, ngspice analysis | 341 s (samples 338 to 377 s) | 343 s | 336 s | 5 min |
+| tdc, ngspice analysis | 270 s (samples 228 to 284 s) | 311 s | 220 s | 5 min |
+| divider, ngspice's elapsed time over both runs (analysis of the second run alone) | 249 s (124 s) | 216 s (107 s) | 229 s (120 s) | 5 min |
+
+At that load the loop bench is over its 30 minutes at every corner (35.2,
+31.0 and 34.6 minutes; its `minutes` of 76 leaves the longest 2.2 times its
+time), the dco bench over its 5 minutes at every corner and the tdc bench at
+ss, and the lock bench just under its 20 minutes. The spur and model benches
+are under their budgets there, although the spur bench ran over 15 minutes in
+the signoff sim runs of `runs/spur.md`.
+
 `.ci/run` on a fresh clone with an empty HOME (commit b9112bd) took 32
 minutes 17 s from start to the verdict (214 minutes of user CPU): set-up,
 netlists and the logic about 2 minutes, pytest 99 s (343 passed), then
