@@ -112,9 +112,10 @@ bench makes two runs:
   mean phase and mean code less the model's from the same state are the
   hand-over residual, and the bench fails above 1 ps or 0.5 code.
 
-The check of the time step at 200 points a DCO cycle moved ``dj_ps`` by
-0.8 % on the earlier single run. On the two-run form, two runs in lock at
-1.25 ps read 8.1 % and 15.5 % above the 2.5 ps run at tt, with the
+The check of the time step at 200 points a DCO cycle (schematic, tt) moved
+``dj_ps`` by 0.8 % on the earlier single run (runs E and G). On the two-run
+form, two runs in lock at 1.25 ps (runs T and U) read 8.1 % and 15.5 % above
+the 2.5 ps run (run Q), with the
 reference-period pattern within 1.3 % and hand-over residuals of −1.37 and
 −1.13 ps, over the bench's 1 ps; twelve conversions do not let the hand-over
 settle, so the check is not decided on that form (``runs/loop.md``).

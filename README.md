@@ -69,7 +69,9 @@ makes every figure again.
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
 | flow_violations, flow_slack_slow, flow_slack_fast, logic_power | | | | | | | open: the flow is not built |
 
-The 200-point check of dj_ps is recorded in `runs/loop.md`: 0.8 % on the earlier single run, and on the two-run form +8.1 % and +15.5 % in two runs whose hand-overs missed the bench's 1 ps, so there it is not decided. The dco bench also
+The 200-point check of dj_ps (schematic, tt) is recorded in `runs/loop.md`: 0.8 % on the earlier single run
+(runs E and G), and on the two-run form +8.1 % and +15.5 % (runs T and U against run Q), whose hand-overs
+missed the bench's 1 ps, so there it is not decided. The dco bench also
 prints the design review's figures (F3, F4, F12): least single-ended swing
 0.932, 0.726 and 1.048 V peak to peak, largest fine step over the mean
 1.13, 1.04 and 1.14, and supply pushing −176, −150 and −193 MHz/V at tt, ss
@@ -83,7 +85,7 @@ deck, with a fine step of 239 kHz.
 
 ![lock transient](doc/lock_typical.png)
 
-The whole loop on transistors (schematic, typical, lock bench), with the
+The whole loop on transistors (schematic, typical, lock bench, `runs/lock.md` attempt 12), with the
 reference dither ahead of the TDC's start, relocks from its retained codes
 with DIV 52.27 ps late through the first of the resume gears that the logic
 takes after standby, lies within one TDC step of the lock point from cycle 14,

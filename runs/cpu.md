@@ -37,6 +37,7 @@ loaded CPU a corner, and each `minutes` setting is about twice the loaded time.
 | loop | extraction and model, then the two-run form: a step run through the first resume gear at a 5 ps step and a run started in lock at 2.5 ps | about 1807 s (step run 850 s, run in lock 742 s) | about 1542 s (714 s, 643 s) | about 1708 s (830 s, 685 s) | 30 min | 76 | `runs/loop.md`, runs N to S |
 | spur | 8 reference cycles, switching and still, with the reference dither cell and the filter's dithered fine-code pattern | 1074 s at load 6 to 8.5 | 1022 s | 1036 s | 15 min | 37 | `runs/spur.md` |
 | output_pattern, outside signoff (`measure/pattern.py`) | four reference periods of the analog top at lock codes | 223 s | 219 s | 251 s | | | `runs/pattern.md` |
+| tank_load, outside signoff (`benches/tank_load.sp`) | the two dividers on an ideal sinusoidal drive, 3 ns of settling and 32 tank periods at a 2.5 ps step | 20.2 s | 19.9 s | 20.7 s | | | `runs/tank_load.md`, load about 6.5 |
 | output_supply, outside signoff (`measure/pattern.py step`) | the output path on an ideal tank with a supply step | 16 to 19 s | 10 to 11 s | 11 to 12 s | | | `runs/pattern.md` |
 | logic | cocotb cases and the reset test in Icarus | 120 to 160 s | | | | 30 (default) | |
 
