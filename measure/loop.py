@@ -31,8 +31,9 @@ lock_boundary = 6
 sign_tolerance = 0.1
 
 
-def conversions(time, waves, supply, first=None):
-    """REF edge, phase, code and lock flag of each conversion from the one at first (a time near its REF edge) on."""
+def conversions(time, waves, supply, first=None, least=window + 2):
+    """REF edge, phase, code and lock flag of each conversion from the one at first (a time near its REF edge) on,
+    at least least of them."""
     threshold = supply / 2
     ref_edges = rising_edges(time, waves["v(ref)"], threshold)
     div_edges = rising_edges(time, waves["v(div)"], threshold)
@@ -59,7 +60,7 @@ def conversions(time, waves, supply, first=None):
         codes.append(int(sum(bits)))
         flag_time = min(edge + flag_delay, time[-1])
         flags.append(bool(np.interp(flag_time, time, waves["v(lock)"]) > threshold))
-    if len(refs) < window + 2:
+    if len(refs) < least:
         raise MeasureError(f"only {len(refs)} conversions")
     return np.array(refs), np.array(phases), np.array(codes), np.array(flags)
 
@@ -138,28 +139,35 @@ def power(time, current, supply, start, end):
     return drawn
 
 
-def judge(path, supply, gears=0, first=None):
-    time, waves = read_table(path, columns)
-    refs, phases, codes, flags = conversions(time, waves, supply, first)
-    step, lock_point = fit_step(phases, codes)
-    errors = phases - lock_point
-    tank = waves["v(xtop.p)"] - waves["v(xtop.n)"]
+def window_figures(time, waves, supply, refs):
+    """Tank count, clk_out's time-interval error and power over the ten periods that end at the last REF edge."""
     start, end = refs[-window - 1], refs[-1]
-
+    tank = waves["v(xtop.p)"] - waves["v(xtop.n)"]
     counted, periods = count_ok(time, tank, refs[-window - 1:])
     errors_tie, clock_period = tie(time, waves["v(clk_out)"], supply, start, end)
     dco_period = (end - start) / (window * ratio)
     if abs(clock_period / (output_ratio * dco_period) - 1) > 0.01:
         raise MeasureError(f"clk_out runs at {1e-9 / clock_period:.4g} GHz, not the DCO divided by {output_ratio}")
+    drawn = power(time, waves["i(vsupply)"], supply, start, end)
+    return {"count_ok": counted, "periods": periods, "tie": errors_tie, "power": drawn, "start": start, "end": end}
+
+
+def judge(path, supply, gears=0, first=None):
+    time, waves = read_table(path, columns)
+    refs, phases, codes, flags = conversions(time, waves, supply, first)
+    step, lock_point = fit_step(phases, codes)
+    errors = phases - lock_point
+    measured = window_figures(time, waves, supply, refs)
+    start, end = measured["start"], measured["end"]
     locked = np.flatnonzero(flags)
     lock_cycle = int(locked[0]) if len(locked) else -1
     in_lock = bool(flags[-1]) and lock_cycle >= 0 and len(phases) - window - 1 >= max(lock_cycle, gears)
     return {
         "settled": settled(errors, step, in_lock),
-        "count_ok": counted,
+        "count_ok": measured["count_ok"],
         "sign_ok": sign_ok(errors, step),
-        "dj_ps": float(np.ptp(errors_tie) * 1e12),
-        "power_mw": float(power(time, waves["i(vsupply)"], supply, start, end) * 1e3),
+        "dj_ps": float(np.ptp(measured["tie"]) * 1e12),
+        "power_mw": float(measured["power"] * 1e3),
         "lock_flag": int(flags[-1]),
         "lock_cycle": lock_cycle,
         "cycles": len(phases),
@@ -168,7 +176,7 @@ def judge(path, supply, gears=0, first=None):
         "step_fit_ps": float(step * 1e12),
         "lock_point_ps": float(lock_point * 1e12),
         "window_s": [float(start), float(end)],
-        "periods": [float(value) for value in periods],
+        "periods": [float(value) for value in measured["periods"]],
         "phase_s": [float(value) for value in phases],
         "codes": [int(value) for value in codes],
         "ref_s": [float(value) for value in refs],
@@ -224,47 +232,23 @@ def handover(phases, codes, model_phases, model_codes):
 def judge_window(path, supply, lock_point, first):
     """Figures of a run that starts in lock: the last ten periods, with the lock point of the step run."""
     time, waves = read_table(path, locked_columns)
-    threshold = supply / 2
-    ref_edges = rising_edges(time, waves["v(ref)"], threshold)
-    div_edges = rising_edges(time, waves["v(div)"], threshold)
-    if len(ref_edges) < 3 or len(div_edges) < 2:
-        raise MeasureError(f"{len(ref_edges)} REF and {len(div_edges)} DIV edges")
-    period = np.median(np.diff(ref_edges))
-    refs = ref_edges[(ref_edges > first - period / 2) & (ref_edges + capture_delay <= time[-1])]
-    if len(refs) < window + 1:
-        raise MeasureError(f"only {len(refs)} conversions")
-    phases, codes = [], []
-    for edge in refs:
-        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
-        if abs(nearest - edge) > period / 2:
-            raise MeasureError(f"no DIV edge within half a period of REF at {edge:.4e} s")
-        sample = edge + capture_delay
-        codes.append(int(sum(np.interp(sample, time, waves[f"v(q{index})"]) > threshold for index in range(12))))
-        phases.append(nearest - edge)
-    refs, phases = np.array(refs), np.array(phases)
-    start, end = refs[-window - 1], refs[-1]
-
-    tank = waves["v(xtop.p)"] - waves["v(xtop.n)"]
-    counted, periods = count_ok(time, tank, refs[-window - 1:])
-    errors_tie, clock_period = tie(time, waves["v(clk_out)"], supply, start, end)
-    dco_period = (end - start) / (window * ratio)
-    if abs(clock_period / (output_ratio * dco_period) - 1) > 0.01:
-        raise MeasureError(f"clk_out runs at {1e-9 / clock_period:.4g} GHz, not the DCO divided by {output_ratio}")
-    split = split_tie(errors_tie)
+    refs, phases, codes, _ = conversions(time, waves, supply, first, least=window + 1)
+    measured = window_figures(time, waves, supply, refs)
+    split = split_tie(measured["tie"])
     return {
-        "count_ok": counted,
-        "dj_ps": float(np.ptp(errors_tie) * 1e12),
+        "count_ok": measured["count_ok"],
+        "dj_ps": float(np.ptp(measured["tie"]) * 1e12),
         "pattern_ps": split["pattern"] * 1e12,
         "wander_ps": split["wander"] * 1e12,
         "rest_ps": split["rest"] * 1e12,
-        "power_mw": float(power(time, waves["i(vsupply)"], supply, start, end) * 1e3),
+        "power_mw": float(measured["power"] * 1e3),
         "cycles": len(refs),
-        "periods": [float(value) for value in periods],
+        "periods": [float(value) for value in measured["periods"]],
         "errors_ps": [float(value) for value in (phases - lock_point) * 1e12],
         "codes": [int(value) for value in codes],
         "fine": [int(value) for value in fine_codes(time, waves, supply, refs[-window - 1:-1])],
         "ref_s": [float(value) for value in refs],
-        "window_s": [float(start), float(end)],
+        "window_s": [float(measured["start"]), float(measured["end"])],
     }
 
 

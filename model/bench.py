@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from model import corners, figures, loop, measure, noise  # noqa: E402
-from model.filter import Gears, PIFilter  # noqa: E402
+from model.filter import Gears  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 # The design as the logic holds it (rtl/rodclk_ctrl.sv): an 8-level rotating
@@ -116,31 +116,10 @@ def deck_corner(corner, lock):
 
 
 def resume_model(corner, lock, error_ps, fine, cycles):
-    """The model from the step run's start, with the filter's state after every conversion.
-
-    loop.run keeps the filter to itself, so its state is replayed from the
-    model's conversions through the same filter.
-    """
-    corner = deck_corner(corner, lock)
+    """The model from the step run's start, with the filter's state after every conversion."""
     # a whole code must not fall just below itself where loop.run adds the offset back
     case = loop.Case(cycles=cycles, error_ps=error_ps, fine_offset=fine - lock + 1e-9, tracking=False)
-    result = loop.run(corner, RESUME_DESIGN, case)
-    start = corner["lock_fine"] + case.fine_offset
-    alpha, rho = RESUME_DESIGN.constants(corner)
-    replay = PIFilter(alpha=alpha, rho=rho, gears=Gears(RESUME_DESIGN.schedule), preset=int(math.floor(start)),
-                      levels=RESUME_DESIGN.levels, proportional_fraction=RESUME_DESIGN.proportional_fraction,
-                      alpha_bits=RESUME_DESIGN.alpha_bits, saturated_shift=RESUME_DESIGN.saturated_shift)
-    replay.integ = int(round(start * (1 << replay.fraction)))
-    dither = loop.Dither(RESUME_DESIGN.levels, RESUME_DESIGN.sequence, seed=case.seed)
-    integ, ds = [], []
-    for cycle, code in enumerate(result["tdc"]):
-        replay.capture(int(code), dither.next())
-        if replay.update() != result["fine"][cycle]:
-            raise BenchError(f"the replayed filter leaves the model at conversion {cycle}")
-        integ.append(replay.integ)
-        ds.append(replay.ds_acc)
-    result.update(integ=np.array(integ), ds=np.array(ds), fraction=replay.fraction)
-    return result
+    return loop.run(deck_corner(corner, lock), RESUME_DESIGN, case)
 
 
 def handover_cycle(levels):
@@ -158,9 +137,7 @@ def locked_model(corner, integ, ds, phase_ps, cycles):
     """
     design = TRANSISTOR_DESIGN
     alpha, rho = design.constants(corner)
-    loop_filter = PIFilter(alpha=alpha, rho=rho, gears=Gears(()), levels=design.levels,
-                           proportional_fraction=design.proportional_fraction, alpha_bits=design.alpha_bits,
-                           saturated_shift=design.saturated_shift)
+    loop_filter = loop.design_filter(design, alpha, rho)
     code = integ >> loop_filter.fraction
     loop_filter.integ, loop_filter.ds_acc, loop_filter.fine = integ, ds, code
     plant = Plant(corner, coarse=corner["lock_band"], fine=code, error_ps=phase_ps)

@@ -96,13 +96,22 @@ class Dither:
         return level
 
 
+def design_filter(design, alpha, rho, preset=64):
+    """The loop filter of the design at gains alpha and rho."""
+    return PIFilter(alpha=alpha, rho=rho, gears=Gears(design.schedule), preset=preset,
+                    levels=design.levels, proportional_fraction=design.proportional_fraction,
+                    alpha_bits=design.alpha_bits, steering=design.steering,
+                    hold_saturated=design.hold_saturated, saturated_shift=design.saturated_shift)
+
+
 def run(corner, design=Design(), case=Case()):
     """The quantised loop in time, one reference cycle a step.
 
     The fine code starts at the lock code plus fine_offset (retained codes);
     temperature_c moves the DCO before the first conversion. Returns the DIV
     phase against the 5/6 boundary at every conversion, without the dither
-    and the reference modulation, with the codes.
+    and the reference modulation, with the codes and the filter's integrator
+    and delta-sigma accumulator after each update.
     """
     alpha, rho = design.constants(corner, case.dither_ratio)
     lock_fine = corner["lock_fine"]
@@ -111,10 +120,7 @@ def run(corner, design=Design(), case=Case()):
     plant = Plant(corner, seed=case.seed, coarse=corner["lock_band"], fine=preset, error_ps=case.error_ps,
                   tdc_noise_ps=case.tdc_noise_ps, dco_noise_ps=case.dco_noise_ps)
     plant.set_temperature_step(case.temperature_c)
-    loop_filter = PIFilter(alpha=alpha, rho=rho, gears=Gears(design.schedule), preset=preset,
-                           levels=design.levels, proportional_fraction=design.proportional_fraction,
-                           alpha_bits=design.alpha_bits, steering=design.steering,
-                           hold_saturated=design.hold_saturated, saturated_shift=design.saturated_shift)
+    loop_filter = design_filter(design, alpha, rho, preset)
     loop_filter.integ = int(round(start * (1 << loop_filter.fraction)))
     if case.tracking:
         loop_filter.start_tracking()
@@ -128,6 +134,7 @@ def run(corner, design=Design(), case=Case()):
     at_load = np.empty(case.cycles)
     codes = np.empty(case.cycles, dtype=int)
     fine = np.empty(case.cycles, dtype=int)
+    integ, ds = [], []
     slips = SlipCounter()
     for cycle in range(case.cycles):
         level = dither.next()
@@ -141,8 +148,11 @@ def run(corner, design=Design(), case=Case()):
         codes[cycle] = result["tdc"]
         loop_filter.capture(result["tdc"], level, slip=slips.capture(result["div_edges_ps"]))
         fine[cycle] = loop_filter.update()
+        integ.append(loop_filter.integ)
+        ds.append(loop_filter.ds_acc)
         plant.set_codes(corner["lock_band"], fine[cycle])
     return {"phase_ps": phase, "output_ps": output, "load_ps": at_load, "reference_ps": reference, "tdc": codes, "fine": fine,
+            "integ": np.array(integ), "ds": np.array(ds), "fraction": loop_filter.fraction,
             "alpha": alpha, "rho": rho, "lock_fine": lock_fine, "step_ps": step_ps}
 
 

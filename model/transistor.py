@@ -242,11 +242,10 @@ def centre(presets, frequency, first_div):
     runs from the same start at the new frequency, so the edge moves in
     proportion to its time, within a picosecond of a second short run.
     """
-    given = int(presets["fine"])
-    fine = given - round((frequency - dco_target) / presets["fine_step_hz"])
+    fine = round(deck_lock(presets, frequency))
     if not 0 <= fine <= 127:
         raise TransistorError(f"the DCO runs at {frequency / 1e9:.6f} GHz at coarse {presets['coarse']} "
-                              f"and fine {given}; fine {fine} would be needed")
+                              f"and fine {int(presets['fine'])}; fine {fine} would be needed")
     return fine, moved_edge(presets, frequency, first_div, fine)
 
 
@@ -283,18 +282,23 @@ def loop_control(tref, gears, vdd):
             f"wrdata loop.dat {waves}"]
 
 
+def start_run(presets, directory, state):
+    """Corner, supply, run folder, largest step, shared state and compiled logic of a run of the deck."""
+    corner, vdd = environment()
+    directory = os.path.abspath(directory)
+    os.makedirs(directory, exist_ok=True)
+    step = float(presets.get("max_step_s", max_step))
+    state = {} if state is None else state
+    return corner, vdd, directory, step, state, compile_logic(presets, directory)
+
+
 def run(presets, directory, state=None):
     """The loop from preset codes with a phase error, until the lock flag and ten more cycles.
 
     state keeps the supply's operating point where KLU finds none, and may be
     shared with further runs of the same deck.
     """
-    corner, vdd = environment()
-    directory = os.path.abspath(directory)
-    os.makedirs(directory, exist_ok=True)
-    step = float(presets.get("max_step_s", max_step))
-    state = {} if state is None else state
-    vvp = compile_logic(presets, directory)
+    corner, vdd, directory, step, state, vvp = start_run(presets, directory, state)
     end = settled_probe_end if presets.get("fine_step_hz") else probe_end
     first_div, delay, frequency, _, probe_cpu = place(directory, vvp, presets, vdd, step, state, end)
     used_frequency = frequency
@@ -345,12 +349,7 @@ def run_locked(presets, directory, handover, state=None):
     delta-sigma accumulator below it (fine, fraction, ds), and the phase of
     the first conversion against the lock point (phase_s).
     """
-    corner, vdd = environment()
-    directory = os.path.abspath(directory)
-    os.makedirs(directory, exist_ok=True)
-    step = float(presets.get("max_step_s", max_step))
-    state = {} if state is None else state
-    vvp = compile_logic(presets, directory)
+    corner, vdd, directory, step, state, vvp = start_run(presets, directory, state)
     first_div, delay, frequency, settled_edge, probe_cpu = place(directory, vvp, presets, vdd, step, state,
                                                                  settled_probe_end)
     lock = deck_lock(presets, frequency)
