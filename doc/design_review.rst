@@ -94,10 +94,12 @@ that covers it. A case marked open has no covering test yet and is listed in
    * - R10
      - Standby entry and exit put runt pulses on the output.
      - breaks function
-     - Output held low at the end of a whole cycle, enables dropped in order.
-     - divider bench glitch cases, ``rtl/sequencer.sv`` and
-       ``rtl/output_gate.sv`` in the logic bench's ``standby_wake`` case.
-       Standby on transistors is open (``standby``).
+     - ``out_en`` from the REF domain, and ``dco_retime``'s own DCO-rate
+       enable flop holds the output low at the end of a whole cycle. The
+       enables drop in order.
+     - divider bench glitch cases, ``rtl/sequencer.sv`` in the logic bench's
+       ``standby_wake`` and ``standby_enables`` cases. Standby on transistors
+       is open (``standby``).
    * - R11
      - The first device counts needed more CPU than CI has.
      - blocks every row

@@ -4,11 +4,13 @@ Loop logic
 The loop logic, ``rodclk_ctrl``, is synchronous to the buffered reference
 (REF, 125 MHz). It holds the loop filter, the lock detector, the start-up
 sequencer with band search and gain normalisation, frequency steering, standby
-control and an APB register block. Three further clocks enter it. The divided
-clock (DIV) runs the edge counter and the reference monitor, the output
-divider's clock runs the two flops that gate the output, and the host's PCLK
-runs the registers. Each crossing goes through a two-flop synchroniser or a
-request and acknowledge handshake.
+control and an APB register block. Two further clocks enter it. The divided
+clock (DIV) runs the edge counter and the reference monitor, and the host's
+PCLK runs the registers. Each crossing goes through a two-flop synchroniser or
+a request and acknowledge handshake. No flop of the logic runs on the output
+clock, because a flop of the standard cell library cannot close a 500 ps
+period at the slow corner. The output enable is registered on REF instead, and
+``dco_retime`` starts and stops the output with its own DCO-rate flop.
 
 The closed-loop transistor decks run a smaller top, ``loop_control``, through
 ngspice's d_cosim (``rtl/cosim/loop_cosim.sv``). It holds the loop filter and
@@ -30,9 +32,6 @@ Ports
    * - ``div_clk``
      - in
      - DCO divided by 32 (DIV)
-   * - ``out_clk``
-     - in
-     - output divider's clock, 2.000 or 1.333 GHz
    * - ``rst_n``
      - in
      - asynchronous reset, released on a REF rising edge
@@ -53,13 +52,13 @@ Ports
      - DCO codes, updated on the REF rising edge, loaded by the code register on CKR falling
    * - ``bias_en``, ``dco_en``, ``div_en``, ``fbb_en``, ``tdc_en``
      - out
-     - block enables (``fbb_en`` sets ``vnw`` below VDD and follows ``div_en``)
+     - block enables (``fbb_en`` sets ``vnw`` below VDD and follows ``dco_en``)
    * - ``dither[2:0]``
      - out
      - reference-delay dither level
    * - ``out_en``
      - out
-     - output enable for ``dco_retime``, changed on a falling edge of ``out_clk``
+     - output enable for ``dco_retime``, changed on a REF rising edge
    * - ``sel3``
      - out
      - output divider ratio, 1 for divide by 3
@@ -193,10 +192,10 @@ The sequencer starts after reset and steps on the falling edge of REF.
      - ``bias_en``
      - 8 cycles
    * - DCO_START
-     - ``dco_en``
-     - 8 cycles, for the tank's amplitude
+     - ``dco_en``, ``fbb_en``
+     - 8 cycles, for the tank's amplitude and the well bias
    * - DIVIDERS
-     - ``div_en``, ``fbb_en``, ``tdc_en``
+     - ``div_en``, ``tdc_en``
      - 5 cycles
    * - SEARCH
      - band search, centring and both band steps
@@ -320,24 +319,31 @@ taken from TRACK only.
      - Entry
      - Exit
    * - 1
-     - ``out_en`` falls on a REF rising edge, reaches ``dco_retime`` through two flops on the falling edge of ``out_clk``, so the output stops low at the end of a whole cycle
-     - ``dco_en`` rises at the retained codes
+     - ``out_en`` falls on a REF rising edge, and ``dco_retime`` stops the output low at the end of a whole cycle within a few DCO cycles
+     - ``dco_en`` and ``fbb_en`` rise at the retained codes
    * - 2
-     - after 2 cycles the loop opens and holds the integrator
-     - after 8 cycles for the amplitude, ``div_en`` and ``tdc_en`` rise on a REF edge
+     - 1.5 cycles later the loop opens and holds the integrator
+     - after 8 cycles for the amplitude and the well bias, ``div_en`` and ``tdc_en`` rise on a REF falling edge
    * - 3
-     - ``tdc_en`` falls
+     - ``tdc_en`` falls a cycle later
      - after 2 cycles the loop closes with the gear shift from the first valid conversion
    * - 4
-     - ``div_en`` and ``fbb_en`` fall
+     - ``div_en`` falls a cycle later
      - ``out_en`` rises on the next REF rising edge
    * - 5
-     - ``dco_en`` falls last, ``bias_en`` stays on
+     - ``dco_en`` and ``fbb_en`` fall a cycle later, ``bias_en`` stays on and ``vnw`` returns to VDD
      -
+
+The cycles between ``out_en`` falling and the hold keep the codes and the
+dividers as they were while ``dco_retime`` closes the output. The ladder that
+sets ``vnw`` settles with a time constant of about 21 ns at ss, an estimate
+from its source resistance against its load and the wells that no bench has
+simulated yet. ``fbb_en`` therefore rises with ``dco_en``, and the 64 ns of the
+amplitude wait let the bias settle before the dividers start.
 
 The codes stay in the logic and in the code register. In the logic bench
 wake-up errors of −12 to +177 ps (the plant's ±125 ps about its 100 ps estimate
-of the enable delay) relocked in 24 to 48 cycles at tt.
+of the enable delay) relocked in 23 to 47 cycles at tt.
 
 Registers
 ---------
@@ -403,7 +409,7 @@ ends, a reset in the middle) through the revision of ``loop_control`` that the
 transistor decks were run with and through the present one, at the decks'
 presets and three other parameter sets, and compares the codes and lock at both
 edges of every cycle. It synthesises ``loop_control`` and ``rodclk_ctrl`` in
-Yosys. ``rodclk_ctrl`` maps to 13,456 cells of sg13g2_stdcell (1,022
+Yosys. ``rodclk_ctrl`` maps to 14,364 cells of sg13g2_stdcell (1,023
 flip-flops) with no latch and no cell left unmapped. The same test file runs
 6,000 conversions through ``pi_filter`` and ``model/filter.py`` in both the
 rounded and the dithered configuration and compares every code.
@@ -416,8 +422,8 @@ reset of the REF domain alone. It then runs the cocotb cases of
 ``benches/logic/cases.py``, which close ``rodclk_ctrl`` around the model's plant
 (``model/plant.py`` with the corners' typed-in DCO and TDC figures). Every
 figure in this section comes from the run of
-``signoff sim signoff/rodclk.toml logic`` on 2026-12-22 and is a model figure.
-The bench took 149 CPU seconds.
+``signoff sim signoff/rodclk.toml logic`` on 2026-12-23 and is a model figure.
+The bench took 129 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -448,6 +454,9 @@ The bench took 149 CPU seconds.
      - pass
    * - standby_wake
      - four entries in order with codes retained, exits from the plant's wake-up error relock
+     - pass
+   * - standby_enables
+     - every change of the enables timed: ``out_en`` falls first, then ``tdc_en``, ``div_en`` and ``dco_en`` at least a cycle apart with ``fbb_en`` on ``dco_en``. At power-up and exit ``dco_en`` and ``fbb_en`` rise together, ``div_en`` and ``tdc_en`` 8 cycles later, ``out_en`` last
      - pass
    * - saturated_frequency_error (down, up)
      - 55 codes of frequency error: TDC saturated, relock, integrator moved by the error

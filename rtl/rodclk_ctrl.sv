@@ -24,7 +24,6 @@ module rodclk_ctrl #(
 ) (
   input  logic        ref_clk,
   input  logic        div_clk,
-  input  logic        out_clk,
   input  logic        rst_n,
   input  logic        standby,
   input  logic [11:0] q,
@@ -93,7 +92,6 @@ module rodclk_ctrl #(
   logic        calibrated;
   logic        in_standby;
   logic [3:0]  state_code;
-  logic        output_enable;
 
   logic [5:0]  search_coarse;
   logic        search_close;
@@ -190,7 +188,7 @@ module rodclk_ctrl #(
     .dco_en(dco_en),
     .div_en(div_en),
     .tdc_en(tdc_en),
-    .out_en(output_enable),
+    .out_en(out_en),
     .search_start(search_start),
     .gain_start(gain_start),
     .loop_enable(loop_enable),
@@ -201,7 +199,10 @@ module rodclk_ctrl #(
     .state_code(state_code)
   );
 
-  assign fbb_en = div_en;
+  // The well bias is enabled with the DCO, not the dividers, because its
+  // ladder settles with a time constant of about 21 ns at ss and needs the
+  // amplitude wait before the dividers start.
+  assign fbb_en = dco_en;
 
   // Dither level in bit-reversed order, moved on the falling edge so that it
   // is steady at the next conversion and at the capture that follows it.
@@ -345,13 +346,6 @@ module rodclk_ctrl #(
     else
       coarse <= search_coarse;
   end
-
-  output_gate gate (
-    .out_clk(out_clk),
-    .rst_n(rst_n),
-    .enable(output_enable),
-    .gate(out_en)
-  );
 
   // lock reads 0 at once when the reference is lost, before the ref domain
   // sees it

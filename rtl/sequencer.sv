@@ -1,8 +1,10 @@
 module sequencer #(
   parameter int unsigned BIAS_CYCLES = 8,
-  // cycles for the DCO to reach its amplitude after its enable
+  // cycles for the DCO to reach its amplitude and the well bias to settle
   parameter int unsigned AMPLITUDE_CYCLES = 8,
-  // cycles for the output divider's own two flops to close the output
+  // Cycles from standby entry until the loop holds. out_en falls half a cycle
+  // in and dco_retime closes the output within a few DCO cycles, so the codes
+  // and the dividers stay as they were until the output has stopped.
   parameter int unsigned OUTPUT_STOP = 2,
   // cycles after the dividers start before a conversion is valid
   parameter int unsigned DIVIDER_START = 2
@@ -177,7 +179,9 @@ module sequencer #(
     end
   end
 
-  // the output opens and closes on the rising edge, with the codes
+  // Opened and closed on the rising edge, with the codes. dco_retime takes
+  // out_en through its own DCO-rate flop, so no kit flop runs on the output
+  // clock.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
       out_en <= 1'b0;

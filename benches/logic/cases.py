@@ -1,9 +1,10 @@
 import copy
 
 import cocotb
+from cocotb.simtime import get_sim_time
 
-from harness import (BAND_STEPS, CODES, CONTROL, FAULTS, GAIN_SET, GAINS, STATE_STANDBY, STATE_TRACK, STATUS,
-                     apb_read, apb_write, calibrate, phase_span_steps, settle_lock, start)
+from harness import (BAND_STEPS, CODES, CONTROL, FAULTS, GAIN_SET, GAINS, REFERENCE_PS, STATE_STANDBY, STATE_TRACK,
+                     STATUS, apb_read, apb_write, calibrate, phase_span_steps, settle_lock, start)
 from model import corners
 from model.loop import Design
 
@@ -17,6 +18,10 @@ RELOCK_LIMIT = 400
 STATUS_LAG = 32
 # fractional bits of the integrator
 FRACTION = 16
+
+# the sequencer's wait for the DCO's amplitude, in reference cycles
+AMPLITUDE_CYCLES = 8
+ENABLES = ("out_en", "tdc_en", "div_en", "fbb_en", "dco_en")
 
 FAULT_BAND = 1 << 0
 FAULT_GAIN = 1 << 1
@@ -202,12 +207,12 @@ async def standby_wake(dut):
         integ = integrator(dut)
         await loop.cycles(50)
 
-        # output closed first, DCO last
+        # output closed first, DCO and well bias last
         records = loop.records[first:]
         fall = {}
-        for name in ("out_en", "tdc_en", "div_en", "dco_en"):
+        for name in ENABLES:
             fall[name] = next(record["cycle"] for record in records if not record[name])
-        assert fall["out_en"] < fall["tdc_en"] <= fall["div_en"] < fall["dco_en"], f"order {fall}"
+        assert fall["out_en"] < fall["tdc_en"] < fall["div_en"] < fall["dco_en"] == fall["fbb_en"], f"order {fall}"
         assert int(dut.coarse.value) == coarse and integrator(dut) == integ, "codes not retained"
 
         dut.standby.value = 0
@@ -222,6 +227,74 @@ async def standby_wake(dut):
         await hold_lock(dut, loop, 100)
         assert int(dut.out_en.value), "output closed after wake-up"
     dut._log.info("relock cycles %s", relocks)
+
+
+def watch_enables(dut):
+    """Every change of the block enables, as (time in ps, value), from now on."""
+    changes = {name: [] for name in ENABLES}
+
+    async def watch(name):
+        signal = getattr(dut, name)
+        while True:
+            await signal.value_change
+            changes[name].append((get_sim_time("ps"), str(signal.value)))
+
+    for name in ENABLES:
+        cocotb.start_soon(watch(name))
+    return changes
+
+
+def edges(changes, value, start_ps, stop_ps):
+    """The time of each enable's one change, which must be to value, from start_ps to stop_ps."""
+    found = {}
+    for name, events in changes.items():
+        within = [(time, level) for time, level in events if start_ps <= time < stop_ps]
+        assert len(within) == 1 and within[0][1] == value, f"{name} changed {within} instead of once to {value}"
+        found[name] = within[0][0]
+    return found
+
+
+def check_start(rise, label):
+    """DCO and well bias together, then the amplitude wait, the dividers and tdc, and the output last."""
+    cycles = {name: (time - rise["dco_en"]) / REFERENCE_PS for name, time in rise.items()}
+    assert rise["fbb_en"] == rise["dco_en"], f"{label}: fbb_en not with dco_en, cycles {cycles}"
+    assert min(cycles["div_en"], cycles["tdc_en"]) >= AMPLITUDE_CYCLES, \
+        f"{label}: dividers or tdc before the amplitude wait, cycles {cycles}"
+    assert rise["out_en"] > max(rise["div_en"], rise["tdc_en"]), f"{label}: output not last, cycles {cycles}"
+
+
+@cocotb.test()
+async def standby_enables(dut):
+    """Enables at power-up, standby entry and standby exit, timed at every change."""
+    loop = await start(dut, corners.typed("tt"), seed=3)
+    changes = watch_enables(dut)
+    taken = await calibrate(dut, loop, CALIBRATION_LIMIT)
+    assert taken is not None and not int(dut.cal_fail.value), "calibration did not end in tracking"
+    assert await settle_lock(loop, RELOCK_LIMIT) is not None, "no lock after calibration"
+    check_start(edges(changes, "1", 0, get_sim_time("ps")), "power-up")
+
+    # entry: output, tdc, dividers, then DCO and well bias, a cycle or more apart
+    entered = get_sim_time("ps")
+    dut.standby.value = 1
+    assert await loop.until(lambda record: state(dut) == STATE_STANDBY, 40) is not None, "no standby"
+    await loop.cycles(20)
+    fall = edges(changes, "0", entered, get_sim_time("ps"))
+    cycles = {name: (time - fall["out_en"]) / REFERENCE_PS for name, time in fall.items()}
+    dut._log.info("entry, cycles after out_en fell: %s", cycles)
+    for earlier, later in (("out_en", "tdc_en"), ("tdc_en", "div_en"), ("div_en", "dco_en")):
+        assert fall[later] - fall[earlier] >= REFERENCE_PS, f"{later} not a cycle after {earlier}, cycles {cycles}"
+    assert fall["fbb_en"] == fall["dco_en"], f"fbb_en not with dco_en, cycles {cycles}"
+    assert int(dut.bias_en.value), "bias_en dropped in standby"
+
+    # exit
+    woken = get_sim_time("ps")
+    dut.standby.value = 0
+    assert await settle_lock(loop, RELOCK_LIMIT) is not None, "no lock after standby exit"
+    await loop.cycles(4)
+    rise = edges(changes, "1", woken, get_sim_time("ps"))
+    dut._log.info("exit, cycles after dco_en rose: %s",
+                  {name: (time - rise["dco_en"]) / REFERENCE_PS for name, time in rise.items()})
+    check_start(rise, "exit")
 
 
 @cocotb.test()

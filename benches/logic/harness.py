@@ -17,7 +17,6 @@ TDC_SETTLE_PS = 600
 # That lets a DIV tree skew move them ahead of the REF edge.
 EARLY_PS = 4000
 LEVELS = 8
-OUTPUT_PERIOD_NS = 0.5
 PCLK_PERIOD_NS = 20
 
 # register map of rtl/regs.sv
@@ -129,6 +128,7 @@ class Loop:
             "cal_fail": int(dut.cal_fail.value),
             "dco_en": dco,
             "div_en": div,
+            "fbb_en": int(dut.fbb_en.value),
             "tdc_en": tdc_on,
             "out_en": int(dut.out_en.value),
             "integ": int(dut.filter.integ.value),
@@ -179,7 +179,7 @@ class Loop:
         return self.records[-count:]
 
 
-async def start(dut, corner, seed=1, skew_ps=0.0, jitter_ps=0.0, dither_ratio=1.0, output_clock=True):
+async def start(dut, corner, seed=1, skew_ps=0.0, jitter_ps=0.0, dither_ratio=1.0):
     """Reset the logic, start the clocks and the loop; return the Loop."""
     dut.rst_n.value = 0
     dut.presetn.value = 0
@@ -187,15 +187,12 @@ async def start(dut, corner, seed=1, skew_ps=0.0, jitter_ps=0.0, dither_ratio=1.
     dut.q.value = 0
     dut.ref_clk.value = 0
     dut.div_clk.value = 0
-    dut.out_clk.value = 0
     dut.psel.value = 0
     dut.penable.value = 0
     dut.pwrite.value = 0
     dut.paddr.value = 0
     dut.pwdata.value = 0
     cocotb.start_soon(Clock(dut.pclk, PCLK_PERIOD_NS, unit="ns").start())
-    if output_clock:
-        cocotb.start_soon(Clock(dut.out_clk, OUTPUT_PERIOD_NS, unit="ns").start())
     loop = Loop(dut, corner, seed=seed, skew_ps=skew_ps, jitter_ps=jitter_ps, dither_ratio=dither_ratio)
     cocotb.start_soon(loop.run())
     await loop.cycles(3)

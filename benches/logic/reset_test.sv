@@ -4,13 +4,11 @@ module reset_test;
 
   localparam int REF_HALF = 4000;
   localparam int DIV_HALF = 3990;
-  localparam int OUT_HALF = 250;
   localparam int PCLK_HALF = 10000;
   localparam int OUTPUTS = 32 + 1 + 1 + 6 + 7 + 3 + 10;
 
   logic        ref_clk = 1'b0;
   logic        div_clk = 1'b0;
-  logic        out_clk = 1'b0;
   logic        pclk = 1'b0;
   logic        rst_n = 1'bx;
   logic        presetn = 1'bx;
@@ -48,14 +46,13 @@ module reset_test;
 
   always #REF_HALF ref_clk = !ref_clk;
   always #DIV_HALF div_clk = !div_clk;
-  always #OUT_HALF out_clk = !out_clk;
   always #PCLK_HALF pclk = !pclk;
 
   assign outputs = {prdata, pready, pslverr, coarse, fine, dither, bias_en, dco_en, div_en, fbb_en, tdc_en,
                     out_en, sel3, lock, cal_fail, ref_lost};
 
   // every output bit at every edge of every clock once reset is applied
-  always @(ref_clk or div_clk or pclk or out_clk or outputs)
+  always @(ref_clk or div_clk or pclk or outputs)
     if (armed) begin
       samples++;
       for (int i = 0; i < OUTPUTS; i++)

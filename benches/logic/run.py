@@ -23,6 +23,7 @@ CASES = [
     "skew_sweep",
     "band_hop",
     "standby_wake",
+    "standby_enables",
     "saturated_frequency_error/direction=down",
     "saturated_frequency_error/direction=up",
     "reference_lost",
