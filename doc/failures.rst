@@ -93,6 +93,13 @@ Step at the binary-to-thermometer boundary
    it by 2.6 % leaves a corner-dependent step of 1.4 LSB at codes 15 to 16 at
    ff, which is the 481 kHz largest step there.
 
+Bank lines late in the mismatch samples
+   XSPICE's ``d_dff`` adds its own rise and fall delay, 1 ns unless set, to its
+   clock delay, so in ``benches/dco_banks.sp`` the bank lines moved 1.2 ns
+   after CKR and four of five samples stopped on a window under 1 ns. The
+   flops now set 20 ps with a clock delay of 250 ps, and the lines move 0.36
+   to 0.51 ns after CKR.
+
 Full-rate dividers
 ------------------
 

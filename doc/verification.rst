@@ -1,11 +1,12 @@
 Verification
 ============
 
-Every bench is a plain ngspice deck judged by ``signoff run
-signoff/rodclk.toml``. Benches load each block with its next stage, drive
-clocks through a source resistance with real edges, and run at the corners of
-the specification: tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, resistors and
-capacitors wcs) and ff (1.26 V, −40 °C, bcs). Each run uses one thread.
+Every bench is a plain ngspice deck, or a script that runs such decks,
+judged by ``signoff run signoff/rodclk.toml``. Benches load each block with
+its next stage, drive clocks through a source resistance with real edges, and
+run at the corners of the specification: tt (1.2 V, 27 °C), ss (1.14 V,
+105 °C, resistors and capacitors wcs) and ff (1.26 V, −40 °C, bcs). Each run
+uses one thread.
 
 Benches
 -------
@@ -17,7 +18,8 @@ Benches
      - Deck
      - Figures
    * - dco
-     - ``benches/dco.sp``, ``measure/dco.py``
+     - ``benches/dco.sp``, ``benches/dco_banks.sp`` (mismatch samples),
+       ``measure/dco.py``
      - f_low_ghz, f_high_ghz, cover_mhz, overlap_pct, fine_step_khz,
        slope_ppm_k, band_code, fine_code, kdco_khz
    * - tdc
@@ -80,8 +82,13 @@ loads on the falling edge of CKR as the kit register does. One kit inverter,
 the register's output stage, drives each of the 24 bank lines, so the banks
 see real edges. This removes the 536 transistors of the register and decoder,
 which switch once a reference cycle but cost a device evaluation at every
-iteration. The dco and spur benches keep them on transistors on the DCO
-supply.
+iteration. The spur bench, and the dco bench at each corner, keep them on
+transistors on the DCO supply. The dco bench's mismatch samples are judged on
+the band overlap alone, so they run the tank of ``benches/dco_banks.sp``, with
+one kit inverter on each bank line and the register and decoder as XSPICE
+gates, at about a quarter of the CPU. A sample draws the same mismatch for
+the tank and the bias as the register form, and its overlap moved by at most
+0.7 % at tt (``runs/cpu.md``).
 
 ``measure/lock.py`` takes the phase of DIV against REF from the rising edges
 of each reference cycle from the divider's first edge on, and the TDC code

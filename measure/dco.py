@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # sel lines of the units in the order that benches/dco.sp writes them
 UNITS = ["xdut." + name for name in
@@ -360,12 +364,57 @@ def figures(table, warm, pushed):
     }
 
 
-def main():
+# The register and decoder take about three quarters of the deck's CPU. A
+# mismatch sample is judged on the band overlap alone, which the bank-inverter
+# form moved by at most 0.7 % in five samples at tt, so a sample runs that form
+# (benches/dco_banks.sp) and every corner's own run keeps the register on the
+# DCO's supply.
+INSTANCE = re.compile(r"^(xdut\s.*\s)dco$", re.M)
+
+
+def bench_deck(text, header, netlist, sample):
+    """benches/dco.sp with the corner's header and cells in front, and the paths resolved."""
+    title, _, body = text.partition("\n")
+    includes = [f".include {header}", f".include {netlist}"]
+    if sample:
+        body, count = INSTANCE.subn(r"\1dco_banks", body)
+        if count != 1:
+            raise MeasureError(f"benches/dco.sp: {count} instances of dco, not one")
+        includes.append(".include $ROOT/benches/dco_banks.sp")
+    text = "\n".join([title, *includes, body])
+    return text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")).replace("$ROOT", ROOT)
+
+
+def simulate(folder):
+    """Run the deck of this corner or sample in the folder. ngspice writes its log to this
+    command's output, where signoff reads it."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.path.isfile(os.environ.get(name, ""))]
+    if missing:
+        raise MeasureError(f"no file in {', '.join(missing)}")
+    with open(os.path.join(ROOT, "benches", "dco.sp")) as stream:
+        text = bench_deck(stream.read(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          bool(os.environ.get("SIGNOFF_SEED")))
+    with open(os.path.join(folder, "run.sp"), "w") as stream:
+        stream.write(text)
+    sys.stdout.flush()
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL)
+    sys.stdout.flush()
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode}")
+
+
+def main(argv=()):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+    if list(argv) not in ([], ["run"]):
+        print("usage: dco.py [run]", file=sys.stderr)
+        return 2
     try:
+        if argv:
+            simulate(folder)
         table = read_table(os.path.join(folder, "dco.data"))
         warm = read_table(os.path.join(folder, "dco_warm.data"))
         pushed = read_table(os.path.join(folder, "dco_pushed.data"))
@@ -382,4 +431,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

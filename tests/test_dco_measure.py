@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -259,3 +260,41 @@ def test_main_fails_without_data(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dco.main() == 1
     assert "=" not in capsys.readouterr().out
+
+
+def bench_text():
+    return (ROOT / "benches" / "dco.sp").read_text()
+
+
+def test_corner_run_keeps_the_register():
+    deck = dco.bench_deck(bench_text(), "/h/header.spice", "/h/cells.spice", sample=False)
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert re.search(r"(?m)^xdut .* dco$", deck)
+    assert "dco_banks" not in deck
+    assert "$ROOT" not in deck and f".include {ROOT}/spice/dco.sp" in deck
+
+
+def test_sample_runs_the_bank_inverters():
+    deck = dco.bench_deck(bench_text(), "/h/header.spice", "/h/cells.spice", sample=True)
+    assert re.search(r"(?m)^xdut .* dco_banks$", deck)
+    assert not re.search(r"(?m)^xdut .* dco$", deck)
+    assert f".include {ROOT}/benches/dco_banks.sp" in deck
+
+
+def test_sample_without_one_instance_fails():
+    text = bench_text().replace(" dco\n", " dco_tank\n")
+    with pytest.raises(dco.MeasureError):
+        dco.bench_deck(text, "/h/header.spice", "/h/cells.spice", sample=True)
+    twice = re.sub(r"(?m)^(xdut .*)$", r"\1\n\1", bench_text())
+    with pytest.raises(dco.MeasureError):
+        dco.bench_deck(twice, "/h/header.spice", "/h/cells.spice", sample=True)
+
+
+def test_run_without_the_header_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert dco.main(["run"]) == 1
+    assert "=" not in capsys.readouterr().out
+    assert not (tmp_path / "run.sp").exists()

@@ -55,7 +55,7 @@ makes every figure again.
 | dco_high | ≥ 4.1 GHz | 4.459 | 4.374 | 4.538 | dco | schematic | met |
 | dco_cover | ≥ 0 MHz | 14.3 | 8.6 | 11.1 | dco | schematic | met |
 | dco_overlap | ≥ 25 % | 47.3 | 35.0 | 58.4 | dco | schematic | met |
-| dco_overlap_mismatch | ≥ 25 %, 5 samples | 46.8 at worst | | | dco, `--samples 5` in CI | schematic | met |
+| dco_overlap_mismatch | ≥ 25 %, 5 samples | 47.1 at worst | | | dco, `--samples 5`, bank-inverter form (`runs/cpu.md`) | schematic | met |
 | dco_fine_step | ≤ 500 kHz | 356.0 | 271.1 | 438.0 | dco | schematic | met |
 | tdc_step | ≤ 15 ps | 9.561 | 13.192 | 6.370 | tdc | schematic | met |
 | tdc_range | ≥ 60 ps | 114.7 | 158.3 | 76.5 | tdc | schematic | met |

@@ -39,10 +39,11 @@ the working tree, with three loop bench runs beside them (load average about
 Every locked dco row is met at every corner. A variant of the deck with kit
 inverters on the 24 bank lines in place of the register and decoder, as in
 the closed-loop decks, ran in 57 to 69 s and moved no row by more than 1.5 %
-at tt (fine_step_khz 350.97, cover_mhz 14.496, swing_min_v 0.92858), but it
-is not kept: this bench must show the register and decoder switching on the
-DCO's supply, and with them it fits its 5-minute budget. The figures of that
-variant at the three corners were f_low_ghz 3.6449, 3.5390, 3.7521,
+at tt (fine_step_khz 350.97, cover_mhz 14.496, swing_min_v 0.92858). The
+bench's run at each corner keeps the register and decoder switching on the
+DCO's supply. Its mismatch samples now run a form of that variant
+(`benches/dco_banks.sp`, `runs/cpu.md`). The figures of the first variant at
+the three corners were f_low_ghz 3.6449, 3.5390, 3.7521,
 f_high_ghz 4.4588, 4.3744, 4.5383, cover_mhz 14.496, 6.0562, 11.169,
 overlap_pct 47.244, 35.596, 58.439, fine_step_khz 350.97, 271.82, 445.44 and
 dnl_lsb 1.1117, 1.0399, 1.1564.
@@ -235,7 +236,11 @@ difference is listed in `signoff/pending` (tank_load_balance).
 
 `signoff sim signoff/rodclk.toml dco --corner tt --samples 5 -j 1` ran the
 nominal run and five samples one after another, 47 to 60 s each, on the
-variant of the dco deck with inverters on the bank lines (above).
+first variant of the dco deck with inverters on the bank lines (above). Its
+samples do not follow the register form's sample by sample (cover_mhz 14.18
+against 10.98 MHz in sample 3), so they drew other mismatch. The samples of the
+bench as it runs now, on the register form and on `benches/dco_banks.sp`
+with the same draws, are in `runs/cpu.md` (runs DA and DB).
 
 | sample | overlap_pct | cover_mhz | fine_step_khz | dnl_lsb | swing_min_v |
 |---|---|---|---|---|---|
