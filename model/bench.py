@@ -56,9 +56,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def corner_from_blocks():
+def corner_from_blocks(noise=True):
     from model import blocks
-    return corners.from_blocks(blocks.extract())
+    return corners.from_blocks(blocks.extract(noise), noise)
 
 
 def plot(directory, corner, spectra):
@@ -245,11 +245,14 @@ def main(argv):
         return 1
     started = time.process_time()
     try:
-        corner = corner_from_blocks()
-        results, spectra = model_figures(corner)
-        plot(directory, corner, spectra)
-        if argv[1] == "loop":
-            results.update(transistor_figures(corner, directory))
+        # The loop bench's rows read the transistor runs alone, which take no noise
+        # figure, so it runs neither the DCO's phase-noise decks nor the model's figures.
+        if argv[1] == "model":
+            corner = corner_from_blocks()
+            results, spectra = model_figures(corner)
+            plot(directory, corner, spectra)
+        else:
+            results = transistor_figures(corner_from_blocks(noise=False), directory)
     except Exception as error:
         print(f"bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

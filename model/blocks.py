@@ -866,14 +866,16 @@ def extract_phase_noise(setting, code, carrier_hz, cpu):
     }
 
 
-def extract():
-    """Block figures at the corner that signoff set, from the cells' netlists there."""
+def extract(noise=True):
+    """Block figures at the corner that signoff set, from the cells' netlists there; the DCO's
+    phase noise only with noise."""
     setting = environment()
     cpu = {}
     result = {"corner": setting["corner"], "temp_c": setting["temp"], "vdd_v": setting["vdd"]}
     result.update(extract_dco(setting, cpu))
-    code = (result["dco_band"], result["dco_fine_code"])
-    result.update(extract_phase_noise(setting, code, result["dco_lock_hz"], cpu))
+    if noise:
+        code = (result["dco_band"], result["dco_fine_code"])
+        result.update(extract_phase_noise(setting, code, result["dco_lock_hz"], cpu))
     result.update(extract_tdc(setting, cpu))
     result["cpu_s"] = cpu
     result["cpu_total_s"] = sum(cpu.values())

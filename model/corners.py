@@ -116,10 +116,14 @@ def gain_scaled(name="tt", scale=2.5):
     return corner
 
 
-def from_blocks(blocks):
-    """A corner from the block figures that model.blocks.extract() returns at the signoff corner."""
+NOISE = ("pn_f2_hz", "pn_f3_hz2", "ref_jitter_fs")
+
+
+def from_blocks(blocks, noise=True):
+    """A corner from the block figures that model.blocks.extract() returns at the signoff corner,
+    with the noise figures only with noise."""
     needed = ("corner", "tdc_step_ps", "tdc_boundary_ps", "dco_band", "dco_fine_code", "dco_lock_hz", "dco_kdco_hz",
-              "dco_band_step_hz", "dco_slope_ppm_k", "pn_f2_hz", "pn_f3_hz2", "ref_jitter_fs")
+              "dco_band_step_hz", "dco_slope_ppm_k") + NOISE * noise
     missing = [key for key in needed if blocks.get(key) is None]
     if missing:
         raise CornerError(f"the block figures hold no {', '.join(missing)}")
@@ -135,9 +139,7 @@ def from_blocks(blocks):
         "band_step_hz": float(blocks["dco_band_step_hz"]),
         "slope_ppm_k": float(blocks["dco_slope_ppm_k"]),
         "wake_delay_ps": WAKE_DELAY_PS,
-        "pn_f2_hz": float(blocks["pn_f2_hz"]),
-        "pn_f3_hz2": float(blocks["pn_f3_hz2"]),
-        "ref_jitter_fs": float(blocks["ref_jitter_fs"]),
+        **{key: float(blocks[key]) for key in NOISE if noise},
         "dither_step_ps": DITHER_STEP_PS.get(blocks["corner"]),
         "runs": {"blocks": f"model.blocks.extract() at {blocks['corner']}",
                  "dither": f"dither bench at {blocks['corner']}, runs/dither.md"},

@@ -49,11 +49,30 @@ def test_bench_prints_every_figure_and_the_plot(tmp_path, monkeypatch, capsys):
 def test_loop_bench_fails_when_the_transistor_run_fails(tmp_path, monkeypatch):
     corner = corners.typed("tt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(bench, "corner_from_blocks", lambda: corner)
+    monkeypatch.setattr(bench, "corner_from_blocks", lambda noise=True: corner)
 
     def no_model(*arguments, **keywords):
         raise RuntimeError("ngspice failed")
     monkeypatch.setattr(bench, "transistor_figures", no_model)
-    monkeypatch.setattr(bench, "model_figures", lambda corner: ({"jitter_ps": 0.5}, None))
-    monkeypatch.setattr(bench, "plot", lambda *arguments: None)
     assert bench.main(["bench.py", "loop"]) == 1
+
+
+def test_loop_bench_prints_the_transistor_figures_alone(tmp_path, monkeypatch, capsys):
+    corner = corners.typed("tt")
+    asked = []
+
+    def blocks(noise=True):
+        asked.append(noise)
+        return corner
+
+    def no_model(*arguments, **keywords):
+        raise AssertionError("the loop bench ran the model's figures")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "corner_from_blocks", blocks)
+    monkeypatch.setattr(bench, "model_figures", no_model)
+    monkeypatch.setattr(bench, "transistor_figures", lambda corner, directory: {"settled": 1, "dj_ps": 1.5})
+    assert bench.main(["bench.py", "loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert asked == [False]
+    assert printed["settled"] == "1" and float(printed["dj_ps"]) == 1.5
+    assert "jitter_ps" not in printed

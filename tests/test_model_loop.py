@@ -40,6 +40,11 @@ def test_block_figures_give_the_lock_code():
     assert corner["dither_step_ps"] == corners.DITHER_STEP_PS["tt"]
     with pytest.raises(corners.CornerError):
         corners.from_blocks(dict(blocks, corner="nokit"))
+    quiet = {key: value for key, value in blocks.items() if key not in corners.NOISE}
+    assert "pn_f2_hz" not in corners.from_blocks(quiet, noise=False)
+    assert corners.from_blocks(quiet, noise=False)["lock_fine"] == pytest.approx(37.75)
+    with pytest.raises(corners.CornerError):
+        corners.from_blocks(quiet)
     del blocks["dco_kdco_hz"]
     with pytest.raises(corners.CornerError):
         corners.from_blocks(blocks)
