@@ -28,6 +28,7 @@ loaded CPU a corner, and each `minutes` setting is about twice the loaded time.
 | bench | simulated | tt | ss | ff | budget | minutes | record |
 |---|---|---|---|---|---|---|---|
 | dco | 103 ns of code segments with the code register, 6 ns at a pushed supply, 6 ns 10 K warmer | 228 s | 221 s | 226 s | 5 min | 30 (default) | `runs/blocks.md` |
+| dco, 5 mismatch samples at tt | the same segments on the bank-inverter form (`benches/dco_banks.sp`) | 90 to 97 s a sample (384 to 429 s on the register form), load 2 to 5 | | | | | runs DB and DA below |
 | tdc | each corner's own window of conversions through the loop's drivers on a 6 ns cycle, 5 ps maximum step | 274 s (204 s at load 3 to 4) | 283 s at load 6.8, 336 s at load 5 to 5.7 | 196 s | 5 min | 30 (default) | `runs/blocks.md` |
 | tdc, 5 mismatch samples at tt | as above | 189 to 227 s a sample | | | | | `runs/blocks.md` |
 | divider | 31 ns twice, at the fixed drive and at the reduced swing, 8 ps maximum step | 170 s | 174 s | 216 s | 5 min | 30 (default) | `runs/blocks.md` |
@@ -49,9 +50,10 @@ the tdc bench at ss when the load beside it is light (336 s at a load of 5 to
 5.7, 283 s at 6.8), because the CPU a time point varies with the mix of runs
 beside it (4.6 to 8 ms a point over the day). The time points of the tdc
 bench fell to 0.756 of the 8 ns sweep's at every corner, and the divider
-bench's to 0.65 with an 8 ps maximum step. A variant of the dco bench
-with kit inverters on its bank lines in place of the code register ran in 57
-to 69 s, but the bench keeps the register on the DCO's supply. The loop bench in its two-run form is at its 30 minutes at tt (about 1807 s at
+bench's to 0.65 with an 8 ps maximum step. The dco bench's mismatch
+samples run the bank-inverter form of its deck (90 to 97 s a sample against
+384 to 429 s on the register form, runs DA and DB below), and its run at each
+corner keeps the register on the DCO's supply. The loop bench in its two-run form is at its 30 minutes at tt (about 1807 s at
 load 4 to 6.2) and under it at ss and ff, and the lock bench with the resume
 gears is under its 20 minutes (920 s). The spur bench with the dither cell
 and its pattern (1022 to 1074 s at load 6 to 8.5) is over its 15 minutes. The loop bench's
@@ -81,7 +83,8 @@ network of `benches/supply.sp`.
 | block | transistors | budget |
 |---|---|---|
 | DCO with banks (`dco_tank`) | 72 transistors and 25 kit capacitors and resistors | 150 |
-| code register and decoder (dco bench only) | 536 in 38 kit cells | |
+| code register and decoder (dco bench at each corner) | 536 in 38 kit cells | |
+| bank drivers of the dco bench's mismatch samples | 48 in 24 kit inverters | |
 | TDC with its stop drivers and 12 logic-input loads | 358 | 400 |
 | loop divider (with the div4 inverter) and output divider | 78, 77 | |
 | output buffer, reference buffer, retiming flop, bias | 10, 4, 15, 19 | |
@@ -158,3 +161,118 @@ divider and 14 s for bias, from the deck's start to the end of its log.
 The earlier run (commit 8daa175, before the register moved into the cosim
 wrapper) took 47 minutes, of which the lock bench used its whole 30-minute
 limit alone at the end.
+
+## Cuts to the whole run
+
+The whole of `make test` must fit 180 CPU minutes, with room for about 30
+more to come (a drawn divider block simulated once a corner and the flow of
+the logic). The clean-clone run of commit 8eeff49 above took 279. Each cut
+below keeps every figure that a row reads. It was measured at tt, before on a
+copy of commit 68a5bc8 and after on the working tree with the cut, each with
+`build/venv/bin` first on the PATH and under `/usr/bin/time`, on 2026-12-23
+between 12:48 and 14:18 UTC with two of these runs and up to four other
+simulations on the machine (load average 1.7 to 5.2). CPU of a deck is
+ngspice's total analysis time from its log.
+
+### dco mismatch samples on the bank-inverter form
+
+The dco bench is the command `python3 measure/dco.py run`. It writes
+`benches/dco.sp` with the corner's header and cells in front, runs it and
+passes ngspice's log through its own output, where signoff reads the errors,
+then measures the tables. A mismatch sample (`SIGNOFF_SEED` set) replaces the
+`dco` instance by `dco_banks` of `benches/dco_banks.sp`: the same tank with
+one kit inverter on each of the 24 bank lines, and the code register and
+decoder as XSPICE gates of the same logic, loading on the falling edge of
+CKR. Its lines move 0.36 to 0.51 ns after CKR falls in sample 1, the kit
+register's 0.37 to 0.73 ns. The corner's own run keeps the kit register and
+decoder on the DCO's supply. The instances stand in the same order, so a sample draws the
+same mismatch for the bias and the tank on both forms (cover_mhz follows
+sample by sample, within 1.2 %). The XSPICE gates set trtol to 1 for the
+whole deck, which adds 1.8 % of time points (24,064 against 23,643 in
+sample 1). As a command the bench is no longer checked by signoff for the
+deck's warnings, its temperature and its use of `{vdd}`, the checks that
+signoff makes of a plain deck only.
+
+Run DA: `signoff sim signoff/rodclk.toml dco --corner tt --samples 5 -j 2` on
+commit 68a5bc8, the plain deck with the register in every run. Run DB: the
+same command on the command bench. A first DB run stopped in four of five
+samples, because the XSPICE flops took their default 1 ns output delay
+(`doc/failures.rst`), and is not counted.
+
+| figure | run | tt | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+|---|---|---|---|---|---|---|---|
+| overlap_pct | DA | 47.3487 | 47.5484 | 47.3603 | 46.8271 | 47.0704 | 47.5486 |
+| overlap_pct | DB | 47.3487 | 47.8344 | 47.5413 | 47.0624 | 47.1330 | 47.2219 |
+| change | | none | +0.60 % | +0.38 % | +0.50 % | +0.13 % | −0.69 % |
+| cover_mhz | DA | 14.3119 | 13.7848 | 12.983 | 10.9807 | 12.0005 | 13.5804 |
+| cover_mhz | DB | 14.3119 | 13.9386 | 13.0442 | 11.0268 | 12.1066 | 13.7323 |
+| fine_step_khz | DA | 355.962 | 449.228 | 409.441 | 423.165 | 358.615 | 392.343 |
+| fine_step_khz | DB | 355.962 | 448.131 | 420.067 | 459.313 | 365.811 | 416.422 |
+| ngspice CPU | DA | 397.5 s | 394.0 s | 390.4 s | 383.8 s | 419.8 s | 428.9 s |
+| ngspice CPU | DB | 411.9 s | 90.0 s | 91.7 s | 90.0 s | 92.3 s | 97.4 s |
+
+The tolerance held is 1.5 % on each sample's overlap_pct, the bound recorded
+for the first inverter variant (`runs/blocks.md`), and no change at all at the
+corner's own run: all 18 figures that the tt run prints are the same in DA
+and DB to the printed digit. dco_overlap_mismatch reads 47.0624 % at worst
+(sample 3) against 46.8271 % (sample 3). fine_step_khz moves by up to 8.5 %
+in a sample, where no row reads it (dco_fine_step has no samples). The whole
+command took 2425 s of user time in DA and 883 s in DB.
+
+### Loop bench without the phase-noise decks and the model's figures
+
+The loop bench's rows (lock_corners, lock_count, lock_sign, model_match,
+det_jitter, power) read the step run and the run in lock alone, and those
+take the lock codes, fine gain, band step, TDC step and boundary of the block
+extraction but no noise figure. `model/bench.py loop` now runs the block
+extraction without the DCO's impulse-sensitivity and noise decks
+(`blocks.extract(noise=False)`), and no longer computes or prints the
+model's figures or plots the phase noise, which the model bench makes at the
+same corner. The model bench is unchanged.
+
+Run LA: `signoff sim signoff/rodclk.toml loop --corner tt --samples 0` on
+commit 68a5bc8. Run LB: the same command on the working tree, at the same
+time as LA.
+
+| figure | LA | LB |
+|---|---|---|
+| settled, count_ok, sign_ok | 1, 1, 1 | 1, 1, 1 |
+| model_error_pct | 9.0486 | 9.0486 |
+| dj_ps | 1.7473 | 1.7473 |
+| power_mw | 6.0633 | 6.0633 |
+| initial_error_ps, handover_phase_ps, handover_code | 52.52, −0.81702, 0.1 | 52.52, −0.81702, 0.1 |
+| block figures that the runs take (band, fine code, lock frequency, fine gain, band step, slope, TDC step and boundary) | | the same to every digit of `blocks.json` |
+| time points, step run and run in lock | 52,733 and 40,556 | 52,733 and 40,556 |
+| block decks | 355.9 s (ISF 69.9 s, noise 16.7 s, reference noise 1.1 s) | 280.2 s |
+| step run and its short runs | 1534.6 s | 1497.0 s |
+| run in lock and its short run | 1014.8 s | 1024.3 s |
+| Python (`python_cpu_s`) | 22.5 s | 1.4 s |
+| whole command, user time | 2919.9 s | 2801.4 s |
+
+The tolerance held is no change: every figure that the bench printed in both
+runs is the same to the printed digit. The transistor runs gave the same time
+points, and their CPU moved by 1 to 2.5 % with the load beside them.
+
+At tt each of the four transistor runs solves its own operating point by
+source stepping (31 to 37 s each, after the supply's SPARSE operating point
+of 41.6 s and a failed KLU attempt of about 23 s), about 200 s of the bench.
+That repetition was not cut, since the four runs hold different codes and the
+start state would need a proof run at every corner.
+
+### Estimated saving in a whole run
+
+The CI run above ran every deck 0.64 to 0.86 times as long as these runs did
+(dco at tt 341 s against 398 to 412 s, the loop's block decks 227 s against
+356 s), so its own sample and deck times are scaled by each cut's measured
+share:
+
+| cut | arithmetic | CPU minutes |
+|---|---|---|
+| dco samples | five samples of 338 to 377 s in CI, taken as 357 s, each cut to 0.229 of it (92.3 s against 403.4 s, the means of DB and DA): 5 × 357 × (1 − 0.229) = 1376 s | 22.9 |
+| loop bench | 87.7 s of noise decks a corner × 0.64 = 56 s at each of three corners, and the model's Python of 12, 9 and 11 s in CI: 3 × 56 + 32 = 200 s | 3.3 |
+| together | | 26.2 |
+
+The whole run would then take about 279 − 26 = 253 CPU minutes, and about 283
+with the 30 minutes to come, still over the 180 allowed. Neither cut touches
+the faults, whose reruns of the model bench at every corner (about 11 CPU
+minutes, as the bench's 663 s over three corners in that run) are unchanged.
