@@ -2,14 +2,12 @@ dco bench: band ends, fine steps, swing, supply pushing and temperature slope fr
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/dco.sp
 .include $ROOT/spice/coil.sp
+.include $ROOT/spice/div32.sp
+.include $ROOT/spice/outdiv.sp
 
 * supply, and the tail bias from the bias block at this corner
 vsup vdd 0 {vdd}
 xbias en en vtail vnw vdd 0 bias_beta
-
-* the dividers' 39 pmos wells on vnw (etspc_div2, etspc_div23, dco_retime) with their wiring
-xwells vdd vdd vdd vnw sg13_lv_pmos w=28.9u l=0.13u ng=39
-cwells vnw 0 60f
 
 * enable, reset and register clock
 ven ens 0 {vdd}
@@ -74,10 +72,13 @@ rd10 d10s d10 1k
 rd11 d11s d11 1k
 rd12 d12s d12 1k
 
-* divider inputs: about 2.5 fF a um of clock inverter width with overlap and Miller,
-* etspc_div2 and dco_retime (2.25 um each) on p, etspc_div23 (4.5 um) on n, 4 fF of wire each
-cp p 0 15f
-cn n 0 15f
+* The dividers load the tank as in rodclk_analog: the loop divider on p, the
+* output divider with its buffer and the spine on n, their wells on vnw.
+vsel sel3 0 0
+xdiv p div2 div4 div en vnw vdd 0 div32
+xout n sel3 retimed en vnw vdd 0 outdiv
+xbuf retimed clk_out en vdd 0 out_buffer
+cspine clk_out 0 200f
 
 xdut p n vtail en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ckr rst_n vdd 0 dco
 .ic v(p)=1.1 v(n)=0.2
@@ -109,7 +110,7 @@ alter ven dc = $&vpushed
 tran 5p 6n 0 5p
 let vd = v(p)-v(n)
 let supply = v(vdd)
-wrdata dco_pushed.data vd supply
+wrdata dco_pushed.data vd v(p) supply
 alter vsup dc = $nominal
 alter ven dc = $nominal
 

@@ -10,7 +10,7 @@ rodclk closed loop, every analog block on transistors, logic in d_cosim
 .include $ROOT/benches/loop_harness.sp
 
 * Second reference edge, the first conversion that the filter uses: the first
-* DIV edge at the preset codes (8.3376 ns) less the code 5 to 6 boundary of
+* DIV edge at the preset codes (8.3390 ns) less the code 5 to 6 boundary of
 * the tdc bench at tt, the 50 ps error, the reference buffer's delay (138.9 ps
 * from the source's start) and the dither's shift of the lock point. Both edges
 * are read at half of REF's peak, as measure/lock.py reads them, because DIV's
@@ -25,7 +25,7 @@ rodclk closed loop, every analog block on transistors, logic in d_cosim
 * (runs/dither.md), 3.8 ps less than the cell's delay read here on the first
 * edge (51.4 ps) plus half the undithered run's fitted step (9.31 ps).
 .param dither_shift=52.3p
-.param tref={8.3376n-boundary-50p-138.9p-dither_shift}
+.param tref={8.3390n-boundary-50p-138.9p-dither_shift}
 
 * The tank starts at its steady amplitude (0.97 V differential peak) from
 * half a cycle of current, which the operating point does not see.

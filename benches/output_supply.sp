@@ -18,7 +18,7 @@ vn n 0 dc 0 sin({common} {swing} 4g 0 0 180)
 cp p 0 15f
 cn n 0 15f
 
-xout p p sel3 retimed en vnw vdd 0 outdiv
+xout p sel3 retimed en vnw vdd 0 outdiv
 xbuf retimed clk_out en vdd 0 out_buffer
 cspine clk_out 0 200f
 

@@ -2,6 +2,8 @@ spur bench: the dco in lock with the tdc, reference dither, retiming flop and co
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/dco.sp
 .include $ROOT/spice/coil.sp
+.include $ROOT/spice/div32.sp
+.include $ROOT/spice/outdiv.sp
 .include $ROOT/spice/tdc.sp
 .include $ROOT/benches/supply.sp
 
@@ -23,9 +25,13 @@ rreset resetsource rst_n 1k
 xbias en en vtail vnw vdd 0 bias_beta
 xdco p n vtail en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ckr rst_n vdd 0 dco
 
-* divider inputs as in the dco bench: etspc_div2 and dco_retime on p, etspc_div23 on n
-cp p 0 15f
-cn n 0 15f
+* The dividers load the tank as in rodclk_analog: the loop divider on p, the
+* output divider with its buffer and the spine on n, their wells on vnw.
+vsel sel3 0 0
+xdiv p div2 div4 div en vnw vdd 0 div32
+xout n sel3 retimed en vnw vdd 0 outdiv
+xbuf retimed clk_out en vdd 0 out_buffer
+cspine clk_out 0 200f
 
 * The tank starts near its amplitude from half a cycle of current, which the
 * operating point does not see.

@@ -1,55 +1,47 @@
-tank load: capacitance and conductance that the loop and output dividers put on tank node p
+tank load: capacitance and conductance that the dividers put on each tank node, and their imbalance
 .include $ROOT/spice/div32.sp
 .include $ROOT/spice/outdiv.sp
 
 .param freq=4e9 settle=3n periods=32
 
-* Ideal drive of p at the closed loop's common mode and peak swing of one side
-* at lock (runs/pattern.md, from loop.dat). A deck cannot see the corner's name,
-* so the corner is told from the temperature that it sets (27, 105 and -40 C).
+* Ideal drive of each side at the closed loop's common mode and peak swing of
+* one side at lock (runs/pattern.md, from loop.dat), n in antiphase. A deck
+* cannot see the corner's name, so the corner is told from the temperature
+* that it sets (27, 105 and -40 C).
 bdrive drive 0 v = (temper > 60 ? 0.642 : (temper < -10 ? 0.743 : 0.686))
 + + (temper > 60 ? 0.411 : (temper < -10 ? 0.534 : 0.484)) * sin(2*pi*freq*time)
+bdriven driven 0 v = (temper > 60 ? 0.642 : (temper < -10 ? 0.743 : 0.686))
++ - (temper > 60 ? 0.411 : (temper < -10 ? 0.534 : 0.484)) * sin(2*pi*freq*time)
 
-* The copies share the ideal drive, and each reads its current through its own
-* 0 V source.
-vloop drive ploop 0
-voutput drive poutput 0
-vboth drive pboth 0
+* Each side reads its current through its own 0 V source.
+vp drive pp 0
+vn driven pn 0
 vcheck drive pcheck 0
 
 vsupply vdd 0 {vdd}
 vsel sel3 0 0
 
-* The dividers are enabled after the operating point, with a 50 ps edge through
-* 1 kohm as in the divider bench. Enabled from the start, their dynamic nodes
-* leave KLU without an operating point.
+* The dividers are enabled after the operating point, with a 50 ps edge
+* through 1 kohm as in the divider bench. Enabled from the start, their
+* dynamic nodes leave KLU without an operating point.
 venable en_source 0 pwl(0 0 0.2n 0 0.25n {vdd})
 renable en_source en 1k
 
-* Forward body bias of the wells, as the bias bench gives it at the corner
-* (forward_bias_v 0.29585, 0.28009 and 0.31096 V at tt, ss and ff), through the
-* bias block's output resistance as in the divider bench. Each copy has its own
-* resistor, so no copy's well current reaches another.
-bwell wells 0 v = vdd - (temper > 60 ? 0.28009 : (temper < -10 ? 0.31096 : 0.29585))
+* Forward body bias as bias_beta gives it, three quarters of the supply behind
+* about 21 kohm, one well for both sides as in rodclk_analog.
+bwell wells 0 v = 0.75*v(vdd)
+rwell wells vnw 21k
+cwell vnw vdd 1p
 
-* Loop divider alone. div4 and div are left open, since their loads sit two
-* and five stages behind p.
-rwellloop wells vnwloop 2k
-xdivloop ploop div2loop div4loop divloop en vnwloop vdd 0 div32
+* p: the loop divider. div4 and div are left open, since their loads sit two
+* and five stages behind the tank.
+xdiv pp div2 div4 div en vnw vdd 0 div32
 
-* output divider alone, input and retiming clock tied, into its buffer and the
-* loop harness's spine
-rwelloutput wells vnwoutput 2k
-xoutoutput poutput poutput sel3 retimedoutput en vnwoutput vdd 0 outdiv
-xbufoutput retimedoutput clkoutput en vdd 0 out_buffer
-cspineoutput clkoutput 0 200f
-
-* both on one node and one well, as in rodclk_analog
-rwellboth wells vnwboth 2k
-xdivboth pboth div2both div4both divboth en vnwboth vdd 0 div32
-xoutboth pboth pboth sel3 retimedboth en vnwboth vdd 0 outdiv
-xbufboth retimedboth clkboth en vdd 0 out_buffer
-cspineboth clkboth 0 200f
+* n: the output divider, input and retiming clock tied, into its buffer and
+* the loop harness's spine
+xout pn sel3 retimed en vnw vdd 0 outdiv
+xbuf retimed clk en vdd 0 out_buffer
+cspine clk 0 200f
 
 * known load, which must read back 10 fF and 50 uS
 ccheck pcheck 0 10f
@@ -108,9 +100,13 @@ let offphase = 2 * vc_int / window
 echo "drive_peak_v = $&amplitude"
 echo "drive_cosine_v = $&offphase"
 
-foreach copy loop output both check
-  let is = i(v$copy) * sine
-  let ic = i(v$copy) * cosine
+* n is driven in antiphase, so its terms are taken against the negated drive
+let side_p = 1
+let side_n = -1
+let side_check = 1
+foreach copy p n check
+  let is = side_$copy * i(v$copy) * sine
+  let ic = side_$copy * i(v$copy) * cosine
   let is_int = 1e30
   let ic_int = 1e30
   meas tran is_int integ is from=$&tstart to=$&tstop
@@ -123,6 +119,8 @@ foreach copy loop output both check
   let g_us = 1e6 * 2 * is_int / window / amplitude
   echo "c_ff_$copy = $&cap_ff"
   echo "g_us_$copy = $&g_us"
+  let c_ff_$copy = cap_ff
+  let g_us_$copy = g_us
   unlet is ic
 end
 
@@ -131,6 +129,15 @@ if abs(cap_ff - 10) gt 0.1 or abs(g_us - 50) gt 0.5
   echo "tank_load: known load read as $&cap_ff fF and $&g_us uS"
   quit 1
 end
+
+* Imbalance of the two sides' capacitance, which detunes one side of the
+* tank against the other, as a share of their mean. The conductance is
+* printed beside it: its difference is about 1 % of the coil's own loss
+* conductance on a side.
+let imbalance = 200 * abs(c_ff_p - c_ff_n) / (c_ff_p + c_ff_n)
+let imbalance_g = 200 * abs(g_us_p - g_us_n) / (g_us_p + g_us_n)
+echo "imbalance_pct = $&imbalance"
+echo "conductance_imbalance_pct = $&imbalance_g"
 
 let temperature = v(tsense)[0]
 echo "temperature_c = $&temperature"

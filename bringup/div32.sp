@@ -12,7 +12,7 @@ awrite [half quarter slow] [div2 div4 div] writer
 .ends
 
 * behavioural output divider
-.subckt outdiv in clk sel3 out en vnw vdd vss
+.subckt outdiv in sel3 out en vnw vdd vss
 aread [in] [clock] reader
 ahalf clock half by2
 awrite [half] [out] writer

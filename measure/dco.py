@@ -291,6 +291,17 @@ def least_swing(time, node, runs):
     return min(swing)
 
 
+def period_mean(time, node, differential, start, stop):
+    """Mean of node over the whole tank periods between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    t, v, d = time[inside], node[inside], differential[inside]
+    rising = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    if len(rising) < FEWEST_CYCLES:
+        raise MeasureError(f"{len(rising)} tank periods from {start:.3e} to {stop:.3e} s")
+    begin, end = rising[0], rising[-1]
+    return np.trapezoid(v[begin:end + 1], t[begin:end + 1]) / (t[end] - t[begin])
+
+
 def pushing(table, pushed, first, last):
     # middle code at the corner's supply and at the pushed supply, same window
     if pushed["time"][-1] < last:
@@ -304,7 +315,11 @@ def pushing(table, pushed, first, last):
         raise MeasureError(f"the pushed run moves the supply by {step * 1e3:.1f} mV")
     reference = frequency(table["time"], table["vd"], first, last)
     moved_frequency = frequency(pushed["time"], pushed["vd"], first, last)
-    return (moved_frequency - reference) / step
+    if "v(p)" not in pushed:
+        raise MeasureError("v(p) of the pushed run not written")
+    common_mode = (period_mean(pushed["time"], pushed["v(p)"], pushed["vd"], first, last)
+                   - period_mean(table["time"], table["v(p)"], table["vd"], first, last))
+    return (moved_frequency - reference) / step, common_mode / step
 
 
 def figures(table, warm, pushed):
@@ -341,6 +356,7 @@ def figures(table, warm, pushed):
     middle = (table["time"] >= first) & (table["time"] <= last)
     if "v(p)" not in table:
         raise MeasureError("v(p) not written")
+    push, common_mode_slope = pushing(table, pushed, first, last)
 
     return {
         "f_low_ghz": frequencies[every_on][0] / 1e9,
@@ -350,7 +366,7 @@ def figures(table, warm, pushed):
         "fine_step_khz": largest_step(bands) / 1e3,
         "dnl_lsb": differential_nonlinearity(bands),
         "slope_ppm_k": (warmer / reference - 1.0) / rise * 1e6,
-        "pushing_mhz_v": pushing(table, pushed, first, last) / 1e6,
+        "pushing_mhz_v": push / 1e6,
         "band_code": band,
         "fine_code": fine,
         "kdco_khz": (bands[band, -1] - bands[band, 0]) / (FINE_CODES - 1) / 1e3,
@@ -358,6 +374,7 @@ def figures(table, warm, pushed):
         "idd_ma": np.mean(table["idd"][middle]) * 1e3,
         "swing_min_v": least_swing(table["time"], table["v(p)"], runs),
         "common_mode_v": np.mean(table["v(p)"][middle]),
+        "common_mode_slope": common_mode_slope,
         "model_error_ppm": model_error * 1e6,
         "curvature": tank.curvature,
         "fine_scale": tank.fine_scale,

@@ -7,19 +7,26 @@ import numpy as np
 # the run at the fixed drive, then the run at 20 % below the dco's least swing
 DATA_FILES = {"": "divider.txt", "_low_swing": "divider_low.txt"}
 
-# tank node, loop divider outputs and output divider of each DCO rate
+# tank node, loop divider outputs with the ratio of the last one, and output
+# divider of each pair: three DCO rates at the tank's common mode, and 4.6 GHz
+# 30 mV above and below it with only the first ripple stage
 GROUPS = {
-    "a": ("v(pa)", "v(div2a)", "v(diva)", "v(outa)"),
-    "b": ("v(pb)", "v(div2b)", "v(divb)", "v(outb)"),
-    "c": ("v(pc)", "v(div2c)", "v(divc)", "v(outc)"),
+    "a": ("v(pa)", "v(div2a)", "v(diva)", 32, "v(outa)"),
+    "b": ("v(pb)", "v(div2b)", "v(divb)", 32, "v(outb)"),
+    "c": ("v(pc)", "v(div2c)", "v(divc)", 32, "v(outc)"),
+    "h": ("v(ph)", "v(div2h)", "v(c1h)", 4, "v(outh)"),
+    "l": ("v(pl)", "v(div2l)", "v(c1l)", 4, "v(outl)"),
 }
-SWEEP_COPIES = 5
+SWEEP_COPIES = 10
+MARGIN = ("v(pm)", "v(div2m)", "v(c1m)", "v(outm)", "v(vddm)", "v(selm)")
+DROP_STEP = 0.025  # V a step of the margin pair's supply
 RIPPLE = ("v(xdivb.c1)", "v(xdivb.c2)", "v(xdivb.c3)")
 SUPPLIES = {"power_div32_mw": "i(vsupply32)", "power_outdiv_mw": "i(vsupplyout)"}
 POWER_WINDOW = (3e-9, 10e-9)
 
 PERIOD_TOLERANCE = 0.25  # DCO periods
 SETTLE = 6  # DCO periods after a control edge before periods are judged
+STOPPED = 4  # DCO periods after the enable falls by which the output is low
 LOOP_SETTLE = 16  # DCO periods of loop divider start-up after the enable
 GLITCH = 0.75  # DCO periods
 
@@ -30,8 +37,9 @@ class MeasureError(Exception):
 
 def required_columns():
     names = ["time", "v(en)", "v(sel)", "v(pd)"]
-    for group in GROUPS.values():
-        names += group
+    for tank, div2, last, _, out in GROUPS.values():
+        names += [tank, div2, last, out]
+    names += list(MARGIN)
     for copy in range(SWEEP_COPIES):
         names += [f"v(outs{copy})", f"v(xs{copy}.en)", f"v(xs{copy}.sel)"]
     names += list(RIPPLE) + list(SUPPLIES.values())
@@ -168,12 +176,12 @@ def analyse(table, vdd):
     if len(enable) == 0:
         raise MeasureError("enable of the rate sweep never rises")
 
-    for name, (tank, div2, div, out) in GROUPS.items():
+    for name, (tank, div2, div, last_ratio, out) in GROUPS.items():
         period = dco_period(time, table[tank], vdd)
         # The first toggles after the enable come from the standby state and
         # are not a ratio, so the loop divider is judged once it has started.
         start = enable[0] + LOOP_SETTLE * period
-        for signal, ratio in ((div2, 2), (div, 32)):
+        for signal, ratio in ((div2, 2), (div, last_ratio)):
             rises = crossings(time, table[signal], vdd / 2)
             wrong, seen = period_errors(rises, ratio, period, start, end)
             errors += wrong
@@ -203,7 +211,9 @@ def analyse(table, vdd):
         for left, right in zip(bounds[:-1], bounds[1:]):
             settled = left + SETTLE * period
             if not level_at(time, en, right - period, vdd):
-                keep = (time >= left + 4 * period) & (time <= right)
+                keep = (time >= left + STOPPED * period) & (time <= right)
+                if not np.any(keep):
+                    raise MeasureError(f"copy {copy}: standby window at {left * 1e9:.3f} ns too short to judge")
                 if np.any(out[keep] > 0.3 * vdd):
                     errors += 1
                     notes.append(f"copy {copy}: output not held low from {left * 1e9:.3f} ns")
@@ -216,6 +226,9 @@ def analyse(table, vdd):
         notes.append(f"sweep copy {copy}: {len(edges)} enable edges, {found} glitches")
 
     figures = {"errors": errors, "glitches": glitches}
+    margin, said = supply_margin(table, vdd, enable[0])
+    figures["supply_margin_mv"] = margin
+    notes += said
     delay2 = rising_delay(time, table["v(pb)"], table["v(div2b)"], vdd, False)
     chain = delay2
     previous = "v(div2b)"
@@ -229,6 +242,45 @@ def analyse(table, vdd):
     return figures, notes
 
 
+def supply_margin(table, vdd, enable):
+    """Largest supply drop of the margin pair, in mV, up to which every step divides without error."""
+    tank, div2, first, out, supply, select = MARGIN
+    time = table["time"]
+    end = float(time[-1])
+    period = dco_period(time, table[tank], vdd)
+    drop = np.round((vdd - table[supply]) / DROP_STEP)
+    changes = np.where(np.diff(drop) != 0)[0]
+    starts = [enable + LOOP_SETTLE * period] + [float(time[k + 1]) + SETTLE * period for k in changes]
+    stops = [float(time[k]) for k in changes] + [end]
+    levels = [int(drop[0])] + [int(drop[k + 1]) for k in changes]
+    if levels != list(range(len(levels))):
+        raise MeasureError(f"margin supply steps are not 0, 1, 2 ... steps down: {levels}")
+    select_edges = control_edges(time, table[select], vdd)
+    margin = None
+    notes = []
+    for level, (start, stop) in enumerate(zip(starts, stops)):
+        wrong = 0
+        low = vdd - level * DROP_STEP
+        for name, ratio in ((div2, 2), (first, 4)):
+            found, _ = period_errors(crossings(time, table[name], low / 2), ratio, period, start, stop)
+            wrong += found
+        outs = crossings(time, table[out], low / 2)
+        bounds = [start] + [edge for edge in select_edges if start < edge < stop] + [stop]
+        for left, right in zip(bounds[:-1], bounds[1:]):
+            ratio = 3 if level_at(time, table[select], right - period, low) else 2
+            found, _ = period_errors(outs, ratio, period, left + (SETTLE * period if left > start else 0), right)
+            wrong += found
+        notes.append(f"margin step {level * DROP_STEP * 1e3:.0f} mV: {wrong} wrong or missing")
+        if wrong:
+            break
+        margin = level * DROP_STEP * 1e3
+    if margin is None:
+        margin = 0.0
+    elif margin == (len(levels) - 1) * DROP_STEP * 1e3:
+        notes.append("margin pair divides at every step; supply_margin_mv is a lower bound")
+    return margin, notes
+
+
 def both_swings(folder, vdd):
     figures = {"errors": 0, "glitches": 0}
     notes = []
@@ -240,7 +292,9 @@ def both_swings(folder, vdd):
         label = suffix.strip("_").replace("_", " ") or "fixed drive"
         notes += [f"{label}: {note}" for note in said]
         for figure, value in found.items():
-            if suffix or figure not in ("errors", "glitches"):
+            if figure == "supply_margin_mv":
+                figures[figure if suffix else "supply_margin_fixed_mv"] = value
+            elif suffix or figure not in ("errors", "glitches"):
                 figures[figure + suffix] = value
     return figures, notes
 

@@ -19,7 +19,7 @@ xdither ref start d0 d1 d2 vdd vss ref_dither
 xtdc start div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 en vdd vss tdc
 
 * output path
-xout p p sel3 retimed en vnw vdd vss outdiv
+xout n sel3 retimed en vnw vdd vss outdiv
 xbuf retimed clk_out en vbuf vss out_buffer
 
 * The buffer's own supply branch keeps the package ring that the reference

@@ -61,7 +61,8 @@ def write_table(path, columns):
         np.savetxt(stream, data)
 
 
-def synthetic_run(folder, slope_ppm_k=-20.0, pushing_hz_v=-170e6, drift_ppm=0.0, least=(25, 0.35)):
+def synthetic_run(folder, slope_ppm_k=-20.0, pushing_hz_v=-170e6, drift_ppm=0.0, least=(25, 0.35),
+                  common_mode_slope=0.6):
     fixed, units = tank_capacitance()
     codes = bench_codes()
     time = np.arange(0.0, len(codes) * SEGMENT + 0.4e-9, STEP)
@@ -92,8 +93,9 @@ def synthetic_run(folder, slope_ppm_k=-20.0, pushing_hz_v=-170e6, drift_ppm=0.0,
                 {"time": warm_time, "vd": warm_vd, "tsense": np.full_like(warm_time, 37.0)})
 
     pushed_time, pushed_vd = sine(frequency[0] + 0.03 * pushing_hz_v, SEGMENT)
+    pushed_p = 0.65 + 0.03 * common_mode_slope + 0.45 * pushed_vd / 0.9
     write_table(folder / "dco_pushed.data",
-                {"time": pushed_time, "vd": pushed_vd, "supply": np.full_like(pushed_time, 1.23)})
+                {"time": pushed_time, "vd": pushed_vd, "v(p)": pushed_p, "supply": np.full_like(pushed_time, 1.23)})
     return fixed, units
 
 
@@ -159,6 +161,20 @@ def test_least_swing_in_any_segment(tmp_path):
 def test_pushing_has_its_sign(tmp_path):
     synthetic_run(tmp_path, pushing_hz_v=80e6)
     assert dco.figures(*read_run(tmp_path))["pushing_mhz_v"] == pytest.approx(80.0, rel=0.02)
+
+
+@pytest.mark.parametrize("slope", [0.6, -0.2, 1.1])
+def test_common_mode_slope_has_its_sign_and_size(tmp_path, slope):
+    synthetic_run(tmp_path, common_mode_slope=slope)
+    assert dco.figures(*read_run(tmp_path))["common_mode_slope"] == pytest.approx(slope, abs=0.02)
+
+
+def test_pushed_run_without_its_tank_node_fails(tmp_path):
+    synthetic_run(tmp_path)
+    table, warm, pushed = read_run(tmp_path)
+    del pushed["v(p)"]
+    with pytest.raises(dco.MeasureError):
+        dco.figures(table, warm, pushed)
 
 
 def test_drift_of_the_bias_is_taken_out(tmp_path):

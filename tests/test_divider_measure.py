@@ -14,7 +14,8 @@ END = 31e-9
 EDGE = 20e-12
 DIV2_DELAY = 70e-12
 RIPPLE_DELAY = 60e-12
-RATES = {"a": 3.4e9, "b": 4.0e9, "c": 4.6e9}
+RATES = {"a": 3.4e9, "b": 4.0e9, "c": 4.6e9, "h": 4.6e9, "l": 4.6e9}
+MARGIN_STEPS = [6e-9, 11e-9, 16e-9, 21e-9, 26e-9]
 
 
 def ramp(time, toggles, start_high=False):
@@ -88,11 +89,30 @@ def level_function(edges):
 
 
 def sweep_edges(base, turn):
-    step = 1.005e-9
-    enable = [base + k * step for k in range(10)]
-    enable += [base + k * step for k in range(11, 22)]
-    select = [12.5e-9, turn] + [turn + k * 1.01e-9 for k in range(1, 6)]
+    step, off = 1.6e-9, 1.1e-9
+    enable = [base - 1e-9]
+    for start, count in ((base, 5), (base + 9e-9, 8)):
+        for k in range(count):
+            enable += [start + k * step, start + k * step + off]
+    select = [10.5e-9, turn] + [turn + k * 1.05e-9 for k in range(1, 6)]
     return enable, select
+
+
+def margin_pair(time, table, fails_from=None):
+    """Margin pair at 4.6 GHz: supply steps down 25 mV at each of MARGIN_STEPS."""
+    levels = VDD - 0.025 * np.searchsorted(MARGIN_STEPS, time)
+    table["v(vddm)"] = levels
+    select_edges = [3.5e-9, 6e-9, 8.5e-9, 11e-9, 13.5e-9, 16e-9, 18.5e-9, 21e-9, 23.5e-9, 26e-9, 28.5e-9]
+    table["v(selm)"] = pwl(time, select_edges) * levels / VDD
+    enable = 1.5e-9
+    table["v(pm)"] = tank(time, 4.6e9)
+    stages = divider_outputs(4.6e9, enable)
+    out = output_divider(4.6e9, level_function([enable]), level_function(select_edges))
+    if fails_from is not None:
+        out = out[out < fails_from]
+    table["v(div2m)"] = ramp(time, stages[0]) * levels / VDD
+    table["v(c1m)"] = ramp(time, stages[1]) * levels / VDD
+    table["v(outm)"] = ramp(time, out) * levels / VDD
 
 
 def build_table(mutate=None):
@@ -104,21 +124,22 @@ def build_table(mutate=None):
     table["v(sel)"] = pwl(time, select_edges)
     options = mutate or {}
     for name, frequency in RATES.items():
-        tank_name, div2_name, div_name, out_name = divider.GROUPS[name]
+        tank_name, div2_name, div_name, ratio, out_name = divider.GROUPS[name]
         table[tank_name] = tank(time, frequency)
         stages = divider_outputs(frequency, enable_edges[0],
                                  div2_edge_rising=options.get("rising_div2", False),
                                  extra_stage=options.get("extra_stage", False) and name == "b")
         table[div2_name] = ramp(time, stages[0])
-        table[div_name] = ramp(time, stages[-1])
+        table[div_name] = ramp(time, stages[-1] if ratio == 32 else stages[1])
         if name == "b":
             for column, toggles in zip(divider.RIPPLE, stages[1:4]):
                 table[column] = ramp(time, toggles)
         out = output_divider(frequency, level_function(enable_edges), level_function(select_edges))
         table[out_name] = ramp(time, out)
     table["v(pd)"] = tank(time, 4e9)
+    margin_pair(time, table, options.get("margin_fails_from"))
     for copy in range(divider.SWEEP_COPIES):
-        enable, select = sweep_edges(2e-9 + copy * 50e-12, 24e-9 + copy * 50e-12)
+        enable, select = sweep_edges(2e-9 + copy * 10e-12, 24.5e-9 + copy * 10e-12)
         table[f"v(xs{copy}.en)"] = pwl(time, enable)
         table[f"v(xs{copy}.sel)"] = pwl(time, select)
         running = level_function(enable)
@@ -162,6 +183,32 @@ def test_rising_edge_divider_reads_half_a_period_late():
     assert figures["delay_div2_ps"] == pytest.approx((DIV2_DELAY + EDGE / 2) * 1e12 + 125, abs=1)
 
 
+def test_margin_of_a_clean_pair_is_the_last_step(clean):
+    figures, notes = divider.analyse(clean, VDD)
+    assert figures["supply_margin_mv"] == pytest.approx(125)
+    assert any("lower bound" in note for note in notes)
+
+
+@pytest.mark.parametrize("fails_from, margin", [(17e-9, 50), (12e-9, 25), (22e-9, 75), (3e-9, 0)])
+def test_margin_stops_at_the_first_failing_step(fails_from, margin):
+    figures, _ = divider.analyse(build_table({"margin_fails_from": fails_from}), VDD)
+    assert figures["supply_margin_mv"] == pytest.approx(margin)
+    assert figures["errors"] == 0
+
+
+def test_margin_pair_errors_stay_out_of_the_ratio_errors():
+    figures, _ = divider.analyse(build_table({"margin_fails_from": 8e-9}), VDD)
+    assert figures["errors"] == 0
+    assert figures["supply_margin_mv"] == 25
+
+
+def test_margin_supply_that_does_not_step_down_fails(clean):
+    table = dict(clean)
+    table["v(vddm)"] = VDD + 0.025 * np.searchsorted(MARGIN_STEPS, table["time"])
+    with pytest.raises(divider.MeasureError):
+        divider.analyse(table, VDD)
+
+
 def test_power_from_supply_current(clean):
     figures, _ = divider.analyse(clean, VDD)
     assert figures["power_div32_mw"] == pytest.approx(0.6, rel=1e-6)
@@ -182,7 +229,7 @@ def test_short_pulse_is_one_glitch(clean):
     table = dict(clean)
     out = table["v(outs2)"].copy()
     time = table["time"]
-    start = 3.6e-9  # copy 2 is in standby from 3.105 to 4.11 ns
+    start = 2.6e-9  # copy 2 is in standby from 2.02 to 3.12 ns
     out = np.maximum(out, np.interp(time, [start, start + 10e-12, start + 70e-12, start + 80e-12],
                                     [0, VDD, VDD, 0], left=0, right=0))
     table["v(outs2)"] = out
@@ -288,7 +335,7 @@ def test_errors_of_either_run_count(tmp_path, clean, faulty):
     glitch = dict(wrong)
     out = glitch["v(outs2)"].copy()
     time = glitch["time"]
-    start = 3.6e-9
+    start = 2.6e-9
     glitch["v(outs2)"] = np.maximum(out, np.interp(
         time, [start, start + 10e-12, start + 70e-12, start + 80e-12], [0, VDD, VDD, 0], left=0, right=0))
     expected, _ = divider.analyse(glitch, VDD)

@@ -114,3 +114,16 @@ C {lab_pin.sym} 1620 -230 0 1 {name=l61 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1580 -200 0 0 {name=l62 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1620 -170 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 -200 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {dummy input} 1820 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -340 0 0 {name=MD1 l=0.13u w=6.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {with MC1, about the width of the output divider's two clock inverters on the other tank node} 1910 -400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1880 -370 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 -340 0 0 {name=l66 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1880 -310 0 1 {name=l67 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 1880 -340 0 1 {name=l68 sig_type=std_logic lab=vnw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -200 0 0 {name=MD2 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of MD1} 1910 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1880 -230 0 1 {name=l69 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 1840 -200 0 0 {name=l70 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1880 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 -200 0 1 {name=l72 sig_type=std_logic lab=vss}
