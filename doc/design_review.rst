@@ -5,8 +5,9 @@ The architecture was reviewed before any circuit was designed, by working concre
 cases through it (R1 to R15). A second reading of the architecture and the
 specification gave five more cases (S1 to S5), found without simulation. The
 review of the first loop on transistors gave F1 to F7 and F12, the review of
-the plan for the logic, the model and the corners gave F8 to F11, and the
-benches gave B1 and B2. Each case below
+the plan for the logic, the model and the corners gave F8 to F11, the
+benches gave B1 and B2, and the review after the logic, the model and the
+corners landed gave G1 to G9. Each case below
 is kept with its severity, the fix or the reason for none, and the test or run
 that covers it. A case marked open has no covering test yet and is listed in
 ``signoff/pending``.
@@ -293,3 +294,70 @@ that covers it. A case marked open has no covering test yet and is listed in
        by three stages and track it (``runs/retime.md``).
      - the margins of ``runs/retime.md`` at tt, ss and ff, lock_typical and
        the loop bench at every corner.
+   * - G1
+     - The full-rate output path has no margin at ss: the output divider
+       divides from about 0.40 V a side and stops with its supply 20 mV low,
+       while the tank swings 0.411 V at 4 GHz in the loop.
+     - blocks the layout and det_jitter at ss
+     - Not closed. AC-coupled self-biased clock inputs, a second clock stage,
+       deeper forward bias (two fifths of the supply, with the wells under 4 %
+       of the ladder's current at 105 °C and 1.26 V) and the enable out of the
+       divide-by-2/3's stack divided at ss in a reduced deck, but the last
+       form left glitches at typical and the lock run's phase to the
+       operating point (``runs/blocks.md``, attempts 4 to 9). The tank's swing
+       at ss is the lever left.
+     - divider_ratio, divider_glitch and divider_supply_margin at every
+       corner, open at ss (``signoff/pending``).
+   * - G2
+     - The loop divider and both inputs of the output divider load tank node
+       p, and nothing loads n.
+     - moves the band table and the divider's margin
+     - The loop divider on p, the output divider on n, and a dummy inverter
+       in ``etspc_div2`` for the difference. The dco and spur benches load the
+       tank with the dividers themselves.
+     - tank_load_balance (``tank_load.imbalance_pct``, at most 10 %), the dco
+       and spur rows.
+   * - G3
+     - The IP has no decoupling of its own, and the package ring sets most of
+       det_jitter at ss.
+     - det_jitter at ss
+     - Decoupling inside the analog top and the output path on its own RC
+       branch, once G1 holds. Not built yet.
+     - det_jitter, open (``signoff/pending``).
+   * - G4
+     - A two-core machine would not land CI within 120 minutes.
+     - a submission would be refused for time
+     - The dco mismatch samples on the bank-inverter form of the deck, the
+       loop bench without the model's noise decks (``runs/cpu.md``).
+     - ``runs/cpu.md``. The 180 CPU minutes are not reached, listed as
+       ``ci_cpu`` in ``signoff/pending``.
+   * - G5
+     - The committed phase-noise plot carried a figure of an earlier design.
+     - a datasheet figure that no run makes
+     - Plots are copied from the CI run that made them, which the README
+       names.
+     - ``doc/phase_noise.png`` and the README.
+   * - G6
+     - Kit flops on the 2 GHz output clock cannot meet timing at the slow
+       library.
+     - breaks flow_slack_slow
+     - ``output_gate`` leaves the logic. ``out_en`` comes from the REF
+       domain, and ``dco_retime``'s enable flop starts and stops the output
+       on a whole cycle.
+     - the logic bench's ``standby_enables`` case, divider_glitch with the
+       enable swept over a whole output period in /2 and /3.
+   * - G7
+     - The divider bench drove the cells at VDD/2, 72 to 101 mV below the
+       tank's common mode at ss, where the same cells stopped.
+     - G1 could pass on the bench and fail in the loop
+     - The divider bench drives the cells at the dco bench's
+       ``common_mode_v``, and 30 mV above and below it at 4.6 GHz; the margin
+       pair lowers it with the supply by ``common_mode_slope``.
+     - divider_ratio, divider_glitch and divider_supply_margin.
+   * - G8
+     - Standby exit started the dividers before the forward bias had
+       settled.
+     - threatens the divider rows at standby exit
+     - ``fbb_en`` rises and falls with ``dco_en``.
+     - the logic bench's ``standby_enables`` case. The transistor bench of
+       standby exit is open (``standby``).

@@ -147,19 +147,52 @@ Divide-by-3 failing at ss and 4.6 GHz
    Synchroniser gates loaded the divider's clock. Its clock inverter went to
    5 µm/2.5 µm.
 
-Dividers failing at ss at the reduced swing (open)
+Dividers failing at ss at the reduced swing
    At 0.29 V a side about VDD/2, at 1.14 V and 105 °C, the clock inverters of
-   the full-rate cells do not switch fully. Forward body bias makes their PMOS
-   the stronger device, so the threshold sits above the tank's middle. The
-   clock of ``etspc_div2`` stays high for two thirds of the period and falls
-   only to 0.25 V, the weak precharge of its first stage does not finish, and
-   the stage divides by 4 at 4.6 GHz. The output divider needs about 0.40 V a
-   side at 4.6 GHz, because its retiming flop's precharged node discharges too
-   slowly and data arriving late in the low phase are missed. Centring the
-   thresholds mends 4.0 GHz but not 4.6 GHz and adds short pulses in standby,
-   and AC coupling with self-bias gives less than unity gain at this corner.
-   The levers left are the cells' topology and the tank's swing at ss
-   (``runs/blocks.md``).
+   the full-rate cells did not switch fully. Forward body bias makes their
+   PMOS the stronger device, so the threshold sat above the tank's middle,
+   the clock of ``etspc_div2`` stayed high for two thirds of the period and
+   the stage divided by 4 at 4.6 GHz. Centring the thresholds and AC coupling
+   through a rppd self-bias did not mend it (attempts 1 to 3 of
+   ``runs/blocks.md``).
+
+Dividers stopping at the tank's common mode (open)
+   Driven at the dco bench's common mode (0.672 V at ss) in place of VDD/2,
+   the dividers fail at ss even at the fixed drive: 1119 wrong periods and 19
+   glitches over both runs, and no margin below the corner's supply. The tank
+   sits about 60 mV above the clock inverters' threshold, whose PMOS forward
+   body bias makes the stronger device, so the clock spends most of the period
+   low. The old bench, at VDD/2, had hidden it. Typical and fast are clean at
+   their own common mode, with 100 and 125 mV of margin.
+
+AC-coupled clock inputs (not kept)
+   Clock inputs coupled through cap_cmim and biased at their own threshold
+   by a MOS feedback resistor, with a second clock stage, made the duty cycle
+   independent of the tank's common mode and let both dividers divide at ss
+   at the reduced swing in a reduced deck. On the whole bench they failed in
+   ways each mended in turn and then returned elsewhere:
+
+   * one clock stage gave a 0.23 to 1.05 V clock at 4.6 GHz, and a
+     DC-coupled second stage followed the first stage's offset to a rail;
+   * the output inverter on ``z`` of ``etspc_div2`` kept ``z`` from a full
+     swing, and the first ripple stage divided by 3;
+   * the keeper on ``y`` of ``dco_retime`` latched a partly discharged ``y``;
+   * the enable in the first stack of ``etspc_div23`` slowed /3, and the
+     enable synchroniser clocked from the first clock stage missed the
+     enable;
+   * the hold device on ``z`` gated by the asynchronous enable cut the last
+     pulse, and ``z`` dipped while ``y`` was still falling;
+   * the synchronised enable timed for ss gave 150 ps start pulses at
+     typical, and timed for typical gave runts at ss;
+   * a shared clock input for the output divider was too slow at ss;
+   * with every input biased at its threshold the operating point needed
+     source stepping, and the lock run's first DIV edge moved by about three
+     DCO periods with the operating point that the solver reached.
+
+   The last form divided cleanly at typical and fast but gave 2 glitches at
+   typical, 81 wrong periods and 56 glitches at ss, and a lock run that
+   started 818 ps late, so the landed cells stay (``runs/blocks.md``,
+   attempts 4 to 9).
 
 TDC
 ---

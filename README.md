@@ -132,7 +132,7 @@ make test    # builds, runs pytest, then signoff run on each configuration in si
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | hand-written levels above the leaf cells: DCO tank with its banks, and with its code register and decoder, coil, loop divider, output divider, TDC, analog top |
-| `rtl/` | loop logic (`rodclk_ctrl`: filter, lock detector, sequencer, band search, gain normalisation, edge counter, frequency steering, reference monitor, registers, output gate) and the d_cosim wrappers, which also hold the DCO's code register in the closed-loop decks |
+| `rtl/` | loop logic (`rodclk_ctrl`: filter, lock detector, sequencer, band search, gain normalisation, edge counter, frequency steering, reference monitor, registers) and the d_cosim wrappers, which also hold the DCO's code register in the closed-loop decks |
 | `model/` | phase-domain model, its block extraction and the `model` and `loop` benches |
 | `benches/` | ngspice decks of the signoff benches and the closed-loop harness |
 | `measure/` | measurement scripts of the benches |

@@ -48,6 +48,38 @@ f_high_ghz 4.4588, 4.3744, 4.5383, cover_mhz 14.496, 6.0562, 11.169,
 overlap_pct 47.244, 35.596, 58.439, fine_step_khz 350.97, 271.82, 445.44 and
 dnl_lsb 1.1117, 1.0399, 1.1564.
 
+### dco with the dividers on the tank
+
+The bench now loads the tank with the dividers themselves, as
+`rodclk_analog` does: `div32` on p, `outdiv` with `out_buffer` and the 200 fF
+spine on n, their wells on `vnw`, in place of 15 fF on each side and a row of
+PMOS wells. It also prints `common_mode_slope`, the change of the mean of
+v(p) over whole tank periods per volt of supply, from the pushed-supply run.
+Runs of 2026-12-23 from 17:59 UTC,
+`signoff sim signoff/rodclk.toml dco --corner C --samples 0`, each in its
+own copy of the working tree with six other simulations beside it.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| f_low_ghz | 3.6416 | 3.5364 | 3.7477 |
+| f_high_ghz | 4.4540 | 4.3716 | 4.5316 |
+| cover_mhz | 11.910 | 6.0008 | 14.956 |
+| overlap_pct | 47.847 | 35.310 | 58.971 |
+| fine_step_khz | 343.97 | 280.13 | 455.21 |
+| dnl_lsb | 1.0912 | 1.0689 | 1.1803 |
+| swing_min_v | 0.92218 | 0.71078 | 1.0387 |
+| pushing_mhz_v | -181.61 | -156.14 | -197.25 |
+| slope_ppm_k | -37.608 | -33.991 | -42.736 |
+| band_code, fine_code | 32, 77 | 39, 99 | 24, 54 |
+| kdco_khz | 237.40 | 208.99 | 278.78 |
+| idd_ma (the dividers included) | 5.0501 | 4.2910 | 5.8141 |
+| common_mode_v | 0.66560 | 0.67174 | 0.77214 |
+| common_mode_slope | 0.66806 | 0.64450 | 0.72150 |
+| user time of signoff sim | 621 s | 584 s | 642 s |
+
+Every locked dco row is met at every corner. The dividers switching on the
+tank cost the bench about 2.5 times its CPU.
+
 ## tdc
 
 Start is driven through `ref_buffer` and stop through the last `tspc_div2`
@@ -231,6 +263,82 @@ The reduced deck also read the dividers' load on the tank node at ss and
 inputs of the output divider on p and nothing on n, while `benches/dco.sp` and
 `benches/spur.sp` load each tank side with 15 fF for the dividers. That
 difference is listed in `signoff/pending` (tank_load_balance).
+
+### At the tank's common mode
+
+The bench now drives the cells at the dco bench's `common_mode_v` at the same
+corner and supply (0.6656, 0.67174 and 0.77214 V at tt, ss and ff, from the
+runs above), with two more pairs at 4.6 GHz 30 mV above and below it, and
+takes the reduced swing from the same runs' `swing_min_v`. The standby sweep
+has ten copies 10 ps apart whose enable falls every 1.6 ns, so that the
+entries and exits cover a whole output period in /2 (500 ps) and in /3
+(750 ps) at 10 ps steps, and the ratio sweep gives 60 changes over a DCO
+period. A margin pair at 4.6 GHz, with twice the estimated wire loads inside
+the drawn block, runs on a supply that steps down by 25 mV every 5 ns from
+6 ns with its common mode lowered by `common_mode_slope`;
+`supply_margin_mv` is the last step before the first one with a wrong
+period. The runs below are of the landed cells, with the output divider on n
+and the dummy inverter of `etspc_div2` on p (see tank load below), made on
+2026-12-23 from 17:59 UTC by
+`signoff sim signoff/rodclk.toml divider --corner C --samples 0` in a copy of
+the tree each, with six other simulations beside them. They used the
+common mode and least swing of the dco runs with the redesigned cells of
+attempt 9 (0.66812, 0.67161, 0.77277 V and 0.91367, 0.71103, 1.0223 V), which
+the deck has since replaced by the figures above; the low swing was
+therefore 0.36547, 0.28441 and 0.40892 V a side.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| errors (both runs) | 0 | 1119 | 0 |
+| glitches (both runs) | 0 | 19 | 0 |
+| errors_low_swing | 0 | 670 | 0 |
+| glitches_low_swing | 0 | 0 | 0 |
+| supply_margin_mv (reduced swing) | 100 | 0 | 125 (every step) |
+| supply_margin_fixed_mv | 125 (every step) | 0 | 125 (every step) |
+| power_div32_mw, fixed drive | 0.23867 | 0.16366 | 0.30438 |
+| power_outdiv_mw, fixed drive | 0.59774 | 0.46771 | 0.83709 |
+| user time of signoff sim | 682 s | 643 s | 706 s |
+| analysis time of the second run | | 297 s | |
+
+divider_ratio and divider_glitch are met at tt and ff, as before, and missed
+at ss, now also at the fixed drive: at the tank's common mode the clock
+inverters of the landed cells leave the clock low for most of the period at
+ss (attempt 4 below). divider_supply_margin is met at tt and ff and missed
+at ss. The deck holds about 1,780 transistors against 850 before, and takes
+about three times the CPU.
+
+### Attempts at the tank's common mode at ss
+
+A reduced deck (one tank side, `div32` and `outdiv` with the bench's loads,
+`sel3` high from 7 to 11 ns, 14 ns at a 4 ps step, about 15 s) was used to
+look at the cells at ss, 4.6 GHz and the reduced swing, driven at the tank's
+common mode. It is not kept in the repository. The attempts are at the
+levers of the design review's G1 in order, except the tank's swing at ss,
+which was not tried. None is kept.
+
+| attempt | change | figures | cost |
+|---|---|---|---|
+| 4 | none, driven at 0.671 V in place of VDD/2 (reduced deck) | 41 wrong periods of 41 at 4.6 GHz at both 0.29 and 0.45 V a side; 0 at 0.45 V about VDD/2. The clock of `etspc_div2` swings from 0 to 0.75 V and is high 30 % of the period | 14 s a run |
+| 5 | clock inputs coupled through cap_cmim (5, 8 and 7 µm square) and self-biased by a 0.15 µm by 1 µm NMOS (about 120 kohm at ss); then a second stage of the same ratio; then of 2.3 to 1 (reduced deck) | one stage: 41 wrong, clock 0.23 to 1.05 V, high 60 %. Two stages alike: 41 wrong, high 43 %. 2.3 to 1: 12 wrong at 1.14 V, 19 at 1.09 V, loop divider clean at 1.14 V | 14 s a run |
+| 6 | as 5 with `z` of `etspc_div2` buffered, forward bias at two fifths of the supply (ladder of five units), the keeper of `dco_retime` removed and the enable out of the first stack of `etspc_div23` (reduced deck) | 0 wrong at 1.14 V and 0.29 V at 0.641, 0.671 and 0.701 V; 0 at 3.4 GHz at 1.09 V; at 4.6 GHz and 1.09 V 12 wrong at 0.29 V, 0 wrong and 1 glitch at 0.40 V. The wells drew 0.53, 0.55 and 0.57 µA at 105 °C and 1.26 V (ss, tt, ff models) against 14.7, 16.2 and 17.9 µA in the ladder | 14 s a run |
+| 7 | as 6 on the whole bench, enable synchroniser of `dco_retime` on the opposite clock phase, hold devices on the synchronised enable, dummy clock input on p | ss: 18 errors, 6 glitches, margin 0 mV (75 mV at the fixed drive); tt: 0 errors, 24 glitches (150 ps start pulses); ff: 0 errors, 1 glitch | 12 to 13 min a corner |
+| 8 | one shared clock input for `etspc_div23` and `dco_retime` | ss: 272 errors, 4 glitches, `etspc_div2` no longer divides at the reduced swing; tt and ff: 0 and 0 | 12 min a corner |
+| 9 | separate inputs as in 7, enable synchroniser in phase with its inverter sized as the divider's output inverter, the stack under `z` of `dco_retime` at 0.7 µm and its first output inverter 0.6 over 0.3 µm | ss: 81 errors, 56 glitches at 0.284 V a side, margin 0 mV; tt: 0 errors, 2 glitches; ff: 0 and 0. The lock run at tt with these cells started 817.9 ps late (locked 0), because the first DIV edge follows the operating point that source stepping reaches | 11 to 12 min a corner, lock 25 min |
+
+Attempts 7 to 9 trade glitches at typical against errors at ss through the
+timing of the synchronised enable against the divider's data, which at ss
+and 4.6 GHz arrive near half a period after the clock edge; no sizing found
+held both. Attempt 9 also breaks the lock bench's start, and a change that
+costs a met row is not kept, so the landed cells stay, and divider_ratio,
+divider_glitch and divider_supply_margin stay pending at ss with the figures
+of the table above. The next lever is the tank's swing at ss, where the DCO
+draws about 3.4 mW of the 90 mW allowed. The reduced deck's run folders of
+attempts 4 to 9 and the generator of their schematics were kept outside the
+repository only.
+
+The slow-and-cold crossing of G1 was started for attempt 9 and stopped
+unfinished when attempt 9 was dropped; it has not been run on the landed
+cells.
 
 ## Mismatch at tt
 

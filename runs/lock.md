@@ -165,3 +165,26 @@ Attempts 5 and 6 take α and ρ from gain normalisation at the new figures, as
 gain of 236.5 kHz (fine 40 to 64 in band 32 of this deck) and the tdc bench's
 step of 9.561 ps give G = 0.0495, so α = 6 (1.5 codes a step) and ρ = 50.
 Attempts 2 and 3 ran α 8, which predates the normalisation.
+
+## Presets after the tank's balance
+
+With the output divider moved to tank node n and the dummy inverter on p,
+the tank carries about 25 fF a side where it had about 27 fF on p alone, and
+the DCO at the old presets (32, 67) runs 6.4 MHz slow. The presets were found
+again as above, with the logic held in reset, in copies of the lock deck as
+`signoff sim` writes it (2026-12-23), the frequency counted from 18 to 30 ns:
+
+| coarse, fine | DCO frequency, 18 to 30 ns | first DIV edge | length |
+|---|---|---|---|
+| 32, 67 | 3.99359 GHz | 8.34912 ns | 30 ns |
+| 32, 75 | 3.99548 GHz | 8.34538 ns | 30 ns |
+
+The step is 237 kHz a code, so 4.000 GHz lies at fine 94 in band 32, at the
+edge of the 32 to 95 window within which the logic keeps a band. Runs of 10 ns
+with the logic running put coarse 33, fine 50 at 3.99962 GHz and fine 52 at
+4.00009 GHz between 3 and 10 ns, where the frequency still reads about
+0.5 MHz low (32, 67 read 3.99307 GHz there), so the retained codes are now
+coarse 33, fine 50, and the deck's first DIV edge at those codes is 8.3390 ns,
+read at half of REF's peak. A lock run at the old presets and first edge
+(8.3376 ns) with the balanced tank started 60.81 ps late and did not lock
+(locked 0, flag 1, final error 11.88 ps, settled at cycle 31, about 25 minutes with six other simulations beside it).

@@ -4,7 +4,7 @@
 `etspc_div2`) and the output divider (`outdiv`, input and retiming clock tied)
 to tank node p, and nothing to n. `benches/dco.sp` and `benches/spur.sp`
 instead load each tank side with 15 fF for the dividers.
-`benches/tank_load.sp` measures the load that the two dividers put on p.
+`benches/tank_load.sp` measured the load that the two dividers put on p; the section at the end describes the bench as it now stands.
 
 ## Bench
 
@@ -135,3 +135,32 @@ The one-sided load makes the swing of p and n unequal and moves their
 crossing. Neither this deck nor the dco and spur benches measures how much
 that changes the swing, the common mode or the impulse sensitivity, so the
 figures of those benches stand for a balanced tank only.
+
+## Both tank sides, as signoff bench
+
+The loop divider now sits on p and the output divider on n, and
+`etspc_div2` carries a dummy inverter (6.2 µm over 3.1 µm, with its own clock
+inverter about the width of the output divider's two) so that both nodes see
+the same capacitance. `benches/tank_load.sp` is a signoff bench: it drives p
+and n in antiphase at the loop's common mode and swing, reads each side's
+capacitance and conductance, and prints `imbalance_pct`, the difference of
+the two capacitances over their mean, which the row tank_load_balance holds
+at 10 % at most. The conductance's difference is printed as
+`conductance_imbalance_pct`; it is about 1 % of the coil's own loss
+conductance on a side. The wells sit at three quarters of the supply behind
+21 kohm and 1 pF, as `bias_beta` gives them. Runs of 2026-12-23 at about
+17:50 UTC, `signoff sim signoff/rodclk.toml tank_load --corner C --samples 0`,
+about 23 s each:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| c_ff_p | 24.554 | 22.484 | 26.291 |
+| c_ff_n | 24.880 | 21.396 | 27.502 |
+| g_us_p | 147.72 | 196.04 | 114.94 |
+| g_us_n | 198.73 | 223.68 | 168.84 |
+| imbalance_pct | 1.3157 | 4.9591 | 4.5012 |
+| conductance_imbalance_pct | 29.453 | 13.171 | 37.984 |
+
+With 6.5 µm over 3.25 µm the capacitance differed by 2.6, 9.0 and 0.6 %.
+The known 10 fF and 50 µS load read back within 0.03 %, as before. The
+dco and spur benches now load the tank with the dividers themselves.
