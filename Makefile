@@ -44,7 +44,7 @@ build/rtl/loop_cosim.vvp: $(wildcard rtl/*.sv rtl/cosim/*.sv) Makefile
 	iverilog -g2012 -o $@ $(rtl_presets) -s loop_cosim $(wildcard rtl/*.sv) rtl/cosim/loop_cosim.sv
 
 test: build
-	$(python) -m pytest -q tests
+	$(python) -m pytest -q -n auto tests
 	for configuration in $(configurations); do signoff run $$configuration || exit 1; done
 
 # the lock bench alone, as signoff runs it, then the results table

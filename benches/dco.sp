@@ -74,10 +74,15 @@ rd12 d12s d12 1k
 
 * The dividers load the tank as in rodclk_analog: the loop divider on p, the
 * output divider with its buffer and the spine on n, their wells on vnw.
+* They are enabled 0.2 ns after the operating point, with a 50 ps edge
+* through 1 kohm that follows the supply: enabled from the start, their
+* dynamic nodes leave the operating point without a solution under mismatch.
 vsel sel3 0 0
-xdiv p div2 div4 div en vnw vdd 0 div32
-xout n sel3 retimed en vnw vdd 0 outdiv
-xbuf retimed clk_out en vdd 0 out_buffer
+bdividers dividers_src 0 v = v(vdd) * min(max((time - 0.2n) / 50p, 0), 1)
+rdividers dividers_src dividers 1k
+xdiv p div2 div4 div dividers vnw vdd 0 div32
+xout n sel3 retimed dividers vnw vdd 0 outdiv
+xbuf retimed clk_out dividers vdd 0 out_buffer
 cspine clk_out 0 200f
 
 xdut p n vtail en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ckr rst_n vdd 0 dco

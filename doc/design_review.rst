@@ -305,7 +305,8 @@ that covers it. A case marked open has no covering test yet and is listed in
        divide-by-2/3's stack divided at ss in a reduced deck, but the last
        form left glitches at typical and the lock run's phase to the
        operating point (``runs/blocks.md``, attempts 4 to 9). The tank's swing
-       at ss is the lever left.
+       at ss alone cannot close it: the cells already miss at the bench's
+       fixed drive, above the tank's swing at ss.
      - divider_ratio, divider_glitch and divider_supply_margin at every
        corner, open at ss (``signoff/pending``).
    * - G2
@@ -314,7 +315,8 @@ that covers it. A case marked open has no covering test yet and is listed in
      - moves the band table and the divider's margin
      - The loop divider on p, the output divider on n, and a dummy inverter
        in ``etspc_div2`` for the difference. The dco and spur benches load the
-       tank with the dividers themselves.
+       tank with the dividers themselves, and the model's block decks with the
+       capacitance and conductance that tank_load measures on each side.
      - tank_load_balance (``tank_load.imbalance_pct``, at most 10 %), the dco
        and spur rows.
    * - G3
@@ -322,13 +324,16 @@ that covers it. A case marked open has no covering test yet and is listed in
        det_jitter at ss.
      - det_jitter at ss
      - Decoupling inside the analog top and the output path on its own RC
-       branch, once G1 holds. Not built yet.
-     - det_jitter, open (``signoff/pending``).
+       branch, once G1 holds. Not built yet. With the tank balanced and the
+       block decks loaded as the loop's tank, det_jitter reads 2.577 ps at ss
+       (``runs/loop.md``, run X).
+     - det_jitter, met at every corner.
    * - G4
      - A two-core machine would not land CI within 120 minutes.
      - a submission would be refused for time
      - The dco mismatch samples on the bank-inverter form of the deck, the
-       loop bench without the model's noise decks (``runs/cpu.md``).
+       loop bench without the model's noise decks, the longest benches first
+       in the configuration and pytest on every core (``runs/cpu.md``).
      - ``runs/cpu.md``. The 180 CPU minutes are not reached, listed as
        ``ci_cpu`` in ``signoff/pending``.
    * - G5

@@ -194,6 +194,34 @@ AC-coupled clock inputs (not kept)
    started 818 ps late, so the landed cells stay (``runs/blocks.md``,
    attempts 4 to 9).
 
+Dividers enabled at the dco bench's operating point
+   With the dividers on the tank, the dco bench enabled them from the start.
+   Their dynamic nodes have no DC path, and in two of five mismatch samples at
+   tt the operating point failed: gmin and source stepping gave up, one sample
+   stopped with the time step too small and another stayed in the transient
+   operating point for over 25 CPU minutes. The dividers are now enabled
+   0.2 ns after the operating point with an edge that follows the supply, as
+   in the tank_load bench, and all five samples run (``runs/blocks.md``).
+
+Block extraction on an unloaded tank
+   The model's block decks kept 15 fF on each tank node after the dividers
+   moved onto both sides of the loop's tank, about 10 fF a side less than the
+   dividers put there. At ff the extraction chose band 23 at fine code 87,
+   where the loop's own tank locks about 20 codes higher, and model_match read
+   22.1 % against 20 %. The decks now load each side with the capacitance and
+   conductance that the tank_load bench measures at that corner (band 24,
+   fine code 65 at ff; ``runs/loop.md``).
+
+Sign check failing on an overshoot
+   With the loaded block decks the ff step run, through the first resume
+   gear, went from 52.1 ps past the lock point to −20.2 ps and back. The
+   bench's sign check ended the approach only at the first cycle within one
+   step of the lock point, which this run jumped over, so the return from the
+   other side read as moving away and lock_sign read 0. The approach now ends
+   at the first cycle within one step or past the lock point, and the run
+   reads 1 (``runs/loop.md``). A run that turns away before reaching the lock
+   point still reads 0.
+
 TDC
 ---
 

@@ -85,14 +85,16 @@ def sign_ok(errors, step):
 
     The code that cycle 0 gives loads half a cycle before conversion 2, so the
     move from 0 to 1 is the free-running DCO's and is left out. The approach ends
-    at the first cycle within one step of the lock point.
+    at the first cycle within one step of the lock point or past it, since a
+    loop that overshoots can jump over that step and then return toward lock
+    from the other side.
     """
     errors = np.asarray(errors)
     if len(errors) < 4 or abs(errors[0]) <= step:
         raise MeasureError("the run starts inside one step of the lock point; no correction to judge")
     side = np.sign(errors[0])
-    inside = np.flatnonzero(np.abs(errors) <= step)
-    end = inside[0] if len(inside) else len(errors) - 1
+    reached = np.flatnonzero((np.abs(errors) <= step) | (side * errors < 0))
+    end = reached[0] if len(reached) else len(errors) - 1
     moves = side * np.diff(errors[1:end + 1])
     tolerance = sign_tolerance * step
     toward = len(moves) > 0 and side * (errors[end] - errors[1]) < -tolerance

@@ -40,6 +40,30 @@ class ExtractError(RuntimeError):
     pass
 
 
+# Capacitance (F) and conductance (S) that the dividers put on each tank node at
+# the closed loop's common mode and swing, from the tank_load bench
+# (signoff sim signoff/rodclk.toml tank_load --corner C --samples 0, runs/tank_load.md,
+# 2026-12-23): the loop divider on p, the output divider with its buffer on n.
+TANK_LOAD = {
+    "tt": {"p": (24.554e-15, 147.72e-6), "n": (24.880e-15, 198.73e-6)},
+    "ss": {"p": (22.484e-15, 196.04e-6), "n": (21.396e-15, 223.68e-6)},
+    "ff": {"p": (26.291e-15, 114.94e-6), "n": (27.502e-15, 168.84e-6)},
+}
+
+
+def tank_load(corner, suffix=""):
+    """Lines that load p and n (with suffix) as the dividers do at this corner."""
+    if corner not in TANK_LOAD:
+        raise ExtractError(f"no divider load for the tank at corner {corner}")
+    lines = []
+    for side in ("p", "n"):
+        capacitance, conductance = TANK_LOAD[corner][side]
+        node = side + suffix
+        lines.append(f"cload{node} {node} 0 {capacitance:.6g}")
+        lines.append(f"rload{node} {node} 0 {1.0 / conductance:.6g}")
+    return "\n".join(lines)
+
+
 # decks
 
 def fill(template, values):
@@ -158,6 +182,7 @@ def run_codes(setting, name, codes, cpu, warm=True):
     text = fill("dco_codes.sp", {
         "header": setting["header"], "netlist": setting["netlist"], "stdcells": setting["stdcells"],
         "root": setting["root"], "drivers": drivers(codes, setting["vdd"]),
+        "load": tank_load(setting["corner"]),
         "stop": f"{segments[-1][2] * 1e9 + 0.05:.4f}n", "table": f"{name}.data", "other_run": other_run,
     })
     simulate(setting, name, text, cpu)
@@ -412,6 +437,7 @@ def run_isf(setting, code, lock_hz, cpu, count=KICK_COUNT, spacing=KICK_SPACING_
         "header": setting["header"], "netlist": setting["netlist"], "stdcells": setting["stdcells"],
         "root": setting["root"], "drivers": drivers([code], setting["vdd"]),
         "drivers_unkicked": drivers([code], setting["vdd"], "u"),
+        "load": tank_load(setting["corner"]), "load_unkicked": tank_load(setting["corner"], "u"),
         "kicks": kick_source(times, signs), "step": f"{ISF_STEP_S * 1e12:g}p", "stop": f"{stop * 1e9:.4f}n",
         "table": "dco_isf.data",
     })

@@ -250,6 +250,21 @@ def test_moving_away_after_first_correction():
     assert loop.sign_ok(-errors, step) == 0
 
 
+def test_overshoot_past_the_lock_point_corrected():
+    # the ff step run of runs/loop.md: past the lock point at cycle 5, then back toward it
+    errors = 1e-12 * np.array([52.11, 52.24, 48.46, 32.63, 8.17, -11.60, -18.84, -20.16, -16.88, -11.42,
+                               -4.84, 0.98, 4.12, 6.20, 5.0, 3.0])
+    assert loop.sign_ok(errors, 6.46e-12) == 1
+    assert loop.sign_ok(-errors, 6.46e-12) == 1
+
+
+def test_turning_away_before_the_lock_point():
+    errors = 1e-12 * np.array([52.11, 52.24, 48.46, 32.63, 40.0, 20.0, -11.60, -18.84, -20.16, -16.88, -11.42,
+                               -4.84, 0.98, 4.12, 6.20, 5.0])
+    assert loop.sign_ok(errors, 6.46e-12) == 0
+    assert loop.sign_ok(-errors, 6.46e-12) == 0
+
+
 def test_free_running_first_cycle_not_judged():
     # the first move, before any correction lands, may go either way
     errors = decaying().copy()

@@ -95,6 +95,16 @@ def test_other_temperature_stays_in_range():
     assert blocks.other_temperature(-40) == 0
 
 
+def test_tank_load_puts_each_side_on_its_own_node():
+    lines = blocks.tank_load("ss", "u").splitlines()
+    assert lines == ["cloadpu pu 0 2.2484e-14", "rloadpu pu 0 5101", "cloadnu nu 0 2.1396e-14", "rloadnu nu 0 4470.67"]
+
+
+def test_tank_load_fails_at_an_unknown_corner():
+    with pytest.raises(blocks.ExtractError):
+        blocks.tank_load("sf")
+
+
 def test_fill_fails_on_a_missing_value():
     with pytest.raises(blocks.ExtractError):
         blocks.fill("dco_codes.sp", {"header": "h"})

@@ -13,9 +13,8 @@ xbias en en vtail vnw vdd 0 bias_beta
 xtank p n vtail en c0 c1 c2 c3 c4 c5 f0 f1 f2
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd 0 dco_tank
 
-* divider inputs as in the dco bench
-cp p 0 15f
-cn n 0 15f
+* the dividers' load on each side at this corner
+@load@
 
 * bank drivers, one kit inverter a line as the register's output stage
 @drivers@

@@ -40,10 +40,10 @@ makes every figure again.
 | lock_corners | settled = 1 | 1 | 1 | 1 | loop | schematic | met |
 | lock_count | 1 | 1 | 1 | 1 | loop | schematic | met |
 | lock_sign | 1 | 1 | 1 | 1 | loop | schematic | met |
-| model_match | ≤ 20 % | 9.05 | 5.61 | 15.17 | loop | schematic and model | met |
-| det_jitter | ≤ 3 ps | 1.747 | 3.398 | 2.347 | loop | schematic | missed at ss |
-| power | ≤ 90 mW at tt | 6.06 | 4.78 | 7.22 | loop | schematic | met |
-| power_stretch | ≤ 60 mW at tt | 6.06 | | | loop | schematic | met |
+| model_match | ≤ 20 % | 10.48 | 8.32 | 10.90 | loop (`runs/loop.md`, runs W, X, V) | schematic and model | met |
+| det_jitter | ≤ 3 ps | 2.620 | 2.577 | 2.085 | loop (runs W, X, V) | schematic | met |
+| power | ≤ 90 mW at tt | 6.13 | 4.83 | 7.30 | loop (runs W, X, V) | schematic | met |
+| power_stretch | ≤ 60 mW at tt | 6.13 | | | loop (run W) | schematic | met |
 | ref_spur | ≤ −40 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
 | ref_spur_stretch | ≤ −45 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
 | jitter | ≤ 1.5 ps | 0.722 | 0.484 | 0.953 | model | model | met (estimate) |

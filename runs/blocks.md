@@ -80,6 +80,33 @@ own copy of the working tree with six other simulations beside it.
 Every locked dco row is met at every corner. The dividers switching on the
 tank cost the bench about 2.5 times its CPU.
 
+In the clean-clone CI run of commit 75fae0f, two of the five mismatch
+samples at tt gave no figure: sample 1 stopped with `Transient op failed,
+timestep too small` after gmin and source stepping failed, and sample 4 stayed
+in the transient operating point for over 25 CPU minutes when it was run
+again here. The dividers were enabled from the start, and their dynamic nodes
+have no DC path. They are now enabled 0.2 ns after the operating point
+through 1 kohm by a 50 ps ramp that follows the supply (`dividers` in
+`benches/dco.sp`), as in the tank_load bench. Run of 2026-12-23 at 21:21 UTC,
+`signoff sim signoff/rodclk.toml dco --corner tt --samples 5 -j 6`, with up to
+three other simulations beside it:
+
+| figure | tt before (enabled at the start) | tt | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+|---|---|---|---|---|---|---|---|
+| overlap_pct | 47.847 | 47.816 | 47.790 | 47.528 | 47.683 | 48.061 | 49.075 |
+| cover_mhz | 11.910 | 11.920 | 11.967 | 10.522 | 9.9668 | 12.133 | 10.455 |
+| fine_step_khz | 343.97 | 344.65 | 440.72 | 441.75 | 347.30 | 482.61 | 521.80 |
+| swing_min_v | 0.92218 | 0.92204 | | | | | |
+| common_mode_v | 0.66560 | 0.66561 | | | | | |
+| common_mode_slope | 0.66806 | 0.66815 | | | | | |
+| idd_ma | 5.0501 | 5.1268 | | | | | |
+| ngspice analysis time | 351.6 s | 331.9 s | 127.5 s | 129.0 s | 129.5 s | 131.2 s | 123.2 s |
+
+Every dco row is met at tt, and dco_overlap_mismatch reads 47.528 % at worst
+(sample 2). The common mode, its slope and the least swing, which the divider
+bench takes from this bench, moved by 0.01 mV, 0.01 % and 0.02 %. ss and ff
+were not run again here; the CI run makes them.
+
 ## tdc
 
 Start is driven through `ref_buffer` and stop through the last `tspc_div2`
@@ -336,9 +363,18 @@ draws about 3.4 mW of the 90 mW allowed. The reduced deck's run folders of
 attempts 4 to 9 and the generator of their schematics were kept outside the
 repository only.
 
+The tank's swing at ss was not tried as a change. At the tank's common mode
+the landed cells already miss at the bench's fixed drive of 0.45 V a side
+(449 of the 1119 wrong periods and all 19 glitches), which is above the
+0.411 V a side that the tank swings in the loop at ss, so a larger swing
+alone would not meet divider_ratio or divider_glitch; the fixed-drive misses
+need the clock inverters' threshold moved against the common mode, which
+attempts 2 and 5 to 9 tried.
+
 The slow-and-cold crossing of G1 was started for attempt 9 and stopped
-unfinished when attempt 9 was dropped; it has not been run on the landed
-cells.
+unfinished when attempt 9 was dropped. That run was not valid in any case:
+the deck tells the corner from its temperature, so at −40 °C it took ff's
+common mode and swing. It has not been run on the landed cells.
 
 ## Mismatch at tt
 

@@ -96,6 +96,23 @@ budgets.
 
 ## Whole CI run
 
+`.ci/run` on a fresh clone of commit 75fae0f (the dividers on the dco and
+spur benches' tank, the divider bench at the tank's common mode, the dco
+samples on the bank-inverter form and the loop bench without its noise
+decks) took 4403 s, 73 minutes, on 8 cores, over the 60 allowed: pytest
+231 s (426 passed), the spec check 3486 s and the faults 632 s. Its user CPU
+was not recorded. It ended SIGNOFF FAIL: model_match read 22.08 % at ff, and
+two dco mismatch samples at tt gave no figure (`doc/failures.rst`, "Block
+extraction on an unloaded tank" and "Dividers enabled at the dco bench's
+operating point"). The configuration then listed the loop and spur benches,
+the longest runs, last. They now stand first in `signoff/rodclk.toml` (loop,
+spur, lock, dco, divider, tdc, model, tank_load, bias, logic), so that they
+start at once if signoff takes the benches in the listed order, which its
+help does not state; and pytest runs on every core (`pytest -n auto`,
+pytest-xdist): 43 s against 102 s for the 428 cases here with two to three
+simulations beside it.
+
+
 `.ci/run` on a fresh clone of commit 8eeff49 with an empty HOME (2026-12-23,
 05:47 to 06:33 UTC) took 46 minutes 0 s (279 minutes of user CPU): pytest
 135 s (410 passed), the spec check 2134 s and the faults 458 s. It ended

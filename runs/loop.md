@@ -504,3 +504,50 @@ extraction and model about 215, 185 and 193 s, so the bench costs about
 1,807, 1,542 and 1,708 s at tt, ss and ff (30.1, 25.7 and 28.5 minutes). KLU
 found no operating point at tt with the output buffer's branch, and both runs
 there held the supply nodes at SPARSE's (`operating_point = sparse`).
+
+## Block decks on the loaded tank
+
+In the clean-clone CI run of commit 75fae0f, model_match read 22.08 % at ff.
+The loop's tank then carried the loop divider on p and the output divider on
+n, about 25 fF a side, while the block decks of the extraction still held
+15 fF on each side, so the extraction chose band 23 at fine code 87 at ff and
+the loop's own tank locked some 20 codes higher. The decks `dco_codes.sp` and
+`dco_isf.sp` now load p and n with the capacitance and conductance that the
+tank_load bench measures on each side at the corner (`TANK_LOAD` in
+`model/blocks.py`). Runs V, W and X are `signoff sim signoff/rodclk.toml loop
+--corner C --samples 0` on the working tree of 2026-12-23 from 21:18 (ff) and
+21:36 UTC (tt, ss), with one to three other simulations beside them. The ff
+run's sign_ok was read again from its step run's table after the fix to the
+sign check below; every other figure is as the bench printed it.
+
+| run | corner | band, fine code (extraction) | fine used | kdco (kHz) | TDC step (ps) | α, ρ | settled | count_ok | sign_ok | model_error_pct | dj_ps | power_mw | initial_error_ps | settling cycles |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| V | ff | 24, 65 (23, 87 before) | 65 | 291.75 | 7.358 | 14, 27 | 1 | 1 | 1 (0 as printed) | 10.904 | 2.085 | 7.296 | 52.11 | 17 |
+| W | tt | 33, 46 | 50 | 244.58 | 11.08 | 21, 42 | 1 | 1 | 1 | 10.476 | 2.620 | 6.126 | 53.24 | 13 |
+| X | ss | 40, 51 | 61 | 208.38 | 15.157 | 33, 66 | 1 | 1 | 1 | 8.316 | 2.577 | 4.833 | 50.96 | 14 |
+
+Every loop row is met at every corner, det_jitter at ss too (2.577 ps, with
+1.907 ps of pattern, 0.683 ps of wander and 0.612 ps of the rest). The
+hand-over residuals were −0.64, −0.36 and −0.34 ps and 0 code. The step runs'
+errors (ps against the fitted lock point) were:
+
+```
+W tt  53.2 53.2 48.3 33.3 18.2 4.1 -6.4 -13.7 -17.2 -18.0 -17.1 -14.8 -12.8 -10.7 -8.8 -5.8 -4.1 -3.9 -3.9
+      -2.8 -2.3 -1.4 -0.8 0.3 0.9 1.7 1.8 1.0 -0.4 -1.3 -1.3 -1.7
+X ss  51.0 51.3 47.1 33.0 19.6 6.3 -4.2 -10.7 -14.7 -16.3 -17.9 -17.8 -18.2 -17.7 -15.1 -11.0 -7.5 -3.5 -0.9
+      1.3 2.9 4.4 4.3 2.9 0.3 -1.2 -1.5 -1.5 -0.2 1.4 1.6
+V ff  52.1 52.2 48.5 32.6 8.2 -11.6 -18.8 -20.2 -16.9 -11.4 -4.8 1.0 4.1 6.2 7.3 7.6 7.4 7.1 6.2 4.7 2.2
+      0.4 -0.6 -1.1 -2.2 -2.5 -1.6 0.5 2.0 3.4 4.0 3.7 2.9 2.0 0.6 0.4
+```
+
+At ff the first resume gear carried the error from 8.2 ps past the lock
+point to −11.6 ps in one conversion, over the band of one fitted step
+(6.46 ps) in which the sign check ended the approach, so the return toward
+lock from the other side read as moving away and the bench printed sign_ok 0.
+The check now ends the approach at the first cycle within one step of the
+lock point or past it (`measure/loop.py`, `doc/failures.rst`).
+
+CPU (ngspice and Python, one thread, at load 1 to 3): block extraction 186,
+159 and 120 s, step runs 837, 699 and 938 s, runs in lock 558, 542 and 593 s
+at tt, ss and ff, so the bench costs about 1,581, 1,400 and 1,651 s (26.4,
+23.3 and 27.5 minutes).
