@@ -35,7 +35,7 @@ rtl: build/rtl/loop_cosim.vvp
 # retained codes, the resume gears and the 8-level dither of the typical lock
 # run (runs/lock.md, runs/dither.md), alpha in 1/16 code
 rtl_presets := -Ploop_cosim.COARSE_PRESET=33 -Ploop_cosim.FINE_PRESET=50 \
-	-Ploop_cosim.ALPHA=22 -Ploop_cosim.RHO=44 -Ploop_cosim.RESUME_GEARS=1 \
+	-Ploop_cosim.ALPHA=21 -Ploop_cosim.RHO=44 -Ploop_cosim.RESUME_GEARS=1 \
 	-Ploop_cosim.START_CYCLES=0 -Ploop_cosim.LEVELS=8 -Ploop_cosim.ALPHA_BITS=4 \
 	-Ploop_cosim.PROPORTIONAL_FRACTION=1
 

@@ -222,6 +222,15 @@ Sign check failing on an overshoot
    reads 1 (``runs/loop.md``). A run that turns away before reaching the lock
    point still reads 0.
 
+Bandwidth over its limit at ss on the loaded tank
+   With the block decks loaded as the loop's tank, the fine gain at ss fell
+   1.4 % and the normalised α rounded up from 32 to 33. The quantised loop's
+   bandwidth with a 2 ps modulation rose from 2.29 to 2.41 MHz, over the
+   2.4 MHz limit, since with a 15 ps TDC step it is not linear in α and moves
+   by 2 % with the lock code's fraction alone. Gα was 0.076, which put the
+   linear loop at 2.0 MHz, the middle of the range, and left the quantised
+   loop no room at ss. Gα is now 0.072 (``runs/model.md``).
+
 TDC
 ---
 

@@ -258,8 +258,8 @@ Gain normalisation
 
    A response outside 0.5 to 2 times its nominal value of 7,222 (G = 0.0551,
    the tt figures), or a saturated code in a pattern, sets ``cal_fail``.
-   Otherwise α = round(159,383 / response) and ρ = round(322,123 / response),
-   which give Gα = 0.076 and Gρ = 0.0006, the targets of the phase-domain
+   Otherwise α = round(150,995 / response) and ρ = round(322,123 / response),
+   which give Gα = 0.072 and Gρ = 0.0006, the targets of the phase-domain
    model. Both targets are parameters of ``gain_norm``.
 
 DIV edge counter

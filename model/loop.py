@@ -9,7 +9,7 @@ from model.plant import REF_FALL_PS, Plant
 
 # Linear targets of the gain normalisation: G alpha and G rho give a 2 MHz
 # closed-loop bandwidth and 0.66 dB of peaking with the loop's latency.
-G_ALPHA = 0.076
+G_ALPHA = 0.072
 G_RHO = 0.0006
 
 

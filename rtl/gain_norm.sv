@@ -14,7 +14,7 @@ module gain_norm #(
   // G at the typical corner, steps a cycle per code, in 1e-6
   parameter longint unsigned GAIN_NOMINAL = 55100,
   // targets of G alpha in 1e-3 and of G rho in 1e-6
-  parameter longint unsigned ALPHA_GAIN = 76,
+  parameter longint unsigned ALPHA_GAIN = 72,
   parameter longint unsigned RHO_GAIN = 600,
   // fractional bits of alpha
   parameter int unsigned ALPHA_BITS = 4

@@ -409,8 +409,8 @@ def test_tone_on_a_step_pattern(tmp_path):
 # alpha = 16 G_ALPHA / G and rho = 4096 G_RHO / G, with G taken through the
 # cell's step: 0.4724 ps a code over eight steps of 1.0562 ps at tt
 def test_gains_of_the_dithered_filter():
-    assert spur.gains(spur.CORNERS["tt"]) == (22, 44)
-    assert spur.gains(spur.CORNERS["ss"]) == (33, 67)
+    assert spur.gains(spur.CORNERS["tt"]) == (21, 44)
+    assert spur.gains(spur.CORNERS["ss"]) == (32, 67)
     assert spur.gains(spur.CORNERS["ff"]) == (14, 29)
 
 

@@ -35,61 +35,69 @@ makes every figure again.
 
 | Row | Limit | tt | ss | ff | Run | From | State |
 |---|---|---|---|---|---|---|---|
-| lock_typical | locked = 1 | 1, final error 4.72 ps | | | lock | schematic | met |
-| lock_start (own row) | 50 ± 5 ps | 52.27 | | | lock | schematic | met |
-| lock_corners | settled = 1 | 1 | 1 | 1 | loop | schematic | met |
-| lock_count | 1 | 1 | 1 | 1 | loop | schematic | met |
-| lock_sign | 1 | 1 | 1 | 1 | loop | schematic | met |
-| model_match | ≤ 20 % | 10.48 | 8.32 | 10.90 | loop (`runs/loop.md`, runs W, X, V) | schematic and model | met |
-| det_jitter | ≤ 3 ps | 2.620 | 2.577 | 2.085 | loop (runs W, X, V) | schematic | met |
-| power | ≤ 90 mW at tt | 6.13 | 4.83 | 7.30 | loop (runs W, X, V) | schematic | met |
-| power_stretch | ≤ 60 mW at tt | 6.13 | | | loop (run W) | schematic | met |
+| lock_typical | locked = 1 | 1, final error 5.18 ps | | | lock (`runs/lock.md`, run of 22:23 UTC) | schematic | met |
+| lock_start (own row) | 50 ± 5 ps | 53.39 | | | lock (the same run) | schematic | met |
+| lock_corners | settled = 1 | 1 | 1 | 1 | loop (`runs/loop.md`, runs Y, Z, AA) | schematic | met |
+| lock_count | 1 | 1 | 1 | 1 | loop (runs Y, Z, AA) | schematic | met |
+| lock_sign | 1 | 1 | 1 | 1 | loop (runs Y, Z, AA) | schematic | met |
+| model_match | ≤ 20 % | 9.63 | 10.74 | 9.86 | loop (runs Y, Z, AA) | schematic and model | met |
+| det_jitter | ≤ 3 ps | 2.650 | 2.385 | 1.587 | loop (runs Y, Z, AA) | schematic | met |
+| power | ≤ 90 mW at tt | 6.13 | 4.83 | 7.30 | loop (runs Y, Z, AA) | schematic | met |
+| power_stretch | ≤ 60 mW at tt | 6.13 | | | loop (run Y) | schematic | met |
 | ref_spur | ≤ −40 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
 | ref_spur_stretch | ≤ −45 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
-| jitter | ≤ 1.5 ps | 0.722 | 0.484 | 0.953 | model | model | met (estimate) |
-| bandwidth | 1.6 to 2.4 MHz | 1.759 | 2.293 | 2.085 | model | model | met |
-| peaking | ≤ 1.0 dB | 0.454 | 0.591 | 0.674 | model | model | met |
-| relock | ≤ 30 cycles | 15 | 14 | 10 | model | model | met |
-| relock_drift | ≤ 2.0 µs | 0.288 | 0.328 | 0.816 | model | model | met |
-| dco_low | ≤ 3.9 GHz | 3.645 | 3.539 | 3.752 | dco | schematic | met |
-| dco_high | ≥ 4.1 GHz | 4.459 | 4.374 | 4.538 | dco | schematic | met |
-| dco_cover | ≥ 0 MHz | 14.3 | 8.6 | 11.1 | dco | schematic | met |
-| dco_overlap | ≥ 25 % | 47.3 | 35.0 | 58.4 | dco | schematic | met |
-| dco_overlap_mismatch | ≥ 25 %, 5 samples | 47.1 at worst | | | dco, `--samples 5`, bank-inverter form (`runs/cpu.md`) | schematic | met |
-| dco_fine_step | ≤ 500 kHz | 356.0 | 271.1 | 438.0 | dco | schematic | met |
+| jitter | ≤ 1.5 ps | 0.706 | 0.465 | 0.895 | model (`runs/model.md`, Gα = 0.072) | model | met (estimate) |
+| bandwidth | 1.6 to 2.4 MHz | 1.727 | 1.788 | 2.072 | model (the same runs) | model | met |
+| peaking | ≤ 1.0 dB | 0.518 | 0.584 | 0.626 | model | model | met |
+| relock | ≤ 30 cycles | 16 | 15 | 10 | model | model | met |
+| relock_drift | ≤ 2.0 µs | 0.272 | 0.208 | 0.376 | model | model | met |
+| dco_low | ≤ 3.9 GHz | 3.642 | 3.536 | 3.748 | dco (`runs/blocks.md`, dividers on the tank) | schematic | met |
+| dco_high | ≥ 4.1 GHz | 4.454 | 4.372 | 4.532 | dco | schematic | met |
+| dco_cover | ≥ 0 MHz | 11.9 | 6.0 | 15.0 | dco | schematic | met |
+| dco_overlap | ≥ 25 % | 47.8 | 35.3 | 59.0 | dco | schematic | met |
+| dco_overlap_mismatch | ≥ 25 %, 5 samples | 47.5 at worst | | | dco, `--samples 5`, bank-inverter form (`runs/blocks.md`) | schematic | met |
+| dco_fine_step | ≤ 500 kHz | 344.7 | 280.1 | 455.2 | dco | schematic | met |
 | tdc_step | ≤ 15 ps | 9.561 | 13.192 | 6.370 | tdc | schematic | met |
 | tdc_range | ≥ 60 ps | 114.7 | 158.3 | 76.5 | tdc | schematic | met |
 | tdc_range_mismatch | ≥ 60 ps, 5 samples | 98.3 at worst | | | tdc, `--samples 5` | schematic | met |
 | tdc_saturates | 1 | 1 | 1 | 1 | tdc | schematic | met |
-| divider_ratio | 0 errors | 0 | 165 | 0 | divider | schematic | missed at ss, reduced swing |
-| divider_glitch | 0 glitches | 0 | 2 | 0 | divider | schematic | missed at ss, reduced swing |
+| divider_ratio | 0 errors | 0 | 1119 | 0 | divider at the tank's common mode (`runs/blocks.md`) | schematic | missed at ss |
+| divider_glitch | 0 glitches | 0 | 19 | 0 | divider (the same runs) | schematic | missed at ss |
+| divider_supply_margin (own row) | ≥ 50 mV | 100 | 0 | 125 | divider (the same runs) | schematic | missed at ss |
+| tank_load_balance (own row) | ≤ 10 % | 1.32 | 4.96 | 4.50 | tank_load (`runs/tank_load.md`) | schematic | met |
 | bias_start | 1 | 1 | 1 | 1 | bias | schematic | met |
 | logic_bench | 0 failed cases | 0 | | | logic | RTL around the model | met |
-| logic_cases | ≥ 8 cases | 17 | | | logic | RTL around the model | met |
+| logic_cases | ≥ 8 cases | 18 | | | logic | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
 | flow_violations, flow_slack_slow, flow_slack_fast, logic_power | | | | | | | open: the flow is not built |
 
 The 200-point check of dj_ps (schematic, tt) is recorded in `runs/loop.md`: 0.8 % on the earlier single run
 (runs E and G), and on the two-run form +8.1 % and +15.5 % (runs T and U against run Q), whose hand-overs
 missed the bench's 1 ps, so there it is not decided. The dco bench also
-prints the design review's figures (F3, F4, F12): least single-ended swing
-0.932, 0.726 and 1.048 V peak to peak, largest fine step over the mean
-1.13, 1.04 and 1.14, and supply pushing −176, −150 and −193 MHz/V at tt, ss
-and ff. The TDC's boundary of codes 5 and 6, driven through the loop's own
+prints the design review's figures (F3, F4, F12) with the dividers on the
+tank: least single-ended swing 0.922, 0.711 and 1.039 V peak to peak, largest
+fine step over the mean 1.09, 1.07 and 1.18, and supply pushing −182, −156
+and −197 MHz/V at tt, ss and ff. Its common mode and that common mode's
+slope with the supply (0.666, 0.672 and 0.772 V; 0.668, 0.645 and 0.722) are
+where the divider bench drives the cells. The TDC's boundary of codes 5 and 6, driven through the loop's own
 drivers, lies at −61.01 ps (DIV before REF) at tt, −83.31 ps at ss and
-−46.25 ps at ff. The divider's misses at ss are at the reduced swing of the
-design review's F6 (0.29 V a side); at the fixed drive every corner is clean.
+−46.25 ps at ff. Driven at the tank's common mode, the full-rate dividers
+miss at ss at both the fixed drive and the reduced swing, and have no supply
+margin there (`runs/blocks.md`, nine attempts).
 
-At typical 4.000 GHz lies in coarse band 32 at fine code 67.4 in the lock
-deck, with a fine step of 239 kHz.
+The spur figures are of the runs in `runs/spur.md`, made before the dividers
+moved onto both tank sides; the CI run makes them again.
+
+At typical the lock deck's retained codes are coarse band 33 and fine code
+50, within half a megahertz of 4.000 GHz (`runs/lock.md`).
 
 ![lock transient](doc/lock_typical.png)
 
-The whole loop on transistors (schematic, typical, lock bench, `runs/lock.md` attempt 12), with the
+The whole loop on transistors (schematic, typical, lock bench, `runs/lock.md`), with the
 reference dither ahead of the TDC's start, relocks from its retained codes
-with DIV 52.27 ps late through the first of the resume gears that the logic
-takes after standby, lies within one TDC step of the lock point from cycle 14,
-and raises its lock flag at the 29th of 42 reference edges. The loop bench
+with DIV 53.39 ps late through the first of the resume gears that the logic
+takes after standby, and lies within one TDC step of the lock point from
+cycle 15 (the run of 22:23 UTC in `runs/lock.md`; the plot is of attempt 6). The loop bench
 runs the same loop at every corner in the two-run form of the design review's
 F8, because a run through the 121 conversions of the resume gears would take
 about 100 CPU minutes a corner: a step run through the first gear from the

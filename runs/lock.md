@@ -188,3 +188,13 @@ coarse 33, fine 50, and the deck's first DIV edge at those codes is 8.3390 ns,
 read at half of REF's peak. A lock run at the old presets and first edge
 (8.3376 ns) with the balanced tank started 60.81 ps late and did not lock
 (locked 0, flag 1, final error 11.88 ps, settled at cycle 31, about 25 minutes with six other simulations beside it).
+
+With those presets, α 22 and ρ 44, a run of the tree of commit 75fae0f
+(`signoff sim`, before that commit's CI run) read locked 1 with the first
+error at 53.53 ps and the last ten within 5.265 ps, settled
+at cycle 13. With Gα lowered to 0.072 (`runs/model.md`) the normalisation
+gives α 21 at tt, and the run of 2026-12-23 from 22:23 UTC,
+`signoff sim signoff/rodclk.toml lock --corner tt --samples 0` with seven
+other simulations beside it, read locked 1, lock flag 1, initial error
+53.39 ps, final error 5.184 ps, settled at cycle 15, fitted step 8.877 ps and
+lock point −11.76 ps, in 1062 s of ngspice analysis.

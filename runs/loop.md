@@ -551,3 +551,35 @@ CPU (ngspice and Python, one thread, at load 1 to 3): block extraction 186,
 159 and 120 s, step runs 837, 699 and 938 s, runs in lock 558, 542 and 593 s
 at tt, ss and ff, so the bench costs about 1,581, 1,400 and 1,651 s (26.4,
 23.3 and 27.5 minutes).
+
+### With Gα = 0.072
+
+The model's bandwidth at ss missed its 2.4 MHz on the loaded block figures,
+so the gain normalisation's Gα is now 0.072 (`runs/model.md`). Runs Y, Z and
+AA are the same command on the working tree of 2026-12-23 22:23 UTC, the
+three corners side by side with the model, lock and logic benches beside
+them (load 3 to 8):
+
+| run | corner | band, fine code (extraction) | fine used | α, ρ | settled | count_ok | sign_ok | model_error_pct | dj_ps | power_mw | initial_error_ps | settling cycles | hand-over (ps, code) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Y | tt | 33, 46 | 50 | 20, 42 | 1 | 1 | 1 | 9.629 | 2.650 | 6.126 | 54.13 | 12 | −0.12, −0.2 |
+| Z | ss | 40, 51 | 61 | 31, 66 | 1 | 1 | 1 | 10.736 | 2.385 | 4.833 | 52.88 | 12 | 0.15, −0.4 |
+| AA | ff | 24, 65 | 65 | 13, 27 | 1 | 1 | 1 | 9.859 | 1.587 | 7.296 | 52.89 | 11 | −0.29, −0.1 |
+
+Every loop row is met at every corner. dj_ps splits into 1.657, 1.907 and
+0.926 ps of pattern, 0.961, 0.408 and 0.484 ps of wander and 0.426, 0.557 and
+0.397 ps of the rest. The step runs' errors (ps):
+
+```
+Y  tt 54.1 54.1 49.4 34.9 20.6 7.0 -3.1 -9.9 -13.5 -14.4 -13.8 -11.7 -10.1 -8.0 -7.0 -6.8 -7.2 -7.5 -8.0
+      -7.1 -6.7 -6.4 -6.3 -5.4 -5.0 -4.7 -4.4 -2.9 -1.7 -0.8 0.2 1.6
+Z  ss 52.9 53.2 49.3 35.9 23.1 10.7 0.4 -5.9 -10.8 -14.6 -16.7 -15.8 -13.4 -10.7 -8.9 -8.5 -8.8 -8.9 -9.1
+      -7.8 -7.2 -6.6 -6.0 -4.6 -3.8 -3.1 -2.5 -0.3 1.3 3.0 3.4
+AA ff 52.9 53.0 49.6 35.0 12.2 -6.9 -15.7 -18.7 -17.5 -13.3 -9.1 -3.4 1.3 4.1 5.2 5.3 4.7 4.5 3.9 3.9 3.6
+      3.4 2.6 2.2 1.6 0.4 -0.6 -0.8 -1.5 -1.6 -0.8 0.6 2.0 2.9 3.2 3.3 2.6
+```
+
+At ff the first gear again carries the error past the lock point over the
+band of one step (12.2 to −6.9 ps). CPU: block extraction 194, 160 and
+166 s, step runs 982, 859 and 1106 s, runs in lock 545, 529 and 566 s, so
+about 1,721, 1,548 and 1,838 s (28.7, 25.8 and 30.6 minutes) at that load.

@@ -570,3 +570,63 @@ Two more runs of this kind, on copies of the working tree of 2026-12-22:
 Without the patch relock_drift is now met at every corner. In the CI run of
 the sources that first held the resume gears, signoff counted the fault as
 caught: relock_drift read 8 µs at every corner with the patch.
+
+## Block decks on the loaded tank, and Gα
+
+The block decks now load each tank side with the capacitance and conductance
+that the tank_load bench measures (`runs/loop.md`, "Block decks on the loaded
+tank"). Runs of `signoff sim signoff/rodclk.toml model --corner C --samples 0`
+on the working tree of 2026-12-23 from 21:18 UTC (tt) and 22:12 UTC (ss, ff),
+with one to four other simulations beside them, still with Gα = 0.076:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock band, fine code | 33, 46 | 40, 51 | 24, 65 |
+| fine gain (kHz a code) | 244.6 | 208.4 | 291.8 |
+| ALPHA, RHO | 21, 42 | 33, 66 | 14, 27 |
+| bandwidth at 1 ps, 2 ps (MHz) | 1.759, 2.008 | 1.903, 2.405 | 2.188, 2.219 |
+| peaking_db | 0.467 | 0.649 | 0.729 |
+| jitter_ps | 0.688 | 0.461 | 0.854 |
+| relock_cycles | 15 | 14 | 16 |
+| drift_relock_us | 0.272 | 0.216 | 0.376 |
+
+bandwidth missed its 2.4 MHz at ss. The fine gain at ss fell by 1.4 % with
+the load, so α rounded up from 32 to 33, and the quantised loop's response to
+a 2 ps modulation, which is not linear in α with a 15.2 ps TDC step, rose
+from 2.293 to 2.405 MHz. The same corner's figure moves between 2.36 and
+2.41 MHz with the fraction of the lock code alone. The model was run again
+on these runs' block figures (`blocks.json`) with other targets:
+
+| Gα, Gρ | tt: α, bandwidth, peaking | ss: α, bandwidth at 1 ps, 2 ps, peaking | ff: α, bandwidth, peaking | relock_cycles | drift_relock_us |
+|---|---|---|---|---|---|
+| 0.076, 0.0006 | 21, 1.759, 0.467 | 33, 1.903, 2.405 (missed), 0.649 | 14, 2.219, 0.729 | 15, 14, 16 | 0.272, 0.216, 0.376 |
+| 0.074, 0.00058 | 20, 1.717, 0.526 | 32, 1.856, 2.262, 0.559 | 13, 2.072, 0.626 | 17, 14, 10 | 0.296, 0.216, 0.376 |
+| 0.073, 0.00055 | 20, 1.725, 0.454 | 32, 1.859, 2.269, 0.496 | 13, 2.060, 0.523 | 16, 14, 10 | 0.296, 0.224, 0.864 |
+| 0.072, 0.00054 | 20, 1.722, 0.513 | 31, 1.805, 2.094, 0.663 | 13, 2.060, 0.523 | 16, 15, 10 | 0.304, 0.224, 0.864 |
+| 0.072, 0.0006 | 20, 1.727, 0.518 | 31, 1.788, 2.139, 0.584 | 13, 2.072, 0.626 | 16, 15, 10 | 0.272, 0.208, 0.376 |
+
+Gα = 0.072 with Gρ kept at 0.0006 puts every corner's bandwidth between
+1.73 and 2.14 MHz, and with the fine gain moved by ±1.5 and ±3 % the figures
+stay between 1.72 and 2.18 MHz (α 19 to 21, 30 to 32 and 13). The logic's
+`ALPHA_GAIN` is now 72, the model's `G_ALPHA` 0.072, and the lock deck's α
+21 (`spur.gains` at tt).
+
+Runs of the bench with Gα = 0.072, `signoff sim signoff/rodclk.toml model
+--corner C --samples 0` on the working tree of 2026-12-23 22:23 UTC, the
+three corners side by side with the loop, lock and logic benches beside
+them. Jitter figures are estimates from simulated sensitivities and device
+noise, on the schematics.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ALPHA, RHO | 20, 42 | 31, 66 | 13, 27 |
+| jitter_ps | 0.706 | 0.465 | 0.895 |
+| bandwidth at 1 ps, 2 ps (MHz) | 1.727, 1.911 | 1.788, 2.139 | 2.014, 2.072 |
+| bandwidth_mhz | 1.727 | 1.788 | 2.072 |
+| peaking_db | 0.518 | 0.584 | 0.626 |
+| relock_cycles | 16 | 15 | 10 |
+| relock_wake_cycles | 15 | 11 | 17 |
+| drift_relock_us | 0.272 | 0.208 | 0.376 |
+| quantisation_jitter_ps | 0.207 | 0.267 | 0.148 |
+
+Every row is met at every corner.
