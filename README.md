@@ -44,26 +44,26 @@ makes every figure again.
 | det_jitter | ≤ 3 ps | 2.650 | 2.385 | 1.587 | loop (runs Y, Z, AA) | schematic | met |
 | power | ≤ 90 mW at tt | 6.13 | 4.83 | 7.30 | loop (runs Y, Z, AA) | schematic | met |
 | power_stretch | ≤ 60 mW at tt | 6.13 | | | loop (run Y) | schematic | met |
-| ref_spur | ≤ −40 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
-| ref_spur_stretch | ≤ −45 dBc | −84.00 | −84.15 | −81.34 | spur | schematic | met |
+| ref_spur | ≤ −40 dBc | −85.20 | −87.42 | −85.12 | spur (CI run of commit 3c25eca) | schematic | met |
+| ref_spur_stretch | ≤ −45 dBc | −85.20 | −87.42 | −85.12 | spur (the same run) | schematic | met |
 | jitter | ≤ 1.5 ps | 0.706 | 0.465 | 0.895 | model (`runs/model.md`, Gα = 0.072) | model | met (estimate) |
 | bandwidth | 1.6 to 2.4 MHz | 1.727 | 1.788 | 2.072 | model (the same runs) | model | met |
 | peaking | ≤ 1.0 dB | 0.518 | 0.584 | 0.626 | model | model | met |
 | relock | ≤ 30 cycles | 16 | 15 | 10 | model | model | met |
 | relock_drift | ≤ 2.0 µs | 0.272 | 0.208 | 0.376 | model | model | met |
-| dco_low | ≤ 3.9 GHz | 3.642 | 3.536 | 3.748 | dco (`runs/blocks.md`, dividers on the tank) | schematic | met |
-| dco_high | ≥ 4.1 GHz | 4.454 | 4.372 | 4.532 | dco | schematic | met |
-| dco_cover | ≥ 0 MHz | 11.9 | 6.0 | 15.0 | dco | schematic | met |
-| dco_overlap | ≥ 25 % | 47.8 | 35.3 | 59.0 | dco | schematic | met |
+| dco_low | ≤ 3.9 GHz | 3.642 | 3.536 | 3.748 | dco (CI run of commit 3c25eca; `runs/blocks.md`) | schematic | met |
+| dco_high | ≥ 4.1 GHz | 4.454 | 4.372 | 4.532 | dco (the same run) | schematic | met |
+| dco_cover | ≥ 0 MHz | 11.9 | 6.0 | 14.9 | dco (the same run) | schematic | met |
+| dco_overlap | ≥ 25 % | 47.8 | 35.3 | 58.8 | dco (the same run) | schematic | met |
 | dco_overlap_mismatch | ≥ 25 %, 5 samples | 47.5 at worst | | | dco, `--samples 5`, bank-inverter form (`runs/blocks.md`) | schematic | met |
-| dco_fine_step | ≤ 500 kHz | 344.7 | 280.1 | 455.2 | dco | schematic | met |
+| dco_fine_step | ≤ 500 kHz | 344.7 | 273.0 | 432.2 | dco (the same run) | schematic | met |
 | tdc_step | ≤ 15 ps | 9.561 | 13.192 | 6.370 | tdc | schematic | met |
 | tdc_range | ≥ 60 ps | 114.7 | 158.3 | 76.5 | tdc | schematic | met |
 | tdc_range_mismatch | ≥ 60 ps, 5 samples | 98.3 at worst | | | tdc, `--samples 5` | schematic | met |
 | tdc_saturates | 1 | 1 | 1 | 1 | tdc | schematic | met |
-| divider_ratio | 0 errors | 0 | 1119 | 0 | divider at the tank's common mode (`runs/blocks.md`) | schematic | missed at ss |
-| divider_glitch | 0 glitches | 0 | 19 | 0 | divider (the same runs) | schematic | missed at ss |
-| divider_supply_margin (own row) | ≥ 50 mV | 100 | 0 | 125 | divider (the same runs) | schematic | missed at ss |
+| divider_ratio | 0 errors | 0 | 1119 | 0 | divider at the tank's common mode (CI run of commit 3c25eca; `runs/blocks.md`) | schematic | missed at ss |
+| divider_glitch | 0 glitches | 0 | 22 | 0 | divider (the same run) | schematic | missed at ss |
+| divider_supply_margin (own row) | ≥ 50 mV | 125 | 0 | 125 | divider (the same run) | schematic | missed at ss |
 | tank_load_balance (own row) | ≤ 10 % | 1.32 | 4.96 | 4.50 | tank_load (`runs/tank_load.md`) | schematic | met |
 | bias_start | 1 | 1 | 1 | 1 | bias | schematic | met |
 | logic_bench | 0 failed cases | 0 | | | logic | RTL around the model | met |
@@ -85,8 +85,12 @@ drivers, lies at −61.01 ps (DIV before REF) at tt, −83.31 ps at ss and
 miss at ss at both the fixed drive and the reduced swing, and have no supply
 margin there (`runs/blocks.md`, nine attempts).
 
-The spur figures are of the runs in `runs/spur.md`, made before the dividers
-moved onto both tank sides; the CI run makes them again.
+The clean-clone CI run of commit 3c25eca (`runs/cpu.md`) made every figure
+of the table again and matched the runs named, apart from the dco rows at ss
+and ff, whose dividers are now enabled after the operating point, and the
+divider's glitches and tt margin, where the runs of `runs/blocks.md` took an
+earlier common mode; the table gives that run's figures for those rows and for
+the spur, whose dividers now sit on both tank sides.
 
 At typical the lock deck's retained codes are coarse band 33 and fine code
 50, within half a megahertz of 4.000 GHz (`runs/lock.md`).
@@ -105,7 +109,8 @@ codes and gains that calibration gives there, and a run started in lock at
 the tracking gains from the model's filter state after the gears
 (`runs/loop.md`). The spur bench holds the dither cell and the fine-code
 pattern that the dithered filter produces in lock. The phase noise by source at typical, an
-estimate from the model, is in `doc/phase_noise.png`.
+estimate from the model on figures extracted from the schematics, is in `doc/phase_noise.png`, the
+plot that the model bench drew at tt in the CI run of commit 3c25eca.
 
 ![phase noise at typical](doc/phase_noise.png)
 

@@ -65,6 +65,22 @@ tt, on the earlier single run at tracking gains, took 3030 s outside CI, and on
 the two-run form the runs in lock at 200 points took 946 and 1158 s (runs T and U)
 at load 1.2 to 2.6, with the whole command 1957 and 2306 s of user and system time.
 
+### Runs of 2026-12-23 evening
+
+Loaded CPU of the benches as they stand after the tank's balance, from
+`signoff sim signoff/rodclk.toml BENCH --corner C --samples 0` (or
+`--samples 5`) with one to seven other simulations beside them, as recorded
+in the run files named:
+
+| bench | tt | ss | ff | record |
+|---|---|---|---|---|
+| dco (dividers on the tank, enabled after the operating point), ngspice analysis | 332 s (352 s enabled at the start) | | | `runs/blocks.md` |
+| dco, 5 mismatch samples on the bank-inverter form | 123 to 131 s a sample | | | `runs/blocks.md` |
+| divider at the tank's common mode, user time of signoff sim | 682 s | 643 s | 706 s | `runs/blocks.md` |
+| tank_load | about 23 s | about 23 s | about 23 s | `runs/tank_load.md` |
+| lock, ngspice analysis | 1062 s | | | `runs/lock.md` |
+| loop, whole command (runs Y, Z, AA) | 1721 s | 1548 s | 1838 s | `runs/loop.md` |
+
 ## Loop bring-up
 
 | step | transistor blocks | transistors | CPU of the 392 ns run |
@@ -95,6 +111,20 @@ network of `benches/supply.sp`.
 budgets.
 
 ## Whole CI run
+
+`.ci/run` on a fresh clone of commit 3c25eca with an empty HOME (2026-12-23,
+22:57 to 23:35 UTC, nothing else on the 8-core machine) took 37 minutes 24 s
+(13,811 s of user CPU, 230 minutes, and 80 s of system time): pytest on every
+core 24 s (430 passed), the spec check 1805 s and the faults 388 s. It ended
+SIGNOFF OPEN, every failed item on the pending list (divider_ratio,
+divider_glitch and divider_supply_margin at ss, the four flow rows and the
+goal power_total_mw), and each of the three faults caught. signoff started
+the loop, spur and lock benches first, then the model bench, then the dco,
+tdc, divider, bias, logic and tank_load benches as slots freed. Every row's
+figure equals the runs recorded in `runs/` for the loop, model, lock, logic,
+tdc and tank_load benches; the dco rows at ss and ff, the divider's glitches
+at ss and its margin at tt (125 mV against 100) and the spur are that run's
+own, and the README gives them with its name.
 
 `.ci/run` on a fresh clone of commit 75fae0f (the dividers on the dco and
 spur benches' tank, the divider bench at the tank's common mode, the dco
