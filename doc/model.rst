@@ -90,9 +90,10 @@ Gain normalisation
 The logic sets :math:`\alpha = 0.072/G` and :math:`\rho = 0.0006/G`, which
 give the linear loop 1.89 MHz of bandwidth and 0.73 dB of peaking with its
 1.5 cycles of latency. The quantised loop reads higher at ss with a 2 ps
-modulation, and 0.076 put it at 2.41 MHz there (``runs/model.md``). It measures :math:`G` with the dither running and the
-phase within half a step of the lock point, so a dither step off its nominal
-by a factor :math:`r` reads as :math:`G/r` and is normalised with it.
+modulation, and 0.076 put it at 2.41 MHz there (``runs/model.md``). It
+measures :math:`G` with the dither running and the phase within half a step
+of the lock point, so a dither step off its nominal by a factor :math:`r`
+reads as :math:`G/r` and is normalised with it.
 
 Gears
 -----

@@ -7,8 +7,8 @@ from model import linear
 from model.filter import ALPHA, RHO, SATURATED_SHIFT, WAKE_SCHEDULE, Gears, PIFilter
 from model.plant import REF_FALL_PS, Plant
 
-# Linear targets of the gain normalisation: G alpha and G rho give a 2 MHz
-# closed-loop bandwidth and 0.66 dB of peaking with the loop's latency.
+# Linear targets of the gain normalisation: G alpha and G rho give a 1.89 MHz
+# closed-loop bandwidth and 0.73 dB of peaking with the loop's latency.
 G_ALPHA = 0.072
 G_RHO = 0.0006
 
