@@ -126,6 +126,32 @@ tdc and tank_load benches; the dco rows at ss and ff, the divider's glitches
 at ss and its margin at tt (125 mV against 100) and the spur are that run's
 own, and the README gives them with its name.
 
+`.ci/run` on a fresh clone of commit c72d0c9 with an empty HOME (2026-12-23,
+nothing else on the machine) took 35 minutes 44 s (13,342 s of user CPU,
+222 minutes): pytest 430 passed, the spec check 1733 s and the faults 362 s,
+SIGNOFF OPEN with the same figures as the run of 3c25eca. ngspice's elapsed
+time of each bench, summed over its run folders, with up to eight runs side
+by side:
+
+| bench | tt | ss | ff | samples | whole bench |
+|---|---|---|---|---|---|
+| loop (block decks, step run and its short runs, run in lock and its short run) | 1506 s | 1343 s | 1636 s | | 4485 s |
+| spur (switching and still) | 776 s | 739 s | 785 s | | 2300 s |
+| dco | 325 s | 299 s | 326 s | 5 at tt, 122 to 130 s | 1578 s |
+| tdc | 195 s | 231 s | 143 s | 5 at tt, 178 to 190 s | 1492 s |
+| divider (both runs) | 371 s | 346 s | 384 s | | 1101 s |
+| lock | 909 s | | | | 909 s |
+| model (block decks with the tank's loads) | 220 s | 220 s | 194 s | | 634 s |
+| tank_load | 10 s | 11 s | 10 s | | 31 s |
+| fault dco_tail_length (the model bench at every corner) | | | | | 571 s |
+
+ngspice takes 13,101 s of the 13,342 s. In the loop bench at tt the step run
+took 723 s, the run in lock 429 s, their short runs 60 and 84 s, the supply's
+operating point 33 s and the block decks 176 s, of which 133 s are the five
+TDC passes. Device evaluation is 92 % of a closed-loop transient (655 of 711 s
+in the step run at tt), at 3.9 Newton iterations a time point (3.2 in the run
+in lock, 3.6 in the spur bench, 2.7 in the tdc bench).
+
 `.ci/run` on a fresh clone of commit 75fae0f (the dividers on the dco and
 spur benches' tank, the divider bench at the tank's common mode, the dco
 samples on the bank-inverter form and the loop bench without its noise
@@ -323,3 +349,45 @@ The whole run would then take about 279 − 26 = 253 CPU minutes, and about 283
 with the 30 minutes to come, still over the 180 allowed. Neither cut touches
 the faults, whose reruns of the model bench at every corner (about 11 CPU
 minutes, as the bench's 663 s over three corners in that run) are unchanged.
+
+### Benches sharing the block extraction and the step run (withdrawn)
+
+The loop, lock and model benches of one run repeat work: at each corner the
+loop and model benches run the same DCO and TDC decks (176 s a corner in the
+run of c72d0c9), and at tt the lock bench runs the same closed loop from
+preset codes with a 50 ps error as the loop bench's step run. A module kept
+each such result once in the run's output folder, keyed by the corner's
+header, the cells' netlist and the run's presets, with a file lock so that
+the second bench read what the first simulated; the lock bench became the
+step run at tt judged by `measure/lock.py`, and the step run held lock for
+the lock bench's 16 cycles at every corner. The estimate was 909 s for the
+lock bench and 528 s for the model bench's decks, less about 330 s for the
+longer hold, about 18 CPU minutes in all, so about 204 CPU minutes for the
+whole run. Its first runs were stopped and the module withdrawn, because benches
+share no results and nothing writes a cache (`../shared/kit-and-tools.md`):
+each run starts from the netlists and the corner's header.
+
+### Numerical tolerances
+
+Twelve nanoseconds of the spur bench at tt (the switching deck of the CI run
+of c72d0c9, `.csparam length=12e-9`, three runs side by side) took 9,465
+Newton iterations over 2,620 time points with the default tolerances, 9,111
+(−3.7 %) with `reltol=2e-3`, and 8,760 (−7.4 %) with `abstol=1e-10
+vntol=1e-5`. The tolerances stay at their defaults, since a saving of 4 to
+7 % would need every row rerun at every corner to show that no figure moved.
+
+### Where the 180 minutes stand
+
+Three cuts are recorded: the dco samples on the bank-inverter form with the
+loop bench without its noise decks (above, about 26 CPU minutes), the order
+of the benches and pytest on every core (wall time, not CPU), and the shared
+results (withdrawn). The whole run takes 222 CPU minutes (c72d0c9). What is
+left is the transistor runs themselves: the loop bench's two runs at every
+corner (75 minutes), the spur bench's switching and still runs (38), the
+lock run (15), and the dco and tdc benches with their samples (51). The
+transistor settling at every corner could be replaced by the specification's
+form with a behavioural oscillator and dividers, which would save about 30
+minutes, but that trades the transistor step run of the design review's F8
+for a weaker check, so it is not done. `ci_cpu` stays in `signoff/pending`
+with this figure.
+
