@@ -2,6 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 xschemrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
@@ -10,7 +11,7 @@ netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 params_dco_coarse_unit := weight=1
 params_dco_fine_unit := weight=1
 
-.PHONY: all setup netlists rtl build test lock logic bringup clean
+.PHONY: all setup netlists rtl layout plot build test lock logic bringup clean
 .DELETE_ON_ERROR:
 
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -26,11 +27,23 @@ build/venv/ready: requirements.txt
 	build/venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-build: setup netlists rtl
+build: setup netlists rtl layout
 
 netlists: $(netlists)
 
 rtl: build/rtl/loop_cosim.vvp
+
+# the full-rate divider block, drawn by one magic script
+layout: build/layout/divider_block.mag
+
+build/layout/divider_block.mag: layout/divider.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(magicrc) $(CURDIR)/layout/divider.tcl </dev/null
+	@test -s $@
+
+# the picture of the block in doc/, remade by hand after a change of the layout
+plot: build/layout/divider_block.mag layout/plot.py
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/divider_block.gds doc/divider_layout.png
 
 # retained codes, the resume gears and the 8-level dither of the typical lock
 # run (runs/lock.md, runs/dither.md), alpha in 1/16 code

@@ -18,6 +18,8 @@
 
 .include $ROOT/spice/div32.sp
 .include $ROOT/spice/outdiv.sp
+* the ripple stages, undrawn, as their schematic where no configuration lists them
+.include $ROOT/build/xschem/tspc_div2.spice
 
 * The tank's common mode at this corner and supply, common_mode_v of the dco
 * bench, and its slope with the supply, common_mode_slope (runs/blocks.md,

@@ -308,7 +308,10 @@ that covers it. A case marked open has no covering test yet and is listed in
        at ss alone cannot close it: the cells already miss at the bench's
        fixed drive, above the tank's swing at ss.
      - divider_ratio, divider_glitch and divider_supply_margin at every
-       corner, open at ss (``signoff/pending``).
+       corner, open at ss (``signoff/pending``). divider_drawn on the
+       extracted block is met at ff and open at tt and ss, and in a trial at
+       ss the drawn output divider stopped in the loop, so the loop's benches
+       keep the schematics (``runs/blocks.md``, "Drawn divider block").
    * - G2
      - The loop divider and both inputs of the output divider load tank node
        p, and nothing loads n.

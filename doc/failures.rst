@@ -293,6 +293,74 @@ Short sweep cycle moving the step
    bench keeps the loop's 4 ns low phase and shortens only the high phase to
    2 ns, and every code then matches the 8 ns sweep.
 
+Divider layout
+--------------
+
+Labels moved onto contacts
+   A label placed on a via or a tap contact went onto that layer when Magic
+   saved the cell, so the port left its metal. Labels now sit beside vias and
+   contacts.
+
+Lanes drawn twice
+   Lane positions such as 10.764999 and 10.765 µm were kept as two, so one
+   net got two lanes. Positions are rounded to 1 nm before they are sorted.
+
+Magic's port command hidden
+   A script procedure named ``port`` replaced Magic's own command of that
+   name. It is now called ``pin``.
+
+Wide gates on turned devices (Gat.c, Act.c, Cnt.f)
+   The gate pad of a device turned by 90° was painted across the whole
+   device, which made one wide gate. The pad is now drawn at one end only.
+
+Rules met by the first drawing (NW.e, M1.e, Gat.d, M1.c1)
+   The n-tap strip started 0.2 µm from the well's edge at the cell ends, the
+   ``vdd`` and ``vnw`` rails were 0.18 µm apart where wide metal needs
+   0.22 µm, a turned clock PMOS came 0.035 to 0.065 µm from a neighbour's
+   diffusion, and metal over some gate contacts lacked its 0.05 µm overlap.
+   Each was moved to its rule, and DRC now finds nothing in the three cells.
+
+Wiring that stopped the dividers
+   The first drawing ran every net on its own full-width metal2 track over a
+   5.1 µm channel between the rows. Extracted, the dynamic nodes carried 3 to
+   8 fF and ``etspc_div23``'s ``ck`` 14.6 fF, against the 1 to 2 fF that the
+   cells were sized for. ``etspc_div23``'s output swung only 0.25 to 1.0 V,
+   the retiming flop stopped, and the drawn block failed at every corner. The
+   block is now drawn a stage a column, PMOS over NMOS with a 0.66 µm gap and
+   the output strapped in the column, with metal2 only for the long nets.
+   The dynamic nodes carry 0.4 to 2.5 fF and ``ck`` 9.1 fF.
+
+Opens at vias and gate pads
+   A via1 painted on a poly contact replaced the contact, and a via1 drawn
+   0.19 µm wide wrote no cut to the GDS, so LVS found opens. Vias are now
+   0.2 µm and sit beside the pad cuts. The four fingers of the dummy inverter
+   also lacked a strap between their two drains.
+
+Rules met by the compact drawing (Gat.a, Gat.b, M1.b, M2.d, Act.d, M1.d)
+   Risers met gate extensions centre to centre and left notches, pads came
+   too close to gate ends, and some pads, vias and links came too close to
+   their neighbours or were too small. Lines were extended by half a width,
+   the columns set 1.13 µm apart (1.25 µm after a first stage), and the small
+   pieces enlarged.
+
+Extraction that timed out
+   Magic's extraction of ``etspc_div23`` and ``dco_retime`` ran past its
+   3 minutes while vias of a metal2 track touched the region of the ``vss``
+   rail. With the track 0.1 µm higher and wider vias it takes a second. The
+   cause was not found.
+
+No operating point for the extracted cells at tt
+   In ``benches/divider.sp`` at tt, gmin and source stepping found no
+   operating point with ``etspc_div23`` or ``dco_retime`` extracted (a
+   singular matrix at the tank node), although the devices equal the
+   schematic's once fingers are merged, and the caps, diffusion areas and
+   ``pre_layout`` were each ruled out. ``signoff/rodclk_divider.toml`` takes
+   the operating point from 2 ns of transient at 10 ps steps
+   (``optran 0 0 0 10p 2n 0`` in ``[spice] init``). With that start the
+   schematic's pair at 30 mV above the common mode gives 13 glitches at tt
+   where gmin stepping gave none, so that pair's margin depends on its start
+   state (``runs/blocks.md``).
+
 Closed loop
 -----------
 

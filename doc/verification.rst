@@ -36,6 +36,21 @@ Benches
      - locked, with the initial and final phase error, the settling cycle
        and the fitted TDC step
 
+Drawn divider block
+-------------------
+
+``signoff run signoff/rodclk_divider.toml`` judges the drawn full-rate
+divider block on its own: DRC with the kit's KLayout deck, LVS and the
+extracted netlist of each of its three cells, and divider_drawn, the divider
+bench on that netlist at every corner, with the undrawn ``tspc_div2`` stages
+as their schematic. The layout comes from ``layout/divider.tcl``
+(``make layout``), which writes the cells and the block into
+``build/layout/``. The configuration takes every run's operating point from
+2 ns of transient at 10 ps steps, because gmin and source stepping find none
+for the extracted cells at tt. Its fault ``divider_well_tie`` leaves the
+n-tap contacts out of the script, and LVS must find the PMOS bodies off
+``vnw`` in all three cells.
+
 TDC drivers
 -----------
 

@@ -23,8 +23,10 @@ temperature −40 to 105 °C, devices sg13_lv with rppd and cap_cmim.
 ## Results
 
 Figures at the three corners of the specification: tt (1.2 V, 27 °C), ss
-(1.14 V, 105 °C) and ff (1.26 V, −40 °C). Every transistor figure comes from
-the schematics (no layout is drawn yet). The run column names the bench, and
+(1.14 V, 105 °C) and ff (1.26 V, −40 °C). Every transistor figure of
+`signoff/rodclk.toml` comes from the schematics; divider_drawn, in
+`signoff/rodclk_divider.toml`, comes from the extracted layout of the
+full-rate divider block. The run column names the bench, and
 each bench's runs, commands and CPU are recorded in `runs/`: `runs/blocks.md`
 (dco, tdc, divider), `runs/lock.md`, `runs/model.md`, `runs/loop.md` and
 `runs/spur.md`, of 2026-12-22 and 2026-12-23 on the working trees that
@@ -69,6 +71,7 @@ makes every figure again.
 | logic_bench | 0 failed cases | 0 | | | logic | RTL around the model | met |
 | logic_cases | ≥ 8 cases | 18 | | | logic | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
+| divider_drawn (`rodclk_divider`) | 0 errors | 36 | 1110 | 0 | divider on the drawn block (`runs/blocks.md`, "Drawn divider block", 2026-12-24) | extracted layout | missed at tt and ss |
 | flow_violations, flow_slack_slow, flow_slack_fast, logic_power | | | | | | | open: the flow is not built |
 
 The 200-point check of dj_ps (schematic, tt) is recorded in `runs/loop.md`: 0.8 % on the earlier single run
@@ -84,6 +87,19 @@ drivers, lies at −61.01 ps (DIV before REF) at tt, −83.31 ps at ss and
 −46.25 ps at ff. Driven at the tank's common mode, the full-rate dividers
 miss at ss at both the fixed drive and the reduced swing, and have no supply
 margin there (`runs/blocks.md`, nine attempts).
+
+The full-rate divider block (`etspc_div2`, `etspc_div23`, `dco_retime`) is
+drawn by `layout/divider.tcl` (`make layout`) as one row of 77.43 × 7.44 µm
+(576 µm²: 110.5, 278.3 and 187.3 µm² for the three cells), with one n-well
+carrying `vnw` under every forward-biased PMOS. It passes DRC and LVS, and
+signoff simulates its extracted netlist in the divider bench of
+`signoff/rodclk_divider.toml`. There it divides without error at ff with
+125 mV of supply margin, and misses at ss as the schematic does and at tt in
+the pair 30 mV above the tank's common mode at the reduced swing. The loop's
+benches still take the schematics of these cells: in a trial at ss with the
+drawn cells the output divider stopped in the loop (`runs/blocks.md`).
+
+![divider block](doc/divider_layout.png)
 
 The clean-clone CI run of commit 3c25eca (`runs/cpu.md`) made every figure
 of the table again and matched the runs named, apart from the dco rows at ss
@@ -120,7 +136,8 @@ open items with their reasons in `signoff/pending`.
 
 `signoff` (the machine's sign-off command, `signoff help`) is a tool this
 project needs: it runs the benches at every corner and judges each figure
-against the specification's limits in `signoff/rodclk.limits.toml`. Only a run
+against the specification's limits in `signoff/rodclk.limits.toml` and, for
+the drawn divider block, `signoff/rodclk_divider.limits.toml`. Only a run
 whose last line reads SIGNOFF PASS is signed off. The project stands at
 SIGNOFF OPEN: every figure not yet met, and every part not built yet, is listed
 with its reason in `signoff/pending`.
@@ -128,7 +145,7 @@ with its reason in `signoff/pending`.
 ## Use
 
 On a fresh machine of this project's kind (ngspice, xschem, Icarus Verilog,
-Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` installed), two
+Yosys, Magic, Netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` installed), two
 commands do all the set-up:
 
 ```
@@ -144,6 +161,7 @@ make test    # builds, runs pytest, then signoff run on each configuration in si
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
+| `layout/` | the Magic script that draws the full-rate divider block, and the script of its picture (`make plot`) |
 | `spice/` | hand-written levels above the leaf cells: DCO tank with its banks, and with its code register and decoder, coil, loop divider, output divider, TDC, analog top |
 | `rtl/` | loop logic (`rodclk_ctrl`: filter, lock detector, sequencer, band search, gain normalisation, edge counter, frequency steering, reference monitor, registers) and the d_cosim wrappers, which also hold the DCO's code register in the closed-loop decks |
 | `model/` | phase-domain model, its block extraction and the `model` and `loop` benches |

@@ -376,6 +376,98 @@ unfinished when attempt 9 was dropped. That run was not valid in any case:
 the deck tells the corner from its temperature, so at −40 °C it took ff's
 common mode and swing. It has not been run on the landed cells.
 
+## Drawn divider block
+
+`layout/divider.tcl` draws `etspc_div2`, `etspc_div23` and `dco_retime` in
+Magic with the kit's MOS procedures (`make layout`, into `build/layout/`),
+and places them by abutment in `divider_block`, sharing one `vnw` n-well
+(`etspc_div23`'s XMS1 has its body on `vdd` and sits in a well of its own).
+`signoff/rodclk_divider.toml` signs the three cells off on their own; its
+`divider` bench is `benches/divider.sp` on the extracted cells, with the
+undrawn `tspc_div2` as its schematic. The hand-written level `spice/outdiv.sp`
+still adds its estimated 1 fF on `state` and 2 fF on `in` on top of the
+extraction there, since the loop's benches take the schematics until the
+block goes back into the loop.
+
+### Drawings
+
+| drawing | cells (µm) | block | DRC, LVS, pex | wiring of the worst nodes (fF, extracted) |
+|---|---|---|---|---|
+| 1: rows 10.4 µm high with a 5.1 µm channel of eight full-width metal2 tracks | 16.2, 36.8 and 25.1 wide | 78.1 × 10.38 µm, 810.7 µm² | pass | div23 ck 14.6, z1 7.6, out 7.5; div2 z 7.3; dco_retime ck 8.1, z 6.5 |
+| 2: one column a stage, PMOS over NMOS with a 0.66 µm gap, metal2 only for ck, en, ens, sel2s, in and out | 14.85, 37.41 and 25.17 wide, 7.44 high (110.5, 278.3 and 187.3 µm²) | 77.43 × 7.44 µm, 576 µm² | pass | div23 ck 9.1, z1 2.5, out 3.5 (3.8 with d); div2 z 1.8, ck 2.4; dco_retime ck 5.2, z 1.3; every other dynamic node 0.4 to 1.1 |
+
+Command: `signoff run signoff/rodclk_divider.toml --only drc,lvs,pex --out
+build/layout_check -j 2` (drc, lvs and pex 3 of 3). LVS matches 18, 47 and
+30 devices: the clock, dummy and output inverters are drawn as parallel
+fingers of the schematic's width.
+
+A quick check outside signoff (outdiv at /2 and div32's full-rate /2 at
+4.6 GHz from a sine of the reduced swing at the tank's common mode, 8 ns at
+tt, ss and ff, 4 s of CPU each) divided on the schematic at tt and failed at
+ss. Drawing 1 failed at tt and ff: the output of `etspc_div23` swung only
+0.25 to 1.0 V and the retiming flop stopped, and div2's output did not reach
+ground. Drawing 2 divides at tt and ff and fails at ss, as the schematic.
+
+### divider_drawn
+
+`signoff sim signoff/rodclk_divider.toml divider --corner C --samples 0 -j 1
+--out build/d_C`, 2026-12-24, three corners side by side:
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| drawing 1 | 1056 errors, 44 glitches | 1208, 0 | 451, 146 |
+| drawing 2 | no operating point | 1110 errors, 5 glitches (schematic in CI: 1119, 22) | 0 errors, 0 glitches, supply margin 125 mV |
+| drawing 2, operating point from a 2 ns transient (`optran 0 0 0 10p 2n 0`) | 36 errors, 20 glitches, supply margin 75 mV | | |
+| schematic, `benches/divider.sp` with the same `optran` (not kept) | 2 errors, 13 glitches, supply margin 100 mV | 1132 errors, 4 glitches, 0 mV | 0, 0, 125 mV |
+
+At tt the extracted cells left ngspice's gmin and source stepping without an
+operating point (a singular matrix at the tank node `pa`, and the transient
+operating point at its default 100 ns steps stopped with too small a step),
+while ss and ff found one. The extracted netlists hold the schematic's
+devices exactly once fingers are merged, and the failure stayed with the
+parasitic capacitors removed, with the diffusion areas removed and with
+`pre_layout` at its default; with either `etspc_div23` or `dco_retime`
+extracted and the other cells as schematics it stayed, with `etspc_div2`
+alone it went. Starting the drive at its peak did not help. A 2 ns transient
+at 10 ps steps with no stepping first finds one; with stepping first it
+stopped after 5 minutes. `signoff/rodclk_divider.toml` sets that transient
+for its runs through `[spice] init`, and `benches/divider.sp` keeps
+ngspice's default for the schematics.
+
+Every error and glitch at tt is in one pair, `outh`, which runs 30 mV above
+the tank's common mode at the reduced swing (0.369 V). The same pair on the
+schematic gives 2 wrong periods and 13 glitches when its operating point
+comes from the transient, and none from gmin stepping, so at tt that pair
+divides or not with the state that it starts from. This is the margin of
+divider_ratio and divider_glitch at ss showing at tt, and it is the same
+failure mechanism (the clock inverters' threshold against a high common mode
+at a small swing).
+
+CPU of the whole divider bench on drawing 2, both runs: 418 s at tt, 389 s at
+ss and 432 s at ff, against 371, 346 and 384 s on the schematics in the CI
+run of c72d0c9 (`runs/cpu.md`).
+
+### Back in the loop (trial, not kept)
+
+A copy of the tree with the three cells' `layout` keys in
+`signoff/rodclk.toml` and the estimated loads inside the block removed from
+`spice/outdiv.sp` (`signoff sim signoff/rodclk.toml loop --corner ss` and
+`tank_load` at every corner, 2026-12-24):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tank_load: load of p and n | 19.36 and 20.69 fF | 18.06 and 17.93 fF | 20.50 and 22.79 fF |
+| tank_load: imbalance (own row, at most 10 %) | 6.65 % | 0.71 % | 10.61 % |
+| loop | | the loop divider runs and the lock flag rises at 165 ns, but clk_out stops after 70 ns, so the run in lock has no clk_out edge | |
+
+The drawn cells load each tank node with 3.5 to 5.8 fF less than the
+schematics (21.4 to 27.5 fF, `TANK_LOAD` in `model/blocks.py`), since the extracted devices take the kit's post-layout
+overlap capacitance and the hand-written 2 fF on `in` is gone. The dummy
+input of `etspc_div2` no longer balances the two sides at ff. At ss the
+drawn output divider stops in the loop, as the design review's G1 foresaw,
+which would miss lock_count, det_jitter and power there. The block therefore
+stays out of the loop's benches until its margin at ss is mended.
+
 ## Mismatch at tt
 
 `signoff sim signoff/rodclk.toml dco --corner tt --samples 5 -j 1` ran the

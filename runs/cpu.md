@@ -81,6 +81,24 @@ in the run files named:
 | lock, ngspice analysis | 1062 s | | | `runs/lock.md` |
 | loop, whole command (runs Y, Z, AA) | 1721 s | 1548 s | 1838 s | `runs/loop.md` |
 
+### Runs of 2026-12-24
+
+The divider bench of `signoff/rodclk_divider.toml` on the extracted cells of
+the drawn block, from `signoff sim signoff/rodclk_divider.toml divider
+--corner C --samples 0 -j 1` with three to six other simulations beside it
+(`runs/blocks.md`, "Drawn divider block"):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| divider on the extracted block (drawing 2), ngspice's elapsed time over both runs | 418 s (operating point from the transient) | 389 s | 432 s |
+| the same on the schematics, CI run of c72d0c9 | 371 s | 346 s | 384 s |
+
+The parasitic capacitors of the three cells and the load beside the runs
+cost 5 to 12 % together; drawing 1 took 398, 353 and 405 s with fewer runs
+beside it. DRC, LVS and extraction of the three cells take about 10 s
+together, and `make layout` about 5 s. The configuration adds its divider
+bench at three corners, about 20 CPU minutes, to `make test`.
+
 ## Loop bring-up
 
 | step | transistor blocks | transistors | CPU of the 392 ns run |
