@@ -71,7 +71,7 @@ makes every figure again.
 | logic_bench | 0 failed cases | 0 | | | logic | RTL around the model | met |
 | logic_cases | ≥ 8 cases | 18 | | | logic | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
-| divider_drawn (`rodclk_divider`) | 0 errors | 36 | 1110 | 0 | divider on the drawn block (`runs/blocks.md`, "Drawn divider block", 2026-12-24) | extracted layout | missed at tt and ss |
+| divider_drawn (`rodclk_divider`) | 0 errors | 36 | 1055 | 0 | divider on the drawn block (CI run of commit 8ebe063; `runs/blocks.md`, "Drawn divider block") | extracted layout | missed at tt and ss |
 | flow_violations, flow_slack_slow, flow_slack_fast, logic_power | | | | | | | open: the flow is not built |
 
 The 200-point check of dj_ps (schematic, tt) is recorded in `runs/loop.md`: 0.8 % on the earlier single run

@@ -420,6 +420,10 @@ ground. Drawing 2 divides at tt and ff and fails at ss, as the schematic.
 | drawing 2, operating point from a 2 ns transient (`optran 0 0 0 10p 2n 0`) | 36 errors, 20 glitches, supply margin 75 mV | | |
 | schematic, `benches/divider.sp` with the same `optran` (not kept) | 2 errors, 13 glitches, supply margin 100 mV | 1132 errors, 4 glitches, 0 mV | 0, 0, 125 mV |
 
+The clean-clone CI run of commit 8ebe063, with the transient operating point
+at every corner, gave 36 wrong periods and 20 glitches at tt, 1055 wrong
+periods at ss and none at ff with 125 mV of supply margin.
+
 At tt the extracted cells left ngspice's gmin and source stepping without an
 operating point (a singular matrix at the tank node `pa`, and the transient
 operating point at its default 100 ns steps stopped with too small a step),

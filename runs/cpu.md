@@ -130,6 +130,20 @@ budgets.
 
 ## Whole CI run
 
+`.ci/run` on a fresh clone of commit 8ebe063 with an empty HOME (2026-12-24,
+03:49 to 04:36 UTC, nothing else on the machine) took 47 minutes 20 s
+(15,815 s of user CPU, 264 minutes, and 89 s of system time): pytest 430
+passed, then `signoff/rodclk.toml` (spec 1873 s, faults 394 s, SIGNOFF OPEN
+with every row's figure equal to the run of c72d0c9) and
+`signoff/rodclk_divider.toml` (DRC, LVS and extraction 8 s, spec 513 s,
+faults 2 s, SIGNOFF OPEN with divider_drawn on the pending list). The drawn
+block's divider bench took 512, 461 and 511 s at tt, ss and ff, with its
+three corners alone on the machine. The benches of `signoff/rodclk.toml` took
+5 to 18 % more CPU than in the run of c72d0c9 for the same figures (loop
+4778 s, spur 2345 s, dco 1699 s, tdc 1693 s, divider 1303 s, lock 929 s,
+model 651 s), so about 20 of the 42 added minutes are the new configuration
+and the rest the machine.
+
 `.ci/run` on a fresh clone of commit 3c25eca with an empty HOME (2026-12-23,
 22:57 to 23:35 UTC, nothing else on the 8-core machine) took 37 minutes 24 s
 (13,811 s of user CPU, 230 minutes, and 80 s of system time): pytest on every
