@@ -98,7 +98,7 @@ acknowledge handshake.
    ``div_clk``, in, "DIV"
    ``rst_n``, in, "asynchronous reset, released on a REF rising edge"
    ``standby``, in, "standby request from the fabric, ORed with ``CONTROL.standby``"
-   ``q[11:0]``, in, "TDC word, valid 0.6 ns after REF rises"
+   ``q[11:0]``, in, "TDC word, valid 1.55 ns after REF rises"
    "``pclk``, ``presetn``, ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``", in, "APB completer inputs"
    "``prdata[31:0]``, ``pready``, ``pslverr``", out, "APB completer outputs, no wait states"
    "``coarse[5:0]``, ``fine[6:0]``", out, "DCO codes, updated on the REF rising edge"
@@ -148,9 +148,10 @@ Normal operation
    amplitude and well settling, then ``div_en`` and ``tdc_en``. It then
    searches the coarse band (a binary search over 512-cycle DIV counts, then
    settling in the band and both neighbours) and normalises the gain to
-   Gα = 0.072 and Gρ = 0.0006. In the logic bench this took 10,800 to 12,500
-   reference cycles at every corner (run of 2026-12-23 around the model's
-   plant, ``doc/logic.rst``). The
+   Gα = 0.072 and Gρ = 0.0006. In the logic bench this took 10,826 to 15,673
+   reference cycles at every corner, on the typed-in tank and on the band
+   tables of the dco bench (run of 2026-12-25 around the model's plant,
+   ``runs/calibration.md``). The
    output opens in the track state (``out_en``), and ``lock`` is set after 16
    cycles with the TDC code in 4 to 7. In tracking, a fine code held at an end
    of its range moves the band by the measured band step when
@@ -301,20 +302,21 @@ ngspice has no periodic noise analysis.
    tdc_range, ≥ 60 ps, 114.7, 158.3, 76.4, 16.4 ps, same runs, schematic, met
    tdc_range_mismatch, "≥ 60 ps, 5 samples", 98.3, , , 38.3 ps, "blocks.md, 5 samples", schematic, met
    tdc_saturates, 1, 1, 1, 1, , "blocks.md, 6 ns sweep cycle", schematic, met
+   tdc_word_arrival (own), ≥ 0 ns, 0.713, 0.224, 0.912, 0.224 ns, "blocks.md, word arrival", schematic, met
    divider_ratio, 0 errors, 0, 1119, 0, −1119, CI 3c25eca, schematic, missed at ss
    divider_glitch, 0 glitches, 0, 22, 0, −22, CI 3c25eca, schematic, missed at ss
    divider_supply_margin (own), ≥ 50 mV, 125, 0, 125, −50 mV, CI 3c25eca, schematic, missed at ss
    tank_load_balance (own), ≤ 10 %, 1.32, 4.96, 4.50, 5.04 %, "tank_load.md, both tank sides", schematic, met
    bias_start, 1, 1, 1, 1, , CI 3c25eca, schematic, met
-   logic_bench, 0 failed cases, 0, , , , "flow.md, 2026-12-24", RTL around the model, met
-   logic_cases, ≥ 8 cases, 18, , , 10 cases, same run, RTL around the model, met
+   logic_bench, 0 failed cases, 0, , , , "calibration.md, run 4", RTL around the model, met
+   logic_cases, ≥ 8 cases, 21, , , 13 cases, same run, RTL around the model, met
    logic_reset, 0 unknown outputs, 0, , , , same run, RTL, met
    divider_drawn, 0 errors, 36, 1055, 0, −1055, CI 8ebe063 (blocks.md), extracted layout, missed at tt and ss
-   flow_violations, 0, 0, , , , "flow.md, runs F3 to F6", "routed logic, extracted", "met, outside CI"
-   flow_slack_slow, "≥ 0 ns, 5 % derate", −2.186, , , −2.186 ns, "flow.md, run F4", "routed logic, extracted", missed
-   flow_slack_fast, "≥ 0 ns, 5 % derate", 0.105, , , 0.105 ns, "flow.md, run F6", "routed logic, extracted", "met, outside CI"
-   logic_power, ≤ 90 mW, 44.66, , , 45.34 mW, "flow.md, run F6", "routed logic, extracted", "met, outside CI"
-   "power_total_mw (goal, power + logic_power)", ≤ 90 mW, 50.8, , , 39.2 mW, "loop.md run Y, flow.md run F6", "schematic, routed logic", "met, outside CI"
+   flow_violations, 0, 0, , , , "flow.md, runs F3 to F7", "routed logic, extracted", "met, outside CI"
+   flow_slack_slow, "≥ 0 ns, 5 % derate", −1.553, , , −1.553 ns, "flow.md, run F7", "routed logic, extracted", missed
+   flow_slack_fast, "≥ 0 ns, 5 % derate", 0.100, , , 0.100 ns, "flow.md, run F7", "routed logic, extracted", "met, outside CI"
+   logic_power, ≤ 90 mW, 26.41, , , 63.59 mW, "flow.md, run F7", "routed logic, extracted", "met, outside CI"
+   "power_total_mw (goal, power + logic_power)", ≤ 90 mW, 32.5, , , 57.5 mW, "loop.md run Y, flow.md run F7", "schematic, routed logic", "met, outside CI"
 
 The flow rows take their own slow and fast libraries (1.08 V, 125 °C and
 1.32 V, −40 °C), and their figures stand in the tt column. power at ss and ff
@@ -337,7 +339,10 @@ divider_ratio, divider_glitch and divider_supply_margin at ss
    a drive of 0.45 V a side, above the tank's 0.411 V at ss, so a larger
    swing alone cannot meet the rows. The best attempt (7, AC-coupled clock
    inputs) gave 18 wrong periods, 6 glitches and 0 mV of margin at ss, and
-   was dropped because it gave 24 glitches at tt.
+   was dropped because it gave 24 glitches at tt. At ss at −40 °C the
+   full-rate dividers fail (1029 wrong periods at the ss drive, none correct
+   at the reduced swing), so the loop does not lock there, and the dco bench
+   finds no operating point.
 
 divider_drawn at tt and ss
    The extracted block misses at ss as the schematic does. At tt all 36
@@ -346,20 +351,21 @@ divider_drawn at tt and ss
    margin. The first drawing gave 1056 wrong periods at tt.
 
 flow_slack_slow
-   With each module synthesised for itself and the filter reshaped (the code
+   With each module synthesised for itself, the filter reshaped (the code
    formed after the rising edge, the TDC word counted beside the selection,
-   the level taken through a selection), the best routed block misses setup
-   at the slow library by 2.186 ns (F4), in the products that the filter
-   captures on the falling edge. In the last run (F6) the worst paths are the
-   code's nets, where the repair put chains of buffers, at −2.222 ns to the
-   register block's copy of the code and −0.70 ns to the ``fine`` port. The
-   flow takes 89 to 133 CPU minutes, so it runs outside CI.
+   the level taken through a selection) and the TDC word arriving 1.55 ns
+   after REF, the routed block misses setup at the slow library by 1.553 ns
+   (F7) to the register block's copy of the code, by 0.81 ns in the products
+   that the filter captures on the falling edge (0.61 ns on the paths from
+   ``q``) and by 0.60 ns to the ``fine`` port. The flow takes 89 to 133 CPU
+   minutes, so it runs outside CI.
 
 standby
    With the measured wake-up error of 997.3 ps the model gives relock from
    the wake-up in 47, 41 and 60 cycles and relock after drift in 0.400, 0.432
-   and 0.960 µs at tt, ss and ff, but the logic bench fails 3 of its 18
-   cases in calibration (``runs/standby.md``), whose cause was not found, so
+   and 0.960 µs at tt, ss and ff, but in a trial the logic bench failed 3 of
+   its then 18 cases in calibration (``runs/standby.md``), whose cause was
+   not found, so
    the model and the logic bench keep the estimate. Standby has run on
    transistors at tt only.
 
@@ -368,9 +374,8 @@ Checks not decided or not run
    met on the earlier single-run bench and not decided on the present
    two-run form (−27.3 % in run AB at tt). The drawn divider block is not yet
    simulated back in the loop, whose benches still take the schematics. At
-   the corner crossings (``runs/crossings.md``) the dco bench finds no
-   operating point at ss at −40 °C, and the divider misses at ff with wcs
-   passives. In 50 mismatch samples at tt (``runs/mismatch.md``) the fine step
+   the corner crossings (``runs/crossings.md``) the divider misses at ff with
+   wcs passives. In 50 mismatch samples at tt (``runs/mismatch.md``) the fine step
    exceeds 500 kHz in 6 samples (556.7 kHz at worst), and one tdc sample
    reads saturates 0 because its window ends one conversion past the range.
 
@@ -445,9 +450,9 @@ Area
 
    "full-rate divider block (``etspc_div2``, ``etspc_div23``, ``dco_retime``)", "576 µm² (77.43 × 7.44 µm)", "drawing 2, ``runs/blocks.md``, DRC and LVS clean"
    "of which ``etspc_div2``, ``etspc_div23``, ``dco_retime``", "110.5, 278.3, 187.3 µm²", same drawing
-   loop logic (``rodclk_ctrl``), "235,234 µm² of cells (18,709 cells)", "synthesis of the logic of run F6, ``runs/flow.md``"
+   loop logic (``rodclk_ctrl``), "232,620 µm² of cells (18,412 cells)", "synthesis of the logic of run F7, ``runs/flow.md``"
 
-The logic was placed at 30 % utilisation in run F6, and its routed block
+The logic was placed at 30 % utilisation in run F7, and its routed block
 area is not recorded. The DCO core and banks, the coil, the TDC, the
 ``tspc_div2`` ripple stages, the reference buffer, dither and retiming flop,
 the bias block, the output buffer and the code register are not drawn, so

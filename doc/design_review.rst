@@ -7,7 +7,8 @@ specification gave five more cases (S1 to S5), found without simulation. The
 review of the first loop on transistors gave F1 to F7 and F12, the review of
 the plan for the logic, the model and the corners gave F8 to F11, the
 benches gave B1 and B2, and the review after the logic, the model and the
-corners landed gave G1 to G9. Each case below
+corners landed gave G1 to G9, and the band search on the dco bench's band
+tables and the constraints against the tdc bench gave J1 and J2. Each case below
 is kept with its severity, the fix or the reason for none, and the test or run
 that covers it. A case marked open has no covering test yet and is listed in
 ``signoff/pending``.
@@ -371,3 +372,14 @@ that covers it. A case marked open has no covering test yet and is listed in
      - ``fbb_en`` rises and falls with ``dco_en``.
      - the logic bench's ``standby_enables`` case. The transistor bench of
        standby exit is open (``standby``).
+   * - J1
+     - At ss 4.000 GHz falls between two bands' accepted windows, and the
+       band search fails.
+     - blocks every calibrated row at ss
+     - Of two bands that bracket it, the one nearer code 64 is kept.
+     - the logic bench's ``measured_bands`` case.
+   * - J2
+     - The constraints took the TDC word at 0.6 ns, before it settles.
+     - flow_slack_slow judged optimistic
+     - ``q`` arrives at 1.55 ns.
+     - tdc_word_arrival at every corner.

@@ -120,9 +120,11 @@ Loop filter's half cycle at the slow library (open)
    synthesised for itself, the code is formed after the rising edge from the
    integrator and a registered addend, the filter counts the TDC word in two
    halves beside its selection, and the products take the level through a
-   selection, not a multiplier. The best routed block (F4) still misses by
-   2.19 ns, and later runs lost their gain to chains of buffers on the code's
-   nets. Not mended.
+   selection, not a multiplier. With the TDC word taken at 0.6 ns the best
+   routed block (F4) still missed by 2.19 ns, and later runs lost their gain
+   to chains of buffers on the code's nets. With the word at 1.55 ns (F7) it
+   misses by 1.55 ns to the register block's copy of the code and by 0.81 ns
+   in the products. Not mended.
 
 Dividers restarting half a cycle from REF
    The standby bench on transistors found DIV 3.0 ns early after standby,
@@ -132,6 +134,37 @@ Dividers restarting half a cycle from REF
    the loop relocked from +997 ps in 47 cycles (``runs/standby.md``). The
    model and the logic bench keep the design review's 100 ps wake-up estimate,
    because the logic bench's calibration cases fail with the measured delay.
+
+Calibration failing at ss between two bands' windows
+   On the band table that the dco bench measured at ss, 4.000 GHz lies at
+   fine code 98.7 in band 39 and 16.6 in band 40, both outside the accepted
+   32 to 95, because the binary coarse bank steps by up to 82 codes at its
+   carries there. The band search moved between the two bands until its four
+   moves ran out and set ``cal_fail`` (the logic bench's measured_bands case
+   at ss, ``runs/calibration.md``). The plant had evenly spaced bands, so no
+   case met the carries. When the band to be tried next is the one just left
+   and it settled, the search now keeps the one of the two nearer code 64.
+
+Band taken as pinned while its phase returned
+   With that rule, band 39 at ss was still left because the integrator,
+   closed from code 64 with DIV about 4 ns late, crept to 127 while the phase
+   came back and held there for the 64 cycles that counted as pinned. A band
+   is now pinned only after a DIV count slip shows the DCO beyond the end,
+   and the loop accepted band 39 at code 98.7.
+
+Calibration request checked too early
+   The registers case looked for the calibration request 10 cycles after the
+   write, but a write that just misses a handshake reaches the REF domain
+   about 14 cycles later. The longer band search moved the PCLK phase at the
+   write and the case failed. It now waits 16 cycles.
+
+TDC word taken as settled at 0.6 ns
+   The constraints gave ``q`` an input delay of 0.6 ns, while the tdc bench
+   gives the word's last change at 1.33 ns at ss and 1.50 ns at ss and
+   −40 °C, so the flow timed the filter's products with up to 0.95 ns that
+   the chip does not have. The input delay is now 1.55 ns, and the tdc
+   bench prints ``arrival_margin_ns`` against it at every corner (row
+   tdc_word_arrival, −0.726 ns at ss before and 0.224 ns after).
 
 Router stalled on the platform's tracks
    The detailed router left about 9,000 violations after three iterations and

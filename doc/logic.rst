@@ -40,7 +40,7 @@ Ports
      - standby request from the fabric, ORed with the register bit
    * - ``q[11:0]``
      - in
-     - TDC thermometer word, stable from +0.6 ns
+     - TDC thermometer word
    * - ``pclk``, ``presetn``, ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
      - in
      - APB requester side
@@ -70,7 +70,7 @@ Timing of one reference cycle
 -----------------------------
 
 Time zero is the rising edge of REF. The vernier TDC converts the delay of DIV
-and its code is stable from about 0.6 ns.
+and its code holds until the next conversion.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +79,8 @@ and its code is stable from about 0.6 ns.
      - Event
    * - 0
      - REF rises, the TDC converts
-   * - +0.6 ns
-     - TDC code stable
+   * - +1.55 ns
+     - TDC code stable at the latest (the tdc bench's settle_ns on the schematic is 0.84, 1.33 and 0.64 ns at tt, ss and ff in ``runs/blocks.md``, and 1.50 ns at ss and −40 °C in ``runs/crossings.md``)
    * - +4 ns (REF falls)
      - α·e and ρ·e captured, formed from the stable code; the DIV count captured
    * - +8 ns (REF rises)
@@ -210,21 +210,34 @@ The sequencer starts after reset and steps on the falling edge of REF.
      - ``cal_fail``, loop open at coarse 32 and fine 64, output closed
      - a calibration request or reset
 
-Calibration from reset to tracking in lock took 10,800 to 12,500 reference
-cycles in the logic bench at every corner.
+Calibration from reset to tracking in lock took 10,826 to 15,673 reference
+cycles in the logic bench at every corner, on the typed-in tank and on the
+band tables that the dco bench measured.
 
 Band search
    A binary search sets the coarse code from its MSB with the fine code at 64.
    Each step waits 4 cycles, then counts DIV edges over 512 reference cycles and
    keeps the bit when the count is 512 or less. The loop then closes in the
    chosen band at the calibration gains (α = 22/16, ρ = 45) from fine code 64.
-   A band is accepted once the TDC has left saturation, lock is set, the gears
+   A band settles once the TDC has left saturation, lock is set, the gears
    have ended and the integrator then holds within one code over 128 cycles
-   with no saturated code. While the settled fine code is above 95 or below 32
-   the loop moves one band up or down and settles again. An integrator held
-   within one code of either end for 64 cycles also moves the band. After four
-   moves, a move past band 0 or 63, or 4,096 cycles without settling,
-   calibration fails.
+   with no saturated code. A band that settles with its fine code in 32 to 95
+   is accepted. Above 95 or below 32 the loop moves one band up or down and
+   settles again. The binary coarse bank's steps reach 66 codes at tt and
+   82 codes at ss at its carries, more than that window, so when the band
+   that would be tried next is the one just left and it settled, the one of
+   the two whose code lies nearer 64 is accepted, returning to the other from
+   its settled code. A band whose integrator stays within one code of an end
+   for 64 cycles, with a DIV count slip showing the DCO beyond that end,
+   cannot hold 4.000 GHz and also moves the band, as does an integrator at an
+   end when 4,096 cycles have passed. The slip is needed because after
+   closing far from the lock phase the integrator can overshoot to an end
+   while the phase returns. A band that settles with no further band to try
+   is accepted. Calibration fails when a pinned band's next band is the one
+   just left and that one was pinned too, when a pinned band would move past
+   band 0 or 63 or has used the four moves, when a band taken on its settled
+   code pins, and after 4,096 cycles in a band that neither settles nor stays
+   at an end.
 
 Band steps
    The loop then settles in the band above and in the band below, starting
@@ -232,10 +245,9 @@ Band steps
    accepted band. Each band step is the difference of the settled integrators,
    kept with 13 fractional bits. A neighbour whose 4.000 GHz code lies outside
    0 to 127 cannot settle. Its integrator is then held at an end of the range,
-   and the step measured on the other side is used for both. With a band step of
-   about 51 codes at tt and acceptance in 32 to 95, at least one neighbour
-   always settles. When neither does, 51 codes is kept, and ``BAND_STEPS`` shows
-   which steps were measured.
+   and the step measured on the other side is used for both. When neither
+   settles, 51 codes is kept, and ``BAND_STEPS`` shows which steps were
+   measured.
 
 Band hops
    In tracking, an integrator at 124 codes or more (3 or less) for 16 cycles
@@ -409,8 +421,9 @@ ends, a reset in the middle) through the revision of ``loop_control`` that the
 transistor decks were run with and through the present one, at the decks'
 presets and three other parameter sets, and compares the codes and lock at both
 edges of every cycle. It synthesises ``loop_control`` and ``rodclk_ctrl`` in
-Yosys. ``rodclk_ctrl`` maps to 14,364 cells of sg13g2_stdcell (1,023
-flip-flops) with no latch and no cell left unmapped. The same test file runs
+Yosys. ``rodclk_ctrl`` maps to 11,577 cells of sg13g2_stdcell (1,076
+flip-flops, in the run of 2026-12-25) with no latch and no cell left
+unmapped. The same test file runs
 6,000 conversions through ``pi_filter`` and ``model/filter.py`` in both the
 rounded and the dithered configuration and compares every code.
 
@@ -420,10 +433,14 @@ the standby pin and the APB address and data unknown, and counts every output
 bit that is unknown at any clock edge until the end of a run with a second
 reset of the REF domain alone. It then runs the cocotb cases of
 ``benches/logic/cases.py``, which close ``rodclk_ctrl`` around the model's plant
-(``model/plant.py`` with the corners' typed-in DCO and TDC figures). Every
-figure in this section comes from the run of
-``signoff sim signoff/rodclk.toml logic`` on 2026-12-23 and is a model figure.
-The bench took 129 CPU seconds.
+(``model/plant.py`` with the corners' typed-in DCO and TDC figures, or with a
+band table of the dco bench). The calibration cycles and the bands of
+measured_bands come from the run of
+``signoff sim signoff/rodclk.toml logic`` on 2026-12-25 (``runs/calibration.md``),
+the other figures of this section from the run of 2026-12-23, and all are
+model figures. The band steps of the band search come from the dco bench's
+band tables on the schematic (``runs/calibration.md``). The bench took 140
+CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +450,9 @@ The bench took 129 CPU seconds.
      - Result
    * - cold_start (tt, ss, ff)
      - calibration ends in tracking, accepted band holds 4.000 GHz in 32 to 95, α within one LSB and ρ within 6 % of the model's, lock held and phase within one step, output open
+     - pass
+   * - measured_bands (tt, ss, ff)
+     - the plant's tank is the dco bench's band table at that corner (``tests/cases/dco_bands_*.txt``): calibration ends in tracking in a band that holds 4.000 GHz in its fine range (band 32 at code 77.1, 39 at 98.7 and 24 at 53.7), lock held, output open
      - pass
    * - dither_step
      - dither step 0.85 of an eighth of the TDC step: α and ρ follow G/r
@@ -468,7 +488,7 @@ The bench took 129 CPU seconds.
      - 50 ps step at the ff TDC step: lock kept
      - pass
    * - registers
-     - reset values, read back, ``pslverr``, gain override, calibration request, fault clearing
+     - reset values, read back, ``pslverr``, gain override, calibration request acted on within 16 cycles, fault clearing
      - pass
 
 The bench prints ``failures``, ``cases`` and ``reset_unknowns``, and a failing
@@ -481,10 +501,10 @@ Implementation
 ``flow/run.py`` (``make flow``) takes the logic through the kit's stock
 OpenROAD flow on sg13g2_stdcell with the constraints of ``flow/constraint.sdc``:
 REF at 8 ns, DIV at 7 ns, PCLK at 10 ns (a 100 MHz host), the three
-asynchronous to each other, the TDC word valid 0.6 ns after REF rises, the
+asynchronous to each other, the TDC word valid 1.55 ns after REF rises, the
 codes due 4.2 ns before the next rising edge, and a 5 % derate with no path
-exception. Synthesis gives 16,477 cells (202,000 µm²). The loop filter's half
-cycle from the falling edge misses setup at the slow library by 4.17 ns on
-the routed block, which has no routing, DRC or antenna violation and meets
-the fast library (0.108 ns). The flow takes 95 CPU minutes, so it runs
-outside CI (``runs/flow.md``).
+exception. Synthesis gives 18,412 cells (232,620 µm²) in run F7. The routed
+block has no routing, DRC or antenna violation and meets the fast library
+(0.100 ns), but misses setup at the slow library by 1.553 ns to the register
+block's copy of the code and by 0.81 ns in the filter's products. The flow
+takes 89 to 133 CPU minutes, so it runs outside CI (``runs/flow.md``).

@@ -62,7 +62,10 @@ loads, fed at four times the stop rate so that the stop edge moves 5 ps a
 conversion. Offsets are taken at the TDC's ports, and ``boundary_ps`` is the
 offset where the code first reaches 6. The driven edges need a 5 ps maximum
 time step: with the simulator's own step control the offsets at the ports
-came out up to 1.7 ps off a run capped at 2 ps.
+came out up to 1.7 ps off a run capped at 2 ps. The bench also prints
+``arrival_margin_ns``, the input delay of ``q`` in ``flow/constraint.sdc``
+less the word's latest change after REF, so that the logic is never timed
+with the word earlier than the TDC gives it (tdc_word_arrival).
 
 Closed-loop lock
 ----------------

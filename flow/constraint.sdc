@@ -12,8 +12,10 @@ set_clock_groups -asynchronous -group ref_clk -group div_clk -group pclk
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# the TDC word is stable from 0.6 ns after REF rises until the next conversion
-set_input_delay -max 0.6 -clock ref_clk [get_ports {q[*]}]
+# The TDC word settles 1.33 ns after REF rises at ss and 1.50 ns at ss and
+# -40 C, so it is taken as arriving at 1.55 ns, and it holds until the next
+# conversion.
+set_input_delay -max 1.55 -clock ref_clk [get_ports {q[*]}]
 set_input_delay -min 0.0 -clock ref_clk [get_ports {q[*]}]
 set_input_delay 2.0 -clock ref_clk [get_ports {rst_n standby}]
 set_input_delay 3.0 -clock pclk [get_ports {presetn psel penable pwrite paddr[*] pwdata[*]}]

@@ -322,7 +322,8 @@ def pushing(table, pushed, first, last):
     return (moved_frequency - reference) / step, common_mode / step
 
 
-def figures(table, warm, pushed):
+def fit(table):
+    """The code segments, their frequencies and unit states, and the tank fitted to them."""
     runs = segments(table)
     if len(runs) < 3:
         raise MeasureError(f"{len(runs)} code segments")
@@ -337,7 +338,16 @@ def figures(table, warm, pushed):
     # the reset segment (middle code) is left out of the fit and checks it
     times = np.array([np.mean(window(start, stop)) for start, stop, _ in runs])
     settled = remove_drift(times[1:], states[1:], frequencies[1:])
-    tank = fit_tank(states[1:], settled)
+    return runs, frequencies, states, fit_tank(states[1:], settled)
+
+
+def band_ends(table):
+    """Each band's frequency at fine codes 0 and 127, from the fitted tank."""
+    return band_table(fit(table)[3])[:, [0, FINE_CODES - 1]]
+
+
+def figures(table, warm, pushed):
+    runs, frequencies, states, tank = fit(table)
     bands = band_table(tank)
     model_error = tank.frequency(states[0]) / frequencies[0] - 1.0
 
@@ -359,8 +369,8 @@ def figures(table, warm, pushed):
     push, common_mode_slope = pushing(table, pushed, first, last)
 
     return {
-        "f_low_ghz": frequencies[every_on][0] / 1e9,
-        "f_high_ghz": frequencies[every_off][-1] / 1e9,
+        "f_low_ghz": frequencies[np.all(states == 1, axis=1)][0] / 1e9,
+        "f_high_ghz": frequencies[np.all(states == 0, axis=1)][-1] / 1e9,
         "cover_mhz": margin / 1e6,
         "overlap_pct": least_overlap(bands),
         "fine_step_khz": largest_step(bands) / 1e3,
@@ -426,13 +436,17 @@ def main(argv=()):
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    if list(argv) not in ([], ["run"]):
-        print("usage: dco.py [run]", file=sys.stderr)
+    if list(argv) not in ([], ["run"], ["bands"]):
+        print("usage: dco.py [run | bands]", file=sys.stderr)
         return 2
     try:
-        if argv:
+        if argv == ["run"]:
             simulate(folder)
         table = read_table(os.path.join(folder, "dco.data"))
+        if argv == ["bands"]:
+            for band, (low, high) in enumerate(band_ends(table)):
+                print(f"{band} {low:.6e} {high:.6e}")
+            return 0
         warm = read_table(os.path.join(folder, "dco_warm.data"))
         pushed = read_table(os.path.join(folder, "dco_pushed.data"))
         results = figures(table, warm, pushed)

@@ -19,14 +19,23 @@ each side, reads 0 below it and 12 above it.
 
 T(6), the boundary of codes 5 and 6 as DIV after REF at the ports, is printed
 as boundary_ps. A sweep that never reaches code 6 fails.
+
+The logic is timed with the word arriving at the maximum input delay of q in
+flow/constraint.sdc. That delay less settle_ns is printed as
+arrival_margin_ns.
 """
 
 import os
+import re
 import sys
 
 import numpy as np
 
 from waveforms import MeasureError, read_waveforms, rising_edges
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONSTRAINTS = os.path.join(ROOT, "flow", "constraint.sdc")
+ARRIVAL = re.compile(r"^set_input_delay\s+-max\s+(\S+)\s+-clock\s+ref_clk\s+\[get_ports\s+\{q\[\*\]\}\]\s*$", re.M)
 
 stages = 12
 columns = ["start", "stop"] + [f"q{index}" for index in range(stages)]
@@ -151,12 +160,31 @@ def transfer(offsets, codes, settles):
     }
 
 
+def word_arrival(text):
+    """The latest arrival of the TDC word after REF that the constraints take, in seconds."""
+    found = ARRIVAL.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} maximum input delays of q against ref_clk in the constraints, not one")
+    try:
+        return float(found[0]) * 1e-9
+    except ValueError:
+        raise MeasureError(f"input delay {found[0]!r} of q is not a number") from None
+
+
+def read_arrival(path=CONSTRAINTS):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as stream:
+        return word_arrival(stream.read())
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         time, waves = read_waveforms(os.path.join(folder, "tdc_transfer.txt"), columns)
         offsets, codes, settles = conversions(time, waves)
         result = transfer(offsets, codes, settles)
+        arrival = read_arrival()
     except MeasureError as error:
         print(f"tdc: {error}", file=sys.stderr)
         return 1
@@ -166,6 +194,7 @@ def main():
     print(f"range_ps = {result['range'] * 1e12:.2f}")
     print(f"saturates = {result['saturates']}")
     print(f"settle_ns = {result['settle'] * 1e9:.3f}")
+    print(f"arrival_margin_ns = {(arrival - result['settle']) * 1e9:.3f}")
     print(f"boundary_ps = {result['boundary'] * 1e12:.2f}")
     return 0
 

@@ -44,6 +44,51 @@ class Tank:
         return fine if 0 <= fine <= 127 else None
 
 
+class BandTable:
+    """DCO frequency from a measured table of each band's fine ends, 1/f^2 linear in the fine code between them."""
+
+    def __init__(self, ends_hz):
+        ends = np.asarray(ends_hz, dtype=float)
+        if ends.shape != (corner_table.COARSE_CODES, 2) or not np.all(np.isfinite(ends)) or np.any(ends <= 0):
+            raise corner_table.CornerError(f"a band table of {ends.shape} values, not every band's two fine ends")
+        if np.any(ends[:, 1] <= ends[:, 0]) or np.any(np.diff(ends[:, 0]) <= 0):
+            raise corner_table.CornerError("a band table whose bands or fine ranges do not rise")
+        self.bottom = 1.0 / ends[:, 0]**2
+        self.top = 1.0 / ends[:, 1]**2
+
+    def inverse_square(self, coarse, fine):
+        return self.bottom[coarse] + (self.top[coarse] - self.bottom[coarse]) * fine / (corner_table.FINE_CODES - 1)
+
+    def frequency(self, coarse, fine):
+        return 1.0 / math.sqrt(self.inverse_square(coarse, fine))
+
+    def fine_gain(self, coarse, fine=64):
+        return self.frequency(coarse, fine + 0.5) - self.frequency(coarse, fine - 0.5)
+
+    def lock_code(self, coarse):
+        """Fine code (not rounded) where the band holds 4.000 GHz, or None outside 0 to 127."""
+        fine = (TARGET_HZ**-2 - self.bottom[coarse]) / (self.top[coarse] - self.bottom[coarse]) * (corner_table.FINE_CODES - 1)
+        return fine if 0 <= fine <= corner_table.FINE_CODES - 1 else None
+
+
+def read_band_ends(path):
+    """A band table written by measure/dco.py bands: one line a band, its number and its two fine ends in Hz."""
+    rows = []
+    with open(path) as stream:
+        for line in stream:
+            if line.startswith("#") or not line.strip():
+                continue
+            fields = line.split()
+            try:
+                band, low, high = int(fields[0]), float(fields[1]), float(fields[2])
+            except (IndexError, ValueError) as error:
+                raise corner_table.CornerError(f"{path}: unreadable line {line.strip()!r}") from error
+            if len(fields) != 3 or band != len(rows):
+                raise corner_table.CornerError(f"{path}: line {line.strip()!r} out of order")
+            rows.append((low, high))
+    return BandTable(rows)
+
+
 def tdc_code(delay_ps, step_ps, boundary_ps):
     """Code of a DIV edge delay_ps after REF at the TDC ports; the 5 to 6 boundary lies at boundary_ps."""
     return int(np.clip(math.floor((delay_ps - boundary_ps) / step_ps) + 6, 0, TDC_STAGES))
@@ -64,7 +109,7 @@ class Plant:
 
     def __init__(self, corner, seed=1, coarse=None, fine=None, error_ps=0.0, tdc_noise_ps=0.0, dco_noise_ps=0.0):
         self.corner = corner_table.check(corner)
-        self.tank = Tank(corner)
+        self.tank = corner["band_table"] if corner.get("band_table") else Tank(corner)
         self.step_ps = corner["tdc_step_ps"]
         self.boundary_ps = corner["tdc_boundary_ps"]
         self.rng = np.random.default_rng(seed)

@@ -11,7 +11,8 @@ module band_search #(
   parameter int unsigned HOLD_WINDOW = 128,
   parameter int unsigned GEAR_CYCLES = 100,
   parameter int unsigned SETTLE_TIMEOUT = 4096,
-  // cycles at an end of the fine range that show a band cannot hold the lock
+  // cycles at an end of the fine range, with a count slip beyond it, that
+  // show a band cannot hold the lock
   parameter int unsigned PIN_CYCLES = 64,
   parameter int unsigned MAX_MOVES = 4,
   // band step in fine codes when neither neighbour settles
@@ -33,6 +34,9 @@ module band_search #(
   input  logic        lock,
   // tdc code at either end of its range
   input  logic        saturated,
+  // a reference cycle with no DIV edge, or with two
+  input  logic        slip_slow,
+  input  logic        slip_fast,
   input  logic [WIDTH-1:0] integ_now,
   output logic [5:0]  coarse,
   output logic        close,
@@ -72,8 +76,20 @@ module band_search #(
   logic [WIDTH-1:0] settled_up;
   logic [WIDTH-1:0] settled_down;
   logic [2:0]  moves;
+  // the band tried before this one, and the band to take wherever it settles
+  logic        previous_valid;
+  logic        previous_settled;
+  logic [5:0]  previous_band;
+  logic [6:0]  previous_code;
+  logic        accept;
+  logic [6:0]  code;
+  logic        code_out;
+  logic        upward;
+  logic [5:0]  next_band;
+  logic        next_exists;
   logic        pinned_low;
   logic        pinned_high;
+  logic        beyond;
   logic [WIDTH:0] drift;
   logic [4:0]  hop_count;
   logic [6:0]  mask_count;
@@ -97,6 +113,17 @@ module band_search #(
   assign hop_high = integ[WIDTH-1:FRACTION] >= 7'(HOP_HIGH);
   assign hop_mask = mask_count != '0;
 
+  // centring: the neighbour towards the middle of the fine range
+  assign code = integ[WIDTH-1:FRACTION];
+  assign code_out = code > 7'(FINE_HIGH) || code < 7'(FINE_LOW);
+  assign upward = state == HOLD ? code > 7'(FINE_HIGH) : pinned_high;
+  assign next_band = upward ? band + 1'b1 : band - 1'b1;
+  assign next_exists = upward ? band != 6'd63 : band != 6'd0;
+
+  function automatic logic [6:0] from_middle(logic [6:0] value);
+    return value >= 7'd64 ? value - 7'd64 : 7'd64 - value;
+  endfunction
+
   function automatic logic [WIDTH-1:0] clamp_code(logic signed [WIDTH+1:0] value);
     return value < 0 ? '0 : value > $signed({2'b0, {WIDTH{1'b1}}}) ? '1 : WIDTH'(value);
   endfunction
@@ -112,11 +139,17 @@ module band_search #(
       timer <= '0;
       snapshot <= '0;
       pinned_count <= '0;
+      beyond <= 1'b0;
       hold_start <= '0;
       settled <= '0;
       settled_up <= '0;
       settled_down <= '0;
       moves <= '0;
+      previous_valid <= 1'b0;
+      previous_settled <= 1'b0;
+      previous_band <= '0;
+      previous_code <= '0;
+      accept <= 1'b0;
       close <= 1'b0;
       restart_gears <= 1'b0;
       load <= 1'b0;
@@ -135,6 +168,7 @@ module band_search #(
       hop <= 1'b0;
       timer <= timer + 13'(timer != '1);
       pinned_count <= (pinned_low || pinned_high) ? pinned_count + 7'(pinned_count != '1) : '0;
+      beyond <= (pinned_high && (beyond || slip_slow)) || (pinned_low && (beyond || slip_fast));
       if (mask_count != '0)
         mask_count <= mask_count - 1'b1;
 
@@ -143,6 +177,8 @@ module band_search #(
         bit_index <= 3'd5;
         result <= '0;
         moves <= '0;
+        previous_valid <= 1'b0;
+        accept <= 1'b0;
         close <= 1'b0;
         done <= 1'b0;
         fail <= 1'b0;
@@ -158,6 +194,7 @@ module band_search #(
             load_value <= MIDDLE;
             timer <= '0;
             pinned_count <= '0;
+            beyond <= 1'b0;
             state <= SETTLE;
           end
 
@@ -189,21 +226,39 @@ module band_search #(
             coarse <= band;
             close <= 1'b1;
             load <= 1'b1;
-            load_value <= MIDDLE;
+            load_value <= accept ? WIDTH'(previous_code) << FRACTION : MIDDLE;
             restart_gears <= 1'b1;
             purpose <= FOR_CENTRE;
             timer <= '0;
             pinned_count <= '0;
+            beyond <= 1'b0;
             state <= WAIT_LOCK;
           end
 
+          // An integrator at an end may only be overshooting while the
+          // phase returns from far off, so a band is pinned only once a
+          // count slip shows the DCO beyond that end, or at the time-out.
           WAIT_LOCK:
-            if (pinned_count >= 7'(PIN_CYCLES) || timer >= 13'(SETTLE_TIMEOUT - 1)) begin
+            if ((pinned_count >= 7'(PIN_CYCLES) && beyond) || timer >= 13'(SETTLE_TIMEOUT - 1)) begin
               case (purpose)
+                // a pinned band cannot hold 4.000 GHz: back to the neighbour
+                // if it settled, else on while moves are left
                 FOR_CENTRE:
-                  if (timer < 13'(SETTLE_TIMEOUT - 1) && moves < 3'(MAX_MOVES)
-                      && (pinned_high ? band != 6'd63 : band != 6'd0)) begin
-                    band <= pinned_high ? band + 1'b1 : band - 1'b1;
+                  if (!(pinned_low || pinned_high) || accept || !next_exists)
+                    state <= FAIL;
+                  else if (previous_valid && previous_band == next_band) begin
+                    if (previous_settled) begin
+                      band <= next_band;
+                      accept <= 1'b1;
+                      moves <= moves + 1'b1;
+                      state <= CENTRE;
+                    end else
+                      state <= FAIL;
+                  end else if (moves < 3'(MAX_MOVES)) begin
+                    previous_valid <= 1'b1;
+                    previous_settled <= 1'b0;
+                    previous_band <= band;
+                    band <= next_band;
                     moves <= moves + 1'b1;
                     state <= CENTRE;
                   end else
@@ -229,14 +284,29 @@ module band_search #(
               end else begin
                 timer <= '0;
                 case (purpose)
+                  // A band step can exceed the window, so when the neighbour
+                  // that would be tried next has settled on the other side,
+                  // the band nearer the middle code is kept.
                   FOR_CENTRE:
-                    if (integ[WIDTH-1:FRACTION] > 7'(FINE_HIGH) || integ[WIDTH-1:FRACTION] < 7'(FINE_LOW)) begin
-                      if (moves < 3'(MAX_MOVES) && (integ[WIDTH-1:FRACTION] > 7'(FINE_HIGH) ? band != 6'd63 : band != 6'd0)) begin
-                        band <= integ[WIDTH-1:FRACTION] > 7'(FINE_HIGH) ? band + 1'b1 : band - 1'b1;
+                    if (code_out && !accept && next_exists
+                        && previous_valid && previous_band == next_band) begin
+                      if (previous_settled && from_middle(previous_code) < from_middle(code)) begin
+                        band <= next_band;
+                        accept <= 1'b1;
                         moves <= moves + 1'b1;
                         state <= CENTRE;
-                      end else
-                        state <= FAIL;
+                      end else begin
+                        settled <= integ;
+                        state <= UP;
+                      end
+                    end else if (code_out && !accept && next_exists && moves < 3'(MAX_MOVES)) begin
+                      previous_valid <= 1'b1;
+                      previous_settled <= 1'b1;
+                      previous_band <= band;
+                      previous_code <= code;
+                      band <= next_band;
+                      moves <= moves + 1'b1;
+                      state <= CENTRE;
                     end else begin
                       settled <= integ;
                       state <= UP;
@@ -268,6 +338,7 @@ module band_search #(
               purpose <= FOR_UP;
               timer <= '0;
               pinned_count <= '0;
+              beyond <= 1'b0;
               state <= WAIT_LOCK;
             end
 
@@ -282,6 +353,7 @@ module band_search #(
               purpose <= FOR_DOWN;
               timer <= '0;
               pinned_count <= '0;
+              beyond <= 1'b0;
               state <= WAIT_LOCK;
             end
 
@@ -293,6 +365,7 @@ module band_search #(
             purpose <= FOR_RETURN;
             timer <= '0;
             pinned_count <= '0;
+            beyond <= 1'b0;
             case (measured)
               2'b11: begin
                 step_up <= settled - settled_up;

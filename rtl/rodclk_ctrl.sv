@@ -241,6 +241,8 @@ module rodclk_ctrl #(
     .total(edge_total),
     .lock(lock_ref),
     .saturated(tdc_saturated),
+    .slip_slow(slip_slow),
+    .slip_fast(slip_fast),
     .integ_now(integ),
     .coarse(search_coarse),
     .close(search_close),

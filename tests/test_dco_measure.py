@@ -278,6 +278,28 @@ def test_main_fails_without_data(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
+def test_band_ends_of_the_fitted_tank(tmp_path, monkeypatch, capsys):
+    fixed, units = synthetic_run(tmp_path)
+    bands = synthetic_bands(fixed, units)
+    ends = dco.band_ends(dco.read_table(tmp_path / "dco.data"))
+    assert ends.shape == (64, 2)
+    assert ends[:, 0] == pytest.approx(bands[:, 0], rel=2e-6)
+    assert ends[:, 1] == pytest.approx(bands[:, 127], rel=2e-6)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dco.main(["bands"]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert [int(row[0]) for row in rows] == list(range(64))
+    assert float(rows[63][2]) == pytest.approx(bands[63, 127], rel=2e-6)
+    assert float(rows[0][1]) == pytest.approx(bands[0, 0], rel=2e-6)
+
+
+def test_band_ends_without_data_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dco.main(["bands"]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def bench_text():
     return (ROOT / "benches" / "dco.sp").read_text()
 

@@ -5,7 +5,7 @@ import pytest
 
 from model import corners, linear, loop, measure
 from model.filter import Gears, PIFilter, Steering
-from model.plant import Plant, tdc_code, thermometer
+from model.plant import BandTable, Plant, read_band_ends, tdc_code, thermometer
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -72,6 +72,55 @@ def test_off_target_corner_has_no_band_at_four_gigahertz():
     tank = Plant(corners.off_target("tt")).tank
     assert all(tank.lock_code(band) is None for band in range(64))
     assert Plant(corners.gain_scaled("tt", 2.5)).tank.fine_gain(34) == pytest.approx(2.5 * 238.3e3, rel=0.02)
+
+
+def band_ends(step_hz=12e6, span_hz=30e6):
+    low = 3.6e9 + step_hz * np.arange(64)
+    return np.column_stack([low, low + span_hz])
+
+
+def test_band_table_gives_its_ends_and_the_lock_code(typical):
+    table = BandTable(band_ends())
+    assert table.frequency(33, 0) == pytest.approx(3.996e9, rel=1e-12)
+    assert table.frequency(33, 127) == pytest.approx(4.026e9, rel=1e-12)
+    code = table.lock_code(33)
+    assert code == pytest.approx(127 * 4e6 / 30e6, rel=0.02)
+    assert table.frequency(33, code) == pytest.approx(4.0e9, rel=1e-12)
+    assert table.lock_code(34) is None and table.lock_code(32) is not None
+    assert table.fine_gain(33) == pytest.approx(30e6 / 127, rel=0.01)
+    plant = Plant(dict(typical, band_table=table), coarse=33, fine=0)
+    assert plant.frequency() == pytest.approx(3.996e9, rel=1e-9)
+
+
+def test_band_table_that_does_not_rise_fails():
+    ends = band_ends()
+    with pytest.raises(corners.CornerError):
+        BandTable(ends[::-1])
+    with pytest.raises(corners.CornerError):
+        BandTable(ends[:, ::-1])
+    with pytest.raises(corners.CornerError):
+        BandTable(ends[:63])
+
+
+def test_band_table_file_read_and_garbled_fails(tmp_path):
+    ends = band_ends()
+    lines = ["# band, frequency at fine code 0 and at fine code 127 (Hz)"]
+    lines += [f"{band} {low:.6e} {high:.6e}" for band, (low, high) in enumerate(ends)]
+    path = tmp_path / "bands.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert read_band_ends(path).frequency(10, 127) == pytest.approx(ends[10, 1], rel=1e-6)
+    for garbled in (lines[:20] + lines[21:], lines[:5] + ["4 3.6e9"] + lines[6:], lines[:5] + ["4 3.6e9 fast"] + lines[6:]):
+        path.write_text("\n".join(garbled) + "\n")
+        with pytest.raises(corners.CornerError):
+            read_band_ends(path)
+    with pytest.raises(OSError):
+        read_band_ends(tmp_path / "none.txt")
+
+
+def test_measured_band_tables_hold_four_gigahertz():
+    for name in ("tt", "ss", "ff"):
+        table = read_band_ends(os.path.join(CASES, f"dco_bands_{name}.txt"))
+        assert any(table.lock_code(band) is not None for band in range(64)), name
 
 
 def test_temperature_moves_the_frequency_by_the_slope(typical):

@@ -199,3 +199,40 @@ def test_sweep_without_code_6_fails(tmp_path):
     assert result.returncode != 0
     assert "boundary_ps" not in result.stdout
     assert "code never reaches 6" in result.stderr
+
+
+CONSTRAINT = "set_input_delay -max {} -clock ref_clk [get_ports {{q[*]}}]\n" \
+             "set_input_delay -min 0.0 -clock ref_clk [get_ports {{q[*]}}]\n"
+
+
+@pytest.mark.parametrize("delay", ["1.55", "0.6"])
+def test_word_arrival_of_the_constraints(delay):
+    assert tdc.word_arrival(CONSTRAINT.format(delay)) == pytest.approx(float(delay) * 1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    CONSTRAINT.format("1.55") + CONSTRAINT.format("0.6"),
+    CONSTRAINT.format("late"),
+    "set_input_delay -max 1.55 -clock ref_clk [get_ports {rst_n standby}]\n",
+    "set_input_delay -max 1.55 -clock pclk [get_ports {q[*]}]\n",
+])
+def test_word_arrival_missing_or_garbled_fails(text):
+    with pytest.raises(tdc.MeasureError):
+        tdc.word_arrival(text)
+
+
+def test_missing_constraints_fail(tmp_path):
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_arrival(tmp_path / "constraint.sdc")
+
+
+@pytest.mark.parametrize("late", [0.4e-9, 1.2e-9])
+def test_arrival_margin_is_the_delay_less_the_settling(tmp_path, late):
+    offsets = np.arange(-50e-12, 176e-12, 5e-12)
+    write(tmp_path / "tdc_transfer.txt", *record(offsets, staircase(offsets, 10e-12, -12e-12), np.full(len(offsets), late)))
+    result = run_script(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["settle_ns"]) == pytest.approx(late * 1e9, abs=0.03)
+    assert float(figures["arrival_margin_ns"]) == pytest.approx(tdc.read_arrival() * 1e9 - late * 1e9, abs=0.03)

@@ -1,4 +1,5 @@
 import copy
+from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
@@ -7,6 +8,10 @@ from harness import (BAND_STEPS, CODES, CONTROL, FAULTS, GAIN_SET, GAINS, REFERE
                      STATUS, apb_read, apb_write, calibrate, phase_span_steps, settle_lock, start)
 from model import corners
 from model.loop import Design
+from model.plant import read_band_ends
+
+# band tables of the dco bench, one a corner
+BAND_TABLES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 DESIGN = Design(levels=8, alpha_bits=4, proportional_fraction=True)
 
@@ -16,6 +21,10 @@ CALIBRATION_LIMIT = 40000
 RELOCK_LIMIT = 400
 # the register block reads the logic through a handshake a few cycles long
 STATUS_LAG = 32
+# A write reaches the REF domain within one and a half handshakes, about 14
+# reference cycles when it just misses a transfer (two REF and two PCLK
+# flops, then two REF flops again).
+WRITE_LAG = 16
 # fractional bits of the integrator
 FRACTION = 16
 
@@ -84,6 +93,24 @@ async def cold_start(dut, name):
     codes = await apb_read(dut, CODES)
     assert status & 0b10011 == 0b10001, f"status {status:#x}"
     assert codes & 0x3F == int(dut.coarse.value), f"codes {codes:#x}"
+
+
+@cocotb.test()
+@cocotb.parametrize(name=["tt", "ss", "ff"])
+async def measured_bands(dut, name):
+    """Reset to tracking in lock on the band table that the dco bench measured at each corner."""
+    corner = corners.typed(name)
+    table = read_band_ends(BAND_TABLES / f"dco_bands_{name}.txt")
+    corner["band_table"] = table
+    assert any(table.lock_code(band) is not None for band in range(corners.COARSE_CODES)), \
+        "no band of the table holds 4.000 GHz"
+    loop = await calibrated(dut, corner)
+    coarse = int(dut.coarse.value)
+    lock_code = table.lock_code(coarse)
+    assert lock_code is not None, f"band {coarse} does not hold 4.000 GHz in its fine range"
+    dut._log.info("band %d holds 4.000 GHz at fine code %.1f", coarse, lock_code)
+    await hold_lock(dut, loop, 300)
+    assert int(dut.out_en.value), "output not open in tracking"
 
 
 @cocotb.test()
@@ -397,7 +424,7 @@ async def registers(dut):
 
     # write one to clear a fault; a new calibration from the register
     await apb_write(dut, CONTROL, 0x34)
-    await loop.cycles(10)
+    await loop.cycles(WRITE_LAG)
     assert state(dut) != STATE_TRACK, "calibrate bit ignored"
     taken = await calibrate(dut, loop, CALIBRATION_LIMIT)
     assert taken is not None and state(dut) == STATE_TRACK

@@ -11,7 +11,8 @@ from model.corners import DIVIDE
 from model.plant import Plant
 
 REFERENCE_PS = 8000
-TDC_SETTLE_PS = 600
+# the TDC word reaches the logic at the arrival that the flow's constraints take
+TDC_SETTLE_PS = 1550
 # DIV edges of the next period that come before its code load (REF falling or
 # later) depend only on the present state, so they are placed a period early.
 # That lets a DIV tree skew move them ahead of the REF edge.

@@ -63,19 +63,20 @@ makes every figure again.
 | tdc_range | ≥ 60 ps | 114.7 | 158.3 | 76.4 | tdc | schematic | met |
 | tdc_range_mismatch | ≥ 60 ps, 5 samples | 98.3 at worst | | | tdc, `--samples 5` | schematic | met |
 | tdc_saturates | 1 | 1 | 1 | 1 | tdc | schematic | met |
+| tdc_word_arrival (own row) | ≥ 0 ns | 0.713 | 0.224 | 0.912 | tdc (`runs/blocks.md`, "Word arrival") | schematic | met |
 | divider_ratio | 0 errors | 0 | 1119 | 0 | divider at the tank's common mode (CI run of commit 3c25eca; `runs/blocks.md`) | schematic | missed at ss |
 | divider_glitch | 0 glitches | 0 | 22 | 0 | divider (the same run) | schematic | missed at ss |
 | divider_supply_margin (own row) | ≥ 50 mV | 125 | 0 | 125 | divider (the same run) | schematic | missed at ss |
 | tank_load_balance (own row) | ≤ 10 % | 1.32 | 4.96 | 4.50 | tank_load (`runs/tank_load.md`) | schematic | met |
 | bias_start | 1 | 1 | 1 | 1 | bias | schematic | met |
-| logic_bench | 0 failed cases | 0 | | | logic | RTL around the model | met |
-| logic_cases | ≥ 8 cases | 18 | | | logic | RTL around the model | met |
-| logic_reset | 0 unknown outputs | 0 | | | logic | RTL | met |
+| logic_bench | 0 failed cases | 0 | | | logic (`runs/calibration.md`, run 4) | RTL around the model | met |
+| logic_cases | ≥ 8 cases | 21 | | | logic (the same run) | RTL around the model | met |
+| logic_reset | 0 unknown outputs | 0 | | | logic (the same run) | RTL | met |
 | divider_drawn (`rodclk_divider`) | 0 errors | 36 | 1055 | 0 | divider on the drawn block (CI run of commit 8ebe063; `runs/blocks.md`, "Drawn divider block") | extracted layout | missed at tt and ss |
-| flow_violations | 0 | 0 | | | `make flow`, outside CI (`runs/flow.md`, runs F3 to F6) | routed logic, extracted | met, not in CI |
-| flow_slack_slow | ≥ 0 ns, 5 % derate | −2.186 | | | `make flow` (run F4, the best; −2.222 in F6) | routed logic, extracted | missed |
-| flow_slack_fast | ≥ 0 ns, 5 % derate | 0.105 | | | `make flow` (run F6) | routed logic, extracted | met, not in CI |
-| logic_power | ≤ 90 mW | 44.66 | | | `make flow` (run F6), inputs at a fifth of their clocks | routed logic, extracted | met, not in CI |
+| flow_violations | 0 | 0 | | | `make flow`, outside CI (`runs/flow.md`, runs F3 to F7) | routed logic, extracted | met, not in CI |
+| flow_slack_slow | ≥ 0 ns, 5 % derate | −1.553 | | | `make flow` (run F7, the TDC word at 1.55 ns) | routed logic, extracted | missed |
+| flow_slack_fast | ≥ 0 ns, 5 % derate | 0.100 | | | `make flow` (run F7) | routed logic, extracted | met, not in CI |
+| logic_power | ≤ 90 mW | 26.41 | | | `make flow` (run F7), inputs at a fifth of their clocks | routed logic, extracted | met, not in CI |
 
 The 200-point check of dj_ps (schematic, tt) is recorded in `runs/loop.md`: 0.8 % on the earlier single run
 (runs E and G). On the two-run form it is not decided: run AB (`make sweep_loop`) reads −27.3 % against the
@@ -95,7 +96,16 @@ where the divider bench drives the cells. The TDC's boundary of codes 5 and 6, d
 drivers, lies at −61.01 ps (DIV before REF) at tt, −83.31 ps at ss and
 −46.25 ps at ff. Driven at the tank's common mode, the full-rate dividers
 miss at ss at both the fixed drive and the reduced swing, and have no supply
-margin there (`runs/blocks.md`, nine attempts).
+margin there (`runs/blocks.md`, nine attempts). They also fail at ss at
+−40 °C (1029 wrong periods at the ss drive, none correct at the reduced swing,
+`runs/crossings.md`), so the loop does not lock there.
+
+The logic bench also calibrates from reset on the band table that the dco
+bench measured at each corner (`tests/cases/dco_bands_*.txt`, written by
+`measure/dco.py bands`), whose binary coarse bank steps by up to 66 fine
+codes at tt and 82 at ss. It ends in band 32 at fine code 77.1, band 39 at
+98.7 and band 24 at 53.7 at tt, ss and ff, in 13,873, 15,673 and 12,065 cycles
+(`runs/calibration.md`, run 4, model).
 
 `make standby` takes the whole loop on transistors at tt, with the sequencer
 and the filter in d_cosim, from lock into standby and back (`runs/standby.md`,

@@ -193,6 +193,26 @@ the same codes as on the 8 ns cycle.
 
 tdc_range_mismatch is met, 98.33 ps at worst (sample 2).
 
+### Word arrival
+
+`measure/tdc.py` prints `arrival_margin_ns`, the maximum input delay of `q`
+in `flow/constraint.sdc` less `settle_ns`, judged by the own row
+tdc_word_arrival (at least 0 ns). Runs of 2026-12-25, each
+`signoff sim signoff/rodclk.toml tdc --corner C --samples 0 -j 1` with the
+dco, logic and flow runs beside them. At ss the bench first ran with the
+constraint at 0.6 ns, and `measure/tdc.py` was run again on the same
+waveforms after the constraint was set to 1.55 ns.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settle_ns | 0.837 | 1.326 | 0.638 |
+| arrival_margin_ns, input delay 0.6 ns | | −0.726 | |
+| arrival_margin_ns, input delay 1.55 ns | 0.713 | 0.224 | 0.912 |
+| step_ps, range_ps, boundary_ps | 9.561, 114.73, −61.01 | 13.192, 158.30, −83.31 | 6.370, 76.44, −46.25 |
+| ngspice analysis | 240.4 s | 271.7 s | 176.9 s |
+
+Every other figure equals the 6 ns runs above.
+
 A first attempt ran a 5 ns cycle at 50 % duty at ss: step_ps 13.651,
 range_ps 163.81, saturates 1, boundary_ps -83.50, 216.8 s of CPU at a load of
 0.4 to 3.6. Stop left the divider 0.16 ps early, and a 1.2 ns low phase on

@@ -473,6 +473,18 @@ drive (394.3 s, and 390.7 s from a transient start). The operating points
 that compared the divider deck's values at tt, ss and ff before and after its
 crossing parameters took about 280 s, and the search for an operating point
 at the two failing crossings about 940 s.
+### Runs of 2026-12-25
+
+ngspice's analysis time of `signoff sim signoff/rodclk.toml BENCH --corner C
+--samples 0 -j 1`, and the logic bench's CPU in its simulations, with two to
+six other runs beside them (the three dco runs together, then the tdc runs
+beside `make flow` on four threads), as recorded in the run files named:
+
+| bench | tt | ss | ff | record |
+|---|---|---|---|---|
+| dco | 389 s | 351 s | 401 s | `runs/calibration.md` |
+| tdc, with arrival_margin_ns | 240 s | 272 s | 177 s | `runs/blocks.md`, "Word arrival" |
+| logic, 21 cases and the reset test | 140 s (1 min 57 s elapsed) | | | `runs/calibration.md`, run 4 |
 
 ## Long sweeps
 
@@ -502,4 +514,6 @@ bench of `signoff/rodclk.toml` until it fits the CPU that CI allows.
 Runs F4 to F6 of `runs/flow.md`, four threads each: F4 (`make flow`) 29 min
 59 s wall and 5,318 s user, F5 39 min 33 s and 6,789 s, F6 42 min 8 s and
 7,983 s, the last two beside other runs. The hierarchical synthesis of F4 to
-F6 takes about 70 s of the total.
+F6 takes about 70 s of the total. Run F7 (2026-12-25, the TDC word at 1.55 ns)
+took 38 min 38 s wall and 7,223 s of user and system time, about 120 CPU
+minutes, beside the tdc and logic runs of that day.

@@ -10,7 +10,7 @@ inputs toggling at a fifth of their clocks' rates. It prints
 setup or hold slack at each corner, and `power_mw`. `make flow` runs it into
 `build/flow/flow`. It is not a bench of `signoff/rodclk.toml` yet, because
 its whole run takes 30 to 42 minutes and 89 to 133 CPU minutes on four
-threads (runs F3 to F6).
+threads (runs F3 to F7).
 
 ## Constraints
 
@@ -24,7 +24,7 @@ blocks give the logic:
 | `pclk` | 10 ns | a 100 MHz APB host, an assumption of this flow |
 | clock groups | asynchronous | every crossing has a synchroniser or a handshake |
 | derate | 0.95 early, 1.05 late | the specification's 5 % |
-| `q[11:0]` | input 0.6 ns after REF rises, held to the next conversion | the TDC word's settling (`doc/logic.rst`) |
+| `q[11:0]` | input 1.55 ns after REF rises, held to the next conversion | the TDC word's latest change, 1.33 ns at ss and 1.50 ns at ss and −40 °C (tdc bench, `runs/blocks.md` and `runs/crossings.md`); 0.6 ns in runs F1 to F6 |
 | `coarse`, `fine` | output 4.2 ns before the next REF rise | the code register loads on CKR falling, 4.3 ns after REF rises |
 | other outputs | 2 ns | enables and status |
 | APB | 3 ns in and out | 30 % of PCLK |
@@ -164,3 +164,24 @@ on the nets of the code, whose cause was not found. flow_slack_slow stays
 missed, and logic_power is met in F6 at the same activity as before (every
 input at a fifth of its clock's rate), because the products are no longer
 formed by a multiplier of the level.
+
+## Run F7, the TDC word at 1.55 ns
+
+Run of 2026-12-25 from 09:28 UTC,
+`SIGNOFF_DIR=build/flow_F7 FLOW_CORES=4 python flow/run.py`, on the logic
+of A10 with the band search of `runs/calibration.md` (the band nearer code
+64 kept, a pin only after a count slip) and `q` taken at 1.55 ns after REF
+in place of 0.6 ns. Synthesis gave 18,412 cells (232,620 µm²). The tdc,
+dco and logic runs of that day ran beside it.
+
+| run | worst slack, slow | fast | violations | power, typical | paths that miss at the slow library |
+|---|---|---|---|---|---|
+| F7 | −1.553 ns setup (hold 0.244) | 1.195 setup, 0.100 hold | 0 | 26.41 mW | the register block's copy of the code (`fine_report`) −1.55, `step_q` −0.81, `ds_acc` −0.79, `prop_q` −0.61, the `fine` port −0.60; the paths from `q` reach `step_q` at −0.61 |
+
+The paths are from `report_checks` on the final database at the slow library
+with its SPEF, propagated clocks and the 5 % derate, as for F4 to F6. The
+later arrival of `q` costs the paths from it 0.95 ns, yet the worst slack is
+above F4's −2.186 ns, because this run's repair left no chains of buffers on
+the code's nets. The figure is the true one for the constraint as it stands,
+and flow_slack_slow stays missed. 38 min 38 s elapsed, 6,944 s user and
+279 s system.
