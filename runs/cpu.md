@@ -100,6 +100,19 @@ beside it. DRC, LVS and extraction of the three cells take about 10 s
 together, and `make layout` about 5 s. The configuration adds its divider
 bench at three corners, about 20 CPU minutes, to `make test`.
 
+### Runs of 2026-12-25
+
+ngspice's analysis time of `signoff sim signoff/rodclk.toml BENCH --corner C
+--samples 0 -j 1`, and the logic bench's CPU in its simulations, with two to
+six other runs beside them (the three dco runs together, then the tdc runs
+beside `make flow` on four threads), as recorded in the run files named:
+
+| bench | tt | ss | ff | record |
+|---|---|---|---|---|
+| dco | 389 s | 351 s | 401 s | `runs/calibration.md` |
+| tdc, with arrival_margin_ns | 240 s | 272 s | 177 s | `runs/blocks.md`, "Word arrival" |
+| logic, 21 cases and the reset test | 140 s (1 min 57 s elapsed) | | | `runs/calibration.md`, run 4 |
+
 ## Loop bring-up
 
 | step | transistor blocks | transistors | CPU of the 392 ns run |
@@ -130,6 +143,30 @@ network of `benches/supply.sp`.
 budgets.
 
 ## Whole CI run
+
+`.ci/run` on a fresh clone of commit 85955a1 with an empty HOME
+(2026-12-25, 10:15 to 11:11 UTC, nothing else on the machine; the same
+sources as the commit that records it, less this record and the ci_cpu
+reason) took 55 minutes 50 s and 19,018 s of user CPU, 317 minutes, and
+107 s of system time: pytest 500 passed, `signoff/rodclk.toml` SIGNOFF OPEN
+(spec 30 of 37 items passed in 2312 s, every miss a row of
+`signoff/pending`, faults 3 of 3 in 434 s) and `signoff/rodclk_divider.toml`
+SIGNOFF OPEN (DRC, LVS and extraction passed, spec 531 s with divider_drawn
+open as listed, its fault caught). Every row's figure equals the README's.
+ngspice's analysis time summed over each bench's run logs, with up to eight
+runs side by side:
+
+| bench | tt | ss | ff | samples | whole bench |
+|---|---|---|---|---|---|
+| loop | 1964 s | 1751 s | 2112 s | | 5827 s |
+| spur | 932 s | 860 s | 935 s | | 2727 s |
+| dco | 462 s | 438 s | 482 s | 5 at tt, 163 to 188 s | 2256 s |
+| tdc | 262 s | 343 s | 214 s | 5 at tt, 247 to 266 s | 2094 s |
+| lock | 1116 s | | | | 1116 s |
+| divider | 250 s | 228 s | 268 s | | 746 s |
+| model | 237 s | 199 s | 210 s | | 646 s |
+| tank_load | 18 s | 13 s | 13 s | | 44 s |
+| logic (Icarus, its own figure) | 143 s | | | | 143 s |
 
 `.ci/run` on a fresh clone of commit 890bfdc with an empty HOME (2026-12-24
 18:22 to 19:17 UTC, the same sources as the commit that records it, less
@@ -438,10 +475,13 @@ vntol=1e-5`. The tolerances stay at their defaults, since a saving of 4 to
 Three cuts are recorded: the dco samples on the bank-inverter form with the
 loop bench without its noise decks (above, about 26 CPU minutes), the order
 of the benches and pytest on every core (wall time, not CPU), and the shared
-results (withdrawn). The whole run takes 222 CPU minutes (c72d0c9). What is
-left is the transistor runs themselves: the loop bench's two runs at every
-corner (75 minutes), the spur bench's switching and still runs (38), the
-lock run (15), and the dco and tdc benches with their samples (51). The
+results (withdrawn). The whole run took 222 CPU minutes at c72d0c9 and,
+with the drawn divider block's configuration and the machine's variance
+between runs, 317 at 85955a1. What is left is the transistor runs
+themselves: in the run of 85955a1 the loop bench's two runs at every corner
+with their block decks (97 minutes of ngspice analysis), the spur bench's
+switching and still runs (45), the lock run (19), and the dco and tdc
+benches with their samples (72). The
 transistor settling at every corner could be replaced by the specification's
 form with a behavioural oscillator and dividers, which would save about 30
 minutes, but that trades the transistor step run of the design review's F8
@@ -473,19 +513,6 @@ drive (394.3 s, and 390.7 s from a transient start). The operating points
 that compared the divider deck's values at tt, ss and ff before and after its
 crossing parameters took about 280 s, and the search for an operating point
 at the two failing crossings about 940 s.
-### Runs of 2026-12-25
-
-ngspice's analysis time of `signoff sim signoff/rodclk.toml BENCH --corner C
---samples 0 -j 1`, and the logic bench's CPU in its simulations, with two to
-six other runs beside them (the three dco runs together, then the tdc runs
-beside `make flow` on four threads), as recorded in the run files named:
-
-| bench | tt | ss | ff | record |
-|---|---|---|---|---|
-| dco | 389 s | 351 s | 401 s | `runs/calibration.md` |
-| tdc, with arrival_margin_ns | 240 s | 272 s | 177 s | `runs/blocks.md`, "Word arrival" |
-| logic, 21 cases and the reset test | 140 s (1 min 57 s elapsed) | | | `runs/calibration.md`, run 4 |
-
 ## Long sweeps
 
 User and system time of each make target under `/usr/bin/time`, signoff and
